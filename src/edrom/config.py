@@ -1,0 +1,180 @@
+import os
+import re
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+DEFAULT = ROOT / "config" / "cells.toml"
+
+
+class ConfigError(Exception):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    liberty: Path
+
+
+@dataclass
+class LeaveOut:
+    cell: str
+    corner: str
+    error: str
+    run: str
+    reason: str
+
+
+@dataclass
+class Kit:
+    name: str
+    library: str
+    root: Path
+
+    @property
+    def ref(self):
+        return self.root / "libs.ref" / self.library
+
+    def mag(self, cell):
+        return self.ref / "mag" / f"{cell}.mag"
+
+    @property
+    def spice(self):
+        return self.ref / "spice" / f"{self.library}.spice"
+
+    @property
+    def lef(self):
+        return self.ref / "lef" / f"{self.library}.lef"
+
+    @property
+    def models(self):
+        return self.root / "libs.tech" / "combined" / "sky130.lib.spice"
+
+    @property
+    def magicrc(self):
+        return self.root / "libs.tech" / "magic" / f"{self.name}.magicrc"
+
+    @property
+    def netgen_setup(self):
+        return self.root / "libs.tech" / "netgen" / f"{self.name}_setup.tcl"
+
+
+@dataclass
+class Config:
+    path: Path
+    kit: Kit
+    cells: list
+    sample: list
+    corners: dict
+    a: float
+    transients: dict
+    leave_out: list = field(default_factory=list)
+
+    def corner(self, name):
+        if name not in self.corners:
+            raise ConfigError(f"{self.path}: no corner {name!r} (has {', '.join(self.corners)})")
+        return self.corners[name]
+
+    def check_cells(self, names):
+        unknown = [name for name in names if name not in self.cells]
+        if unknown:
+            raise ConfigError(f"{self.path}: cells not in the configuration: {', '.join(unknown)}")
+        return names
+
+    def left_out(self, corner):
+        return {entry.cell: entry for entry in self.leave_out if entry.corner == corner}
+
+
+def pdk_root():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def check_a(a):
+    if isinstance(a, bool) or not isinstance(a, (int, float)) or not 5 <= a <= 10:
+        raise ConfigError(f"a must be a number from 5 to 10, not {a!r}")
+    return float(a)
+
+
+def need(table, key, kind, where):
+    if key not in table:
+        raise ConfigError(f"{where}: missing key {key!r}")
+    if not isinstance(table[key], kind):
+        raise ConfigError(f"{where}: {key!r} has the wrong type")
+    return table[key]
+
+
+def kit_cells(kit):
+    names = set()
+    pattern = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+    names.update(pattern.findall(kit.spice.read_text()))
+    return names
+
+
+def load(path=DEFAULT):
+    path = Path(path)
+    if not path.is_file():
+        raise ConfigError(f"{path}: no such configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+    known = {"kit", "library", "cells", "sample", "corner", "order", "transients", "leave_out"}
+    extra = set(data) - known
+    if extra:
+        raise ConfigError(f"{path}: unknown keys {', '.join(sorted(extra))}")
+
+    kit_name = need(data, "kit", str, path)
+    library = need(data, "library", str, path)
+    kit = Kit(kit_name, library, pdk_root() / kit_name)
+    if not kit.root.is_dir():
+        raise ConfigError(f"{path}: kit {kit_name!r} is not installed under {pdk_root()}")
+    if not kit.ref.is_dir():
+        raise ConfigError(f"{path}: kit {kit_name!r} has no library {library!r}")
+
+    cells = need(data, "cells", list, path)
+    available = kit_cells(kit)
+    unknown = [cell for cell in cells if cell not in available or not kit.mag(cell).is_file()]
+    if unknown:
+        raise ConfigError(f"{path}: cells not in {library}: {', '.join(unknown)}")
+    if len(set(cells)) != len(cells):
+        raise ConfigError(f"{path}: a cell is listed twice")
+    sample = need(data, "sample", list, path)
+    outside = [cell for cell in sample if cell not in cells]
+    if outside:
+        raise ConfigError(f"{path}: sample cells not in cells: {', '.join(outside)}")
+
+    corners = {}
+    for name, table in need(data, "corner", dict, path).items():
+        where = f"{path}: corner {name}"
+        liberty = kit.ref / "lib" / need(table, "liberty", str, where)
+        if not liberty.is_file():
+            raise ConfigError(f"{where}: no kit Liberty {liberty.name}")
+        corners[name] = Corner(name, need(table, "process", str, where),
+                               float(need(table, "vdd", (int, float), where)),
+                               float(need(table, "temp", (int, float), where)), liberty)
+
+    try:
+        a = check_a(data.get("order", {}).get("a", 5))
+    except ConfigError as error:
+        raise ConfigError(f"{path}: {error}") from None
+
+    transients = need(data, "transients", dict, path)
+    for stage, limit in transients.items():
+        if isinstance(limit, bool) or not isinstance(limit, int) or limit <= 0:
+            raise ConfigError(f"{path}: transients.{stage} must be a positive count")
+
+    leave_out = []
+    for number, entry in enumerate(data.get("leave_out", []), 1):
+        where = f"{path}: leave_out {number}"
+        fields = {key: need(entry, key, str, where) for key in ("cell", "corner", "error", "run", "reason")}
+        if fields["cell"] not in cells or fields["corner"] not in corners:
+            raise ConfigError(f"{where}: unknown cell or corner")
+        leave_out.append(LeaveOut(**fields))
+
+    return Config(path, kit, cells, sample, corners, a, transients, leave_out)

@@ -1,0 +1,200 @@
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class NetlistError(Exception):
+    pass
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$",
+                    re.IGNORECASE)
+NODE_SUFFIX = re.compile(r"\.[tn]\d+$")
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    scale = SUFFIX[match.group(2).lower()] if match.group(2) else 1.0
+    return float(match.group(1)) * scale
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    params: str
+
+
+@dataclass
+class Resistor:
+    name: str
+    a: str
+    b: str
+    value: float
+
+
+@dataclass
+class Capacitor:
+    name: str
+    a: str
+    b: str
+    value: float
+
+
+@dataclass
+class Netlist:
+    name: str
+    ports: list
+    devices: list = field(default_factory=list)
+    resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+    zero_caps: int = 0
+    source: str = ""
+
+    def nodes(self):
+        seen = dict.fromkeys(self.ports)
+        for device in self.devices:
+            seen.update(dict.fromkeys(device.nodes))
+        for element in self.resistors + self.capacitors:
+            seen.update(dict.fromkeys((element.a, element.b)))
+        return list(seen)
+
+    def counts(self):
+        return {"nodes": len(self.nodes()), "devices": len(self.devices),
+                "resistors": len(self.resistors), "capacitors": len(self.capacitors)}
+
+
+def logical_lines(path):
+    text = Path(path).read_text()
+    lines = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError(f"{path}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            continue
+        lines.append((number, line))
+    return lines
+
+
+def read(path, cell=None):
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such netlist")
+    netlist = None
+    done = False
+    for number, line in logical_lines(path):
+        where = f"{path}:{number}"
+        words = line.split()
+        key = words[0].lower()
+        if key == ".subckt":
+            if netlist is not None:
+                raise NetlistError(f"{where}: .subckt inside .subckt {netlist.name}")
+            if len(words) < 2:
+                raise NetlistError(f"{where}: .subckt with no name")
+            if cell and words[1] != cell:
+                continue
+            netlist = Netlist(words[1], words[2:], source=str(path))
+            continue
+        if netlist is None:
+            if key.startswith(".") or cell:
+                continue
+            raise NetlistError(f"{where}: element outside .subckt")
+        if key == ".ends":
+            done = True
+            break
+        if key.startswith("."):
+            raise NetlistError(f"{where}: unexpected control line {words[0]}")
+        try:
+            element(netlist, words)
+        except (ValueError, IndexError) as error:
+            raise NetlistError(f"{where}: {error}: {line}") from None
+    if netlist is None:
+        raise NetlistError(f"{path}: no .subckt{' ' + cell if cell else ''}")
+    if not done:
+        raise NetlistError(f"{path}: .subckt {netlist.name} has no .ends")
+    return netlist
+
+
+def element(netlist, words):
+    kind = words[0][0].upper()
+    if kind in "RC":
+        if len(words) < 4:
+            raise ValueError("too few fields")
+        number = value(words[3].split("=")[-1]) if "=" in words[3] else value(words[3])
+        if words[1] == words[2]:
+            raise ValueError("both ends on one node")
+        if kind == "R":
+            if number == 0:
+                raise ValueError("zero resistance")
+            netlist.resistors.append(Resistor(words[0], words[1], words[2], number))
+        elif number == 0:
+            netlist.zero_caps += 1
+        else:
+            netlist.capacitors.append(Capacitor(words[0], words[1], words[2], number))
+        return
+    if kind == "X":
+        fields = [word for word in words[1:] if "=" not in word]
+        params = " ".join(word for word in words[1:] if "=" in word)
+        if len(fields) < 2:
+            raise ValueError("instance with no nodes")
+        if any(word.lower().startswith("m=") for word in words[1:]):
+            raise ValueError("m= on an instance")
+        netlist.devices.append(Device(words[0], fields[:-1], fields[-1], params))
+        return
+    if kind == "M":
+        if len(words) < 6:
+            raise ValueError("too few fields")
+        params = " ".join(words[6:])
+        netlist.devices.append(Device(words[0], words[1:5], words[5], params))
+        return
+    raise ValueError(f"unknown element {words[0]}")
+
+
+def fmt(number):
+    return f"{number:.9g}"
+
+
+def write(netlist, path, title):
+    lines = [f"* {title}", f".subckt {netlist.name} {' '.join(netlist.ports)}"]
+    for device in netlist.devices:
+        lines.append(" ".join([device.name, *device.nodes, device.model, device.params]).rstrip())
+    for resistor in netlist.resistors:
+        lines.append(f"{resistor.name} {resistor.a} {resistor.b} {fmt(resistor.value)}")
+    for capacitor in netlist.capacitors:
+        lines.append(f"{capacitor.name} {capacitor.a} {capacitor.b} {fmt(capacitor.value)}")
+    lines += [".ends", ""]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+
+
+def net_of(netlist):
+    parent = {node: node for node in netlist.nodes()}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for resistor in netlist.resistors:
+        parent[root(resistor.a)] = root(resistor.b)
+    groups = {}
+    for node in parent:
+        groups.setdefault(root(node), []).append(node)
+    names = {}
+    for members in groups.values():
+        plain = sorted({NODE_SUFFIX.sub("", node) for node in members})
+        if len(plain) != 1:
+            raise NetlistError(f"{netlist.source}: resistors join the nets {', '.join(plain)}")
+        for node in members:
+            names[node] = plain[0]
+    return names
