@@ -1,0 +1,37 @@
+# edrom
+
+edrom checks what parasitic reduction does to a standard-cell library. Each cell of sky130_fd_sc_hd is extracted from the kit layout with Magic (resistance and coupling capacitance kept), its RC network is reduced net by net with the spectral method of Spectral Approximation for Reducing Networks, and the reduced netlist is characterised in ngspice into NLDM Liberty. The full extracted netlist stays the reference, so every figure of the reduced model can be judged against it.
+
+## Set-up
+
+Two commands do all the set-up on a fresh machine with the tools below on the PATH and the kit under `$PDK_ROOT` (default /opt/pdk):
+
+    make          # builds the CI sample from extraction to build/lib/tt/edrom_tt.lib
+    make check    # unit tests, the sample build, signoff run signoff/edrom.toml, and the pending list
+
+Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, matplotlib and pytest. `make test` runs the unit tests alone (`.venv/bin/python -m pytest`).
+
+| tool | used for |
+|---|---|
+| Magic | extraction with extresist |
+| Netgen | LVS of the plain extraction against the kit netlist |
+| ngspice | every transient and AC run (the kit's combined models) |
+| OpenSTA (`sta`), Yosys | reading the written Liberty |
+| signoff | the project's sign-off |
+
+`signoff run signoff/edrom.toml` judges the written library against fresh ngspice runs of the full extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints. CI (`.ci/run`) fails when the verdict is FAIL or ERROR, or when a row of `signoff/pending` stands under an accuracy check (arcs, reference, or the comparison of reduced against full).
+
+## Flow
+
+| stage | command | writes (under build/) |
+|---|---|---|
+| extract | `edrom extract --cells CELL...` | extracted/CELL.spice, CELL.plain.spice, CELL.lvs.log, CELL.json |
+| reduce | `edrom reduce --cells CELL... [--order N] [--a A] [--fmax HZ]` | reduced/fmax/CELL.spice and CELL.json (or reduced/N/ with `--order N`) |
+| characterise | `edrom characterise --cells CELL... --corner tt` | char/tt/CELL.csv, lib/tt/cells/CELL.lib |
+| write | `edrom write --corner tt` | lib/tt/edrom_tt.lib |
+
+Cells are given by full name or by the part after `sky130_fd_sc_hd__`. With no `--cells` a stage works on the CI sample, and `--cells all` takes every cell of `config/cells.toml`, which holds the cells, corners, the sample, the transient limit of each stage and the cells left out with their measured error. `edrom median` prints each cell's median error against the kit's tables from signoff's reference report, and `edrom pending` prints the pending list and fails on a row under an accuracy check.
+
+The order of a net follows from f_max. With a from 5 to 10 (default 5), every mode with a decay rate up to 2 pi a f_max is kept, where f_max is 0.5 / t10-90 of the fastest input edge on the kit's grid. `--order N` keeps exactly min(N, n) modes on every net instead. A reduced net replaces the extracted one only when it has fewer elements and no more nodes.
+
+The design and its review are in doc/design_review.rst.
