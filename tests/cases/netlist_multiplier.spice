@@ -1,0 +1,3 @@
+.subckt cell A Y VGND VNB VPB VPWR
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2
+.ends

@@ -1,0 +1,2 @@
+.subckt cell A Y VGND VNB VPB VPWR
+R0 A A.t0 12.5

@@ -1,0 +1,47 @@
+from pathlib import Path
+
+import pytest
+
+from edrom import config
+from edrom.config import ConfigError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_project_configuration_loads():
+    loaded = config.load()
+    assert "sky130_fd_sc_hd__buf_8" in loaded.sample
+    assert loaded.corner("tt").vdd == 1.8
+    assert loaded.a == 5
+
+
+@pytest.mark.parametrize("case, message", [
+    ("config_nokit.toml", "kit 'nokit' is not installed"),
+    ("config_unknown_cell.toml", "cells not in sky130_fd_sc_hd: sky130_fd_sc_hd__fa_7"),
+    ("config_a_low.toml", "a must be a number from 5 to 10"),
+    ("config_a_high.toml", "a must be a number from 5 to 10"),
+    ("config_sample_outside.toml", "sample cells not in cells"),
+    ("config_garbled.toml", "config_garbled.toml"),
+    ("config_zero_limit.toml", "transients.characterise must be a positive count"),
+])
+def test_bad_configuration_fails(case, message):
+    with pytest.raises(ConfigError, match=message):
+        config.load(CASES / case)
+
+
+def test_a_limits_are_inclusive():
+    assert config.load(CASES / "config_a_ten.toml").a == 10
+    assert config.check_a(5) == 5
+    for value in (4.99, 10.01, "5", True):
+        with pytest.raises(ConfigError):
+            config.check_a(value)
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(ConfigError, match="no such configuration"):
+        config.load(tmp_path / "cells.toml")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(ConfigError, match="no corner 'ss'"):
+        config.load().corner("ss")
