@@ -11,7 +11,7 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?(?:ohm|hz|v|s)?$",
                     re.IGNORECASE)
-NODE_SUFFIX = re.compile(r"\.[tn]\d+$")
+NODE_SUFFIX = re.compile(r"(\.[tn]\d+|__s\d+)$")
 
 
 def value(text):
@@ -160,7 +160,7 @@ def element(netlist, words):
 
 
 def fmt(number):
-    return f"{number:.9g}"
+    return repr(float(number))
 
 
 def write(netlist, path, title):

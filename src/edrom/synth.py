@@ -1,0 +1,228 @@
+import json
+import math
+import numbers
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import sarn
+from .config import check_a
+from .netlist import Capacitor, Netlist, Resistor, read, write
+from .network import REFERENCE, Multiport, Net, ReductionError, multiport, partition
+
+GROUND = 0.1
+ULPS = 8
+
+
+def negligible(values, largest):
+    return np.abs(values) <= ULPS * np.finfo(float).eps * largest
+
+
+def star(rate, residue):
+    largest = np.abs(residue).max() if residue.size else 0.0
+    if largest == 0:
+        return None
+    residue = np.where(negligible(residue, largest), 0.0, residue)
+    total = residue.sum()
+    if total < 0:
+        residue, total = -residue, -total
+
+    # a residue that nearly sums to zero needs a path to VNB to stay realisable
+    if total >= GROUND * largest:
+        scale = total / rate
+        ground = 0.0
+    else:
+        spread = np.abs(residue).sum()
+        scale = spread / rate
+        ground = scale * (spread - total)
+    return scale * residue, ground, scale * scale
+
+
+def branches(matrix, names):
+    if not matrix.size:
+        return
+    largest = np.abs(matrix).max()
+    for row in range(len(names)):
+        for column in range(row + 1, len(names)):
+            value = -matrix[row, column]
+            if not negligible(value, largest):
+                yield names[row], names[column], value
+    for row, value in enumerate(matrix.sum(axis=1)):
+        if not negligible(value, largest):
+            yield names[row], REFERENCE, value
+
+
+class Elements:
+    def __init__(self, net):
+        self.net = net
+        self.resistors = []
+        self.capacitors = []
+
+    def resistor(self, a, b, conductance):
+        self.resistors.append(Resistor(f"R{self.net}__{len(self.resistors) + 1}", a, b, 1.0 / conductance))
+
+    def capacitor(self, a, b, value):
+        self.capacitors.append(Capacitor(f"C{self.net}__{len(self.capacitors) + 1}", a, b, value))
+
+
+def remainder_resistors(elements, conductance, names):
+    for a, b, value in branches(conductance, names):
+        elements.resistor(a, b, value)
+
+
+def remainder_capacitors(elements, capacitance, names):
+    for a, b, value in branches(capacitance, names):
+        elements.capacitor(a, b, value)
+
+
+def synthesise(model):
+    elements = Elements(model.name)
+    names = model.boundary
+    conductance = model.conductance.copy()
+    capacitance = model.capacitance.copy()
+    stars = 0
+    leaks = False
+
+    # one star per kept mode
+    for rate, residue in zip(model.rates, model.residues.T):
+        shape = star(rate, residue) if rate > 0 else None
+        if shape is None:
+            continue
+        stars += 1
+        conductances, ground, value = shape
+        node = f"{model.name}__s{stars}"
+        elements.capacitor(node, REFERENCE, value)
+        for name, branch in zip(names, conductances):
+            if branch:
+                elements.resistor(node, name, branch)
+        if ground:
+            elements.resistor(node, REFERENCE, ground)
+            leaks = True
+        total = conductances.sum() + ground
+        conductance -= np.diag(conductances) - np.outer(conductances, conductances) / total
+        capacitance -= np.outer(conductances, conductances) * value / total ** 2
+
+    # without a resistor to VNB the rows of Go sum to zero exactly
+    if not (model.grounded or leaks):
+        np.fill_diagonal(conductance, 0.0)
+        np.fill_diagonal(conductance, -conductance.sum(axis=1))
+
+    remainder_resistors(elements, conductance, names)
+    remainder_capacitors(elements, capacitance, names)
+    return elements.resistors, elements.capacitors, stars
+
+
+def check_mode(a, f_max, order):
+    a = check_a(a)
+    if (f_max is None) == (order is None):
+        raise ReductionError("give exactly one of f_max and order")
+    if f_max is not None and (isinstance(f_max, bool) or not isinstance(f_max, numbers.Real)
+                              or not math.isfinite(f_max) or f_max <= 0):
+        raise ReductionError(f"f_max must be a positive frequency in Hz, not {f_max!r}")
+    if order is not None and (isinstance(order, bool) or not isinstance(order, numbers.Integral)
+                              or order < 0):
+        raise ReductionError(f"order must be a count of modes, not {order!r}")
+    return a, (float(f_max) if f_max is not None else None), (int(order) if order is not None else None)
+
+
+def sizes(netlist):
+    counts = netlist.counts()
+    return {key: counts[key] for key in ("nodes", "resistors", "capacitors")}
+
+
+@dataclass
+class Reduction:
+    net: Net
+    port: Multiport = None
+    model: sarn.Model = None
+    resistors: list = field(default_factory=list)
+    capacitors: list = field(default_factory=list)
+    stars: int = 0
+
+    def size(self):
+        if self.model is None:
+            return self.net.size()
+        return {"nodes": len(self.net.boundary) + self.stars + self.net.reference,
+                "resistors": len(self.resistors), "capacitors": len(self.capacitors)}
+
+    def smaller(self):
+        before, after = self.net.size(), self.size()
+        return (self.model is not None and after["nodes"] <= before["nodes"]
+                and after["resistors"] + after["capacitors"] < before["resistors"] + before["capacitors"])
+
+
+def reduce_nets(netlist, a=5.0, f_max=None, order=None):
+    a, f_max, order = check_mode(a, f_max, order)
+    nets, coupling = partition(netlist)
+    reductions = {}
+    for net in nets.values():
+        reduction = Reduction(net)
+        reductions[net.name] = reduction
+        if net.boundary and net.internal:
+            reduction.port = multiport(net)
+            reduction.model = sarn.reduce(reduction.port, a, f_max=f_max, order=order)
+            reduction.resistors, reduction.capacitors, reduction.stars = synthesise(reduction.model)
+    return nets, coupling, reductions
+
+
+def assemble(netlist, reductions, names):
+    # unchanged elements keep their order
+    dropped = {id(element) for name in names
+               for element in reductions[name].net.resistors + reductions[name].net.capacitors}
+    resistors = [element for element in netlist.resistors if id(element) not in dropped]
+    capacitors = [element for element in netlist.capacitors if id(element) not in dropped]
+    for name in names:
+        resistors += reductions[name].resistors
+        capacitors += reductions[name].capacitors
+    labels = [element.name for element in resistors + capacitors]
+    if len(set(labels)) != len(labels):
+        raise ReductionError(f"{netlist.source}: a reduced element name clashes with an extracted one")
+    return Netlist(netlist.name, list(netlist.ports), list(netlist.devices), resistors, capacitors,
+                   netlist.zero_caps, netlist.source)
+
+
+def reduce_netlist(netlist, a=5.0, f_max=None, order=None):
+    start = time.perf_counter()
+    a, f_max, order = check_mode(a, f_max, order)
+    nets, coupling, reductions = reduce_nets(netlist, a, f_max, order)
+    names = [name for name, reduction in reductions.items() if reduction.smaller()]
+    reduced = assemble(netlist, reductions, names)
+
+    summary = {}
+    for name, reduction in reductions.items():
+        model = reduction.model
+        summary[name] = {
+            "boundary": len(reduction.net.boundary), "internal": len(reduction.net.internal),
+            "states": len(reduction.port.states) if model else 0,
+            "islands": len(reduction.port.islands) if model else 0,
+            "steps": model.steps if model else 0,
+            "spectrum": [float(rate) for rate in model.spectrum] if model else [],
+            "kept": model.kept if model else 0, "stars": reduction.stars,
+            "before": reduction.net.size(), "reduced": reduction.size(),
+            "after": reduction.size() if name in names else reduction.net.size(),
+            "unreduced": name not in names}
+
+    report = {"cell": netlist.name, "source": str(netlist.source), "a": a, "f_max": f_max,
+              "mode": "fmax" if f_max is not None else "order", "order": order,
+              "cell_order": max((entry["kept"] for entry in summary.values()), default=0),
+              "zero_caps": netlist.zero_caps, "coupling_capacitors": len(coupling),
+              "unreduced": [name for name, entry in summary.items()
+                            if entry["unreduced"] and entry["internal"]],
+              "totals": {"before": sizes(netlist), "after": sizes(reduced)},
+              "seconds": time.perf_counter() - start, "nets": summary}
+    return reduced, report
+
+
+def reduce_file(source, spice_path, json_path, a=5.0, f_max=None, order=None):
+    netlist = read(source)
+    reduced, report = reduce_netlist(netlist, a=a, f_max=f_max, order=order)
+    if order is None:
+        level = f"the f_max order {report['cell_order']} (f_max {f_max:.6g} Hz, a {a:g})"
+    else:
+        level = f"order {order}"
+    write(reduced, spice_path, f"edrom reduction of {source} at {level}")
+    Path(json_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(json_path).write_text(json.dumps(report, indent=1) + "\n")
+    return report

@@ -1,0 +1,222 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.linalg
+
+from edrom import netlist, network, sarn
+from edrom.network import REFERENCE, ReductionError
+
+CASES = Path(__file__).parent / "cases"
+NETS = [("ladder", "A"), ("ladder", "VNB"), ("cutset", "B"), ("cutset", "D"),
+        ("symmetric", "S"), ("cluster", "K"), ("pole", "P")]
+
+
+def parts(case, name):
+    nets, _ = network.partition(netlist.read(CASES / f"reduce_{case}.spice"))
+    return nets[name], network.multiport(nets[name])
+
+
+def blocks(port):
+    p = port.ports
+    return (port.G[:p, p:], port.G[p:, p:]), (port.C[:p, p:], port.C[p:, p:])
+
+
+def dense(port):
+    (Gpc, Gcc), (Cpc, Ccc) = blocks(port)
+    values, vectors = scipy.linalg.eigh(Gcc, Ccc)
+    residues = Gpc @ vectors - (Cpc @ vectors) * values
+    return values, vectors, residues
+
+
+def stamp(nodes, capacitors):
+    index = {node: number for number, node in enumerate(nodes)}
+    matrix = np.zeros((len(nodes), len(nodes)))
+    for capacitor in capacitors:
+        ends = [index.get(node) for node in (capacitor.a, capacitor.b)]
+        for end in ends:
+            if end is not None:
+                matrix[end, end] += capacitor.value
+        if None not in ends:
+            matrix[ends[0], ends[1]] -= capacitor.value
+            matrix[ends[1], ends[0]] -= capacitor.value
+    return matrix
+
+
+@pytest.mark.parametrize("case, name", NETS)
+def test_rates_and_residues_match_dense_eigh(case, name):
+    _, port = parts(case, name)
+    n = len(port.states)
+    model = sarn.reduce(port, 5.0, order=n)
+    values, _, residues = dense(port)
+
+    zero = values <= 1e-9 * values.max()
+    assert model.kept == n
+    assert np.count_nonzero(zero) == len(port.islands)
+    assert np.all(model.rates[zero] == 0)
+    assert np.allclose(model.rates[~zero], values[~zero], rtol=1e-9, atol=0)
+    for number in np.flatnonzero(~zero):
+        expected = np.outer(residues[:, number], residues[:, number])
+        found = np.outer(model.residues[:, number], model.residues[:, number])
+        assert np.abs(found - expected).max() <= 1e-8 * np.abs(expected).max()
+
+
+@pytest.mark.parametrize("case, name", [("ladder", "A"), ("symmetric", "S"), ("cutset", "D")])
+def test_shift_is_undone_with_the_right_sign(case, name):
+    _, port = parts(case, name)
+    (_, Gcc), (_, Ccc) = blocks(port)
+    k = sarn.shift(port)
+    assert k == pytest.approx(sarn.SHIFT * np.median(np.diag(Gcc) / np.diag(Ccc)))
+
+    # the whole space in n steps, so the Ritz values are exact before refinement
+    rates, _ = sarn.lanczos(port, len(port.states), k)
+    values, _, _ = dense(port)
+    nonzero = values > 1e-9 * values.max()
+    assert np.allclose(np.sort(rates)[nonzero], values[nonzero], rtol=1e-9, atol=0)
+    assert np.all(np.abs(np.sort(rates)[~nonzero]) <= 1e-9 * k)
+
+
+def test_refinement_fixes_clustered_ritz_pairs():
+    _, port = parts("cluster", "K")
+    (_, Gcc), (_, Ccc) = blocks(port)
+    k = sarn.shift(port)
+    values, _, _ = dense(port)
+
+    # 8 steps against 25 states leave the second Ritz pair far from any mode
+    rates, vectors = sarn.lanczos(port, 8, k)
+    vector = vectors[:, 1]
+    rate = vector @ Gcc @ vector / (vector @ Ccc @ vector)
+    error = scipy.linalg.solve_triangular(port.cholesky, Gcc @ vector - rate * (Ccc @ vector), lower=True)
+    assert np.linalg.norm(error) / np.sqrt(vector @ Ccc @ vector) / (rate + k) > 1e-2
+    assert abs(rates[1] / values[1] - 1) > 1e-3
+
+    model = sarn.reduce(port, 5.0, order=2)
+    assert model.steps == 8
+    assert np.allclose(model.rates, values[:2], rtol=1e-9, atol=0)
+
+
+def test_slowest_modes_found_inside_a_cluster():
+    _, port = parts("cluster", "K")
+    values, _, _ = dense(port)
+    for order in (3, 4, 6):
+        model = sarn.reduce(port, 5.0, order=order)
+        assert np.allclose(model.rates, values[:order], rtol=1e-9, atol=0)
+
+
+def test_refinement_that_cannot_converge_fails():
+    _, port = parts("cluster", "K")
+    with pytest.raises(ReductionError, match="net K: mode 2 did not converge in 1 refinement steps"):
+        sarn.reduce(port, 5.0, order=2, count=1)
+    assert sarn.reduce(port, 5.0, order=2).kept == 2
+
+
+def test_mode_found_twice_fails():
+    _, port = parts("cluster", "K")
+    n = len(port.states)
+    k = sarn.shift(port)
+    _, vectors = sarn.lanczos(port, n, k)
+    nearby = vectors[:, 0] + 1e-6 * np.random.default_rng(3).standard_normal(n) * np.abs(vectors[:, 0]).max()
+    with pytest.raises(ReductionError, match="net K: mode 2 converged onto a mode already found"):
+        sarn.refine(port, np.column_stack([vectors[:, 0], nearby]), k)
+
+
+def test_repeated_zero_modes_stay_orthonormal():
+    _, port = parts("cutset", "B")
+    (_, Gcc), (_, Ccc) = blocks(port)
+    rates, vectors, steps = sarn.spectrum(port, len(port.states))
+    assert steps == 5
+    assert list(rates[:2]) == [0.0, 0.0]
+    assert np.allclose(vectors.T @ Ccc @ vectors, np.eye(5), atol=1e-12)
+    assert np.abs(Gcc @ vectors[:, :2]).max() <= 1e-9 * np.abs(Gcc).max() * np.abs(vectors).max()
+
+
+def test_island_term_by_hand():
+    _, port = parts("cutset", "D")
+    conductance, capacitance, island = sarn.dc(port)
+    assert port.boundary == ["D", "D.t1"]
+
+    # D.n1 and D.n2 are one node at DC, held between 2 fF to D and 3 fF to VNB,
+    # so D sees 2 * 3 / (2 + 3) = 1.2 fF; D.t1 touches no island capacitor
+    assert np.allclose(island, [[1.2e-15, 0], [0, 0]], rtol=1e-12, atol=1e-30)
+
+    # with D's own 0.1 fF and D.t1's 0.05 fF, and 100 ohm between them
+    assert np.allclose(capacitance, [[1.3e-15, 0], [0, 0.05e-15]], rtol=1e-12, atol=1e-30)
+    assert np.allclose(conductance, [[0.01, -0.01], [-0.01, 0.01]], rtol=1e-12)
+
+
+@pytest.mark.parametrize("name", ["B", "D"])
+def test_island_term_from_the_zero_modes(name):
+    net, port = parts("cutset", name)
+    p, n = port.ports, len(port.states)
+    rates, vectors, _ = sarn.spectrum(port, n)
+    zero = vectors[:, rates == 0]
+    assert zero.shape[1] == len(port.islands)
+
+    # resistive solve over the connected nodes, then the zero modes remove the
+    # charge that the islands cannot hold at DC
+    floating = set(int(node) for group in port.islands for node in group)
+    connected = [node for node in range(n) if node not in floating]
+    transfer = np.zeros((p + n, p))
+    transfer[:p] = np.eye(p)
+    rows = [p + node for node in connected]
+    transfer[rows] = -np.linalg.solve(port.G[np.ix_(rows, rows)], port.G[rows, :p])
+    transfer[p:] -= zero @ (zero.T @ (port.C[p:] @ transfer))
+
+    nodes = port.boundary + port.states
+    island_nodes = {port.states[node] for node in floating}
+    touching = [capacitor for capacitor in net.capacitors
+                if island_nodes.intersection((capacitor.a, capacitor.b))]
+    expected = transfer.T @ stamp(nodes, touching) @ transfer
+
+    _, capacitance, island = sarn.dc(port)
+    assert np.abs(island - expected).max() <= 1e-12 * np.abs(expected).max()
+    assert np.allclose(capacitance, transfer.T @ port.C @ transfer, rtol=1e-12, atol=1e-30)
+
+
+@pytest.mark.parametrize("a", [5.0, 10.0])
+def test_f_max_keeps_a_mode_just_under_the_limit(a):
+    _, port = parts("pole", "P")
+
+    # 1 / (1 kohm * 1 fF)
+    rate = 1e12
+    edge = rate / (2 * np.pi * a)
+    kept = sarn.reduce(port, a, f_max=edge * (1 + 1e-9))
+    dropped = sarn.reduce(port, a, f_max=edge * (1 - 1e-9))
+    assert kept.kept == 1
+    assert kept.rates[0] == pytest.approx(rate, rel=1e-12)
+    assert dropped.kept == 0
+    assert dropped.spectrum[0] == pytest.approx(rate, rel=1e-12)
+
+
+def test_f_max_counts_every_mode_below_the_limit():
+    _, port = parts("cluster", "K")
+    values, _, _ = dense(port)
+
+    # limit between the 5th and 6th modes of the cluster
+    limit = 0.5 * (values[4] + values[5])
+    model = sarn.reduce(port, 5.0, f_max=limit / (2 * np.pi * 5.0))
+    assert model.kept == 5
+    assert np.allclose(model.rates, values[:5], rtol=1e-9, atol=0)
+
+
+def test_order_is_capped_at_the_state_count():
+    _, port = parts("pole", "P")
+    assert sarn.reduce(port, 5.0, order=3).kept == 1
+    nothing = sarn.reduce(port, 5.0, order=0)
+    assert nothing.kept == 0
+    assert len(nothing.spectrum) == 1
+    assert sarn.reduce(port, 5.0, f_max=1.0, order=1).kept == 1
+
+
+@pytest.mark.parametrize("case, name", NETS)
+def test_model_at_full_order_is_the_extracted_net(case, name):
+    net, port = parts(case, name)
+    model = sarn.reduce(port, 5.0, order=len(port.states))
+    G, C = network.net_matrices(net)
+    top = max(model.rates.max(), 1.0)
+    frequencies = np.logspace(6, np.log10(10 * top / (2 * np.pi)), 25)
+    expected = network.admittance(G, C, len(net.boundary), frequencies)
+    found = sarn.model_admittance(model, frequencies)
+    scale = np.abs(expected).max(axis=(1, 2))
+    assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-9 * scale)
+    assert REFERENCE not in model.boundary
