@@ -5,7 +5,6 @@ import time
 from pathlib import Path
 
 from . import config as configuration
-from .netlist import NetlistError
 
 
 class StageError(Exception):
@@ -50,11 +49,10 @@ def reduce(config, args):
         report = reduce_file(source, folder / f"{cell}.spice", folder / f"{cell}.json",
                              a=a, f_max=f_max, order=args.order)
         seconds = time.perf_counter() - start
-        before, after = report["total"]["before"], report["total"]["after"]
-        kept = [net for net, entry in report["nets"].items() if entry["unreduced"]]
-        print(f"{cell}: order {report['order']}, {before['nodes']}/{before['resistors']}/"
+        before, after = report["totals"]["before"], report["totals"]["after"]
+        print(f"{cell}: order {report['cell_order']}, {before['nodes']}/{before['resistors']}/"
               f"{before['capacitors']} -> {after['nodes']}/{after['resistors']}/{after['capacitors']} "
-              f"nodes/R/C, unreduced {' '.join(kept) or 'none'}, {seconds:.2f} s")
+              f"nodes/R/C, unreduced {' '.join(report['unreduced']) or 'none'}, {seconds:.2f} s")
 
 
 def characterise(config, args):
@@ -136,7 +134,10 @@ def main(argv=None):
     try:
         config = configuration.load(args.config)
         args.function(config, args)
-    except (configuration.ConfigError, NetlistError, StageError) as error:
+    except Exception as error:
+        # every stage raises its own error class, and anything else is a crash to show in full
+        if not type(error).__module__.startswith("edrom."):
+            raise
         print(f"edrom {args.stage}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,305 @@
+import dataclasses
+import json
+import os
+import re
+import shutil
+import string
+import subprocess
+import time
+from pathlib import Path
+
+from . import netlist
+
+TEMPLATE = Path(__file__).parent / "magic" / "extract.tcl"
+DONE = "edrom extraction script finished"
+NO_DEF = "Couldn't find def corresponding to box"
+UNIQUE = "Circuits match uniquely."
+COUNTS = {"Total Nets": "total", "Nets extracted": "extracted", "Nets output": "output"}
+COUNT_LINE = re.compile(r"^(Total Nets|Nets extracted|Nets output):\s*(.*)$")
+COUNT_VALUE = re.compile(r"^(\d+)(?:\s+\(\d+(?:\.\d*)?\))?$")
+
+
+class ExtractError(Exception):
+    pass
+
+
+class Template(string.Template):
+    delimiter = "@"
+
+
+def plain_name(node):
+    return node.removesuffix("#")
+
+
+def plain_nets(plain):
+    # magic drops the trailing # of generated names when it writes the rc netlist
+    nets = {}
+    for node in plain.nodes():
+        nets.setdefault(plain_name(node), []).append(node)
+    clash = [" and ".join(nodes) for nodes in nets.values() if len(nodes) > 1]
+    if clash:
+        raise ExtractError(f"{plain.source}: nets differ only by a trailing #: {', '.join(clash)}")
+    return sorted(nets)
+
+
+def pieces(rc):
+    parent = {node: node for node in rc.nodes()}
+
+    def root(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for resistor in rc.resistors:
+        parent[root(resistor.a)] = root(resistor.b)
+    groups = {}
+    for node in parent:
+        groups.setdefault(root(node), []).append(node)
+    return list(groups.values())
+
+
+def read_magic_log(path, cell, mag_dir):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path}: no Magic log")
+    counts = {}
+    loaded = finished = False
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        line = raw.strip()
+        where = f"{path}:{number}"
+        if line.startswith(("Error parsing", "Cannot open file")) or "couldn't be read" in line:
+            raise ExtractError(f"{where}: {line}")
+        if NO_DEF in line:
+            raise ExtractError(f"{where}: extresist found no selected cell ({line}), "
+                               "so the netlist would hold capacitors and no resistors")
+        if line == f"Cell {cell} read from path {mag_dir}":
+            loaded = True
+        if line == DONE:
+            finished = True
+        match = COUNT_LINE.match(line)
+        if match:
+            count = COUNT_VALUE.match(match.group(2))
+            if not count:
+                raise ExtractError(f"{where}: unreadable extresist count: {line}")
+            key = COUNTS[match.group(1)]
+            if key in counts:
+                raise ExtractError(f"{where}: second {match.group(1)} line")
+            counts[key] = int(count.group(1))
+    if not loaded:
+        raise ExtractError(f"{path}: Magic did not read {cell} from {mag_dir}")
+    if not finished:
+        raise ExtractError(f"{path}: Magic stopped before the end of the extraction script")
+    missing = [label for label, key in COUNTS.items() if key not in counts]
+    if missing:
+        raise ExtractError(f"{path}: extresist printed no {', '.join(missing)} count")
+    return counts
+
+
+def check_net_count(counts, nets, source):
+    wrong = [f"{label} {counts[key]}" for label, key in COUNTS.items() if counts[key] != nets]
+    if wrong:
+        raise ExtractError(f"{source}: extresist reports {', '.join(wrong)}, "
+                           f"but the plain netlist has {nets} nets")
+
+
+def check_lvs(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path}: no Netgen log")
+    lines = path.read_text(errors="replace").splitlines()
+    starts = [index for index, line in enumerate(lines) if line.startswith("Final result:")]
+    if not starts:
+        raise ExtractError(f"{path}: Netgen wrote no final result")
+    start = starts[-1]
+    block = [lines[start].removeprefix("Final result:")] + lines[start + 1:]
+    block = [line.strip() for line in block if line.strip() not in ("", ".")]
+    if block != [UNIQUE]:
+        result = " / ".join(block) or "empty"
+        raise ExtractError(f"{path}:{start + 1}: Netgen result is not a unique match: {result}")
+    return UNIQUE
+
+
+def check_resistors(rc):
+    names = netlist.net_of(rc)
+    nets = {net: {"nodes": 0, "terminals": 0, "pieces": 0, "resistors": 0, "capacitors": 0}
+            for net in set(names.values())}
+    for node, net in names.items():
+        nets[net]["nodes"] += 1
+    for device in rc.devices:
+        for node in device.nodes:
+            nets[names[node]]["terminals"] += 1
+    for port in rc.ports:
+        nets[names[port]]["terminals"] += 1
+    for group in pieces(rc):
+        nets[names[group[0]]]["pieces"] += 1
+    for resistor in rc.resistors:
+        nets[names[resistor.a]]["resistors"] += 1
+    # a coupling capacitor counts in both of its nets
+    for capacitor in rc.capacitors:
+        for net in {names[capacitor.a], names[capacitor.b]}:
+            nets[net]["capacitors"] += 1
+
+    # without extresist every net is written as a single node, so the
+    # terminals a net joins count as nodes too
+    for net, stats in sorted(nets.items()):
+        if stats["resistors"] == 0 and max(stats["nodes"], stats["terminals"]) > 1:
+            raise ExtractError(f"{rc.source}: net {net} has {stats['nodes']} nodes and "
+                               f"{stats['terminals']} terminals but no resistors")
+        if stats["pieces"] > 1:
+            raise ExtractError(f"{rc.source}: net {net} falls into {stats['pieces']} pieces "
+                               "that no resistor joins")
+    return {net: {key: nets[net][key] for key in ("nodes", "resistors", "capacitors")}
+            for net in sorted(nets)}
+
+
+def by_name(extracted):
+    devices = {}
+    for device in extracted.devices:
+        if device.name in devices:
+            raise ExtractError(f"{extracted.source}: device {device.name} appears twice")
+        devices[device.name] = device
+    return devices
+
+
+def sizes(device):
+    params = {}
+    for word in device.params.split():
+        key, _, text = word.partition("=")
+        try:
+            params[key.lower()] = netlist.value(text)
+        except ValueError:
+            params[key.lower()] = text
+    return params
+
+
+def check_connectivity(rc, plain):
+    names = {node: plain_name(net) for node, net in netlist.net_of(rc).items()}
+    merged = set(names.values())
+    expected = set(plain_nets(plain))
+    problems = [f"net {net} is not in the plain netlist" for net in sorted(merged - expected)]
+    problems += [f"net {net} is missing" for net in sorted(expected - merged)]
+
+    devices, reference = by_name(rc), by_name(plain)
+    problems += [f"device {name} is missing" for name in reference if name not in devices]
+    problems += [f"device {name} is not in the plain netlist" for name in devices if name not in reference]
+    for name, device in devices.items():
+        if name not in reference:
+            continue
+        other = reference[name]
+        if device.model != other.model:
+            problems.append(f"device {name} is {device.model}, not {other.model}")
+        if sizes(device) != sizes(other):
+            problems.append(f"device {name} has {device.params}, not {other.params}")
+        terminals = [names[node] for node in device.nodes]
+        wanted = [plain_name(node) for node in other.nodes]
+        if terminals != wanted:
+            problems.append(f"device {name} connects {' '.join(terminals)}, not {' '.join(wanted)}")
+
+    if problems:
+        shown = "; ".join(problems[:10])
+        more = f" and {len(problems) - 10} more" if len(problems) > 10 else ""
+        raise ExtractError(f"{rc.source} differs from {plain.source}: {shown}{more}")
+
+
+def match_kit(extracted, kit):
+    if sorted(extracted.ports) != sorted(kit.ports):
+        raise ExtractError(f"{extracted.source}: ports {' '.join(extracted.ports)} differ from "
+                           f"{' '.join(kit.ports)} in {kit.source}")
+    foreign = sorted({device.model for device in extracted.devices}
+                     - {device.model for device in kit.devices})
+    if foreign:
+        raise ExtractError(f"{extracted.source}: models {', '.join(foreign)} are not used by "
+                           f"{kit.name} in {kit.source}")
+    return dataclasses.replace(extracted, ports=list(kit.ports))
+
+
+def check_extraction(cell, mag_dir, rc_path, plain_path, kit_spice, magic_log, lvs_log):
+    counts = read_magic_log(magic_log, cell, mag_dir)
+    lvs = check_lvs(lvs_log)
+
+    # the cell's net count is taken from the plain netlist, because it is
+    # written from the same .ext files that extresist reads and netgen has
+    # just matched it uniquely against the kit netlist
+    plain = netlist.read(plain_path, cell)
+    nets = plain_nets(plain)
+    check_net_count(counts, len(nets), magic_log)
+
+    rc = netlist.read(rc_path, cell)
+    per_net = check_resistors(rc)
+    check_connectivity(rc, plain)
+
+    kit = netlist.read(kit_spice, cell)
+    rc, plain = match_kit(rc, kit), match_kit(plain, kit)
+
+    summary = {"cell": cell, "nets": len(nets), **rc.counts(), "zero_caps": rc.zero_caps,
+               "extresist": counts, "lvs": lvs, "per_net": per_net}
+    return rc, plain, summary
+
+
+def run_tool(args, folder, log, env):
+    with open(log, "w") as out:
+        result = subprocess.run(args, cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise ExtractError(f"{Path(args[0]).name} exited with {result.returncode}, see {log}")
+
+
+def extract_cell(config, cell, build_dir):
+    kit = config.kit
+    build_dir = Path(build_dir)
+    mag = kit.mag(cell)
+    if not mag.is_file():
+        raise ExtractError(f"{mag}: no layout of {cell} in the kit")
+    for path in (kit.magicrc, kit.netgen_setup, kit.spice):
+        if not path.is_file():
+            raise ExtractError(f"{path}: kit file missing")
+    tools = {name: shutil.which(name) for name in ("magic", "netgen")}
+    for name, found in tools.items():
+        if not found:
+            raise ExtractError(f"{name} is not on PATH")
+
+    # fresh run folder, and no outputs left from an earlier run
+    folder = build_dir / "run" / "extract" / cell
+    extracted = build_dir / "extracted"
+    outputs = {kind: extracted / f"{cell}{kind}" for kind in (".spice", ".plain.spice", ".lvs.log", ".json")}
+    for path in outputs.values():
+        path.unlink(missing_ok=True)
+    if folder.exists():
+        shutil.rmtree(folder)
+    (folder / "ext").mkdir(parents=True)
+    extracted.mkdir(parents=True, exist_ok=True)
+
+    # the kit magicrc finds its tech files through PDK_ROOT and its views through MAGTYPE
+    env = dict(os.environ, PDK_ROOT=str(kit.root.parent), MAGTYPE="mag")
+
+    # magic
+    script = folder / "extract.tcl"
+    script.write_text(Template(TEMPLATE.read_text()).substitute(cell=cell, mag_dir=mag.parent, done=DONE))
+    magic_log = folder / "magic.log"
+    start = time.perf_counter()
+    run_tool([tools["magic"], "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name],
+             folder, magic_log, env)
+    extract_seconds = time.perf_counter() - start
+    read_magic_log(magic_log, cell, mag.parent)
+
+    # netgen on the plain netlist
+    start = time.perf_counter()
+    run_tool([tools["netgen"], "-batch", "lvs", f"{cell}.plain.spice {cell}", f"{kit.spice} {cell}",
+              str(kit.netgen_setup), "lvs.log"], folder, folder / "netgen.log", env)
+    lvs_seconds = time.perf_counter() - start
+    if not (folder / "lvs.log").is_file():
+        raise ExtractError(f"{folder / 'lvs.log'}: Netgen wrote no log, see {folder / 'netgen.log'}")
+    shutil.copyfile(folder / "lvs.log", outputs[".lvs.log"])
+
+    # checks, then the netlists in kit port order
+    rc, plain, summary = check_extraction(cell, mag.parent, folder / f"{cell}.spice",
+                                          folder / f"{cell}.plain.spice", kit.spice, magic_log,
+                                          outputs[".lvs.log"])
+    summary["extract_seconds"] = round(extract_seconds, 3)
+    summary["lvs_seconds"] = round(lvs_seconds, 3)
+
+    netlist.write(rc, outputs[".spice"], f"{cell} extracted by Magic with coupling capacitance")
+    netlist.write(plain, outputs[".plain.spice"], f"{cell} plain LVS netlist from Magic")
+    outputs[".json"].write_text(json.dumps(summary, indent=1) + "\n")
+    return summary

@@ -1,0 +1,338 @@
+import dataclasses
+import json
+from pathlib import Path
+
+import pytest
+
+from edrom import config, extract, netlist
+from edrom.extract import ExtractError
+from edrom.netlist import NetlistError
+
+CASES = Path(__file__).parent / "cases"
+CELL = "buf"
+MAG = "kit/mag"
+BUF_8 = "sky130_fd_sc_hd__buf_8"
+
+
+def case(name):
+    return CASES / f"extract_buf_{name}"
+
+
+def read(name):
+    return netlist.read(case(name), CELL)
+
+
+def variant(tmp_path, name, old, new):
+    text = case(name).read_text()
+    assert text.count(old) == 1, f"{old!r} is not once in {name}"
+    path = tmp_path / case(name).name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def write(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+# template
+
+def test_template_order():
+    text = extract.Template(extract.TEMPLATE.read_text()).substitute(cell=CELL, mag_dir=MAG, done=extract.DONE)
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    assert "@" not in text
+    order = ["path search \"kit/mag .\"", "load buf", "select top cell", "extract do coupling", "extract all",
+             "ext2sim labels on", "extresist tolerance 10", "extresist all", "ext2spice cthresh 0",
+             "ext2spice extresist on", "ext2spice -p ext -o buf.spice", "ext2spice extresist off",
+             "ext2spice -p ext -o buf.plain.spice", f"puts stdout \"{extract.DONE}\"", "quit -noprompt"]
+    assert [lines.index(line) for line in order] == sorted(lines.index(line) for line in order)
+
+
+# magic log
+
+def test_magic_log_passes():
+    counts = extract.read_magic_log(case("magic.txt"), CELL, MAG)
+    assert counts == {"total": 7, "extracted": 7, "output": 7}
+    extract.check_net_count(counts, 7, case("magic.txt"))
+
+
+def test_magic_log_one_net_short():
+    counts = extract.read_magic_log(case("magic_short.txt"), CELL, MAG)
+    with pytest.raises(ExtractError, match=r"extract_buf_magic_short.txt: .*Nets extracted 6.* 7 nets"):
+        extract.check_net_count(counts, 7, case("magic_short.txt"))
+
+
+@pytest.mark.parametrize("label", ["Total Nets", "Nets extracted", "Nets output"])
+@pytest.mark.parametrize("count", [6, 8])
+def test_magic_log_count_off_by_one(tmp_path, label, count):
+    old = f"{label}: 7" + ("" if label == "Total Nets" else " (1.000000)")
+    path = variant(tmp_path, "magic.txt", old, f"{label}: {count}")
+    counts = extract.read_magic_log(path, CELL, MAG)
+    with pytest.raises(ExtractError, match=f"{label} {count}"):
+        extract.check_net_count(counts, 7, path)
+
+
+def test_magic_log_without_selection():
+    with pytest.raises(ExtractError, match=r"extract_buf_magic_nodef.txt:11: .*Couldn't find def"):
+        extract.read_magic_log(case("magic_nodef.txt"), CELL, MAG)
+
+
+def test_magic_log_garbled_count(tmp_path):
+    path = variant(tmp_path, "magic.txt", "Nets extracted: 7 (1.000000)", "Nets extracted: seven")
+    with pytest.raises(ExtractError, match=r"extract_buf_magic.txt:19: unreadable extresist count"):
+        extract.read_magic_log(path, CELL, MAG)
+
+
+def test_magic_log_count_missing(tmp_path):
+    path = variant(tmp_path, "magic.txt", "Nets output: 7 (1.000000)\n", "")
+    with pytest.raises(ExtractError, match="no Nets output count"):
+        extract.read_magic_log(path, CELL, MAG)
+
+
+def test_magic_log_stopped_early(tmp_path):
+    path = variant(tmp_path, "magic.txt", extract.DONE, "")
+    with pytest.raises(ExtractError, match="stopped before the end"):
+        extract.read_magic_log(path, CELL, MAG)
+
+
+def test_magic_log_script_error(tmp_path):
+    path = variant(tmp_path, "magic.txt", "exttosim finished.",
+                   'Error parsing "extract.tcl": invalid command name "extresist"')
+    with pytest.raises(ExtractError, match=r"extract_buf_magic.txt:10: Error parsing"):
+        extract.read_magic_log(path, CELL, MAG)
+
+
+def test_magic_log_other_layout(tmp_path):
+    with pytest.raises(ExtractError, match="did not read buf from elsewhere/mag"):
+        extract.read_magic_log(case("magic.txt"), CELL, "elsewhere/mag")
+
+
+def test_magic_log_missing(tmp_path):
+    with pytest.raises(ExtractError, match="none.log: no Magic log"):
+        extract.read_magic_log(tmp_path / "none.log", CELL, MAG)
+
+
+# netgen
+
+def test_lvs_unique():
+    assert extract.check_lvs(case("lvs.txt")) == extract.UNIQUE
+
+
+def test_lvs_mismatch():
+    with pytest.raises(ExtractError, match=r"extract_buf_lvs_mismatch.txt:12: .*Netlists do not match"):
+        extract.check_lvs(case("lvs_mismatch.txt"))
+
+
+@pytest.mark.parametrize("result", ["Circuits match uniquely.\nProperty errors were found.",
+                                    "Circuits match uniquely with port errors.",
+                                    "Circuits match with 2 symmetries.",
+                                    "Top level cell failed pin matching.\nCircuits match uniquely.",
+                                    ""])
+def test_lvs_not_unique(tmp_path, result):
+    path = variant(tmp_path, "lvs.txt", "Final result: Circuits match uniquely.", f"Final result: {result}")
+    with pytest.raises(ExtractError, match="not a unique match"):
+        extract.check_lvs(path)
+
+
+def test_lvs_without_result(tmp_path):
+    path = variant(tmp_path, "lvs.txt", "Final result: Circuits match uniquely.\n.\n", "")
+    with pytest.raises(ExtractError, match="no final result"):
+        extract.check_lvs(path)
+
+
+def test_lvs_missing(tmp_path):
+    with pytest.raises(ExtractError, match="none.log: no Netgen log"):
+        extract.check_lvs(tmp_path / "none.log")
+
+
+# resistors
+
+def test_resistors_pass():
+    nets = extract.check_resistors(read("rc.spice"))
+    assert nets["a_27_47"] == {"nodes": 5, "resistors": 4, "capacitors": 2}
+    assert nets["A"] == {"nodes": 4, "resistors": 3, "capacitors": 2}
+    assert nets["VNB"] == {"nodes": 3, "resistors": 2, "capacitors": 3}
+    assert len(nets) == 7
+
+
+def test_extraction_without_resistors():
+    with pytest.raises(ExtractError, match=r"extract_buf_nores.spice: net A has 1 nodes and 3 terminals but no resistors"):
+        extract.check_resistors(read("nores.spice"))
+
+
+def test_net_left_open():
+    with pytest.raises(ExtractError, match=r"extract_buf_open.spice: net a_27_47 falls into 2 pieces"):
+        extract.check_resistors(read("open.spice"))
+
+
+TINY = """* one internal net n1 without resistors
+.subckt tiny A B
+X0 A.t0 B.t0 n1 B.t1 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R0 A A.t0 10
+R1 B B.t0 10
+R2 B B.t1 10
+{more}.ends
+"""
+
+
+def test_one_terminal_needs_no_resistor(tmp_path):
+    tiny = netlist.read(write(tmp_path, "tiny.spice", TINY.format(more="")))
+    assert extract.check_resistors(tiny)["n1"] == {"nodes": 1, "resistors": 0, "capacitors": 0}
+
+
+def test_two_terminals_need_resistors(tmp_path):
+    more = "X1 n1 B.t2 A.t1 B.t3 sky130_fd_pr__nfet_01v8 w=1 l=0.15\nR3 B B.t2 10\nR4 A A.t1 10\nR5 B B.t3 10\n"
+    tiny = netlist.read(write(tmp_path, "tiny.spice", TINY.format(more=more)))
+    with pytest.raises(ExtractError, match="net n1 has 1 nodes and 2 terminals but no resistors"):
+        extract.check_resistors(tiny)
+
+
+# connectivity against the plain netlist
+
+def test_connectivity_pass():
+    extract.check_connectivity(read("rc.spice"), read("plain.spice"))
+
+
+def test_connectivity_swapped():
+    with pytest.raises(ExtractError, match=r"extract_buf_swapped.spice differs from .*extract_buf_plain.spice: "
+                                           r"device X2 connects X A VGND VNB, not X a_27_47 VGND VNB"):
+        extract.check_connectivity(read("swapped.spice"), read("plain.spice"))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("VPB.t0 sky130_fd_pr__pfet_01v8_hvt", "VPB.t0 sky130_fd_pr__pfet_01v8", "device X1 is sky130_fd_pr__pfet_01v8,"),
+    ("ps=1.82 w=0.65 l=0.15\nX1", "ps=1.82 w=0.66 l=0.15\nX1", "device X0 has .*w=0.66"),
+    ("sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15\nX1",
+     "sky130_fd_pr__nfet_01v8 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15\nX1", "device X0 has pd=1.82"),
+    ("X3 VPWR.t1", "X4 VPWR.t1", "device X3 is missing; device X4 is not in the plain netlist"),
+    ("C5 VGND VPWR 0.1f", "C5 VGND VPWR 0.1f\nC7 n9 VNB 0.1f", "net n9 is not in the plain netlist"),
+])
+def test_connectivity_differs(tmp_path, old, new, message):
+    rc = netlist.read(variant(tmp_path, "rc.spice", old, new), CELL)
+    with pytest.raises(ExtractError, match=message):
+        extract.check_connectivity(rc, read("plain.spice"))
+
+
+def test_connectivity_net_missing(tmp_path):
+    plain = netlist.read(variant(tmp_path, "plain.spice", ".ends", "X4 n9 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n.ends"), CELL)
+    with pytest.raises(ExtractError, match="net n9 is missing; device X4 is missing"):
+        extract.check_connectivity(read("rc.spice"), plain)
+
+
+def test_connectivity_short(tmp_path):
+    rc = netlist.read(variant(tmp_path, "rc.spice", "R16 VPB VPB.t1 260", "R16 VPB VPB.t1 260\nR17 X.t0 VGND.t1 5"), CELL)
+    with pytest.raises(NetlistError, match="resistors join the nets VGND, X"):
+        extract.check_connectivity(rc, read("plain.spice"))
+
+
+def test_garbled_element_line():
+    with pytest.raises(NetlistError, match=r"extract_buf_garbled.spice:16: .*R8 VGND VGND.t1"):
+        read("garbled.spice")
+
+
+# kit port order and models
+
+def test_kit_port_order():
+    kit = read("kit.spice")
+    rc = extract.match_kit(read("rc.spice"), kit)
+    assert rc.ports == ["A", "VPWR", "VGND", "X", "VNB", "VPB"]
+    assert [device.name for device in rc.devices] == ["X0", "X1", "X2", "X3"]
+
+
+@pytest.mark.parametrize("ports", ["A VPWR VGND Z VNB VPB", "A VPWR VGND X VNB", "A VPWR VGND X VNB VPB VSUBS"])
+def test_kit_ports_differ(tmp_path, ports):
+    kit = netlist.read(variant(tmp_path, "kit.spice", ".subckt buf A VPWR VGND X VNB VPB", f".subckt buf {ports}"), CELL)
+    with pytest.raises(ExtractError, match=r"extract_buf_rc.spice: ports .* differ from .* in .*extract_buf_kit.spice"):
+        extract.match_kit(read("rc.spice"), kit)
+
+
+def test_model_not_in_kit(tmp_path):
+    text = case("kit.spice").read_text().replace("pfet_01v8_hvt", "pfet_01v8")
+    kit = netlist.read(write(tmp_path, "kit.spice", text), CELL)
+    with pytest.raises(ExtractError, match="models sky130_fd_pr__pfet_01v8_hvt are not used by buf"):
+        extract.match_kit(read("rc.spice"), kit)
+
+
+# all checks on the cases
+
+def check_cases(**paths):
+    files = {"rc_path": case("rc.spice"), "plain_path": case("plain.spice"), "kit_spice": case("kit.spice"),
+             "magic_log": case("magic.txt"), "lvs_log": case("lvs.txt"), **paths}
+    return extract.check_extraction(CELL, MAG, **files)
+
+
+def test_check_extraction_pass(tmp_path):
+    rc, plain, summary = check_cases()
+    assert rc.ports == plain.ports == ["A", "VPWR", "VGND", "X", "VNB", "VPB"]
+    assert {key: summary[key] for key in ("nets", "nodes", "devices", "resistors", "capacitors", "zero_caps")} == \
+        {"nets": 7, "nodes": 24, "devices": 4, "resistors": 17, "capacitors": 6, "zero_caps": 1}
+    netlist.write(rc, tmp_path / "buf.spice", "buf")
+    written = netlist.read(tmp_path / "buf.spice")
+    assert written.zero_caps == 0 and len(written.capacitors) == 6
+    assert [device.model for device in written.devices] == [device.model for device in rc.devices]
+
+
+@pytest.mark.parametrize("paths, error, message", [
+    ({"rc_path": case("nores.spice")}, ExtractError, "no resistors"),
+    ({"rc_path": case("swapped.spice")}, ExtractError, "device X2 connects"),
+    ({"rc_path": case("garbled.spice")}, NetlistError, "extract_buf_garbled.spice:16"),
+    ({"magic_log": case("magic_short.txt")}, ExtractError, "Nets extracted 6"),
+    ({"lvs_log": case("lvs_mismatch.txt")}, ExtractError, "not a unique match"),
+])
+def test_check_extraction_fails(paths, error, message):
+    with pytest.raises(error, match=message):
+        check_cases(**paths)
+
+
+# extraction with magic and netgen
+
+@pytest.fixture(scope="module")
+def kit_config():
+    return config.load()
+
+
+def test_missing_mag(kit_config, tmp_path):
+    with pytest.raises(ExtractError, match=r"sky130_fd_sc_hd__nocell_1.mag: no layout"):
+        extract.extract_cell(kit_config, "sky130_fd_sc_hd__nocell_1", tmp_path)
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_kit(kit_config, tmp_path):
+    nokit = dataclasses.replace(kit_config, kit=config.Kit("nokit", "sky130_fd_sc_hd", tmp_path / "nokit"))
+    with pytest.raises(ExtractError, match=r"nokit/libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__buf_8.mag: no layout"):
+        extract.extract_cell(nokit, BUF_8, tmp_path)
+
+
+def test_missing_tool(kit_config, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ExtractError, match="magic is not on PATH"):
+        extract.extract_cell(kit_config, BUF_8, tmp_path)
+
+
+def test_extract_buf_8(kit_config, tmp_path):
+    summary = extract.extract_cell(kit_config, BUF_8, tmp_path)
+    folder = tmp_path / "extracted"
+    assert json.loads((folder / f"{BUF_8}.json").read_text()) == summary
+    assert summary["extresist"] == {"total": 7, "extracted": 7, "output": 7}
+    assert summary["lvs"] == extract.UNIQUE
+    assert {key: summary[key] for key in ("nets", "devices", "resistors", "capacitors", "zero_caps")} == \
+        {"nets": 7, "devices": 22, "resistors": 216, "capacitors": 192, "zero_caps": 0}
+    assert all(stats["resistors"] > 0 for stats in summary["per_net"].values())
+
+    kit = netlist.read(kit_config.kit.spice, BUF_8)
+    rc = netlist.read(folder / f"{BUF_8}.spice")
+    plain = netlist.read(folder / f"{BUF_8}.plain.spice")
+    assert rc.ports == plain.ports == kit.ports
+    assert {device.model for device in rc.devices} == {device.model for device in kit.devices}
+    assert not plain.resistors and not plain.capacitors
+    assert (folder / f"{BUF_8}.lvs.log").is_file()
+
+
+def test_extract_without_selection(kit_config, tmp_path, monkeypatch):
+    template = tmp_path / "extract.tcl"
+    template.write_text(extract.TEMPLATE.read_text().replace("select top cell\n", ""))
+    monkeypatch.setattr(extract, "TEMPLATE", template)
+    with pytest.raises(ExtractError, match="Couldn't find def corresponding to box"):
+        extract.extract_cell(kit_config, BUF_8, tmp_path)
+    assert not (tmp_path / "extracted" / f"{BUF_8}.spice").exists()
