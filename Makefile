@@ -4,7 +4,7 @@ EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all sample check test signoff pending clean
+.PHONY: all sample cells liberty check test signoff pending clean
 
 all: sample
 
@@ -20,6 +20,15 @@ sample: $(VENV)/installed
 	$(EDROM) characterise --corner $(CORNER) --workers $(WORKERS)
 	$(EDROM) write --corner $(CORNER)
 
+cells: $(VENV)/installed
+	$(EDROM) extract --cells all
+	$(EDROM) reduce --cells all --corner $(CORNER)
+
+liberty: sample
+	{ printf '/* edrom sample library, written by make liberty at commit %s on %s */\n' \
+	    "$$(git rev-parse --short HEAD)" "$$(date -u +%F)"; \
+	  cat build/lib/$(CORNER)/edrom_$(CORNER).lib; } > liberty/edrom_$(CORNER).lib
+
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
 
@@ -29,7 +38,7 @@ signoff:
 pending: $(VENV)/installed
 	$(EDROM) pending
 
-check: test sample signoff pending
+check: test cells sample signoff pending
 
 clean:
 	rm -rf build

@@ -1,0 +1,434 @@
+import bisect
+import csv
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from edrom import arcs as arcs_module
+from edrom import kitlib, liberty, netlist, sim
+from edrom.arcs import bound
+
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+MISS = 0.5
+ADDED_PER_AXIS = 3
+POWER = ("primary_power", "nwell")
+GROUND = ("primary_ground", "pwell")
+
+
+class CharError(Exception):
+    pass
+
+
+def axis_interval(index, x):
+    """Lower index of the interval used for x, as OpenSTA picks it (end intervals
+    are used beyond the ends)."""
+    if len(index) < 2:
+        raise CharError("an axis needs at least two index values")
+    return min(max(bisect.bisect_right(index, x) - 1, 0), len(index) - 2)
+
+
+def interpolate(index_1, index_2, values, x, y):
+    """Bilinear interpolation on the raw index values, as OpenSTA does it. Points
+    outside the grid are extrapolated linearly from the end interval, as OpenSTA does."""
+    i = axis_interval(index_1, x)
+    j = axis_interval(index_2, y)
+    dx = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
+    dy = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
+    return ((1 - dx) * (1 - dy) * values[i][j] + dx * (1 - dy) * values[i + 1][j]
+            + (1 - dx) * dy * values[i][j + 1] + dx * dy * values[i + 1][j + 1])
+
+
+def log_mid(low, high):
+    return rounded(math.sqrt(low * high))
+
+
+def linear_mid(low, high):
+    return rounded((low + high) / 2)
+
+
+def rounded(value):
+    return float(f"{value:.7g}")
+
+
+@dataclass
+class Plan:
+    """Grid and check points of one arc.
+
+    An interval of one axis is checked at its log midpoint on every grid line of the
+    other axis, so a check row that misses is the very row that is added. The linear
+    midpoint of every grid cell is simulated too and only reported."""
+
+    arc: object
+    index_1: list
+    index_2: list
+    states: list
+    kept: list = field(default_factory=list)
+    added_1: list = field(default_factory=list)
+    added_2: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
+    values: dict = field(default_factory=dict)
+    roles: dict = field(default_factory=dict)
+
+    def screen_points(self):
+        corners = [(self.index_1[i], self.index_2[j]) for i in (0, -1) for j in (0, -1)]
+        centre = (self.index_1[len(self.index_1) // 2], self.index_2[len(self.index_2) // 2])
+        return list(dict.fromkeys(corners + [centre]))
+
+    def grid_points(self):
+        return [(x, y) for x in self.index_1 for y in self.index_2]
+
+    def slew_checks(self):
+        return {a: [(log_mid(self.index_1[a], self.index_1[a + 1]), y) for y in self.index_2]
+                for a in range(len(self.index_1) - 1)}
+
+    def load_checks(self):
+        return {b: [(x, log_mid(self.index_2[b], self.index_2[b + 1])) for x in self.index_1]
+                for b in range(len(self.index_2) - 1)}
+
+    def centres(self):
+        return {(a, b): (linear_mid(self.index_1[a], self.index_1[a + 1]),
+                         linear_mid(self.index_2[b], self.index_2[b + 1]))
+                for a in range(len(self.index_1) - 1) for b in range(len(self.index_2) - 1)}
+
+    def first_points(self):
+        for point in self.grid_points():
+            self.roles.setdefault(point, "grid")
+        for role, lines in (("slew_check", self.slew_checks()), ("load_check", self.load_checks())):
+            for line in lines.values():
+                for point in line:
+                    self.roles.setdefault(point, role)
+        for point in self.centres().values():
+            self.roles.setdefault(point, "centre")
+        return list(self.roles)
+
+
+def transient_bound(grids, inputs):
+    """Upper bound on the transients of one cell, before any run: screen, grid,
+    checks and the corner points of added rows and columns, for every state,
+    and the pin capacitance runs."""
+    total = 0
+    for states, n1, n2 in grids:
+        points = n1 * n2 + (n1 - 1) * n2 + n1 * (n2 - 1) + (n1 - 1) * (n2 - 1)
+        points += min(ADDED_PER_AXIS, n1 - 1) * min(ADDED_PER_AXIS, n2 - 1)
+        screen = min(5, n1 * n2) if states > 1 else 0
+        total += 2 * states * (points + screen)
+    return total + 2 * inputs
+
+
+def table_of(plan, quantity):
+    x_axis = sorted(set(plan.index_1) | set(plan.added_1))
+    y_axis = sorted(set(plan.index_2) | set(plan.added_2))
+    try:
+        values = [[plan.values[(x, y)][quantity] for y in y_axis] for x in x_axis]
+    except KeyError as missing:
+        raise CharError(f"{plan.arc.name}: no simulated value at {missing}") from None
+    return x_axis, y_axis, values
+
+
+def error_ratio(plan, point):
+    """Worst |table - simulated| / bound over the four tables at one point."""
+    worst = (0.0, None, 0.0)
+    for quantity in QUANTITIES:
+        x_axis, y_axis, values = table_of(plan, quantity)
+        simulated = plan.values[point][quantity]
+        error = interpolate(x_axis, y_axis, values, *point) - simulated
+        ratio = abs(error) / bound(simulated)
+        if ratio > worst[0] or worst[1] is None:
+            worst = (ratio, quantity, error)
+    return worst
+
+
+def worst_of(plan, points):
+    return max((error_ratio(plan, point) + (point,) for point in points), key=lambda item: item[0])
+
+
+def choose(misses, room):
+    """Intervals to refine: the worst misses first, at most room of them."""
+    order = sorted(misses.items(), key=lambda item: -item[1][0])
+    return [interval for interval, _ in order[:room]]
+
+
+def refine(plan):
+    """Pick the check rows and columns that miss by more than half the bound.
+
+    Their points were simulated with the check, so adding them needs only the
+    points where an added row meets an added column."""
+    rows = {a: worst_of(plan, line) for a, line in plan.slew_checks().items()}
+    columns = {b: worst_of(plan, line) for b, line in plan.load_checks().items()}
+    row_misses = {a: item for a, item in rows.items() if item[0] > MISS}
+    column_misses = {b: item for b, item in columns.items() if item[0] > MISS}
+    slew_rows = plan.slew_checks()
+    load_columns = plan.load_checks()
+    plan.added_1 = sorted(slew_rows[a][0][0] for a in choose(row_misses, ADDED_PER_AXIS))
+    plan.added_2 = sorted(load_columns[b][0][1] for b in choose(column_misses, ADDED_PER_AXIS))
+    return [(x, y) for x in plan.added_1 for y in plan.added_2]
+
+
+def final_misses(plan):
+    """Checks that still miss by more than half the bound once the points are added."""
+    found = []
+    for axis, lines, index in (("index_1", plan.slew_checks(), plan.index_1),
+                               ("index_2", plan.load_checks(), plan.index_2)):
+        for interval, line in lines.items():
+            ratio, quantity, error, point = worst_of(plan, line)
+            if ratio > MISS:
+                found.append({"arc": plan.arc.name, "check": f"log midpoint of {axis}",
+                              "interval": [index[interval], index[interval + 1]],
+                              "point": list(point), "table": quantity, "error": error,
+                              "ratio": ratio})
+    for (a, b), point in plan.centres().items():
+        ratio, quantity, error = error_ratio(plan, point)
+        if ratio > MISS:
+            found.append({"arc": plan.arc.name, "check": "linear midpoint of both axes",
+                          "interval": [[plan.index_1[a], plan.index_1[a + 1]],
+                                       [plan.index_2[b], plan.index_2[b + 1]]],
+                          "point": list(point), "table": quantity, "error": error, "ratio": ratio})
+    return found
+
+
+def balance(points, parts, cost):
+    """Split points into at most parts lists of similar total cost."""
+    bins = [[] for _ in range(max(1, min(parts, len(points))))]
+    totals = [0.0] * len(bins)
+    for point in sorted(points, key=cost, reverse=True):
+        slot = totals.index(min(totals))
+        bins[slot].append(point)
+        totals[slot] += cost(point)
+    return [sorted(part) for part in bins if part]
+
+
+def kit_grid(kit_cell, arc, path):
+    pin = kit_cell.pins[arc.output]
+    groups = [timing for timing in pin.timing if timing.related_pin == arc.related
+              and timing.timing_type == arc.timing_type]
+    matching = [timing for timing in groups if timing.timing_sense == arc.sense] or groups
+    if not matching:
+        raise CharError(f"{path}: cell {kit_cell.name} has no timing group from {arc.related} to {arc.output}")
+    tables = matching[0].tables
+    missing = [kind for kind in QUANTITIES if kind not in tables]
+    if missing:
+        raise CharError(f"{path}: {kit_cell.name} {arc.related} to {arc.output} has no {', '.join(missing)}")
+    grid = tables["cell_rise"]
+    for kind in QUANTITIES:
+        if (tables[kind].index_1, tables[kind].index_2) != (grid.index_1, grid.index_2):
+            raise CharError(f"{path}: {kit_cell.name} {arc.related} to {arc.output}: "
+                            f"{kind} has another grid than cell_rise")
+    if len(grid.index_1) < 2 or len(grid.index_2) < 2:
+        raise CharError(f"{path}: {kit_cell.name} {arc.related} to {arc.output}: grid is not two-dimensional")
+    return list(grid.index_1), list(grid.index_2)
+
+
+def make_bench(config, corner, kit_cell, header, netlist_path):
+    try:
+        subckt = netlist.read(netlist_path, kit_cell.name)
+    except netlist.NetlistError as error:
+        raise CharError(str(error)) from None
+    supplies = {}
+    for pg in kit_cell.pg_pins:
+        kind = pg.attrs.get("pg_type", "")
+        if kind in POWER:
+            supplies[pg.name] = corner.vdd
+        elif kind in GROUND:
+            supplies[pg.name] = 0.0
+        else:
+            raise CharError(f"{corner.liberty}: pg_pin {pg.name} of {kit_cell.name} has pg_type {kind!r}")
+    missing = [port for port in subckt.ports if port not in supplies and port not in kit_cell.pins]
+    if missing:
+        raise CharError(f"{netlist_path}: ports {', '.join(missing)} are not pins of {kit_cell.name}")
+    # a netlist without devices (a testbench stand-in) needs no model library
+    models = config.kit.models if subckt.devices else None
+    return sim.Bench(kit_cell.name, Path(netlist_path).resolve(), subckt.ports, supplies, corner.vdd,
+                     corner.temp, header.thresholds, header.slew_derate, models, corner.process)
+
+
+def merge(plan, gathered):
+    """Table entries are the slowest kept state at each point."""
+    for state, point, values in gathered:
+        slot = plan.values.setdefault(point, {})
+        for quantity, value in values.items():
+            slot[quantity] = max(slot.get(quantity, -math.inf), value)
+
+
+class Runner:
+    """Builds decks for (plan, state, points) jobs, runs them and keeps every row."""
+
+    def __init__(self, cell, corner_name, bench, header, workers, root):
+        self.cell = cell
+        self.corner_name = corner_name
+        self.bench = bench
+        self.header = header
+        self.time_scale = header.units["time"].scale
+        self.cap_scale = header.units["capacitance"].scale
+        self.workers = workers
+        self.root = root
+        self.rows = []
+        self.ran = 0
+
+    def cost(self, point):
+        slew, load = point
+        return 1.0 + load * self.cap_scale / 1e-12 / max(slew * self.time_scale / 1e-9, 1e-3)
+
+    def run(self, decks):
+        try:
+            results = sim.run_all(decks, self.workers, self.root)
+        except sim.SimError as error:
+            raise CharError(f"{self.cell} at {self.corner_name} stopped: {error}") from None
+        self.ran += sum(deck.transients for deck in decks)
+        return results
+
+    def arcs(self, jobs, role, extra=()):
+        decks, owners = [], []
+        for plan, state, points in jobs:
+            for part, chunk in enumerate(balance(points, self.workers, self.cost)):
+                name = f"{self.cell}_{plan.arc.name}_{arcs_module.state_name(state)}_{role}{part}"
+                decks.append(sim.tran_deck(name, self.bench, plan.arc.related, plan.arc.output, dict(state),
+                                           plan.arc.sense, [(x * self.time_scale, y * self.cap_scale)
+                                                            for x, y in chunk]))
+                owners.append((plan, state, chunk))
+        results = self.run(decks + list(extra))
+        gathered = {}
+        for (plan, state, chunk), result in zip(owners, results):
+            for number, point in enumerate(chunk):
+                values = {quantity: result[f"{quantity}_{number}"] for quantity in QUANTITIES}
+                for quantity in ("rise_transition", "fall_transition"):
+                    values[quantity] /= self.header.slew_derate
+                gathered.setdefault(id(plan), []).append((state, point, values))
+                self.rows.extend((plan.arc.name, arcs_module.state_name(state), plan.roles.get(point, role),
+                                  point[0] * self.time_scale, point[1] * self.cap_scale, quantity, value)
+                                 for quantity, value in values.items())
+        return gathered, results[len(decks):]
+
+
+def pincap_decks(plans, kit_cell, bench, time_scale, cap_scale):
+    """One deck per input at the centre of its first arc's grid, side inputs in a kept state."""
+    decks, settings = [], []
+    for pin in kit_cell.inputs():
+        related = [plan for plan in plans if plan.arc.related == pin]
+        source = related[0] if related else plans[0]
+        side = dict(source.kept[0]) if related else {name: 0 for name in kit_cell.inputs() if name != pin}
+        slew = source.index_1[len(source.index_1) // 2]
+        loads = {}
+        for plan in plans:
+            loads.setdefault(plan.arc.output, plan.index_2[len(plan.index_2) // 2])
+        decks.append(sim.pincap_deck(f"{bench.cell}_{pin}_pincap", bench, pin, side, slew * time_scale,
+                                     {port: value * cap_scale for port, value in loads.items()}))
+        settings.append((pin, slew))
+    return decks, settings
+
+
+def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
+    started = time.monotonic()
+    corner = config.corner(corner_name)
+    build_dir = Path(build_dir)
+    csv_path = build_dir / "char" / corner_name / f"{cell}.csv"
+    lib_path = build_dir / "lib" / corner_name / "cells" / f"{cell}.lib"
+    # results of an earlier run must not outlive a failed one
+    for stale in (csv_path, lib_path):
+        stale.unlink(missing_ok=True)
+
+    try:
+        header = kitlib.header(corner.liberty)
+        kit_cell = kitlib.cell(corner.liberty, cell)
+        area = kitlib.area(config.kit.lef, cell)
+        found = arcs_module.cell_arcs(kit_cell)
+    except (kitlib.KitError, arcs_module.ArcError) as error:
+        raise CharError(str(error)) from None
+    if header.driver_waveform != "ramp":
+        raise CharError(f"{corner.liberty}: driver waveform {header.driver_waveform!r}, the decks drive a ramp")
+    bench = make_bench(config, corner, kit_cell, header, netlist_path)
+    plans = [Plan(arc, *kit_grid(kit_cell, arc, corner.liberty), arc.states) for arc in found]
+
+    # budget
+    counted = transient_bound([(len(plan.states), len(plan.index_1), len(plan.index_2)) for plan in plans],
+                              len(kit_cell.inputs()))
+    limit = config.transients.get("characterise")
+    if limit is None:
+        raise CharError(f"{config.path}: no transient limit for characterise")
+    if counted > limit:
+        raise CharError(f"{cell} at {corner_name}: {counted} transients counted, over the limit of {limit}")
+
+    runner = Runner(cell, corner_name, bench, header, workers, build_dir / "run" / corner_name / cell)
+
+    # side state screen
+    screen_jobs = [(plan, state, plan.screen_points()) for plan in plans if len(plan.states) > 1
+                   for state in plan.states]
+    screened, _ = runner.arcs(screen_jobs, "screen") if screen_jobs else ({}, [])
+    for plan in plans:
+        if len(plan.states) == 1:
+            plan.kept = list(plan.states)
+            continue
+        table = {}
+        for state, point, values in screened[id(plan)]:
+            table.setdefault(arcs_module.state_name(state), {}).update(
+                {(point, quantity): value for quantity, value in values.items()})
+        names = arcs_module.keep_states(table)
+        plan.kept = [state for state in plan.states if arcs_module.state_name(state) in names]
+
+    # grid, checks and pin capacitance
+    decks, settings = pincap_decks(plans, kit_cell, bench, runner.time_scale, runner.cap_scale)
+    gathered, charges = runner.arcs([(plan, state, plan.first_points()) for plan in plans
+                                     for state in plan.kept], "grid", decks)
+    for plan in plans:
+        merge(plan, gathered[id(plan)])
+    capacitance = {}
+    for (pin, slew), result in zip(settings, charges):
+        capacitance[pin] = sim.capacitances(bench, result)
+        runner.rows.extend((pin, "", "pincap", slew * runner.time_scale, "", quantity, value)
+                           for quantity, value in capacitance[pin].items())
+
+    # added points
+    extra = [(plan, state, points) for plan in plans for points in [refine(plan)] if points
+             for state in plan.kept]
+    if extra:
+        gathered, _ = runner.arcs(extra, "added")
+        for plan in plans:
+            merge(plan, gathered.get(id(plan), []))
+    for plan in plans:
+        plan.misses = final_misses(plan)
+
+    result = summary(cell, corner_name, plans, capacitance, header, area, counted, runner.ran,
+                     time.monotonic() - started)
+    write_csv(csv_path, runner.rows)
+    lib_path.parent.mkdir(parents=True, exist_ok=True)
+    lib_path.write_text(liberty.cell_group(result, kit_cell, header))
+    result["csv"] = str(csv_path)
+    result["liberty"] = str(lib_path)
+    return result
+
+
+def summary(cell, corner_name, plans, capacitance, header, area, counted, ran, seconds):
+    arcs_out = []
+    for plan in plans:
+        tables = {}
+        for quantity in QUANTITIES:
+            x_axis, y_axis, tables[quantity] = table_of(plan, quantity)
+        arcs_out.append({
+            "name": plan.arc.name, "related": plan.arc.related, "output": plan.arc.output,
+            "sense": plan.arc.sense, "timing_type": plan.arc.timing_type,
+            "states": [arcs_module.state_name(state) for state in plan.states],
+            "kept": [arcs_module.state_name(state) for state in plan.kept],
+            "index_1": x_axis, "index_2": y_axis, "kit_index_1": plan.index_1, "kit_index_2": plan.index_2,
+            "added_index_1": plan.added_1, "added_index_2": plan.added_2,
+            "tables": tables, "misses": plan.misses,
+        })
+    max_capacitance = {}
+    for entry in arcs_out:
+        max_capacitance[entry["output"]] = max(max_capacitance.get(entry["output"], 0.0), entry["index_2"][-1])
+    return {
+        "cell": cell, "corner": corner_name, "area": area,
+        "units": {"time": header.units["time"].scale, "capacitance": header.units["capacitance"].scale},
+        "arcs": arcs_out, "pins": capacitance, "max_capacitance": max_capacitance,
+        "transients": ran, "transients_counted": counted, "transients_run": ran, "seconds": seconds,
+        "misses": [miss for entry in arcs_out for miss in entry["misses"]],
+    }
+
+
+def write_csv(path, rows):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["arc", "state", "role", "slew_s", "load_f", "quantity", "value"])
+        for arc, state, role, slew, load, quantity, value in rows:
+            writer.writerow([arc, state, role, f"{slew:.6e}", f"{load:.6e}" if load != "" else "",
+                             quantity, f"{value:.6e}"])

@@ -1,0 +1,453 @@
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+
+class KitError(Exception):
+    pass
+
+
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+               "rise_constraint", "fall_constraint")
+DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+UNIT = re.compile(r"^\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*$")
+PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6}
+
+OPEN = re.compile(r"^([A-Za-z_][\w.]*)\s*\((.*)\)\s*\{$")
+SIMPLE = re.compile(r"^([A-Za-z_][\w.]*)\s*:\s*(.*?)\s*;$")
+COMPLEX = re.compile(r"^([A-Za-z_][\w.]*)\s*\((.*)\)\s*;$")
+START = re.compile(r"^([A-Za-z_][\w.]*)\s*\((.*)\\$")
+
+
+@dataclass
+class Group:
+    kind: str
+    args: list
+    line: int
+    attrs: dict = field(default_factory=dict)
+    lists: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+    end: int = 0
+
+    def find(self, kind):
+        return [group for group in self.groups if group.kind == kind]
+
+
+@dataclass
+class Unit:
+    text: str
+    scale: float
+
+
+@dataclass
+class Header:
+    path: Path
+    name: str
+    units: dict
+    thresholds: dict
+    slew_derate: float
+    nom_voltage: float
+    nom_temperature: float
+    nom_process: float
+    operating_conditions: dict
+    default_operating_conditions: str
+    voltage_map: dict
+    delay_model: str
+    driver_waveform: str
+
+    def slew_fraction(self, edge):
+        return (self.thresholds[f"slew_upper_{edge}"] - self.thresholds[f"slew_lower_{edge}"])
+
+
+@dataclass
+class Table:
+    template: str
+    index_1: list
+    index_2: list
+
+
+@dataclass
+class Timing:
+    related_pin: str
+    timing_sense: str
+    timing_type: str
+    tables: dict
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str = ""
+    three_state: str = ""
+    related_power_pin: str = ""
+    related_ground_pin: str = ""
+    timing: list = field(default_factory=list)
+
+
+@dataclass
+class PgPin:
+    name: str
+    attrs: dict
+
+
+@dataclass
+class Cell:
+    name: str
+    pins: dict
+    pg_pins: list
+    line: int
+
+    def inputs(self):
+        return [pin.name for pin in self.pins.values() if pin.direction == "input"]
+
+    def outputs(self):
+        return [pin.name for pin in self.pins.values() if pin.direction in ("output", "inout")]
+
+
+def unquote(text):
+    text = text.strip()
+    if len(text) >= 2 and text[0] == text[-1] == '"':
+        return text[1:-1]
+    return text
+
+
+def split_args(text):
+    return [unquote(part) for part in re.findall(r'"[^"]*"|[^,\s][^,]*', text)]
+
+
+def numbers(text, where):
+    try:
+        return [float(item) for item in text.replace('"', " ").replace(",", " ").split()]
+    except ValueError:
+        raise KitError(f"{where}: not a list of numbers: {text.strip()[:60]}") from None
+
+
+def parse(path, keep):
+    """Read a Liberty file line by line into groups.
+
+    Groups are built only for the library header and for cells named in keep, but
+    every line is classified, so a garbled line anywhere stops the read. Table values
+    are dropped as they are read."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitError(f"{path}: no such Liberty file")
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"{path}: cannot read: {error}") from None
+
+    root = None
+    stack = []
+    skipping = 0
+    pending = None
+    in_comment = False
+    number = 0
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw
+        if in_comment:
+            end = line.find("*/")
+            if end < 0:
+                continue
+            line = line[end + 2:]
+            in_comment = False
+        while "/*" in line:
+            start = line.index("/*")
+            end = line.find("*/", start + 2)
+            if end < 0:
+                line = line[:start]
+                in_comment = True
+                break
+            line = line[:start] + line[end + 2:]
+        line = line.strip()
+        if not line:
+            continue
+        where = f"{path}:{number}"
+
+        if pending is not None:
+            pending[2] += " " + line.rstrip("\\").strip()
+            if line.endswith("\\"):
+                continue
+            if not line.endswith(");"):
+                raise KitError(f"{where}: unterminated attribute {pending[0]}")
+            name, first, body = pending
+            pending = None
+            if not skipping and name != "values":
+                args = body.strip()[:-2]
+                stack[-1].lists.setdefault(name, []).append((args, first))
+            continue
+
+        if line == "}":
+            if skipping:
+                skipping -= 1
+                continue
+            if not stack:
+                raise KitError(f"{where}: '}}' with no open group")
+            stack.pop()
+            if not stack:
+                break
+            continue
+
+        match = OPEN.match(line)
+        if match:
+            kind, args = match.group(1), split_args(match.group(2))
+            if skipping:
+                skipping += 1
+                continue
+            if not stack:
+                if kind != "library":
+                    raise KitError(f"{where}: expected a library group, found {kind}")
+                root = Group(kind, args, number)
+                stack.append(root)
+                continue
+            if kind == "cell" and len(stack) == 1 and (not args or args[0] not in keep):
+                skipping = 1
+                continue
+            group = Group(kind, args, number)
+            stack[-1].groups.append(group)
+            stack.append(group)
+            continue
+
+        if not stack:
+            raise KitError(f"{where}: text outside the library group")
+        match = SIMPLE.match(line)
+        if match:
+            if not skipping:
+                stack[-1].attrs[match.group(1)] = (unquote(match.group(2)), number)
+            continue
+        match = COMPLEX.match(line)
+        if match:
+            if not skipping and match.group(1) != "values":
+                stack[-1].lists.setdefault(match.group(1), []).append((match.group(2), number))
+            continue
+        match = START.match(line)
+        if match:
+            pending = [match.group(1), number, match.group(2)]
+            continue
+        raise KitError(f"{where}: cannot parse: {line[:60]}")
+
+    if in_comment:
+        raise KitError(f"{path}:{number}: comment not closed")
+    if pending is not None:
+        raise KitError(f"{path}:{pending[1]}: attribute {pending[0]} not closed")
+    if root is None:
+        raise KitError(f"{path}:{number}: no library group")
+    if stack or skipping:
+        raise KitError(f"{path}:{number}: file ends inside a group")
+    root.end = number
+    return root
+
+
+@lru_cache(maxsize=16)
+def cached(path, stamp, keep):
+    return parse(path, set(keep))
+
+
+def library(path, cells=()):
+    path = Path(path)
+    stamp = path.stat().st_mtime_ns if path.is_file() else 0
+    return cached(str(path), stamp, tuple(sorted(cells)))
+
+
+def attribute(group, name, path, kind=str):
+    if name not in group.attrs:
+        raise KitError(f"{path}:{group.line}: {group.kind} has no {name}")
+    text, number = group.attrs[name]
+    if kind is str:
+        return text
+    try:
+        return kind(text)
+    except ValueError:
+        raise KitError(f"{path}:{number}: {name} is not a number: {text}") from None
+
+
+def unit(text, base, where):
+    match = UNIT.match(text)
+    if not match:
+        raise KitError(f"{where}: cannot read unit {text!r}")
+    scale, name = match.groups()
+    name, base = name.lower(), base.lower()
+    if not name.endswith(base):
+        raise KitError(f"{where}: unit {text!r} is not in {base}")
+    prefix = name[: -len(base)]
+    if prefix not in PREFIX:
+        raise KitError(f"{where}: unknown prefix in unit {text!r}")
+    return float(scale) * PREFIX[prefix]
+
+
+def header(path):
+    path = Path(path)
+    root = library(path)
+    where = f"{path}:{root.line}"
+
+    units = {}
+    for key, name, base in (("time", "time_unit", "s"), ("voltage", "voltage_unit", "V"),
+                            ("current", "current_unit", "A"), ("power", "leakage_power_unit", "W"),
+                            ("resistance", "pulling_resistance_unit", "ohm")):
+        text = attribute(root, name, path)
+        units[key] = Unit(text, unit(text, base, f"{path}:{root.attrs[name][1]}"))
+    if "capacitive_load_unit" not in root.lists:
+        raise KitError(f"{where}: library has no capacitive_load_unit")
+    args, number = root.lists["capacitive_load_unit"][0]
+    parts = split_args(args)
+    if len(parts) != 2:
+        raise KitError(f"{path}:{number}: capacitive_load_unit needs a value and a unit")
+    try:
+        units["capacitance"] = Unit(args, float(parts[0]) * unit("1" + parts[1], "F", f"{path}:{number}"))
+    except ValueError:
+        raise KitError(f"{path}:{number}: cannot read capacitive_load_unit({args})") from None
+
+    thresholds = {}
+    for edge in ("rise", "fall"):
+        for name, key in ((f"input_threshold_pct_{edge}", f"input_{edge}"),
+                          (f"output_threshold_pct_{edge}", f"output_{edge}"),
+                          (f"slew_lower_threshold_pct_{edge}", f"slew_lower_{edge}"),
+                          (f"slew_upper_threshold_pct_{edge}", f"slew_upper_{edge}")):
+            value = attribute(root, name, path, float)
+            if not 0 < value < 100:
+                raise KitError(f"{path}:{root.attrs[name][1]}: {name} is not a percentage: {value}")
+            thresholds[key] = value / 100
+        if thresholds[f"slew_upper_{edge}"] <= thresholds[f"slew_lower_{edge}"]:
+            raise KitError(f"{where}: slew thresholds for {edge} are not in order")
+
+    derate = attribute(root, "slew_derate_from_library", path, float)
+    if derate <= 0:
+        raise KitError(f"{path}:{root.attrs['slew_derate_from_library'][1]}: slew_derate_from_library must be positive")
+
+    conditions = {}
+    for group in root.find("operating_conditions"):
+        conditions[group.args[0]] = {key: attribute(group, key, path, float)
+                                     for key in ("voltage", "process", "temperature")}
+        if "tree_type" in group.attrs:
+            conditions[group.args[0]]["tree_type"] = group.attrs["tree_type"][0]
+    if not conditions:
+        raise KitError(f"{where}: library has no operating_conditions")
+    default = attribute(root, "default_operating_conditions", path)
+    if default not in conditions:
+        raise KitError(f"{path}:{root.attrs['default_operating_conditions'][1]}: "
+                       f"no operating_conditions {default}")
+
+    voltage_map = {}
+    for args, number in root.lists.get("voltage_map", []):
+        parts = split_args(args)
+        try:
+            voltage_map[parts[0]] = float(parts[1])
+        except (IndexError, ValueError):
+            raise KitError(f"{path}:{number}: cannot read voltage_map({args})") from None
+
+    # a library without a driver waveform means a straight ramp
+    names = {group.attrs["driver_waveform_name"][0] for group in root.find("normalized_driver_waveform")
+             if "driver_waveform_name" in group.attrs}
+    if len(names) > 1:
+        raise KitError(f"{where}: several driver waveforms ({', '.join(sorted(names))})")
+    driver = names.pop() if names else "ramp"
+
+    return Header(path, root.args[0] if root.args else "", units, thresholds, derate,
+                  attribute(root, "nom_voltage", path, float),
+                  attribute(root, "nom_temperature", path, float),
+                  attribute(root, "nom_process", path, float),
+                  conditions, default, voltage_map, attribute(root, "delay_model", path), driver)
+
+
+def templates(root, path):
+    found = {}
+    for group in root.find("lu_table_template"):
+        index = {}
+        for key in ("index_1", "index_2"):
+            if key in group.lists:
+                args, number = group.lists[key][0]
+                index[key] = numbers(args, f"{path}:{number}")
+        found[group.args[0]] = index
+    return found
+
+
+def table(group, known, path):
+    name = group.args[0] if group.args else ""
+    if name == "scalar":
+        return Table(name, [], [])
+    index = dict(known.get(name, {}))
+    for key in ("index_1", "index_2"):
+        if key in group.lists:
+            args, number = group.lists[key][0]
+            index[key] = numbers(args, f"{path}:{number}")
+    if "index_1" not in index:
+        raise KitError(f"{path}:{group.line}: {group.kind} has no index_1")
+    for key, values in index.items():
+        if any(b <= a for a, b in zip(values, values[1:])):
+            raise KitError(f"{path}:{group.line}: {group.kind} {key} is not increasing")
+    return Table(name, index["index_1"], index.get("index_2", []))
+
+
+def cell(path, name):
+    path = Path(path)
+    root = library(path, (name,))
+    found = [group for group in root.find("cell") if group.args and group.args[0] == name]
+    if not found:
+        raise KitError(f"{path}:{root.end}: library ends with no cell {name}")
+    group = found[0]
+    known = templates(root, path)
+
+    pins = {}
+    for pin_group in group.find("pin"):
+        pin = Pin(pin_group.args[0], attribute(pin_group, "direction", path))
+        for key in ("function", "three_state", "related_power_pin", "related_ground_pin"):
+            if key in pin_group.attrs:
+                setattr(pin, key, pin_group.attrs[key][0])
+        for timing_group in pin_group.find("timing"):
+            tables = {table_group.kind: table(table_group, known, path)
+                      for table_group in timing_group.groups if table_group.kind in TABLE_KINDS}
+            pin.timing.append(Timing(attribute(timing_group, "related_pin", path),
+                                     timing_group.attrs.get("timing_sense", ("", 0))[0],
+                                     timing_group.attrs.get("timing_type", ("combinational", 0))[0],
+                                     tables))
+        pins[pin.name] = pin
+    if not pins:
+        raise KitError(f"{path}:{group.line}: cell {name} has no pins")
+
+    pg_pins = [PgPin(pg.args[0], {key: value for key, (value, _) in pg.attrs.items()})
+               for pg in group.find("pg_pin")]
+    return Cell(name, pins, pg_pins, group.line)
+
+
+def area(lef_path, name):
+    lef_path = Path(lef_path)
+    if not lef_path.is_file():
+        raise KitError(f"{lef_path}: no such LEF file")
+    inside = False
+    number = 0
+    for number, raw in enumerate(lef_path.read_text().splitlines(), 1):
+        words = raw.split()
+        if not words:
+            continue
+        if words[0] == "MACRO" and len(words) > 1:
+            inside = words[1] == name
+            continue
+        if inside and words[0] == "SIZE":
+            if len(words) < 4 or words[2] != "BY":
+                raise KitError(f"{lef_path}:{number}: cannot read SIZE of {name}")
+            try:
+                return float(words[1]) * float(words[3].rstrip(";"))
+            except ValueError:
+                raise KitError(f"{lef_path}:{number}: cannot read SIZE of {name}") from None
+        if inside and words[0] == "END" and words[1:2] == [name]:
+            raise KitError(f"{lef_path}:{number}: macro {name} has no SIZE")
+    raise KitError(f"{lef_path}:{number}: no macro {name}")
+
+
+def fastest_edge(path, name):
+    """t10-90 in seconds of the fastest input ramp on the cell's grid."""
+    head = header(path)
+    kit_cell = cell(path, name)
+    slews = [timing.tables[kind].index_1[0]
+             for pin in kit_cell.pins.values() for timing in pin.timing
+             for kind in DELAY_KINDS if kind in timing.tables and timing.tables[kind].index_1]
+    if not slews:
+        raise KitError(f"{path}:{kit_cell.line}: cell {name} has no delay tables")
+    smallest = min(slews) * head.units["time"].scale
+    return min(smallest * head.slew_derate * 0.8 / head.slew_fraction(edge) for edge in ("rise", "fall"))
+
+
+def fmax(path, name):
+    return 0.5 / fastest_edge(path, name)

@@ -1,0 +1,274 @@
+import math
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+DECKS = Path(__file__).parent / "decks"
+
+# simulator settings, the same for every netlist
+# chgtol is set far below its default of 1e-14 C. With the default, the charge moved on a
+# small load is under the tolerance, and the step control walks over a 100 ps output
+# edge during a 5 ns input ramp (buf_8 at 0.5 fF read 299 ps of slew for 90 ps).
+OPTIONS = "reltol=1e-5 chgtol=1e-17"
+STEPS_PER_RAMP = 10
+START = 10e-12
+# simulated time allowed after a ramp; a run ends once its output is past the last threshold
+HORIZON = 100e-9
+MISSING = -1e30
+
+RESULT = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
+FAILURE = re.compile(r"edrom stop|\berror\b|failed!|timestep too small|no such vector|singular matrix|fatal",
+                     re.IGNORECASE)
+PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+
+
+class SimError(Exception):
+    pass
+
+
+@dataclass
+class Bench:
+    cell: str
+    netlist: Path
+    ports: list
+    supplies: dict
+    vdd: float
+    temp: float
+    thresholds: dict
+    derate: float
+    models: Path = None
+    section: str = ""
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    results: list
+    transients: int
+
+
+def template(name):
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise SimError(f"{path}: no such deck template")
+    return path.read_text()
+
+
+def fill(text, values):
+    wanted = set(PLACEHOLDER.findall(text))
+    missing = wanted - set(values)
+    if missing:
+        raise SimError(f"deck template needs {', '.join(sorted(missing))}")
+    extra = set(values) - wanted
+    if extra:
+        raise SimError(f"deck template has no {', '.join(sorted(extra))}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
+
+
+def number(value):
+    return f"{value:.6e}"
+
+
+def ramp(bench, slew, edge):
+    """Full swing time of a straight ramp whose table slew is slew."""
+    return slew * bench.derate / (bench.thresholds[f"slew_upper_{edge}"] - bench.thresholds[f"slew_lower_{edge}"])
+
+
+def common(name, bench, inputs):
+    missing = [port for port in bench.ports if port not in bench.supplies and port not in inputs]
+    library = (f'.lib "{bench.models}" {bench.section}' if bench.models else "* no device models")
+    supplies = "\n".join(f"v{port.lower()} {port} 0 {number(volts)}" for port, volts in bench.supplies.items())
+    return missing, {
+        "name": name, "library": library, "netlist": bench.netlist, "temp": f"{bench.temp:g}",
+        "options": OPTIONS, "supplies": supplies, "ports": " ".join(bench.ports), "cell": bench.cell,
+    }
+
+
+def side_sources(bench, side):
+    return [f"v{pin.lower()} {pin} 0 {number(bench.vdd * level)}" for pin, level in side.items()]
+
+
+def edge_levels(bench, edge):
+    return (0.0, bench.vdd) if edge == "rise" else (bench.vdd, 0.0)
+
+
+def measure(name, how, where):
+    """A meas line that quits the deck when it fails, because a failed point would
+    otherwise leave the rest of the deck running to the horizon."""
+    return [f"let {name} = {MISSING}",
+            f"meas tran {name} {how}",
+            f"if {name} < {MISSING / 10:.0e}",
+            f'  echo "edrom stop: {where}: {name} failed"',
+            "  quit 1",
+            "end",
+            f"print {name}"]
+
+
+def tran_deck(name, bench, related, output, side, sense, points):
+    """One deck for an arc and side state, both input edges at every (slew, load) point."""
+    if sense not in ("positive_unate", "negative_unate"):
+        raise SimError(f"{name}: no transient deck for timing sense {sense!r}")
+    inputs = {related, output, *side}
+    missing, values = common(name, bench, inputs)
+    for port in missing:
+        raise SimError(f"{name}: port {port} of {bench.cell} is not driven")
+    sources = side_sources(bench, side)
+    sources.append(f"vrel {related} 0 pwl(0 0 1e-9 0)")
+
+    lines = []
+    results = []
+    thresholds = bench.thresholds
+    for number_, (slew, load) in enumerate(points):
+        for edge in ("rise", "fall"):
+            out = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
+            start, end = edge_levels(bench, edge)
+            duration = ramp(bench, slew, edge)
+            step = duration / STEPS_PER_RAMP
+            lower = thresholds[f"slew_lower_{out}"] * bench.vdd
+            upper = thresholds[f"slew_upper_{out}"] * bench.vdd
+            middle = thresholds[f"output_{out}"] * bench.vdd
+            if out == "rise":
+                far = max(thresholds[f"slew_upper_{out}"], thresholds[f"output_{out}"])
+                stop = f"stop when v({output}) > {number(bench.vdd * (1 + far) / 2)}"
+                slew_meas = f"trig v({output}) val={number(lower)} rise=1 targ v({output}) val={number(upper)} rise=1"
+            else:
+                far = min(thresholds[f"slew_lower_{out}"], thresholds[f"output_{out}"])
+                stop = f"stop when v({output}) < {number(bench.vdd * far / 2)}"
+                slew_meas = f"trig v({output}) val={number(upper)} fall=1 targ v({output}) val={number(lower)} fall=1"
+            delay, transition = f"cell_{out}_{number_}", f"{out}_transition_{number_}"
+            lines += [
+                f"* point {number_} input {edge}",
+                f"alter cload = {number(load)}",
+                f"alter @vrel[pwl] = [ 0 {number(start)} {number(START)} {number(start)} "
+                f"{number(START + duration)} {number(end)} ]",
+                stop,
+                f"tran {number(step)} {number(START + duration + HORIZON)} 0 {number(step)}",
+                *measure(delay, f"trig v({related}) val={number(thresholds[f'input_{edge}'] * bench.vdd)} "
+                         f"{edge}=1 targ v({output}) val={number(middle)} {out}=1", f"point {number_} input {edge}"),
+                *measure(transition, slew_meas, f"point {number_} input {edge}"),
+                "delete all",
+                "destroy all",
+            ]
+            results += [delay, transition]
+    values.update(inputs="\n".join(sources), output=output, load=number(points[0][1]) if points else "1e-15",
+                  runs="\n".join(lines))
+    return Deck(name, fill(template("tran"), values), results, 2 * len(points))
+
+
+def pincap_deck(name, bench, pin, side, slew, loads):
+    """Charge drawn from the source of pin over each ramp, for rise and fall."""
+    inputs = {pin, *side, *loads}
+    missing, values = common(name, bench, inputs)
+    for port in missing:
+        raise SimError(f"{name}: port {port} of {bench.cell} is not driven")
+    sources = side_sources(bench, side)
+    sources.append(f"vpin {pin} 0 pwl(0 0 1e-9 0)")
+    lines = []
+    results = []
+    for edge in ("rise", "fall"):
+        start, end = edge_levels(bench, edge)
+        duration = ramp(bench, slew, edge)
+        step = duration / STEPS_PER_RAMP
+        lines += [
+            f"* input {edge}",
+            f"alter @vpin[pwl] = [ 0 {number(start)} {number(START)} {number(start)} "
+            f"{number(START + duration)} {number(end)} ]",
+            f"tran {number(step)} {number(START + duration + step)} 0 {number(step)}",
+            *measure(f"charge_{edge}", f"integ i(vpin) from={number(START)} to={number(START + duration)}",
+                     f"input {edge}"),
+            "destroy all",
+        ]
+        results.append(f"charge_{edge}")
+    load_lines = [f"cload{index} {port} 0 {number(value)}" for index, (port, value) in enumerate(loads.items())]
+    values.update(inputs="\n".join(sources), loads="\n".join(load_lines) or "* no loads",
+                  runs="\n".join(lines))
+    return Deck(name, fill(template("pincap"), values), results, 2)
+
+
+def capacitances(bench, charges):
+    """rise, fall and mean capacitance in farads from the charges of pincap_deck."""
+    rise = charges["charge_rise"] / -bench.vdd
+    fall = charges["charge_fall"] / bench.vdd
+    return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
+
+
+def parse(deck, text):
+    found = {}
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise SimError(f"{deck.name}: {line.strip()}")
+        match = RESULT.match(line.strip())
+        if match and match.group(1) in deck.results:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SimError(f"{deck.name}: cannot read {line.strip()}") from None
+    for name in deck.results:
+        if name not in found:
+            raise SimError(f"{deck.name}: no result {name}")
+        if not math.isfinite(found[name]):
+            raise SimError(f"{deck.name}: {name} is {found[name]}")
+    return {name: found[name] for name in deck.results}
+
+
+def run(deck, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SimError(f"{deck.name}: ngspice is not installed")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    path = folder / f"{deck.name}.sp"
+    path.write_text(deck.text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    done = subprocess.run([program, "-b", path.name], cwd=folder, capture_output=True, text=True,
+                          env=environment)
+    output = done.stdout + "\n" + done.stderr
+    log = folder / f"{deck.name}.log"
+    log.write_text(output)
+    if done.returncode != 0:
+        stop = [line.strip() for line in output.splitlines() if line.startswith("edrom stop")]
+        first = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
+        reason = (stop or first or [f"ngspice exited with {done.returncode}"])[0]
+        raise SimError(f"{deck.name}: {reason} (log {log})")
+    return parse(deck, output)
+
+
+folder_of_worker = None
+
+
+def claim(queue):
+    global folder_of_worker
+    folder_of_worker = queue.get()
+
+
+def run_claimed(deck):
+    return run(deck, folder_of_worker)
+
+
+def run_all(decks, workers, root):
+    """Run decks, each worker in its own folder under root; results in deck order."""
+    root = Path(root)
+    if workers < 1:
+        raise SimError(f"workers must be at least 1, not {workers}")
+    if workers == 1 or len(decks) <= 1:
+        return [run(deck, root / "w0") for deck in decks]
+    context = multiprocessing.get_context("fork")
+    queue = context.Queue()
+    for index in range(workers):
+        queue.put(str(root / f"w{index}"))
+    with ProcessPoolExecutor(max_workers=workers, mp_context=context, initializer=claim,
+                             initargs=(queue,)) as pool:
+        futures = [pool.submit(run_claimed, deck) for deck in decks]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise

@@ -1,0 +1,150 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from edrom import config, sim
+
+CASES = Path(__file__).parent / "cases"
+PORTS = ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
+SUPPLIES = {"VPWR": 1.8, "VPB": 1.8, "VGND": 0.0, "VNB": 0.0}
+THRESHOLDS = {"input_rise": 0.5, "input_fall": 0.5, "output_rise": 0.5, "output_fall": 0.5,
+              "slew_lower_rise": 0.2, "slew_upper_rise": 0.8, "slew_lower_fall": 0.2, "slew_upper_fall": 0.8}
+RC = 1e3 * 1e-12
+
+
+def bench(name, models=None, section="", cell=None):
+    return sim.Bench(cell or name, (CASES / f"{name}.spice").resolve(), PORTS, SUPPLIES, 1.8, 25.0,
+                     THRESHOLDS, 1.0, models, section)
+
+
+# The step is a ramp of 1 ps (20 to 80%) against RC = 1 ns, and the load is 1 aF, so the
+# ideal values are 0.693 RC and 1.386 RC to well under 0.1%. A tolerance of 0.5% still
+# catches a factor of 2, a 10 to 90% slew (2.197 RC), or a measurement taken on the other
+# edge, which is off by the whole settling time or never crosses.
+STEP = [(1e-12, 1e-18)]
+TOLERANCE = 0.005
+
+
+@pytest.mark.parametrize("name, sense", [("char_rc", "positive_unate"),
+                                         ("char_inverting_rc", "negative_unate")])
+def test_rc_step(tmp_path, name, sense):
+    deck = sim.tran_deck(f"{name}_step", bench(name), "A", "X", {}, sense, STEP)
+    result = sim.run(deck, tmp_path)
+    for edge in ("rise", "fall"):
+        assert result[f"cell_{edge}_0"] == pytest.approx(math.log(2) * RC, rel=TOLERANCE)
+        assert result[f"{edge}_transition_0"] == pytest.approx(math.log(4) * RC, rel=TOLERANCE)
+
+
+def test_linear_capacitor(tmp_path):
+    test_bench = bench("char_capacitor")
+    deck = sim.pincap_deck("char_capacitor_pin", test_bench, "A", {}, 100e-12, {"X": 1e-15})
+    found = sim.capacitances(test_bench, sim.run(deck, tmp_path))
+    for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
+        assert found[key] == pytest.approx(3.3e-15, rel=TOLERANCE)
+
+
+def test_ramp_length():
+    test_bench = bench("char_rc")
+    assert sim.ramp(test_bench, 0.6e-9, "rise") == pytest.approx(1e-9)
+    derated = sim.Bench(**{**test_bench.__dict__, "derate": 0.5})
+    assert sim.ramp(derated, 0.6e-9, "fall") == pytest.approx(0.5e-9)
+
+
+def test_deck_shape():
+    one = sim.tran_deck("one", bench("char_rc"), "A", "X", {}, "positive_unate", [(1e-11, 1e-15), (1e-10, 2e-15)])
+    two = sim.tran_deck("two", bench("char_inverting_rc"), "A", "X", {}, "negative_unate", [(1e-11, 1e-15)])
+    assert one.text.splitlines()[0] == "* edrom transient deck one"
+    for deck in (one, two):
+        assert not re.search(r"\bm\s*=", deck.text, re.IGNORECASE)
+        assert "set num_threads=1" in deck.text
+    options = [line for line in one.text.splitlines() if line.startswith(".options")]
+    assert options == [line for line in two.text.splitlines() if line.startswith(".options")]
+    assert one.transients == 4 and len(one.results) == 8
+    # maximum step is a tenth of the ramp
+    assert "tran 1.666667e-12 1.000267e-07 0 1.666667e-12" in one.text
+
+
+def test_kit_library_line():
+    cfg = config.load()
+    deck = sim.tran_deck("kit", bench("char_rc", cfg.kit.models, "tt"), "A", "X", {}, "positive_unate",
+                         [(1e-11, 1e-15)])
+    assert f'.lib "{cfg.kit.models}" tt' in deck.text
+    assert ".temp 25" in deck.text
+
+
+def test_undriven_port_is_refused():
+    partial = sim.Bench(**{**bench("char_rc").__dict__, "supplies": {"VPWR": 1.8}})
+    with pytest.raises(sim.SimError, match="port VGND"):
+        sim.tran_deck("partial", partial, "A", "X", {}, "positive_unate", STEP)
+
+
+def test_fill_checks_placeholders():
+    assert sim.fill("a {{x}} b", {"x": 1}) == "a 1 b"
+    with pytest.raises(sim.SimError, match="needs y"):
+        sim.fill("{{x}} {{y}}", {"x": 1})
+    with pytest.raises(sim.SimError, match="has no z"):
+        sim.fill("{{x}}", {"x": 1, "z": 2})
+
+
+def test_parse():
+    deck = sim.Deck("parsed", "", ["cell_rise_0"], 1)
+    assert sim.parse(deck, "cell_rise_0 = 1.5e-10\n") == {"cell_rise_0": 1.5e-10}
+    with pytest.raises(sim.SimError, match="parsed: no result cell_rise_0"):
+        sim.parse(deck, "cell_rise_0                  =  1.5e-10 targ=  2e-10 trig=  5e-11\n")
+    with pytest.raises(sim.SimError, match="parsed: Error: unknown"):
+        sim.parse(deck, "Error: unknown subckt\ncell_rise_0 = 1.5e-10\n")
+    with pytest.raises(sim.SimError, match="parsed: cell_rise_0 is nan"):
+        sim.parse(deck, "cell_rise_0 = nan\n")
+
+
+def test_failed_measurement_stops_the_deck(tmp_path):
+    # the rc follows its input, so a negative unate deck finds no falling output
+    deck = sim.tran_deck("wrong_sense", bench("char_rc"), "A", "X", {}, "negative_unate", STEP)
+    with pytest.raises(sim.SimError, match=r"wrong_sense: edrom stop: point 0 input rise: cell_fall_0 failed"):
+        sim.run(deck, tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    missing = sim.Bench(**{**bench("char_rc").__dict__, "netlist": tmp_path / "nothere.spice"})
+    deck = sim.tran_deck("no_netlist", missing, "A", "X", {}, "positive_unate", STEP)
+    with pytest.raises(sim.SimError, match="no_netlist"):
+        sim.run(deck, tmp_path)
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim.shutil, "which", lambda name: None)
+    deck = sim.tran_deck("no_simulator", bench("char_rc"), "A", "X", {}, "positive_unate", STEP)
+    with pytest.raises(sim.SimError, match="no_simulator: ngspice is not installed"):
+        sim.run(deck, tmp_path)
+
+
+def test_pool_uses_one_folder_per_worker(tmp_path):
+    decks = [sim.tran_deck(f"pool{index}", bench("char_rc"), "A", "X", {}, "positive_unate",
+                           [(1e-11, load)]) for index, load in enumerate((1e-15, 2e-15, 3e-15, 4e-15))]
+    results = sim.run_all(decks, 2, tmp_path)
+    delays = [result["cell_rise_0"] for result in results]
+    assert delays == sorted(delays)
+    folders = {path.parent.name for path in tmp_path.glob("w*/pool*.sp")}
+    assert folders <= {"w0", "w1"} and len(list(tmp_path.glob("w*/pool*.sp"))) == 4
+
+
+def test_pool_stops_on_a_failed_deck(tmp_path):
+    good = sim.tran_deck("good", bench("char_rc"), "A", "X", {}, "positive_unate", STEP)
+    bad = sim.tran_deck("bad", bench("char_rc"), "A", "X", {}, "negative_unate", STEP)
+    with pytest.raises(sim.SimError, match="bad: edrom stop"):
+        sim.run_all([good, bad], 2, tmp_path)
+
+
+def test_kit_models_run(tmp_path):
+    cfg = config.load()
+    kit_netlist = cfg.kit.spice
+    kit_bench = sim.Bench("sky130_fd_sc_hd__buf_8", kit_netlist, PORTS, SUPPLIES, 1.8, 25.0, THRESHOLDS, 1.0,
+                          cfg.kit.models, "tt")
+    deck = sim.tran_deck("kit_buf_8", kit_bench, "A", "X", {}, "positive_unate", [(0.01e-9, 0.0005e-12)])
+    result = sim.run(deck, tmp_path)
+    # a two-stage buffer at 0.5 fF: tens of picoseconds on both edges
+    for edge in ("rise", "fall"):
+        assert 20e-12 < result[f"cell_{edge}_0"] < 200e-12
+        assert 5e-12 < result[f"{edge}_transition_0"] < 100e-12
