@@ -76,6 +76,11 @@ def test_small_library():
     assert tie.pins["Y"].timing[0].tables["rise_transition"].index_1 == []
 
 
+def test_kit_fmax_skips_scalar_tables(kit):
+    # ebufn_4's disable transitions are scalar tables with no index
+    assert kitlib.fmax(kit[0], "sky130_fd_sc_hd__ebufn_4") == pytest.approx(37.5e9, rel=1e-12)
+
+
 def test_small_fmax_takes_the_faster_edge():
     # smallest slew 0.02 ns, derate 0.5: rise 10-90 gives 0.02 * 0.5 * 0.8 / 0.8 = 0.01 ns,
     # fall 20-80 gives 0.0133 ns

@@ -29,8 +29,9 @@ def extract(config, args):
 
     for cell in cell_list(config, args.cells):
         summary = extract_cell(config, cell, args.build)
-        print(f"{cell}: {summary['total']['nodes']} nodes, {summary['total']['resistors']} R, "
-              f"{summary['total']['capacitors']} C, {summary['seconds']:.2f} s")
+        print(f"{cell}: {summary['nodes']} nodes, {summary['resistors']} R, {summary['capacitors']} C, "
+              f"{summary['zero_caps']} zero C dropped, Magic {summary['extract_seconds']:.2f} s, "
+              f"Netgen {summary['lvs_seconds']:.2f} s")
 
 
 def reduce(config, args):
