@@ -23,6 +23,8 @@ def test_project_configuration_loads():
     ("config_sample_outside.toml", "sample cells not in cells"),
     ("config_garbled.toml", "config_garbled.toml"),
     ("config_zero_limit.toml", "transients.characterise must be a positive count"),
+    ("config_decision_twice.toml", "a second decision on sky130_fd_sc_hd__buf_8 at tt"),
+    ("config_decision_no_written.toml", "decision 1: missing key 'written'"),
 ])
 def test_bad_configuration_fails(case, message):
     with pytest.raises(ConfigError, match=message):
@@ -45,3 +47,9 @@ def test_missing_configuration_fails(tmp_path):
 def test_unknown_corner_fails():
     with pytest.raises(ConfigError, match="no corner 'ss'"):
         config.load().corner("ss")
+
+
+def test_left_out_cell():
+    assert config.load().left_out("tt") == {}
+    left = config.load(CASES / "config_left_out.toml").left_out("tt")
+    assert list(left) == ["sky130_fd_sc_hd__buf_8"] and "12.5%" in left["sky130_fd_sc_hd__buf_8"].error

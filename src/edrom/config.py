@@ -22,12 +22,12 @@ class Corner:
 
 
 @dataclass
-class LeaveOut:
+class Decision:
     cell: str
     corner: str
+    written: bool
     error: str
     run: str
-    reason: str
 
 
 @dataclass
@@ -73,7 +73,7 @@ class Config:
     corners: dict
     a: float
     transients: dict
-    leave_out: list = field(default_factory=list)
+    decisions: list = field(default_factory=list)
 
     def corner(self, name):
         if name not in self.corners:
@@ -87,7 +87,8 @@ class Config:
         return names
 
     def left_out(self, corner):
-        return {entry.cell: entry for entry in self.leave_out if entry.corner == corner}
+        return {entry.cell: entry for entry in self.decisions
+                if entry.corner == corner and not entry.written}
 
 
 def pdk_root():
@@ -124,7 +125,7 @@ def load(path=DEFAULT):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
 
-    known = {"kit", "library", "cells", "sample", "corner", "order", "transients", "leave_out"}
+    known = {"kit", "library", "cells", "sample", "corner", "order", "transients", "decision"}
     extra = set(data) - known
     if extra:
         raise ConfigError(f"{path}: unknown keys {', '.join(sorted(extra))}")
@@ -169,12 +170,15 @@ def load(path=DEFAULT):
         if isinstance(limit, bool) or not isinstance(limit, int) or limit <= 0:
             raise ConfigError(f"{path}: transients.{stage} must be a positive count")
 
-    leave_out = []
-    for number, entry in enumerate(data.get("leave_out", []), 1):
-        where = f"{path}: leave_out {number}"
-        fields = {key: need(entry, key, str, where) for key in ("cell", "corner", "error", "run", "reason")}
+    decisions = []
+    for number, entry in enumerate(data.get("decision", []), 1):
+        where = f"{path}: decision {number}"
+        fields = {key: need(entry, key, str, where) for key in ("cell", "corner", "error", "run")}
+        fields["written"] = need(entry, "written", bool, where)
         if fields["cell"] not in cells or fields["corner"] not in corners:
             raise ConfigError(f"{where}: unknown cell or corner")
-        leave_out.append(LeaveOut(**fields))
+        if any((old.cell, old.corner) == (fields["cell"], fields["corner"]) for old in decisions):
+            raise ConfigError(f"{where}: a second decision on {fields['cell']} at {fields['corner']}")
+        decisions.append(Decision(**fields))
 
-    return Config(path, kit, cells, sample, corners, a, transients, leave_out)
+    return Config(path, kit, cells, sample, corners, a, transients, decisions)

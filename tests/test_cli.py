@@ -1,0 +1,28 @@
+from pathlib import Path
+
+from edrom import cli
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_left_out_cell_is_not_characterised(tmp_path, capsys):
+    status = cli.main(["--config", str(CASES / "config_left_out.toml"), "--build", str(tmp_path),
+                       "characterise", "--corner", "tt"])
+    assert status == 0
+    assert "sky130_fd_sc_hd__buf_8: left out at tt" in capsys.readouterr().out
+    assert not any(tmp_path.iterdir())
+
+
+def test_unknown_cell_fails(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "reduce", "--cells", "inv_7"]) == 1
+    assert "cells not in the configuration: sky130_fd_sc_hd__inv_7" in capsys.readouterr().err
+
+
+def test_missing_reduced_netlist_fails(tmp_path, capsys):
+    assert cli.main(["--build", str(tmp_path), "characterise", "--cells", "buf_8"]) == 1
+    assert "no reduced netlist" in capsys.readouterr().err
+
+
+def test_pending_row_under_arcs_fails(capsys):
+    assert cli.main(["pending", str(CASES / "pending_arcs.txt")]) == 1
+    assert "accuracy check arcs" in capsys.readouterr().err
