@@ -24,7 +24,6 @@ a = 5
 # transients a stage may start for one cell at one corner
 [transients]
 characterise = 400
-compare = 400
 
 # a cell is written only while its kit median and every comparison bound hold
 [[decision]]

@@ -24,4 +24,3 @@ a = 5
 # transients a stage may start for one cell at one corner
 [transients]
 characterise = 400
-compare = 400
