@@ -42,23 +42,6 @@ def plain_nets(plain):
     return sorted(nets)
 
 
-def pieces(rc):
-    parent = {node: node for node in rc.nodes()}
-
-    def root(node):
-        while parent[node] != node:
-            parent[node] = parent[parent[node]]
-            node = parent[node]
-        return node
-
-    for resistor in rc.resistors:
-        parent[root(resistor.a)] = root(resistor.b)
-    groups = {}
-    for node in parent:
-        groups.setdefault(root(node), []).append(node)
-    return list(groups.values())
-
-
 def read_magic_log(path, cell, mag_dir):
     path = Path(path)
     if not path.is_file():
@@ -131,7 +114,7 @@ def check_resistors(rc):
             nets[names[node]]["terminals"] += 1
     for port in rc.ports:
         nets[names[port]]["terminals"] += 1
-    for group in pieces(rc):
+    for group in netlist.groups(rc):
         nets[names[group[0]]]["pieces"] += 1
     for resistor in rc.resistors:
         nets[names[resistor.a]]["resistors"] += 1

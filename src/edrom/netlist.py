@@ -176,7 +176,7 @@ def write(netlist, path, title):
     Path(path).write_text("\n".join(lines))
 
 
-def net_of(netlist):
+def groups(netlist):
     parent = {node: node for node in netlist.nodes()}
 
     def root(node):
@@ -187,11 +187,15 @@ def net_of(netlist):
 
     for resistor in netlist.resistors:
         parent[root(resistor.a)] = root(resistor.b)
-    groups = {}
+    found = {}
     for node in parent:
-        groups.setdefault(root(node), []).append(node)
+        found.setdefault(root(node), []).append(node)
+    return list(found.values())
+
+
+def net_of(netlist):
     names = {}
-    for members in groups.values():
+    for members in groups(netlist):
         plain = sorted({NODE_SUFFIX.sub("", node) for node in members})
         if len(plain) != 1:
             raise NetlistError(f"{netlist.source}: resistors join the nets {', '.join(plain)}")
