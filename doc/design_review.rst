@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed for ordinary operation, for limits, errors and mode changes, and for budgets, by working the commonest cases through it on this machine's kit and tools. Each finding below gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Each finding below gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
