@@ -69,7 +69,9 @@ def characterise(config, args):
         result = run(config, args.corner, cell, netlist, args.build, workers=args.workers)
         print(f"{cell}: {result['transients']} transients, {result['seconds']:.1f} s")
         for miss in result.get("misses", []):
-            print(f"  interpolation miss: {miss}")
+            slew, load = miss["point"]
+            print(f"  {miss['arc']} {miss['table']} at slew {slew:g}, load {load:g}: "
+                  f"{miss['error'] * 1e12:+.2f} ps, {miss['ratio']:.2f} of the bound ({miss['check']})")
 
 
 def write(config, args):
