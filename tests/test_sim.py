@@ -76,8 +76,19 @@ def test_kit_library_line():
 
 def test_undriven_port_is_refused():
     partial = sim.Bench(**{**bench("char_rc").__dict__, "supplies": {"VPWR": 1.8}})
-    with pytest.raises(sim.SimError, match="port VGND"):
+    with pytest.raises(sim.SimError, match="ports VGND.* not driven"):
         sim.tran_deck("partial", partial, "A", "X", {}, "positive_unate", STEP)
+
+
+def test_undriven_port_is_refused_by_the_pin_deck():
+    partial = sim.Bench(**{**bench("char_capacitor").__dict__, "supplies": {"VPWR": 1.8}})
+    with pytest.raises(sim.SimError, match="not driven"):
+        sim.pincap_deck("partial", partial, "A", {}, 100e-12, {"X": 1e-15})
+
+
+def test_deck_without_points_is_refused():
+    with pytest.raises(sim.SimError, match="no points"):
+        sim.tran_deck("empty", bench("char_rc"), "A", "X", {}, "positive_unate", [])
 
 
 def test_fill_checks_placeholders():

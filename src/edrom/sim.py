@@ -82,9 +82,11 @@ def ramp(bench, slew, edge):
 
 def common(name, bench, inputs):
     missing = [port for port in bench.ports if port not in bench.supplies and port not in inputs]
+    if missing:
+        raise SimError(f"{name}: ports {', '.join(missing)} of {bench.cell} are not driven")
     library = (f'.lib "{bench.models}" {bench.section}' if bench.models else "* no device models")
     supplies = "\n".join(f"v{port.lower()} {port} 0 {number(volts)}" for port, volts in bench.supplies.items())
-    return missing, {
+    return {
         "name": name, "library": library, "netlist": bench.netlist, "temp": f"{bench.temp:g}",
         "options": OPTIONS, "supplies": supplies, "ports": " ".join(bench.ports), "cell": bench.cell,
     }
@@ -96,6 +98,12 @@ def side_sources(bench, side):
 
 def edge_levels(bench, edge):
     return (0.0, bench.vdd) if edge == "rise" else (bench.vdd, 0.0)
+
+
+def ramp_source(source, bench, edge, duration):
+    start, end = edge_levels(bench, edge)
+    return (f"alter @{source}[pwl] = [ 0 {number(start)} {number(START)} {number(start)} "
+            f"{number(START + duration)} {number(end)} ]")
 
 
 def measure(name, how, where):
@@ -114,20 +122,18 @@ def tran_deck(name, bench, related, output, side, sense, points):
     """One deck for an arc and side state, both input edges at every (slew, load) point."""
     if sense not in ("positive_unate", "negative_unate"):
         raise SimError(f"{name}: no transient deck for timing sense {sense!r}")
-    inputs = {related, output, *side}
-    missing, values = common(name, bench, inputs)
-    for port in missing:
-        raise SimError(f"{name}: port {port} of {bench.cell} is not driven")
+    if not points:
+        raise SimError(f"{name}: no points to simulate")
+    values = common(name, bench, {related, output, *side})
     sources = side_sources(bench, side)
     sources.append(f"vrel {related} 0 pwl(0 0 1e-9 0)")
 
     lines = []
     results = []
     thresholds = bench.thresholds
-    for number_, (slew, load) in enumerate(points):
+    for point, (slew, load) in enumerate(points):
         for edge in ("rise", "fall"):
             out = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-            start, end = edge_levels(bench, edge)
             duration = ramp(bench, slew, edge)
             step = duration / STEPS_PER_RAMP
             lower = thresholds[f"slew_lower_{out}"] * bench.vdd
@@ -141,44 +147,38 @@ def tran_deck(name, bench, related, output, side, sense, points):
                 far = min(thresholds[f"slew_lower_{out}"], thresholds[f"output_{out}"])
                 stop = f"stop when v({output}) < {number(bench.vdd * far / 2)}"
                 slew_meas = f"trig v({output}) val={number(upper)} fall=1 targ v({output}) val={number(lower)} fall=1"
-            delay, transition = f"cell_{out}_{number_}", f"{out}_transition_{number_}"
+            delay, transition = f"cell_{out}_{point}", f"{out}_transition_{point}"
             lines += [
-                f"* point {number_} input {edge}",
+                f"* point {point} input {edge}",
                 f"alter cload = {number(load)}",
-                f"alter @vrel[pwl] = [ 0 {number(start)} {number(START)} {number(start)} "
-                f"{number(START + duration)} {number(end)} ]",
+                ramp_source("vrel", bench, edge, duration),
                 stop,
                 f"tran {number(step)} {number(START + duration + HORIZON)} 0 {number(step)}",
                 *measure(delay, f"trig v({related}) val={number(thresholds[f'input_{edge}'] * bench.vdd)} "
-                         f"{edge}=1 targ v({output}) val={number(middle)} {out}=1", f"point {number_} input {edge}"),
-                *measure(transition, slew_meas, f"point {number_} input {edge}"),
+                         f"{edge}=1 targ v({output}) val={number(middle)} {out}=1", f"point {point} input {edge}"),
+                *measure(transition, slew_meas, f"point {point} input {edge}"),
                 "delete all",
                 "destroy all",
             ]
             results += [delay, transition]
-    values.update(inputs="\n".join(sources), output=output, load=number(points[0][1]) if points else "1e-15",
+    values.update(inputs="\n".join(sources), output=output, load=number(points[0][1]),
                   runs="\n".join(lines))
     return Deck(name, fill(template("tran"), values), results, 2 * len(points))
 
 
 def pincap_deck(name, bench, pin, side, slew, loads):
     """Charge drawn from the source of pin over each ramp, for rise and fall."""
-    inputs = {pin, *side, *loads}
-    missing, values = common(name, bench, inputs)
-    for port in missing:
-        raise SimError(f"{name}: port {port} of {bench.cell} is not driven")
+    values = common(name, bench, {pin, *side, *loads})
     sources = side_sources(bench, side)
     sources.append(f"vpin {pin} 0 pwl(0 0 1e-9 0)")
     lines = []
     results = []
     for edge in ("rise", "fall"):
-        start, end = edge_levels(bench, edge)
         duration = ramp(bench, slew, edge)
         step = duration / STEPS_PER_RAMP
         lines += [
             f"* input {edge}",
-            f"alter @vpin[pwl] = [ 0 {number(start)} {number(START)} {number(start)} "
-            f"{number(START + duration)} {number(end)} ]",
+            ramp_source("vpin", bench, edge, duration),
             f"tran {number(step)} {number(START + duration + step)} 0 {number(step)}",
             *measure(f"charge_{edge}", f"integ i(vpin) from={number(START)} to={number(START + duration)}",
                      f"input {edge}"),
