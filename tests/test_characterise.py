@@ -92,6 +92,16 @@ def test_three_points_per_axis():
     assert all(miss["table"] == "cell_rise" for miss in misses)
 
 
+def test_worst_rows_are_added_whatever_their_order():
+    index_1 = [1, 2, 4, 8, 16, 32, 64]
+    probe = plan_with(index_1, [1, 2])
+    ratios = [1.1, 1.0, 0.9, 0.8, 0.7, 0.6]
+    errors = {slew_row(probe, interval): ratio * 2e-12 for interval, ratio in enumerate(ratios)}
+    plan = plan_with(index_1, [1, 2], errors)
+    char.refine(plan)
+    assert plan.added_1 == sorted(slew_row(probe, interval)[0] for interval in (0, 1, 2))
+
+
 def test_rows_and_columns_meet():
     probe = plan_with([1, 2, 4], [1, 3, 9])
     row, column = slew_row(probe, 0), probe.load_checks()[1][0]

@@ -49,6 +49,7 @@ def test_kit_median_by_hand(tmp_path):
 @pytest.mark.parametrize("case, message", [
     ("reference_garbled.csv", r"reference\.tt\.csv:2: unreadable"),
     ("reference_no_kit.csv", "no column kit_ps"),
+    ("reference_zero_kit.csv", r"reference\.tt\.csv:2: kit entry is zero"),
 ])
 def test_kit_median_bad_report_fails(tmp_path, case, message):
     with pytest.raises(PendingError, match=message):
