@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Each finding below gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, and rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -15,13 +15,13 @@ The design review of the architecture looked for faults in ordinary operation, i
    * - 1
      - Every net of mux4_1 has so few internal nodes that the Lanczos run spans the whole space, so skipping refinement cannot move an arc (order 0 lies within 0.01 to 0.024 ps of the full netlist).
      - high
-     - The unrefined-spectrum fault is kept and its measured shift reported. A second fault skips refinement on a case net with more internal nodes than Lanczos steps and clustered modes, judged by its order-2 port AC response against numpy. ``--order N`` sets exactly min(N, n) modes.
-     - ``--order``: test_order_is_capped_at_the_state_count. Refinement on reduce_cluster: test_refinement_fixes_clustered_ritz_pairs, and test_written_network_matches_numpy at order 2, which fails when refinement is skipped. Both faults come with the comparison (pending).
+     - The unrefined-spectrum fault is kept and its measured shift reported. A second fault skips refinement on a case net with more internal nodes than Lanczos steps and clustered modes, judged by its order-2 port AC response against numpy. ``--order N`` keeps exactly min(N, n - z) poles (row 14).
+     - ``--order``: test_order_is_capped_at_the_pole_count. Refinement on reduce_cluster: test_refinement_fixes_clustered_ritz_pairs, and test_written_network_matches_numpy at order 2, which fails when refinement is skipped. Both faults come with the comparison (pending).
    * - 2
      - At order 0 buf_8 grows from 216 resistors and 192 capacitors to about 466 and 536, and its transient runs 1.65 times slower than the full netlist.
      - high
-     - A reduced net replaces the extracted one only when it has fewer elements and no more nodes, else the extracted net is kept and reported. Sizes and transient times of both netlists are reported from one run.
-     - test_reduced_net_must_be_smaller and test_replacement_rule_on_the_ladder. Sizes per net are in the JSON of every reduction that ``make check`` runs. Transient times of both netlists come with the comparison (pending).
+     - Every net with internal nodes is replaced by its reduction, whatever its size (row 13). Sizes, negative elements and growth of every net are in the reduction JSON, and the transient times of the full, reduced and plain netlists are measured in one run. A faster realisation of the remainders is a later step of its own.
+     - test_net_that_grows_is_still_replaced, test_negative_elements_are_counted and test_grew_compares_nodes_and_elements. Transient times: benchmarks/transient.md.
    * - 3
      - Without ``select top cell`` before extresist Magic writes capacitors and no resistors, so full and reduced netlists are both capacitance-only and every comparison passes.
      - high
@@ -46,7 +46,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - An island joined to the rest of its net only by capacitors makes Gcc singular, and the DC solves for Go and C0 fail or return noise.
      - high
      - Islands are found by a graph search over resistors before any solve, left out of the DC solve for Go, and their capacitive term is added to C0.
-     - test_island_term_by_hand (a series capacitance worked by hand), test_island_term_from_the_zero_modes, and test_written_network_matches_numpy on reduce_cutset.
+     - test_island_term_by_hand (a series capacitance worked by hand), test_island_term_from_the_zero_modes (reduce_cutset and reduce_islands), and test_written_network_matches_numpy on both.
    * - 8
      - The slowest mode of every net decays in about 0.14 ps against 0.85 ps at a = 5, so the f_max order is 0 and arc error against order is simulator noise.
      - high
@@ -72,13 +72,63 @@ The design review of the architecture looked for faults in ordinary operation, i
      - high
      - The library grows by the small cells that mapping needs, each characterised by the same method.
      - Comes with the mapping check (pending).
-   * - 13
+   * - S1
      - The kit's index grids differ between corners.
      - medium
      - Each corner reads its own grid from the kit Liberty of that corner.
      - Each corner's grid is read from its own kit Liberty (test_kit_header, test_kit_fmax_and_area). A second corner is not built yet (pending).
-   * - 14
+   * - S2
      - signoff does not state its three-state disable definition, and the kit's disable tables are load-independent and negative at 1.5 ns.
      - medium
      - The project's disable definition is compared with signoff's report.
      - Comes with ebufn_4 (pending).
+   * - 13
+     - The size rule kept every net of buf_8 unreduced at the f_max order and at orders 1 to 8, and every net of mux4_1 from order 4 on, so the Liberty, sign-off and the comparison measured the extracted netlist against itself.
+     - high
+     - Every net with internal nodes is replaced by its reduction. The reduction JSON gives per net the sizes before and after, the negative resistors and capacitors and whether the net grew, and ``edrom reduce`` prints the totals and the nets that grew.
+     - test_reduced_buf_8_holds_no_extracted_internal_node and test_reduced_buf_8_nets_match_numpy (buf_8 extracted by Magic, reduced at the f_max order), test_net_that_grows_is_still_replaced. Sizes of every cell: the reduce stage of ``make check``.
+   * - 14
+     - Each island's zero mode took a slot of ``--order N``, so a net with four islands got no pole at orders 0 to 2.
+     - medium
+     - The island indicator vectors are the zero modes. They are taken directly, the Lanczos vectors are kept C-orthogonal to them, and ``--order N`` keeps exactly min(N, n - z) poles.
+     - test_islands_take_no_slot_of_the_order (reduce_islands, three islands: one pole at order 1, two at order 2), test_repeated_zero_modes_stay_orthonormal, and test_written_network_matches_numpy on reduce_islands.
+   * - 15
+     - Refinement stopped valid nets with "converged onto a mode already found" when the Krylov space had missed a mode.
+     - high
+     - A refined vector that lands on a found mode, or an inertia count that shows a mode under the last one found, repeats the Lanczos run with twice the steps. Only a run of n - z steps that still misses a mode, or a mode that does not converge, stops the net.
+     - test_rerun_finds_the_mode_that_the_first_run_missed on reduce_missed (net K by the inertia count, net D by a duplicate), the fault no_lanczos_rerun of signoff/edrom.toml, which removes the rerun in a patched copy, and test_mode_still_missing_at_full_steps_fails.
+   * - 16
+     - Dense steps made the reduction cubic in the net size (69.5 s at 5,000 nodes, no result at 10,000).
+     - high
+     - Sparse factorisations throughout, with a benchmark of time against size.
+     - Not built yet (pending).
+   * - 17
+     - A node without a capacitor to VNB whose only capacitor goes to an island made Ccc singular, and a valid net was rejected.
+     - medium
+     - The common mode of a group of states tied by capacitors to each other and to no boundary node or VNB holds no charge, and is eliminated like a capacitance-free node. A net that still has a singular Ccc stops with an error naming the file, the cell, the net and the nodes.
+     - test_common_mode_without_charge_is_eliminated, test_common_mode_on_islands_moves_the_island_vectors and test_written_network_matches_numpy on reduce_common (orders 0, 1, 2 and full), test_pair_tied_by_a_capacitor_is_valid, test_cancelled_capacitance_is_named and test_group_that_floats_as_a_whole_fails.
+   * - 18
+     - Most extracted cells will miss the kit median (two combinational cells at 14% and 22%, mux4_1 at 15 to 20%).
+     - high
+     - None in the design. Such cells are left out and listed with their medians, and the extraction is studied step by step.
+     - The kit offset study is not built yet (pending).
+   * - 19
+     - One transient limit of 400 per cell refuses ordinary cells (1,432 and 1,816 counted).
+     - low
+     - Each cell has its own limit with headroom over its counted need, and CI holds one limit on the sum over its sample.
+     - Not built yet (pending).
+   * - 20
+     - Without refinement, rail nets of mux4_1's shape left an indefinite remainder C in one case of ten, and nothing stopped the active reduced net.
+     - high
+     - Synthesis stops a net whose capacitance outside the poles (the remainder C) or whose Go has an eigenvalue below -1e-9 of its largest, naming the file, the cell, the net and the eigenvalue. The conductance left for the resistors between ports after the stars' own DC admittance is not checked, because it is indefinite for exact modes on ordinary nets (net A of reduce_ladder at order 1, and net A2 of a2111oi_2 with a least eigenvalue of -1.6 mS in ``edrom reduce --cells a2111oi_2 --order 1``) while the written net is exactly the truncated model. Whether the unrefined-spectrum fault moves an arc of mux4_1 is measured with the comparison.
+     - test_remainder_just_inside_the_passivity_limit and test_remainder_just_past_the_passivity_limit on reduce_passive (-0.99e-9 and -1.01e-9, worked by hand), test_passivity_error_names_the_file_and_cell, test_indefinite_branches_between_ports_are_not_a_passivity_failure. The fault comes with the comparison (pending).
+   * - 21
+     - A shift far above the wanted rates and repeated zero modes drove a 10,000-node grid to 384 and 512 Lanczos steps where 12 and 32 were planned.
+     - high
+     - The zero modes are taken from the island vectors and Lanczos stays C-orthogonal to them. The shift comes from the wanted band, and Lanczos stops on the Ritz residual bound.
+     - Zero modes: test_repeated_zero_modes_stay_orthonormal (three steps for five states with two islands). The shift and the stopping rule come with the sparse reduction (pending).
+   * - 22
+     - The plan asked for a reduced netlist no slower than the full one, and its own figures (1.24 and 1.09 times the full netlist) miss that.
+     - medium
+     - The ratio is reported, not held as a CI limit, and is the goal of a later sparse realisation.
+     - benchmarks/transient.md, from one run of the benchmark on buf_8 and mux4_1.

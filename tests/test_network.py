@@ -74,20 +74,59 @@ def test_islands_by_resistor_search():
 
     port = network.multiport(nets["B"])
     assert port.states == ["B.n1", "B.n2", "B.n3", "B.n4", "B.n5"]
-    assert [list(group) for group in port.islands] == [[2, 3], [4]]
+    assert port.islands == 2
+    assert port.zeros.tolist() == [[0, 0], [0, 0], [1, 0], [1, 0], [0, 1]]
     assert network.islands(nets["Y"]) == []
 
 
 def test_negative_capacitance_is_not_positive_definite():
     nets, _ = network.partition(load("indefinite"))
-    with pytest.raises(ReductionError, match="net E: .*not positive definite"):
+    with pytest.raises(ReductionError, match=r"net E: .*not positive definite .* on E\.n1\)"):
         network.multiport(nets["E"])
 
 
-def test_capacitor_only_between_internal_nodes_is_singular():
+def test_common_mode_without_charge_is_eliminated():
+    # M.n2 with M.n3 and M.n4 with M.n5 are groups tied by capacitors to nothing else,
+    # and each common mode is taken on the node outside the island
+    nets, _ = network.partition(load("common"))
+    port = network.multiport(nets["M"])
+    assert port.states == ["M.n1", "M.n3", "M.n4"]
+    assert port.zeros.tolist() == [[0], [1], [1]]
+    assert np.allclose(port.C[2:, 2:], np.diag([1e-15, 0.5e-15, 0.7e-15]), rtol=1e-12, atol=0)
+
+    # the island vector stays a null vector of G after the elimination
+    assert np.abs(port.G @ np.concatenate([[0, 0], port.zeros[:, 0]])).max() <= 1e-15 * np.abs(port.G).max()
+
+
+def test_common_mode_on_islands_moves_the_island_vectors():
+    # the group Q.n2 and Q.n4 lies on the islands (Q.n2, Q.n3) and (Q.n4), so Q.n2
+    # becomes the common mode and the first island reads -1 on Q.n4
+    nets, _ = network.partition(load("common"))
+    port = network.multiport(nets["Q"])
+    assert port.states == ["Q.n1", "Q.n3", "Q.n4"]
+    assert port.zeros.tolist() == [[0, 0], [1, 0], [-1, 1]]
+    full = np.vstack([np.zeros((2, 2)), port.zeros])
+    assert np.abs(port.G @ full).max() <= 1e-15 * np.abs(port.G).max()
+
+
+def test_pair_tied_by_a_capacitor_is_valid():
     nets, _ = network.partition(load("indefinite"))
-    with pytest.raises(ReductionError, match="net F: .*not positive definite"):
-        network.multiport(nets["F"])
+    port = network.multiport(nets["F"])
+    assert port.states == ["F.n2"]
+    assert port.islands == 0
+    assert port.C[1, 1] == pytest.approx(1e-15, rel=1e-12)
+
+
+def test_cancelled_capacitance_is_named():
+    nets, _ = network.partition(load("indefinite"))
+    with pytest.raises(ReductionError, match=r"net J: .*not positive definite .* on J\.n1\)"):
+        network.multiport(nets["J"])
+
+
+def test_group_that_floats_as_a_whole_fails():
+    nets, _ = network.partition(load("indefinite"))
+    with pytest.raises(ReductionError, match="net L: nodes L.n2, L.n3 float with no resistor"):
+        network.multiport(nets["L"])
 
 
 def test_floating_piece_without_capacitance_fails():

@@ -9,7 +9,8 @@ from edrom.network import REFERENCE, ReductionError
 
 CASES = Path(__file__).parent / "cases"
 NETS = [("ladder", "A"), ("ladder", "VNB"), ("cutset", "B"), ("cutset", "D"),
-        ("symmetric", "S"), ("cluster", "K"), ("pole", "P")]
+        ("symmetric", "S"), ("cluster", "K"), ("pole", "P"), ("islands", "I"), ("common", "M"),
+        ("common", "Q"), ("missed", "K"), ("missed", "D")]
 
 
 def parts(case, name):
@@ -51,29 +52,31 @@ def test_rates_and_residues_match_dense_eigh(case, name):
     values, _, residues = dense(port)
 
     zero = values <= 1e-9 * values.max()
-    assert model.kept == n
-    assert np.count_nonzero(zero) == len(port.islands)
-    assert np.all(model.rates[zero] == 0)
-    assert np.allclose(model.rates[~zero], values[~zero], rtol=1e-9, atol=0)
-    for number in np.flatnonzero(~zero):
+    assert np.count_nonzero(zero) == port.islands
+    assert model.kept == n - port.islands
+    assert np.all(model.spectrum[:port.islands] == 0)
+    assert np.allclose(model.rates, values[~zero], rtol=1e-9, atol=0)
+    for kept, number in enumerate(np.flatnonzero(~zero)):
         expected = np.outer(residues[:, number], residues[:, number])
-        found = np.outer(model.residues[:, number], model.residues[:, number])
+        found = np.outer(model.residues[:, kept], model.residues[:, kept])
         assert np.abs(found - expected).max() <= 1e-8 * np.abs(expected).max()
 
 
-@pytest.mark.parametrize("case, name", [("ladder", "A"), ("symmetric", "S"), ("cutset", "D")])
+@pytest.mark.parametrize("case, name", [("ladder", "A"), ("symmetric", "S"), ("cutset", "D"),
+                                        ("islands", "I")])
 def test_shift_is_undone_with_the_right_sign(case, name):
     _, port = parts(case, name)
     (_, Gcc), (_, Ccc) = blocks(port)
     k = sarn.shift(port)
-    assert k == pytest.approx(sarn.SHIFT * np.median(np.diag(Gcc) / np.diag(Ccc)))
+    ratios = np.diag(Gcc) / np.diag(Ccc)
+    assert k == pytest.approx(sarn.SHIFT * np.median(ratios[ratios > 0]))
 
-    # the whole space in n steps, so the Ritz values are exact before refinement
-    rates, _ = sarn.lanczos(port, len(port.states), k)
+    # the whole space outside the zero modes in n - z steps, so the Ritz values
+    # are exact before refinement
+    rates, _ = sarn.lanczos(port, len(port.states) - port.islands, k)
     values, _, _ = dense(port)
     nonzero = values > 1e-9 * values.max()
-    assert np.allclose(np.sort(rates)[nonzero], values[nonzero], rtol=1e-9, atol=0)
-    assert np.all(np.abs(np.sort(rates)[~nonzero]) <= 1e-9 * k)
+    assert np.allclose(np.sort(rates), values[nonzero], rtol=1e-9, atol=0)
 
 
 def test_refinement_fixes_clustered_ritz_pairs():
@@ -103,6 +106,28 @@ def test_slowest_modes_found_inside_a_cluster():
         assert np.allclose(model.rates, values[:order], rtol=1e-9, atol=0)
 
 
+@pytest.mark.parametrize("name, wanted, steps", [("K", 1, 6), ("D", 3, 10)])
+def test_rerun_finds_the_mode_that_the_first_run_missed(name, wanted, steps):
+    _, port = parts("missed", name)
+    values, _, _ = dense(port)
+    k = sarn.shift(port)
+    poles = len(port.states)
+
+    # the first run of 2q + 4 steps misses a mode
+    _, vectors = sarn.lanczos(port, steps, k)
+    if name == "K":
+        rates, _ = sarn.refine(port, vectors[:, :wanted], k)
+        assert rates[0] == pytest.approx(values[1], rel=1e-9)
+        assert sarn.below(port, rates[0] * (1 - 1e-6)) == 1
+    else:
+        with pytest.raises(sarn.MissedMode, match="converged onto a mode already found"):
+            sarn.refine(port, vectors[:, :wanted], k)
+
+    rates, _, used = sarn.spectrum(port, wanted)
+    assert used == min(poles, 2 * steps)
+    assert np.allclose(rates, values[:wanted], rtol=1e-9, atol=0)
+
+
 def test_refinement_that_cannot_converge_fails():
     _, port = parts("cluster", "K")
     with pytest.raises(ReductionError, match="net K: mode 2 did not converge in 1 refinement steps"):
@@ -124,10 +149,24 @@ def test_repeated_zero_modes_stay_orthonormal():
     _, port = parts("cutset", "B")
     (_, Gcc), (_, Ccc) = blocks(port)
     rates, vectors, steps = sarn.spectrum(port, len(port.states))
-    assert steps == 5
+
+    # two islands among five states leave three poles, and only they take steps
+    assert steps == 3
     assert list(rates[:2]) == [0.0, 0.0]
+    assert np.all(rates[2:] > 0)
     assert np.allclose(vectors.T @ Ccc @ vectors, np.eye(5), atol=1e-12)
     assert np.abs(Gcc @ vectors[:, :2]).max() <= 1e-9 * np.abs(Gcc).max() * np.abs(vectors).max()
+
+
+@pytest.mark.parametrize("order, poles", [(0, 0), (1, 1), (2, 2), (4, 4), (5, 4)])
+def test_islands_take_no_slot_of_the_order(order, poles):
+    _, port = parts("islands", "I")
+    assert (len(port.states), port.islands) == (7, 3)
+    model = sarn.reduce(port, 5.0, order=order)
+    values, _, _ = dense(port)
+    assert model.kept == poles
+    assert np.allclose(model.rates, values[3:3 + poles], rtol=1e-9, atol=0)
+    assert np.all(model.rates > 0)
 
 
 def test_island_term_by_hand():
@@ -144,17 +183,17 @@ def test_island_term_by_hand():
     assert np.allclose(conductance, [[0.01, -0.01], [-0.01, 0.01]], rtol=1e-12)
 
 
-@pytest.mark.parametrize("name", ["B", "D"])
-def test_island_term_from_the_zero_modes(name):
-    net, port = parts("cutset", name)
+@pytest.mark.parametrize("case, name", [("cutset", "B"), ("cutset", "D"), ("islands", "I")])
+def test_island_term_from_the_zero_modes(case, name):
+    net, port = parts(case, name)
     p, n = port.ports, len(port.states)
     rates, vectors, _ = sarn.spectrum(port, n)
     zero = vectors[:, rates == 0]
-    assert zero.shape[1] == len(port.islands)
+    assert zero.shape[1] == port.islands
 
     # resistive solve over the connected nodes, then the zero modes remove the
     # charge that the islands cannot hold at DC
-    floating = set(int(node) for group in port.islands for node in group)
+    floating = set(np.flatnonzero(np.any(port.zeros != 0, axis=1)))
     connected = [node for node in range(n) if node not in floating]
     transfer = np.zeros((p + n, p))
     transfer[:p] = np.eye(p)
@@ -199,7 +238,7 @@ def test_f_max_counts_every_mode_below_the_limit():
     assert np.allclose(model.rates, values[:5], rtol=1e-9, atol=0)
 
 
-def test_order_is_capped_at_the_state_count():
+def test_order_is_capped_at_the_pole_count():
     _, port = parts("pole", "P")
     assert sarn.reduce(port, 5.0, order=3).kept == 1
     nothing = sarn.reduce(port, 5.0, order=0)
@@ -220,3 +259,12 @@ def test_model_at_full_order_is_the_extracted_net(case, name):
     scale = np.abs(expected).max(axis=(1, 2))
     assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-9 * scale)
     assert REFERENCE not in model.boundary
+
+
+def test_mode_still_missing_at_full_steps_fails(monkeypatch):
+    _, port = parts("missed", "K")
+    counted = sarn.below
+    monkeypatch.setattr(sarn, "below", lambda port, sigma: counted(port, sigma) + 1)
+    with pytest.raises(ReductionError, match=r"net K: the inertia count gives 1 modes under \S+ where 0 were found, "
+                                             "with 12 Lanczos steps on 12 modes"):
+        sarn.spectrum(port, 1)

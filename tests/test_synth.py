@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 import scipy.linalg
 
-from edrom import netlist, synth
+from edrom import netlist, network, sarn, synth
 from edrom.config import ConfigError
 from edrom.netlist import Capacitor, Resistor
 from edrom.network import Net, ReductionError
@@ -21,6 +21,9 @@ BOUNDARY = {
     ("cutset", "D"): ["D", "D.t1"],
     ("symmetric", "S"): ["S", "S.t1", "S.t2"],
     ("cluster", "K"): ["K", "K.t1", "K.t2", "K.t3", "K.t4", "K.t5", "K.t6", "K.t7", "K.t8"],
+    ("islands", "I"): ["I", "I.t1", "I.t2"],
+    ("common", "M"): ["M", "M.t1"],
+    ("common", "Q"): ["Q", "Q.t1"],
 }
 FULL = 100
 
@@ -64,11 +67,10 @@ def full_network(case, name):
 
 
 def reduced_network(case, name, order, directory):
-    # the net is written reduced whatever the size rule would pick
     source = load(case)
     _, _, reductions = synth.reduce_nets(source, order=order)
     written = directory / f"{case}_{name}_{order}.spice"
-    netlist.write(synth.assemble(source, reductions, [name]), written, "forced reduction")
+    netlist.write(synth.assemble(source, reductions), written, "reduction")
     back = netlist.read(written)
     boundary = BOUNDARY[(case, name)]
     stars = [node for node in back.nodes() if node.startswith(f"{name}__s")]
@@ -90,15 +92,18 @@ def admittance(G, C, ports, frequencies):
 
 
 def modal(G, C, ports):
-    # eliminate the nodes without capacitance, then expand in the modes of eigh
-    n = G.shape[0]
-    free = [node for node in range(ports, n) if not np.any(C[node])]
-    keep = [node for node in range(n) if node not in free]
-    if free:
-        inverse = np.linalg.solve(G[np.ix_(free, free)], G[np.ix_(free, keep)])
-        G = G[np.ix_(keep, keep)] - G[np.ix_(keep, free)] @ inverse
-        C = C[np.ix_(keep, keep)]
+    # directions of the internal nodes that hold no charge are eliminated first,
+    # found from the null space by SVD, then the rest is expanded in the modes of eigh
     p = ports
+    free = scipy.linalg.null_space(C[:, p:]) if C.shape[0] > p else np.zeros((0, 0))
+    if free.size:
+        rest = scipy.linalg.null_space(free.T)
+        transform = scipy.linalg.block_diag(np.eye(p), np.hstack([rest, free]))
+        G = transform.T @ G @ transform
+        C = transform.T @ C @ transform
+        keep = p + rest.shape[1]
+        G = G[:keep, :keep] - G[:keep, keep:] @ np.linalg.solve(G[keep:, keep:], G[keep:, :keep])
+        C = C[:keep, :keep]
     values, vectors = scipy.linalg.eigh(G[p:, p:], C[p:, p:])
     a = G[:p, p:] @ vectors
     b = C[:p, p:] @ vectors
@@ -117,16 +122,17 @@ def modal(G, C, ports):
 
 
 def truncated(G, C, ports, order, frequencies):
+    # order counts poles, and the zero modes are already in the capacitance
     conductance, capacitance, values, zero, residues = modal(G, C, ports)
+    poles = np.flatnonzero(~zero)[:order]
     result = []
     for frequency in frequencies:
         s = 2j * np.pi * frequency
         value = conductance + s * capacitance
-        for number in range(min(order, len(values))):
-            if not zero[number]:
-                rate = values[number]
-                residue = residues[:, number]
-                value = value - s * s / (rate * rate * (s + rate)) * np.outer(residue, residue)
+        for number in poles:
+            rate = values[number]
+            residue = residues[:, number]
+            value = value - s * s / (rate * rate * (s + rate)) * np.outer(residue, residue)
         result.append(value)
     return np.array(result)
 
@@ -243,45 +249,42 @@ def test_entries_at_rounding_level_are_skipped():
     assert {("a", REFERENCE), ("b", REFERENCE), ("c", REFERENCE)} <= pairs
 
 
-def net_with(nodes, resistors, capacitors):
-    net = Net("N", boundary=["N"], internal=[f"N.n{number}" for number in range(nodes - 1)])
-    net.resistors = [Resistor(f"R{number}", "N", "VNB", 1.0) for number in range(resistors)]
-    net.capacitors = [Capacitor(f"C{number}", "N", "VNB", 1.0) for number in range(capacitors)]
-    return net
+def test_net_that_grows_is_still_replaced(tmp_path):
+    # at full order A becomes 3 boundary nodes and 7 stars with more elements than before
+    reduced, report = synth.reduce_netlist(load("ladder"), order=FULL)
+    net = report["nets"]["A"]
+    assert net["reduced"] and net["grew"]
+    assert net["before"] == {"nodes": 11, "resistors": 10, "capacitors": 11}
+    assert net["after"]["nodes"] == 10
+    assert net["after"]["resistors"] + net["after"]["capacitors"] > 21
+    assert "A" in report["grew"]
+    assert not any(node.startswith("A.n") and node != "A.n5" for node in reduced.nodes())
+    assert not any(item.name in {f"R{number}" for number in range(10)} for item in reduced.resistors)
 
-
-@pytest.mark.parametrize("reduced, replaced", [
-    ((4, 3, 2), False),
-    ((4, 2, 2), True),
-    ((5, 1, 1), False),
-    ((4, 1, 1), True),
-])
-def test_reduced_net_must_be_smaller(reduced, replaced):
-    # the extracted net has 4 nodes and 3 + 2 elements
-    reduction = synth.Reduction(net_with(4, 3, 2))
-    reduction.model = object()
-    reduction.stars = reduced[0] - 1
-    reduction.resistors = [None] * reduced[1]
-    reduction.capacitors = [None] * reduced[2]
-    assert reduction.smaller() == replaced
-
-
-def test_replacement_rule_on_the_ladder():
-    source = load("ladder")
-    small, report = synth.reduce_netlist(source, order=0)
-    assert report["nets"]["A"]["unreduced"] is False
-    assert report["nets"]["A"]["after"] == report["nets"]["A"]["reduced"]
+    small, report = synth.reduce_netlist(load("ladder"), order=0)
+    assert report["nets"]["A"]["reduced"] and not report["nets"]["A"]["grew"]
     assert report["nets"]["A"]["after"]["nodes"] == 3
-    assert report["nets"]["VNB"]["after"] == {"nodes": 2, "resistors": 1, "capacitors": 1}
-    assert report["unreduced"] == []
-    assert not any(item.name == "R0" for item in small.resistors)
 
-    large, report = synth.reduce_netlist(source, order=FULL)
-    assert report["nets"]["A"]["unreduced"] is True
-    assert report["nets"]["A"]["after"] == report["nets"]["A"]["before"]
-    assert "A" in report["unreduced"]
-    extracted = [item.name for item in large.resistors if "__" not in item.name]
-    assert extracted[:10] == [f"R{number}" for number in range(10)]
+
+def test_negative_elements_are_counted():
+    reduced, report = synth.reduce_netlist(load("ladder"), order=FULL)
+    resistors = sum(1 for item in reduced.resistors if item.value < 0)
+    capacitors = sum(1 for item in reduced.capacitors if item.value < 0)
+    assert report["totals"]["negative"] == {"resistors": resistors, "capacitors": capacitors}
+    assert sum(net["negative"]["resistors"] for net in report["nets"].values()) == resistors
+    assert sum(net["negative"]["capacitors"] for net in report["nets"].values()) == capacitors
+    assert report["nets"]["Y"]["negative"] == {"resistors": 0, "capacitors": 0}
+
+
+def test_grew_compares_nodes_and_elements():
+    net = Net("N", boundary=["N"], internal=["N.n1", "N.n2"])
+    net.resistors = [Resistor(f"R{number}", "N", "VNB", 1.0) for number in range(3)]
+    net.capacitors = [Capacitor(f"C{number}", "N", "VNB", 1.0) for number in range(2)]
+    for stars, resistors, capacitors, grew in [(2, 3, 2, False), (2, 4, 2, True), (2, 2, 4, True),
+                                               (3, 1, 1, True), (0, 0, 0, False)]:
+        reduction = synth.Reduction(net, model=object(), resistors=[None] * resistors,
+                                    capacitors=[None] * capacitors, stars=stars)
+        assert reduction.grew() == grew
 
 
 def test_netlist_keeps_name_ports_devices_and_coupling():
@@ -322,10 +325,13 @@ def test_reduce_file_writes_netlist_and_spectrum(tmp_path):
     net = written["nets"]["D"]
     assert net["spectrum"][0] == 0.0
     assert net["spectrum"][1] == pytest.approx((1 / 500) * (1 / 2e-15 + 1 / 3e-15), rel=1e-9)
-    assert net["kept"] == 2
+    # two states, one of them the island's zero mode, leave one pole for order 2
+    assert net["kept"] == 1
     assert net["islands"] == 1
     assert set(net["before"]) == {"nodes", "resistors", "capacitors"}
-    assert set(written["totals"]) == {"before", "after"}
+    assert set(written["totals"]) == {"before", "after", "negative"}
+    assert set(net["negative"]) == {"resistors", "capacitors"}
+    assert net["reduced"] is True and isinstance(net["grew"], bool)
 
     fmax = synth.reduce_file(source, spice, summary, f_max=37.5e9)
     assert spice.read_text().splitlines()[0] == (f"* edrom reduction of {source} at the f_max order "
@@ -359,5 +365,105 @@ def test_bad_mode_is_rejected(arguments, message):
 
 
 def test_garbled_net_stops_the_reduction():
-    with pytest.raises(ReductionError, match="net E: .*not positive definite"):
+    with pytest.raises(ReductionError, match="reduce_indefinite.spice: cell reduce_indefinite: net E: "
+                                             ".*not positive definite"):
         synth.reduce_netlist(load("indefinite"), order=0)
+
+
+def synthesised(case, name, order=0):
+    nets, _ = network.partition(load(case))
+    return synth.synthesise(sarn.reduce(network.multiport(nets[name]), 5.0, order=order))
+
+
+@pytest.mark.parametrize("name", ["CI", "GI"])
+def test_remainder_just_inside_the_passivity_limit(name):
+    resistors, capacitors, stars = synthesised("passive", name)
+    assert stars == 0
+    assert resistors and capacitors
+
+
+@pytest.mark.parametrize("name, kind", [("CP", "capacitance"), ("GP", "conductance")])
+def test_remainder_just_past_the_passivity_limit(name, kind):
+    with pytest.raises(ReductionError, match=rf"net {name}: the {kind} outside the poles has the "
+                                             r"eigenvalue -\S+, -1.01e-09 of its largest"):
+        synthesised("passive", name)
+
+
+def test_passivity_error_names_the_file_and_cell():
+    with pytest.raises(ReductionError, match=r"reduce_passive.spice: cell reduce_passive: net CP: "
+                                             r"the capacitance outside the poles has the eigenvalue -1.01e-24"):
+        synth.reduce_netlist(load("passive"), order=0)
+
+
+def test_indefinite_branches_between_ports_are_not_a_passivity_failure():
+    # The slowest star of A takes its own DC admittance out of Go, and what is left
+    # for the resistors between ports is indefinite, although the written net is
+    # the exact order-1 model (test_written_network_matches_numpy). Go itself and
+    # the remainder C are what the check reads.
+    _, _, reductions = synth.reduce_nets(load("ladder"), order=1)
+    model = reductions["A"].model
+    branches = model.conductance.copy()
+    for rate, residue in zip(model.rates, model.residues.T):
+        conductances, ground, _ = synth.star(rate, residue)
+        total = conductances.sum() + ground
+        branches -= np.diag(conductances) - np.outer(conductances, conductances) / total
+    values = np.linalg.eigvalsh(branches)
+    assert values[0] < -0.1 * values[-1]
+    assert np.linalg.eigvalsh(model.conductance)[0] >= -1e-12 * np.abs(model.conductance).max()
+    assert reductions["A"].stars == 1
+
+
+# buf_8 from the kit layout
+
+BUF_8 = "sky130_fd_sc_hd__buf_8"
+
+
+@pytest.fixture(scope="module")
+def buf_8(tmp_path_factory):
+    from edrom import config, extract, kitlib
+
+    folder = tmp_path_factory.mktemp("buf_8")
+    settings = config.load()
+    extract.extract_cell(settings, BUF_8, folder)
+    source = folder / "extracted" / f"{BUF_8}.spice"
+    f_max = kitlib.fmax(settings.corner("tt").liberty, BUF_8)
+    report = synth.reduce_file(source, folder / "reduced.spice", folder / "reduced.json",
+                               a=settings.a, f_max=f_max)
+    return netlist.read(source), netlist.read(folder / "reduced.spice"), report
+
+
+def test_reduced_buf_8_holds_no_extracted_internal_node(buf_8):
+    extracted, reduced, report = buf_8
+    nets, _ = network.partition(extracted)
+    internal = {node for net in nets.values() for node in net.internal}
+    assert internal
+    assert not internal.intersection(reduced.nodes())
+    assert {net for net, entry in report["nets"].items() if entry["internal"]} == \
+        {net for net, entry in report["nets"].items() if entry["reduced"]}
+    assert reduced.devices == extracted.devices and reduced.ports == extracted.ports
+    assert {(item.a, item.b, item.value) for item in reduced.resistors} != \
+        {(item.a, item.b, item.value) for item in extracted.resistors}
+    assert report["totals"]["after"] == {"nodes": len(reduced.nodes()), "resistors": len(reduced.resistors),
+                                         "capacitors": len(reduced.capacitors)}
+
+
+def test_reduced_buf_8_nets_match_numpy(buf_8):
+    extracted, reduced, report = buf_8
+    nets, _ = network.partition(extracted)
+    checked = 0
+    for name, net in nets.items():
+        if not net.internal:
+            continue
+        ports = len(net.boundary)
+        G, C = network.net_matrices(net)
+        kept = report["nets"][name]["kept"]
+        stars = [node for node in reduced.nodes() if node.startswith(f"{name}__s")]
+        nodes = net.boundary + stars
+        Gr, Cr = stamp(nodes, elements(reduced.resistors, nodes), elements(reduced.capacitors, nodes))
+        frequencies = sweep(G, C, ports)
+        expected = truncated(G, C, ports, kept, frequencies)
+        found = admittance(Gr, Cr, ports, frequencies)
+        scale = np.abs(expected).max(axis=(1, 2))
+        assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-7 * scale), name
+        checked += 1
+    assert checked == 5

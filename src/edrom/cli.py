@@ -51,9 +51,11 @@ def reduce(config, args):
                              a=a, f_max=f_max, order=args.order)
         seconds = time.perf_counter() - start
         before, after = report["totals"]["before"], report["totals"]["after"]
+        negative = report["totals"]["negative"]
         print(f"{cell}: order {report['cell_order']}, {before['nodes']}/{before['resistors']}/"
               f"{before['capacitors']} -> {after['nodes']}/{after['resistors']}/{after['capacitors']} "
-              f"nodes/R/C, unreduced {' '.join(report['unreduced']) or 'none'}, {seconds:.2f} s")
+              f"nodes/R/C, {negative['resistors']}/{negative['capacitors']} negative R/C, "
+              f"grew {' '.join(report['grew']) or 'none'}, {seconds:.2f} s")
 
 
 def characterise(config, args):

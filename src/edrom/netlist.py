@@ -176,8 +176,9 @@ def write(netlist, path, title):
     Path(path).write_text("\n".join(lines))
 
 
-def groups(netlist):
-    parent = {node: node for node in netlist.nodes()}
+def connected(nodes, pairs):
+    """Nodes joined by pairs, as lists in the order of nodes."""
+    parent = {node: node for node in nodes}
 
     def root(node):
         while parent[node] != node:
@@ -185,12 +186,16 @@ def groups(netlist):
             node = parent[node]
         return node
 
-    for resistor in netlist.resistors:
-        parent[root(resistor.a)] = root(resistor.b)
+    for a, b in pairs:
+        parent[root(a)] = root(b)
     found = {}
     for node in parent:
         found.setdefault(root(node), []).append(node)
     return list(found.values())
+
+
+def groups(netlist):
+    return connected(netlist.nodes(), ((resistor.a, resistor.b) for resistor in netlist.resistors))
 
 
 def net_of(netlist):

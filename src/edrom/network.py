@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 import numpy as np
 import scipy.linalg
 
-from .netlist import net_of
+from .netlist import connected, net_of
 
 REFERENCE = "VNB"
 
@@ -38,12 +38,16 @@ class Multiport:
     G: np.ndarray
     C: np.ndarray
     cholesky: np.ndarray
-    islands: list
+    zeros: np.ndarray
     grounded: bool
 
     @property
     def ports(self):
         return len(self.boundary)
+
+    @property
+    def islands(self):
+        return self.zeros.shape[1]
 
     def blocks(self, matrix):
         p = self.ports
@@ -123,34 +127,27 @@ def admittance(G, C, ports, frequencies):
     return result
 
 
-def components(nodes, resistors):
-    neighbours = {node: [] for node in nodes}
-    neighbours.setdefault(REFERENCE, [])
-    for resistor in resistors:
-        neighbours[resistor.a].append(resistor.b)
-        neighbours[resistor.b].append(resistor.a)
-    label = {}
-    groups = []
-    for start in list(neighbours):
-        if start in label:
-            continue
-        label[start] = len(groups)
-        group = [start]
-        stack = [start]
-        while stack:
-            for other in neighbours[stack.pop()]:
-                if other not in label:
-                    label[other] = len(groups)
-                    group.append(other)
-                    stack.append(other)
-        groups.append(group)
-    return groups
-
-
 def islands(net):
     anchors = set(net.boundary) | {REFERENCE}
-    return [sorted(group, key=net.internal.index) for group in components(net.nodes, net.resistors)
-            if not anchors.intersection(group)]
+    pieces = connected(net.nodes + [REFERENCE], ((resistor.a, resistor.b) for resistor in net.resistors))
+    return [sorted(group, key=net.internal.index) for group in pieces if not anchors.intersection(group)]
+
+
+def capacitor_groups(net, states):
+    """Groups of states joined by capacitors with no capacitor to a boundary node or VNB."""
+    inside = set(states)
+    pairs = [(capacitor.a, capacitor.b) for capacitor in net.capacitors
+             if capacitor.a in inside and capacitor.b in inside]
+    anchored = {node for capacitor in net.capacitors for node in (capacitor.a, capacitor.b)
+                if node in inside and not {capacitor.a, capacitor.b} <= inside}
+    return [group for group in connected(states, pairs) if not anchored.intersection(group)]
+
+
+def eliminate(G, drop):
+    keep = np.setdiff1d(np.arange(G.shape[0]), drop)
+    factor = scipy.linalg.cho_factor(G[np.ix_(drop, drop)])
+    G = G[np.ix_(keep, keep)] - G[np.ix_(keep, drop)] @ scipy.linalg.cho_solve(factor, G[np.ix_(drop, keep)])
+    return 0.5 * (G + G.T), keep
 
 
 def multiport(net):
@@ -167,22 +164,50 @@ def multiport(net):
 
     G, C = net_matrices(net)
     ports = len(net.boundary)
-    states = [node for node in net.internal if node in capacitive]
-    keep = list(range(ports)) + [ports + number for number, node in enumerate(net.internal)
-                                 if node in capacitive]
-    drop = [ports + number for number, node in enumerate(net.internal) if node not in capacitive]
+    nodes = net.boundary + net.internal
+    zeros = np.zeros((len(nodes), len(floating)))
+    for column, group in enumerate(floating):
+        zeros[[nodes.index(node) for node in group], column] = 1.0
 
     # capacitance-free nodes carry no state
+    drop = [ports + number for number, node in enumerate(net.internal) if node not in capacitive]
     if drop:
         try:
-            factor = scipy.linalg.cho_factor(G[np.ix_(drop, drop)])
+            G, keep = eliminate(G, drop)
         except np.linalg.LinAlgError:
             raise ReductionError(f"net {net.name}: the nodes without capacitance "
                                  "cannot be eliminated") from None
-        G = G[np.ix_(keep, keep)] - G[np.ix_(keep, drop)] @ scipy.linalg.cho_solve(
-            factor, G[np.ix_(drop, keep)])
-        G = 0.5 * (G + G.T)
         C = C[np.ix_(keep, keep)]
+        zeros = zeros[keep]
+        nodes = [nodes[index] for index in keep]
+
+    # A group of states tied by capacitors only to each other has a common mode
+    # without capacitance. Its first node outside an island is made the common
+    # mode (v = a on that node, a + x on the others), so the island vectors keep
+    # their entries, and the common mode is eliminated like a capacitance-free node.
+    drop = []
+    for group in capacitor_groups(net, nodes[ports:]):
+        where = [nodes.index(node) for node in group]
+        plain = [index for index in where if not zeros[index].any()]
+        common = (plain or where)[0]
+        transform = np.eye(len(nodes))
+        transform[where, common] = 1.0
+        G = transform.T @ G @ transform
+        C = transform.T @ C @ transform
+        zeros[where] -= zeros[common]
+        zeros[common] = 0.0
+        C[common] = C[:, common] = 0.0
+        if G[common, common] <= len(nodes) * np.finfo(float).eps * np.abs(G).max():
+            raise ReductionError(f"net {net.name}: nodes {', '.join(group)} float with no resistor "
+                                 "to a boundary node and no capacitor to the rest of the net")
+        drop.append(common)
+    if drop:
+        G, keep = eliminate(G, np.array(drop))
+        C = C[np.ix_(keep, keep)]
+        zeros = zeros[keep]
+        nodes = [nodes[index] for index in keep]
+    states = nodes[ports:]
+    zeros = zeros[ports:]
 
     # a pivot at rounding level counts as singular
     Ccc = C[ports:, ports:]
@@ -194,10 +219,12 @@ def multiport(net):
             cholesky = None
         floor = len(states) * np.finfo(float).eps * np.abs(np.diag(Ccc)).max()
         if cholesky is None or np.diag(cholesky).min() ** 2 <= floor:
+            values, vectors = np.linalg.eigh(Ccc)
+            weight = np.abs(vectors[:, 0])
+            named = [node for node, share in zip(states, weight) if share >= 0.1 * weight.max()]
             raise ReductionError(f"net {net.name}: the capacitance matrix of the internal nodes "
-                                 "is not positive definite")
+                                 f"is not positive definite (least eigenvalue {values[0]:.3g} F "
+                                 f"on {', '.join(named)})")
 
-    position = {node: number for number, node in enumerate(states)}
-    groups = [np.array([position[node] for node in group if node in position]) for group in floating]
     grounded = any(REFERENCE in (resistor.a, resistor.b) for resistor in net.resistors)
-    return Multiport(net.name, list(net.boundary), states, G, C, cholesky, groups, grounded)
+    return Multiport(net.name, list(net.boundary), states, G, C, cholesky, zeros, grounded)

@@ -36,24 +36,38 @@ class Model:
         return len(self.rates)
 
 
+# Spectral Approximation for Reducing Networks, section Implicit Computations: the capacitor
+# cutsets that give A its zero eigenvalues
+def zero_modes(port):
+    """Island vectors made C-orthonormal; they span the null space of Gcc."""
+    _, _, Ccc = port.blocks(port.C)
+    if not port.islands:
+        return np.zeros((len(port.states), 0))
+    gram = scipy.linalg.cholesky(port.zeros.T @ Ccc @ port.zeros, lower=True)
+    return scipy.linalg.solve_triangular(gram, port.zeros.T, lower=True).T
+
+
+# Spectral Approximation for Reducing Networks, section Basic Formulation of SARN: Go and
+# the first moment C0, from DC solves rather than the truncated spectrum
 def dc(port):
     p = port.ports
     n = len(port.states)
     Gpp, Gpc, Gcc = port.blocks(port.G)
-    C = port.C
+    _, Cpc, Ccc = port.blocks(port.C)
+    zero = zero_modes(port)
 
-    island = np.zeros(n, dtype=bool)
-    for group in port.islands:
-        island[group] = True
-    connected = np.flatnonzero(~island)
-
-    # resistive part, islands left out
+    # Gcc is singular on the islands, so the solve adds a multiple of Ccc Z Z' Ccc,
+    # which keeps the solution C-orthogonal to Z and changes nothing else
     transfer = np.zeros((p + n, p))
     transfer[:p] = np.eye(p)
-    if connected.size:
-        factor = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(Gcc[np.ix_(connected, connected)]))
-        transfer[p + connected] = -factor.solve(np.ascontiguousarray(Gpc[:, connected].T))
-    conductance = Gpp + Gpc[:, connected] @ transfer[p + connected]
+    if n:
+        anchor = Ccc @ zero
+        pinned = anchor @ anchor.T
+        if port.islands:
+            pinned *= (np.abs(Gcc).max() or 1.0) / np.abs(pinned).max()
+        factor = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(Gcc + pinned))
+        transfer[p:] = -factor.solve(np.ascontiguousarray(Gpc.T))
+    conductance = Gpp + Gpc @ transfer[p:]
 
     # with no resistor to VNB the rows of Go sum to zero exactly
     if not port.grounded:
@@ -61,24 +75,17 @@ def dc(port):
         np.fill_diagonal(conductance, -conductance.sum(axis=1))
     conductance = 0.5 * (conductance + conductance.T)
 
-    # each island floats at the voltage its capacitors set
-    floating = p + np.flatnonzero(island)
+    # each island floats at the voltage that leaves its charge at zero
     if port.islands:
-        rest = np.setdiff1d(np.arange(p + n), floating)
-        position = {node: number for number, node in enumerate(np.flatnonzero(island))}
-        membership = np.zeros((floating.size, len(port.islands)))
-        for column, group in enumerate(port.islands):
-            membership[[position[node] for node in group], column] = 1.0
-        charge = membership.T @ C[np.ix_(floating, rest)] @ transfer[rest]
-        total = membership.T @ C[np.ix_(floating, floating)] @ membership
-        transfer[floating] = -membership @ np.linalg.solve(total, charge)
+        transfer[p:] -= zero @ (zero.T @ (Cpc.T + Ccc @ transfer[p:]))
 
+    C = port.C
     capacitance = transfer.T @ C @ transfer
     capacitance = 0.5 * (capacitance + capacitance.T)
 
-    # island term, from the capacitors that touch an island
+    # island term, from the capacitance that touches an island
     mask = np.zeros(p + n, dtype=bool)
-    mask[floating] = True
+    mask[p:] = np.any(port.zeros != 0, axis=1)
     touching = np.where(mask[:, None] | mask[None, :], C, 0.0)
     np.fill_diagonal(touching, np.where(mask, np.diag(C), -C[:, mask].sum(axis=1)))
     term = transfer.T @ touching @ transfer
@@ -96,37 +103,46 @@ def shift(port):
     return SHIFT * float(np.median(positive))
 
 
+class MissedMode(ReductionError):
+    pass
+
+
 def orthogonalise(vector, basis):
     for _ in range(2):
         vector = vector - basis @ (basis.T @ vector)
     return vector
 
 
-def lanczos(port, steps, k):
+# Spectral Approximation for Reducing Networks, sections Transformation for Symmetric
+# State Matrix and Implicit Computations
+def lanczos(port, steps, k, zero=None):
+    """Shifted Lanczos on L' (Gcc + k Ccc)^-1 L, kept orthogonal to the zero modes."""
     _, _, Gcc = port.blocks(port.G)
     _, _, Ccc = port.blocks(port.C)
     lower = port.cholesky
     n = Gcc.shape[0]
+    deflated = lower.T @ (zero if zero is not None else zero_modes(port))
     factor = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(Gcc + k * Ccc))
 
     generator = np.random.default_rng(SEED)
     basis = np.zeros((n, steps))
     alpha = np.zeros(steps)
     beta = np.zeros(steps)
-    vector = generator.uniform(0.5, 1.5, n)
+    vector = orthogonalise(generator.uniform(0.5, 1.5, n), deflated)
     vector /= np.linalg.norm(vector)
     for step in range(steps):
         basis[:, step] = vector
         product = lower.T @ factor.solve(lower @ vector)
         alpha[step] = vector @ product
-        product = orthogonalise(product, basis[:, :step + 1])
+        product = orthogonalise(orthogonalise(product, deflated), basis[:, :step + 1])
         beta[step] = np.linalg.norm(product)
         if step + 1 == steps:
             break
         # an invariant subspace is exhausted, so go on from a fresh direction
         if beta[step] <= BREAKDOWN * np.abs(alpha[:step + 1]).max():
             beta[step] = 0.0
-            product = orthogonalise(generator.standard_normal(n), basis[:, :step + 1])
+            product = orthogonalise(orthogonalise(generator.standard_normal(n), deflated),
+                                    basis[:, :step + 1])
         vector = product / np.linalg.norm(product)
 
     values, rotation = scipy.linalg.eigh_tridiagonal(alpha, beta[:steps - 1])
@@ -148,10 +164,14 @@ def solve_near(matrix, right):
     return scipy.linalg.lu_solve((factor, pivots), right, check_finite=False)
 
 
-def refine(port, vectors, k, count=ITERATIONS):
+# Spectral Approximation for Reducing Networks, section Experimental Results, which
+# refines the Lanczos eigenvalues
+def refine(port, vectors, k, count=ITERATIONS, zero=None):
+    """Rayleigh quotient iteration on each Ritz vector, in Lanczos order."""
     _, _, Gcc = port.blocks(port.G)
     _, _, Ccc = port.blocks(port.C)
     lower = port.cholesky
+    zero = zero if zero is not None else zero_modes(port)
     rates, found = [], []
     for number, vector in enumerate(vectors.T, 1):
         vector = vector / np.sqrt(vector @ Ccc @ vector)
@@ -165,6 +185,7 @@ def refine(port, vectors, k, count=ITERATIONS):
                 raise ReductionError(f"net {port.name}: mode {number} did not converge in {count} "
                                      f"refinement steps (relative residual {residual:.3g})")
             vector = solve_near(Gcc - rate * Ccc, Ccc @ vector)
+            vector = vector - zero @ (zero.T @ (Ccc @ vector))
             vector = vector / np.sqrt(vector @ Ccc @ vector)
 
         # a repeated eigenvalue keeps only what is new
@@ -173,8 +194,8 @@ def refine(port, vectors, k, count=ITERATIONS):
                 vector = vector - (other @ Ccc @ vector) * other
         length = np.sqrt(vector @ Ccc @ vector)
         if length < DUPLICATE:
-            raise ReductionError(f"net {port.name}: mode {number} converged onto a mode already "
-                                 f"found (decay rate {rate:.6g}/s)")
+            raise MissedMode(f"net {port.name}: mode {number} converged onto a mode already "
+                             f"found (decay rate {rate:.6g}/s)")
         vector = vector / length
         rates.append(vector @ Gcc @ vector)
         found.append(vector)
@@ -185,6 +206,7 @@ def refine(port, vectors, k, count=ITERATIONS):
 
 
 def below(port, sigma):
+    """Modes of the pencil (Gcc, Ccc) with a decay rate under sigma, zero modes included."""
     _, _, Gcc = port.blocks(port.G)
     _, _, Ccc = port.blocks(port.C)
     _, diagonal, _ = scipy.linalg.ldl(Gcc - sigma * Ccc)
@@ -192,48 +214,73 @@ def below(port, sigma):
 
 
 def spectrum(port, wanted, count=ITERATIONS):
+    """The slowest `wanted` poles, with the zero modes of the islands ahead of them.
+
+    A Ritz vector that refines onto a mode already found, or an inertia count that
+    shows a mode under the last one found, means that the Krylov space missed a
+    mode, so the run is repeated with twice the steps.
+    """
     n = len(port.states)
-    k = shift(port)
-    steps = min(n, 2 * wanted + 4)
-    while True:
-        rates, vectors = lanczos(port, steps, k)
-        rates, vectors = refine(port, vectors[:, :wanted], k, count)
+    z = port.islands
+    zero = zero_modes(port)
+    poles = n - z
+    wanted = min(wanted, poles)
+    rates = np.zeros(0)
+    vectors = np.zeros((n, 0))
+    steps = 0
+    if wanted:
+        k = shift(port)
+        steps = min(poles, 2 * wanted + 4)
+        while True:
+            rates, vectors = lanczos(port, steps, k, zero)
+            missed = None
+            try:
+                rates, vectors = refine(port, vectors[:, :wanted], k, count, zero)
+            except MissedMode as error:
+                missed = str(error)
+            if missed is None and rates[0] <= ZERO * k:
+                raise ReductionError(f"net {port.name}: decay rate {rates[0]:.6g}/s outside the "
+                                     "zero modes of the islands")
+            if missed is None:
+                cut = rates[-1] - SAME * (rates[-1] + k)
+                under = below(port, cut) - z
+                if under != np.count_nonzero(rates < cut):
+                    missed = (f"net {port.name}: the inertia count gives {under} modes under "
+                              f"{cut:.6g}/s where {np.count_nonzero(rates < cut)} were found")
+            if missed is None:
+                break
+            if steps == poles:
+                raise ReductionError(f"{missed}, with {steps} Lanczos steps on {poles} modes")
+            steps = min(poles, 2 * steps)
 
-        # a Ritz value in a tight cluster can refine onto a faster mode; the
-        # inertia of the shifted pencil counts the modes below, and the run is
-        # repeated with more steps when one was missed
-        if steps == n or below(port, rates[-1] + SAME * (rates[-1] + k)) <= wanted:
-            break
-        steps = min(n, 2 * steps)
-
-    if rates.size and rates[0] < -ZERO * k:
-        raise ReductionError(f"net {port.name}: negative decay rate {rates[0]:.6g}/s")
-    rates = np.where(rates <= ZERO * k, 0.0, rates)
-    return rates, vectors, steps
+    return np.concatenate([np.zeros(z), rates]), np.hstack([zero, vectors]), steps
 
 
 def reduce(port, a, f_max=None, order=None, count=ITERATIONS):
+    """Go and C0 by DC solves, and the kept poles (zero modes take no slot)."""
     n = len(port.states)
+    poles = n - port.islands
     conductance, capacitance, island = dc(port)
-    rates = np.zeros(0)
+    spectrum_found = np.zeros(port.islands)
     vectors = np.zeros((n, 0))
     steps = kept = 0
 
-    # the slowest mode is found even when none is kept, for the report
-    if n and order is not None:
-        rates, vectors, steps = spectrum(port, max(1, min(order, n)), count)
-        kept = min(order, n)
-    elif n:
+    # the slowest pole is found even when none is kept, for the report
+    if poles and order is not None:
+        spectrum_found, vectors, steps = spectrum(port, max(1, order), count)
+        kept = min(order, poles)
+    elif poles:
         limit = 2 * np.pi * a * f_max
-        rates, vectors, steps = spectrum(port, max(1, below(port, limit)), count)
-        kept = int(np.count_nonzero(rates <= limit))
+        spectrum_found, vectors, steps = spectrum(port, max(1, below(port, limit) - port.islands), count)
+        kept = int(np.count_nonzero(spectrum_found[port.islands:] <= limit))
+    rates = spectrum_found[port.islands:port.islands + kept]
+    vectors = vectors[:, port.islands:port.islands + kept]
 
     _, Gpc, _ = port.blocks(port.G)
     _, Cpc, _ = port.blocks(port.C)
-    residues = Gpc @ vectors[:, :kept] - (Cpc @ vectors[:, :kept]) * rates[:kept]
-    residues[:, rates[:kept] == 0] = 0.0
+    residues = Gpc @ vectors - (Cpc @ vectors) * rates
     return Model(port.name, list(port.boundary), conductance, capacitance, island,
-                 rates[:kept].copy(), residues, rates, steps, port.grounded)
+                 rates.copy(), residues, spectrum_found, steps, port.grounded)
 
 
 def model_admittance(model, frequencies):

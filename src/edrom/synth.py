@@ -14,12 +14,15 @@ from .network import REFERENCE, Multiport, Net, ReductionError, multiport, parti
 
 GROUND = 0.1
 ULPS = 8
+PASSIVE = 1e-9
 
 
 def negligible(values, largest):
     return np.abs(values) <= ULPS * np.finfo(float).eps * largest
 
 
+# Spectral Approximation for Reducing Networks, section Basic Formulation of SARN: one rank-one
+# term K_i per kept mode, realised as a star around a node of its own
 def star(rate, residue):
     largest = np.abs(residue).max() if residue.size else 0.0
     if largest == 0:
@@ -109,9 +112,23 @@ def synthesise(model):
         np.fill_diagonal(conductance, 0.0)
         np.fill_diagonal(conductance, -conductance.sum(axis=1))
 
+    # The stars' own DC admittance cancels in the sum, so the conductance that must
+    # stay semidefinite is Go, not what is left of it for the resistors between ports.
+    passive(model.name, "conductance", model.conductance)
+    passive(model.name, "capacitance", capacitance)
     remainder_resistors(elements, conductance, names)
     remainder_capacitors(elements, capacitance, names)
     return elements.resistors, elements.capacitors, stars
+
+
+def passive(net, kind, matrix):
+    """An indefinite remainder C makes the reduced net active, and its transient can diverge."""
+    if not matrix.size:
+        return
+    values = np.linalg.eigvalsh(matrix)
+    if values[0] < -PASSIVE * values[-1]:
+        raise ReductionError(f"net {net}: the {kind} outside the poles has the eigenvalue {values[0]:.6g}, "
+                             f"{values[0] / values[-1]:.3g} of its largest, so the reduced net is not passive")
 
 
 def check_mode(a, f_max, order):
@@ -127,9 +144,8 @@ def check_mode(a, f_max, order):
     return a, (float(f_max) if f_max is not None else None), (int(order) if order is not None else None)
 
 
-def sizes(netlist):
-    counts = netlist.counts()
-    return {key: counts[key] for key in ("nodes", "resistors", "capacitors")}
+def negatives(elements):
+    return sum(1 for element in elements if element.value < 0)
 
 
 @dataclass
@@ -147,10 +163,15 @@ class Reduction:
         return {"nodes": len(self.net.boundary) + self.stars + self.net.reference,
                 "resistors": len(self.resistors), "capacitors": len(self.capacitors)}
 
-    def smaller(self):
+    def negative(self):
+        resistors = self.resistors if self.model else self.net.resistors
+        capacitors = self.capacitors if self.model else self.net.capacitors
+        return {"resistors": negatives(resistors), "capacitors": negatives(capacitors)}
+
+    def grew(self):
         before, after = self.net.size(), self.size()
-        return (self.model is not None and after["nodes"] <= before["nodes"]
-                and after["resistors"] + after["capacitors"] < before["resistors"] + before["capacitors"])
+        return (after["nodes"] > before["nodes"]
+                or after["resistors"] + after["capacitors"] > before["resistors"] + before["capacitors"])
 
 
 def reduce_nets(netlist, a=5.0, f_max=None, order=None):
@@ -160,15 +181,20 @@ def reduce_nets(netlist, a=5.0, f_max=None, order=None):
     for net in nets.values():
         reduction = Reduction(net)
         reductions[net.name] = reduction
-        if net.boundary and net.internal:
+        if not (net.boundary and net.internal):
+            continue
+        try:
             reduction.port = multiport(net)
             reduction.model = sarn.reduce(reduction.port, a, f_max=f_max, order=order)
             reduction.resistors, reduction.capacitors, reduction.stars = synthesise(reduction.model)
+        except ReductionError as error:
+            raise ReductionError(f"{netlist.source}: cell {netlist.name}: {error}") from None
     return nets, coupling, reductions
 
 
-def assemble(netlist, reductions, names):
+def assemble(netlist, reductions):
     # unchanged elements keep their order
+    names = [name for name, reduction in reductions.items() if reduction.model is not None]
     dropped = {id(element) for name in names
                for element in reductions[name].net.resistors + reductions[name].net.capacitors}
     resistors = [element for element in netlist.resistors if id(element) not in dropped]
@@ -177,18 +203,28 @@ def assemble(netlist, reductions, names):
         resistors += reductions[name].resistors
         capacitors += reductions[name].capacitors
     labels = [element.name for element in resistors + capacitors]
-    if len(set(labels)) != len(labels):
-        raise ReductionError(f"{netlist.source}: a reduced element name clashes with an extracted one")
+    clash = sorted({label for label in labels if labels.count(label) > 1})
+    if clash:
+        raise ReductionError(f"{netlist.source}: cell {netlist.name}: the element names "
+                             f"{', '.join(clash)} appear twice after the reduction")
     return Netlist(netlist.name, list(netlist.ports), list(netlist.devices), resistors, capacitors,
                    netlist.zero_caps, netlist.source)
+
+
+def sizes(netlist):
+    counts = netlist.counts()
+    return {key: counts[key] for key in ("nodes", "resistors", "capacitors")}
+
+
+def negative_counts(netlist):
+    return {"resistors": negatives(netlist.resistors), "capacitors": negatives(netlist.capacitors)}
 
 
 def reduce_netlist(netlist, a=5.0, f_max=None, order=None):
     start = time.perf_counter()
     a, f_max, order = check_mode(a, f_max, order)
     nets, coupling, reductions = reduce_nets(netlist, a, f_max, order)
-    names = [name for name, reduction in reductions.items() if reduction.smaller()]
-    reduced = assemble(netlist, reductions, names)
+    reduced = assemble(netlist, reductions)
 
     summary = {}
     for name, reduction in reductions.items():
@@ -196,21 +232,21 @@ def reduce_netlist(netlist, a=5.0, f_max=None, order=None):
         summary[name] = {
             "boundary": len(reduction.net.boundary), "internal": len(reduction.net.internal),
             "states": len(reduction.port.states) if model else 0,
-            "islands": len(reduction.port.islands) if model else 0,
+            "islands": reduction.port.islands if model else 0,
             "steps": model.steps if model else 0,
             "spectrum": [float(rate) for rate in model.spectrum] if model else [],
             "kept": model.kept if model else 0, "stars": reduction.stars,
-            "before": reduction.net.size(), "reduced": reduction.size(),
-            "after": reduction.size() if name in names else reduction.net.size(),
-            "unreduced": name not in names}
+            "reduced": model is not None,
+            "before": reduction.net.size(), "after": reduction.size(),
+            "negative": reduction.negative(), "grew": reduction.grew()}
 
     report = {"cell": netlist.name, "source": str(netlist.source), "a": a, "f_max": f_max,
               "mode": "fmax" if f_max is not None else "order", "order": order,
               "cell_order": max((entry["kept"] for entry in summary.values()), default=0),
               "zero_caps": netlist.zero_caps, "coupling_capacitors": len(coupling),
-              "unreduced": [name for name, entry in summary.items()
-                            if entry["unreduced"] and entry["internal"]],
-              "totals": {"before": sizes(netlist), "after": sizes(reduced)},
+              "grew": [name for name, entry in summary.items() if entry["grew"]],
+              "totals": {"before": sizes(netlist), "after": sizes(reduced),
+                         "negative": negative_counts(reduced)},
               "seconds": time.perf_counter() - start, "nets": summary}
     return reduced, report
 

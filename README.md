@@ -7,7 +7,7 @@ edrom checks what parasitic reduction does to a standard-cell library. Each cell
 Two commands do all the set-up on a fresh machine with the tools below on the PATH and the kit under `$PDK_ROOT` (default /opt/pdk):
 
     make          # builds the CI sample from extraction to build/lib/tt/edrom_tt.lib
-    make check    # unit tests, the sample build, signoff run signoff/edrom.toml, and the pending list
+    make check    # unit tests, extraction and reduction of every cell, the sample build, signoff run signoff/edrom.toml, and the pending list
 
 Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, matplotlib and pytest. `make test` runs the unit tests alone (`.venv/bin/python -m pytest`).
 
@@ -32,6 +32,6 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 
 Cells are given by full name or by the part after `sky130_fd_sc_hd__`. With no `--cells` a stage works on the CI sample, and `--cells all` takes every cell of `config/cells.toml`, which holds the cells, corners, the sample, the transient limit of each stage and the cells left out with their measured error. `edrom median` prints each cell's median error against the kit's tables from signoff's reference report, and `edrom pending` prints the pending list and fails on a row under an accuracy check.
 
-The order of a net follows from f_max. With a from 5 to 10 (default 5), every mode with a decay rate up to 2 pi a f_max is kept, where f_max is 0.5 / t10-90 of the fastest input edge on the kit's grid. `--order N` keeps exactly min(N, n) modes on every net instead. A reduced net replaces the extracted one only when it has fewer elements and no more nodes.
+The order of a net follows from f_max. With a from 5 to 10 (default 5), every pole with a decay rate up to 2 pi a f_max is kept, where f_max is 0.5 / t10-90 of the fastest input edge on the kit's grid. `--order N` keeps exactly min(N, n - z) poles on every net instead, where n counts the net's states and z its resistive islands, whose zero modes are already in the net's total capacitance and take no slot. Every net with internal nodes is replaced by its reduction, even where the reduction has more elements than the extracted net. The JSON beside each reduced netlist gives per net the sizes before and after, the negative resistors and capacitors, and whether the net grew, and `edrom reduce` prints the totals and the nets that grew.
 
 The design and its review are in doc/design_review.rst.
