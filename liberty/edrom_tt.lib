@@ -1,4 +1,4 @@
-/* edrom sample library, written by make liberty at commit 74edd68 on 2026-12-22 */
+/* edrom sample library, written by make liberty at commit 84c658c on 2026-12-22 */
 library ("edrom_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -66,9 +66,9 @@ library ("edrom_tt") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.006832944;
+            capacitance : 0.006832942;
             rise_capacitance : 0.007135111;
-            fall_capacitance : 0.006530778;
+            fall_capacitance : 0.006530772;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -85,58 +85,58 @@ library ("edrom_tt") {
                 cell_rise ("edrom_10x10_53d71e6f") {
                     index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.3753181, 0.629961, 1.057372, 1.77477, 2.978901, 5");
                     index_2("0.0005, 0.00232079, 0.0107722, 0.02320797, 0.05, 0.1077216, 0.232079, 0.5000001, 1.07722, 5");
-                    values("0.06390873, 0.06686585, 0.07882533, 0.09416725, 0.1244329, 0.1868032, 0.3193509, 0.6040031, 1.216851, 5.381044", \
-                        "0.07051265, 0.07346903, 0.08540715, 0.1007183, 0.130993, 0.1933891, 0.3259558, 0.6106125, 1.223458, 5.387648", \
-                        "0.08951524, 0.09242656, 0.1042124, 0.1193845, 0.1495968, 0.212129, 0.3448403, 0.6295891, 1.242487, 5.406706", \
-                        "0.1266271, 0.1297286, 0.1420113, 0.1574917, 0.1879403, 0.2505857, 0.3834735, 0.6684788, 1.2814, 5.445689", \
-                        "0.1495991, 0.1529898, 0.165994, 0.1818885, 0.2125165, 0.275311, 0.4084215, 0.6936355, 1.306478, 5.470748", \
-                        "0.1725104, 0.1764552, 0.1910105, 0.2078305, 0.2390035, 0.3017432, 0.4348735, 0.7201837, 1.333407, 5.497535", \
-                        "0.1899011, 0.1945922, 0.2117835, 0.230657, 0.2632627, 0.3262562, 0.4590253, 0.7443063, 1.358306, 5.521929", \
-                        "0.1919517, 0.1975041, 0.2181378, 0.2405379, 0.2766121, 0.3408585, 0.4733298, 0.7581993, 1.371893, 5.536626", \
-                        "0.1610545, 0.1675339, 0.1922342, 0.2193117, 0.2619536, 0.3304213, 0.4631434, 0.7475717, 1.361001, 5.526512", \
-                        "0.06620027, 0.07358322, 0.1028161, 0.135669, 0.1876714, 0.2663447, 0.4020135, 0.6865546, 1.299956, 5.468742");
+                    values("0.06391132, 0.06686716, 0.07882531, 0.09416785, 0.1244327, 0.1868033, 0.3193508, 0.6040034, 1.216851, 5.381044", \
+                        "0.07051135, 0.07346643, 0.08540746, 0.1007231, 0.1309939, 0.1933891, 0.3259575, 0.6106109, 1.223458, 5.387648", \
+                        "0.08951535, 0.09242915, 0.1042029, 0.1193798, 0.1495966, 0.2121266, 0.3448521, 0.6295977, 1.242488, 5.406705", \
+                        "0.1266283, 0.1297309, 0.1420132, 0.1574942, 0.1879407, 0.2505868, 0.3834721, 0.668418, 1.281429, 5.445684", \
+                        "0.1496044, 0.1529919, 0.1659954, 0.1818898, 0.2125233, 0.275307, 0.4084076, 0.6934497, 1.306505, 5.47075", \
+                        "0.172497, 0.176455, 0.1910117, 0.2078313, 0.2390124, 0.3017535, 0.4348744, 0.7200787, 1.333525, 5.49752", \
+                        "0.1899047, 0.1945992, 0.211797, 0.2306544, 0.2632595, 0.3262599, 0.4590242, 0.7444047, 1.358435, 5.521907", \
+                        "0.1919676, 0.1974999, 0.2181429, 0.2405318, 0.2766058, 0.340864, 0.4733523, 0.7582631, 1.371671, 5.53663", \
+                        "0.161106, 0.1675786, 0.1922251, 0.2193428, 0.2619504, 0.3304196, 0.4631419, 0.7476909, 1.36099, 5.526795", \
+                        "0.06623519, 0.07356743, 0.1028008, 0.1356668, 0.1876624, 0.266341, 0.4020157, 0.6865298, 1.300233, 5.468398");
                 }
                 cell_fall ("edrom_10x10_53d71e6f") {
                     index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.3753181, 0.629961, 1.057372, 1.77477, 2.978901, 5");
                     index_2("0.0005, 0.00232079, 0.0107722, 0.02320797, 0.05, 0.1077216, 0.232079, 0.5000001, 1.07722, 5");
-                    values("0.09427728, 0.09675871, 0.1060952, 0.1166967, 0.1348333, 0.1669898, 0.2286512, 0.3563376, 0.6298505, 2.487217", \
-                        "0.101794, 0.1042669, 0.1135882, 0.1241854, 0.1423319, 0.1745032, 0.2361633, 0.3638481, 0.6373574, 2.494723", \
-                        "0.1245666, 0.1270262, 0.1362995, 0.1468647, 0.1650083, 0.1971986, 0.2588773, 0.3865916, 0.6600944, 2.517462", \
-                        "0.1902563, 0.1927557, 0.2020891, 0.2126798, 0.230897, 0.2632248, 0.3250136, 0.4528099, 0.7263713, 2.583728", \
-                        "0.247765, 0.250615, 0.2612428, 0.2729226, 0.2922896, 0.3256269, 0.3878103, 0.515591, 0.7891947, 2.646458", \
-                        "0.3251157, 0.3284371, 0.3408378, 0.3543442, 0.3758842, 0.411135, 0.4748454, 0.6032457, 0.8766604, 2.733878", \
-                        "0.4291682, 0.4330708, 0.4476792, 0.4636382, 0.4887972, 0.5275398, 0.5934656, 0.7224943, 0.9963948, 2.853331", \
-                        "0.571264, 0.5757865, 0.5929029, 0.6118505, 0.6415125, 0.686248, 0.7565265, 0.8868603, 1.160584, 3.018274", \
-                        "0.770537, 0.7756708, 0.7955833, 0.8178208, 0.8531008, 0.9057281, 0.9841075, 1.117846, 1.391048, 3.248012", \
-                        "1.059242, 1.065223, 1.088292, 1.114435, 1.156031, 1.218503, 1.309507, 1.451293, 1.72522, 3.581173");
+                    values("0.09427852, 0.09675947, 0.1060978, 0.1166982, 0.1348341, 0.1669905, 0.2286516, 0.3563383, 0.6298509, 2.487218", \
+                        "0.101794, 0.1042697, 0.1135811, 0.1241834, 0.142332, 0.1745039, 0.2361632, 0.3638479, 0.637358, 2.494723", \
+                        "0.1245651, 0.127025, 0.136312, 0.1468671, 0.1650051, 0.1972015, 0.2588777, 0.386595, 0.6600989, 2.517461", \
+                        "0.190257, 0.192758, 0.2020907, 0.2126873, 0.2308974, 0.2632214, 0.3250142, 0.4527773, 0.7264063, 2.583729", \
+                        "0.247749, 0.2506253, 0.2612392, 0.2729123, 0.2922902, 0.3256278, 0.3878112, 0.5155902, 0.7891511, 2.646473", \
+                        "0.3251056, 0.3284413, 0.3408563, 0.3543352, 0.3758964, 0.411134, 0.4748471, 0.6032468, 0.8766623, 2.733869", \
+                        "0.4292027, 0.4330719, 0.4476807, 0.4636392, 0.488789, 0.5275315, 0.5934727, 0.7224946, 0.9963739, 2.853522", \
+                        "0.571244, 0.5757405, 0.5928874, 0.611794, 0.6415227, 0.6862504, 0.7565284, 0.8868657, 1.16059, 3.01846", \
+                        "0.7705437, 0.775677, 0.7955993, 0.8178409, 0.8532093, 0.905737, 0.9841196, 1.11785, 1.391043, 3.248284", \
+                        "1.059215, 1.065213, 1.088184, 1.114472, 1.15608, 1.218548, 1.309487, 1.451299, 1.725253, 3.581301");
                 }
                 rise_transition ("edrom_10x10_53d71e6f") {
                     index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.3753181, 0.629961, 1.057372, 1.77477, 2.978901, 5");
                     index_2("0.0005, 0.00232079, 0.0107722, 0.02320797, 0.05, 0.1077216, 0.232079, 0.5000001, 1.07722, 5");
-                    values("0.02154234, 0.02433643, 0.03702061, 0.05570813, 0.09655209, 0.185807, 0.3792345, 0.7963477, 1.695038, 7.802431", \
-                        "0.02156042, 0.02432092, 0.03702985, 0.05574112, 0.09657326, 0.1858286, 0.3792442, 0.7963495, 1.69504, 7.802431", \
-                        "0.02158479, 0.0243561, 0.03711769, 0.05580006, 0.0966267, 0.1859579, 0.3793278, 0.7963912, 1.695058, 7.802435", \
-                        "0.02514454, 0.02771508, 0.03977037, 0.05782122, 0.09784368, 0.1864346, 0.3794647, 0.7965604, 1.695177, 7.802448", \
-                        "0.02926851, 0.03166291, 0.04287798, 0.0601047, 0.0992353, 0.1872791, 0.3801529, 0.7966969, 1.695557, 7.802463", \
-                        "0.0357155, 0.03808373, 0.04851136, 0.06442839, 0.1017461, 0.1883072, 0.3807406, 0.7976823, 1.696529, 7.802683", \
-                        "0.04442895, 0.0470628, 0.05770637, 0.07240285, 0.1068819, 0.1903516, 0.3813291, 0.7976543, 1.696727, 7.803257", \
-                        "0.05574384, 0.05888128, 0.0709815, 0.08560364, 0.1171604, 0.19524, 0.3825334, 0.7989775, 1.696559, 7.804629", \
-                        "0.07028212, 0.0741077, 0.08865811, 0.1051496, 0.1354596, 0.2064414, 0.3862074, 0.7999759, 1.698787, 7.807283", \
-                        "0.08963299, 0.09410779, 0.1117738, 0.1317647, 0.1647816, 0.2300668, 0.3970761, 0.8035277, 1.700417, 7.805587");
+                    values("0.02155606, 0.02432939, 0.03703037, 0.05571086, 0.09654795, 0.185807, 0.3792347, 0.7963478, 1.695037, 7.802431", \
+                        "0.02154952, 0.02431014, 0.03704266, 0.05574575, 0.09659651, 0.1858171, 0.379242, 0.7963533, 1.695038, 7.802431", \
+                        "0.02158595, 0.02435801, 0.03710516, 0.05579674, 0.09661129, 0.1859243, 0.3792958, 0.7963895, 1.695051, 7.802434", \
+                        "0.02514525, 0.02771766, 0.03977015, 0.05782039, 0.09782129, 0.1864847, 0.3796541, 0.7966181, 1.695217, 7.802467", \
+                        "0.02925922, 0.03165298, 0.04287473, 0.06010393, 0.09924825, 0.187307, 0.3801549, 0.7972794, 1.695512, 7.802535", \
+                        "0.03574771, 0.03807641, 0.04851067, 0.06442721, 0.1017475, 0.1882562, 0.3807587, 0.7974835, 1.696177, 7.802736", \
+                        "0.0444618, 0.04708293, 0.05766942, 0.07245897, 0.1068912, 0.1902523, 0.3813271, 0.798406, 1.696547, 7.803267", \
+                        "0.05568959, 0.05886909, 0.07100625, 0.08566245, 0.1170672, 0.1952582, 0.3825039, 0.7989795, 1.698066, 7.804529", \
+                        "0.07023245, 0.07403475, 0.08866498, 0.1050913, 0.1354071, 0.2064312, 0.3861704, 0.7996406, 1.698729, 7.808305", \
+                        "0.089624, 0.09411109, 0.1117864, 0.1317677, 0.1648073, 0.2299355, 0.397053, 0.8033341, 1.700545, 7.805975");
                 }
                 fall_transition ("edrom_10x10_53d71e6f") {
                     index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.3753181, 0.629961, 1.057372, 1.77477, 2.978901, 5");
                     index_2("0.0005, 0.00232079, 0.0107722, 0.02320797, 0.05, 0.1077216, 0.232079, 0.5000001, 1.07722, 5");
-                    values("0.02196302, 0.023406, 0.02944906, 0.03766735, 0.05470446, 0.09092465, 0.17038, 0.3464055, 0.7304888, 3.345138", \
-                        "0.02196012, 0.02340965, 0.02946489, 0.03770011, 0.05475905, 0.09095528, 0.170394, 0.3464126, 0.7304914, 3.345138", \
-                        "0.02194475, 0.02339053, 0.02947481, 0.03770016, 0.05473645, 0.09100337, 0.1704887, 0.3465277, 0.7305295, 3.345143", \
-                        "0.02343918, 0.02478745, 0.03054408, 0.03849839, 0.05526966, 0.0912384, 0.1705705, 0.346614, 0.7308334, 3.345182", \
-                        "0.02890535, 0.03034613, 0.03604036, 0.04356712, 0.05937227, 0.09394569, 0.1716793, 0.3468002, 0.7310646, 3.345264", \
-                        "0.03647696, 0.03808558, 0.04433389, 0.05184191, 0.06672618, 0.09964051, 0.1756563, 0.3484624, 0.7312061, 3.345832", \
-                        "0.04644208, 0.04831424, 0.05549611, 0.06378988, 0.07858415, 0.1093323, 0.1814888, 0.3513628, 0.7325107, 3.347335", \
-                        "0.05917638, 0.06130379, 0.06973203, 0.07927869, 0.09529798, 0.1250402, 0.1922664, 0.3558487, 0.7342048, 3.347026", \
-                        "0.07513894, 0.07759722, 0.08735769, 0.0985442, 0.1168048, 0.1476938, 0.2106913, 0.3649233, 0.7366836, 3.350261", \
-                        "0.09576951, 0.09851584, 0.1097408, 0.122839, 0.1441574, 0.17825, 0.2399794, 0.3832436, 0.7422631, 3.351783");
+                    values("0.02196149, 0.0234037, 0.0294512, 0.03766259, 0.05469709, 0.09092467, 0.1703812, 0.346405, 0.7304887, 3.345138", \
+                        "0.02196377, 0.0234073, 0.02947065, 0.0376821, 0.05475733, 0.09096865, 0.1703919, 0.3464163, 0.7304911, 3.345138", \
+                        "0.02194206, 0.0233874, 0.02947117, 0.03770012, 0.05477314, 0.09100713, 0.1704948, 0.3464967, 0.7305343, 3.345143", \
+                        "0.02343854, 0.02479373, 0.0305466, 0.03849688, 0.05524855, 0.09125041, 0.1705701, 0.3467615, 0.7309745, 3.345196", \
+                        "0.02889988, 0.03033339, 0.03604762, 0.04357204, 0.05937165, 0.09393157, 0.1716745, 0.3468322, 0.7308191, 3.345441", \
+                        "0.0364774, 0.0380856, 0.04433071, 0.05185108, 0.06669401, 0.09966224, 0.1756017, 0.3484539, 0.7312045, 3.345904", \
+                        "0.04644578, 0.04832941, 0.05549557, 0.06379464, 0.07858603, 0.1093385, 0.1814358, 0.3513599, 0.732502, 3.345995", \
+                        "0.05914781, 0.06130497, 0.06972745, 0.07928085, 0.0953247, 0.1250673, 0.1922697, 0.3559328, 0.7341846, 3.347805", \
+                        "0.0751339, 0.07759749, 0.08735089, 0.09854746, 0.1167892, 0.1477122, 0.2107214, 0.3649134, 0.7367249, 3.349375", \
+                        "0.09579931, 0.09852221, 0.1097503, 0.1228509, 0.1440894, 0.1781982, 0.2400348, 0.3833321, 0.7425873, 3.351518");
                 }
             }
         }
