@@ -4,7 +4,7 @@ EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all sample cells liberty check test signoff pending clean
+.PHONY: all sample cells liberty check test signoff pending bench clean
 
 all: sample
 
@@ -37,6 +37,9 @@ signoff:
 
 pending: $(VENV)/installed
 	$(EDROM) pending
+
+bench: $(VENV)/installed
+	$(VENV)/bin/python benchmarks/transient.py
 
 check: test cells sample signoff pending
 

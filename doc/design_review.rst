@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, and rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, and rows 23 to 26 by a later reading of the plan and the specification. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,23 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - The ratio is reported, not held as a CI limit, and is the goal of a later sparse realisation.
      - benchmarks/transient.md, from one run of the benchmark on buf_8 and mux4_1.
+   * - 23
+     - A slew axis with four intervals that miss by more than the bound gets three added points, and the fourth interval was only listed, so the cell was written with a known interpolation error that the comparison's off-grid points never read.
+     - high
+     - The characterise stage writes no Liberty for a cell whose tables still miss a log midpoint or a grid-cell centre by more than the bound after refinement, and fails naming every such miss, worst first. The cell must then be left out in config/cells.toml with its error.
+     - test_fourth_interval_over_the_bound_writes_no_table, test_miss_within_the_bound_is_written (0.99 and 1.0 of the bound), test_misses_over_the_bound_are_named_worst_first (both orders), test_cell_over_the_bound_fails_the_stage, and test_stand_in_csv, whose RC stand-in misses by up to 1.82 of the bound and is not written.
+   * - 24
+     - Setup, hold and pulse width were never compared between reduced and full netlists, so a reduction error that moves setup for D by 15 ps while CLK to Q stays within 2 ps would pass every row.
+     - high
+     - The comparison bisects both netlists at the same grid points and holds each constraint to the larger of 5% and 2 ps.
+     - Comes with sdfxtp_1 and the comparison (pending).
+   * - 25
+     - A release cell outside the CI sample whose arcs drift out of bound after its leave-out decision was taken would still be written by ``make release``, which reads only the per-cell Liberty and the committed decisions.
+     - high
+     - ``make release`` compares every cell that it writes, and stops before writing when a comparison is missing, was made from other netlists, or is out of bound for a cell that is not left out.
+     - Comes with the release build (pending).
+   * - 26
+     - On two modes of nearly equal rate (100 ohm, 10 kohm and 100 ohm in series with 1 fF at each inner node) an exact reduction has an entry-relative Y12 error of 3.7 times the entry at order 0 and 71 times at order 1, so a gate that the error must not rise fails a correct reduction.
+     - medium
+     - Already in the plan: the study divides each entry error by the larger of the entry and the geometric mean of its two diagonal terms.
+     - Comes with the order study (pending).

@@ -92,6 +92,41 @@ def test_three_points_per_axis():
     assert all(miss["table"] == "cell_rise" for miss in misses)
 
 
+def test_fourth_interval_over_the_bound_writes_no_table():
+    # four slew intervals miss by more than the bound, three are refined and the
+    # fourth stays at 1.05 of it
+    index_1 = [1, 2, 4, 8, 16]
+    probe = plan_with(index_1, [1, 2])
+    ratios = [1.05, 1.2, 1.3, 1.4]
+    errors = {slew_row(probe, interval): ratio * 2e-12 for interval, ratio in enumerate(ratios)}
+    plan = plan_with(index_1, [1, 2], errors)
+    char.refine(plan)
+    misses = char.final_misses(plan)
+    assert [(miss["interval"], round(miss["ratio"], 6)) for miss in misses
+            if miss["check"] == "log midpoint of index_1"] == [([1, 2], 1.05)]
+    assert max(miss["ratio"] for miss in misses if miss["check"] != "log midpoint of index_1") < 1
+    assert char.over_bound("cell_x", misses) == ("cell_x: the tables miss by more than the bound: "
+                                                 "A_X_positive cell_rise at 1.41421, 1 (log midpoint of "
+                                                 "index_1): -2.10 ps, 1.05 of the bound")
+
+
+def miss(ratio):
+    return {"arc": "X", "table": "cell_fall", "point": [1.5, 1.0], "check": "log midpoint of index_1",
+            "error": -ratio * 2e-12, "ratio": ratio}
+
+
+@pytest.mark.parametrize("ratio", [0.99, 1.0])
+def test_miss_within_the_bound_is_written(ratio):
+    assert char.over_bound("cell_x", [miss(ratio), miss(0.6)]) is None
+
+
+@pytest.mark.parametrize("ratios", [[1.2, 1.01], [1.01, 1.2]])
+def test_misses_over_the_bound_are_named_worst_first(ratios):
+    text = char.over_bound("cell_x", [miss(ratio) for ratio in ratios] + [miss(0.9)])
+    assert text.endswith("-2.40 ps, 1.20 of the bound; X cell_fall at 1.5, 1 (log midpoint of index_1): "
+                         "-2.02 ps, 1.01 of the bound")
+
+
 def test_worst_rows_are_added_whatever_their_order():
     index_1 = [1, 2, 4, 8, 16, 32, 64]
     probe = plan_with(index_1, [1, 2])
@@ -205,4 +240,7 @@ def test_stand_in_csv(stand_in):
     assert len(points) == (result["transients_run"] - 2) // 2
     assert {row["quantity"] for row in rows if row["role"] == "pincap"} == {
         "rise_capacitance", "fall_capacitance", "capacitance"}
-    assert (build / "lib" / "tt" / "cells" / f"{BUF}.lib").is_file()
+    # the stand-in's slews are far from bilinear, so its tables miss and are not written
+    assert result["over_bound"].startswith(f"{BUF}: the tables miss by more than the bound: ")
+    assert "fall_transition at 0.0537714, 0.0303861 (linear midpoint of both axes)" in result["over_bound"]
+    assert not (build / "lib" / "tt" / "cells" / f"{BUF}.lib").exists()

@@ -26,3 +26,17 @@ def test_missing_reduced_netlist_fails(tmp_path, capsys):
 def test_pending_row_under_arcs_fails(capsys):
     assert cli.main(["pending", str(CASES / "pending_arcs.txt")]) == 1
     assert "accuracy check arcs" in capsys.readouterr().err
+
+
+def test_cell_over_the_bound_fails_the_stage(tmp_path, capsys, monkeypatch):
+    from edrom import characterise
+
+    def result(config, corner, cell, netlist, build, workers):
+        return {"transients": 10, "seconds": 1.0, "misses": [], "over_bound": f"{cell}: the tables miss"}
+
+    monkeypatch.setattr(characterise, "characterise", result)
+    netlist = tmp_path / "reduced" / "fmax" / "sky130_fd_sc_hd__buf_8.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("")
+    assert cli.main(["--build", str(tmp_path), "characterise", "--cells", "buf_8"]) == 1
+    assert "sky130_fd_sc_hd__buf_8: the tables miss" in capsys.readouterr().err

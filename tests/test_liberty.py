@@ -52,7 +52,14 @@ def test_cell_group_units(cfg):
 
 
 def test_library_from_a_characterised_stand_in(cfg, tmp_path):
-    characterise.characterise(cfg, "tt", BUF, CASES / "char_buffer.spice", tmp_path, workers=2)
+    # the stand-in's tables miss by more than the bound, so characterise writes no
+    # cell group (test_stand_in_csv) and the group is written here from its result
+    result = characterise.characterise(cfg, "tt", BUF, CASES / "char_buffer.spice", tmp_path, workers=2)
+    assert result["over_bound"] and "liberty" not in result
+    corner = cfg.corner("tt")
+    group = tmp_path / "lib" / "tt" / "cells" / f"{BUF}.lib"
+    group.parent.mkdir(parents=True, exist_ok=True)
+    group.write_text(liberty.cell_group(result, kitlib.cell(corner.liberty, BUF), kitlib.header(corner.liberty)))
     out = liberty.write_library(cfg, "tt", [BUF], tmp_path, tmp_path / "lib" / "tt" / "edrom_tt.lib")
     text = out.read_text()
     assert text.startswith('library ("edrom_tt") {')

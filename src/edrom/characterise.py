@@ -57,7 +57,8 @@ class Plan:
 
     An interval of one axis is checked at its log midpoint on every grid line of the
     other axis, so a check row that misses is the very row that is added. The linear
-    midpoint of every grid cell is simulated too and only reported."""
+    midpoint of every grid cell is simulated too. It adds no point, but like every
+    check it keeps the tables from being written when it misses by more than the bound."""
 
     arc: object
     index_1: list
@@ -185,6 +186,17 @@ def final_misses(plan):
                                        [plan.index_2[b], plan.index_2[b + 1]]],
                           "point": list(point), "table": quantity, "error": error, "ratio": ratio})
     return found
+
+
+def over_bound(cell, misses):
+    """The misses over the bound, worst first, or None when the tables may be written."""
+    over = sorted((miss for miss in misses if miss["ratio"] > 1.0), key=lambda miss: -miss["ratio"])
+    if not over:
+        return None
+    lines = [f"{miss['arc']} {miss['table']} at {', '.join(f'{value:g}' for value in miss['point'])} "
+             f"({miss['check']}): {miss['error'] * 1e12:+.2f} ps, {miss['ratio']:.2f} of the bound"
+             for miss in over]
+    return f"{cell}: the tables miss by more than the bound: " + "; ".join(lines)
 
 
 def balance(points, parts, cost):
@@ -390,10 +402,15 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
     result = summary(cell, corner_name, plans, capacitance, header, area, counted, runner.ran,
                      time.monotonic() - started)
     write_csv(csv_path, runner.rows)
-    lib_path.parent.mkdir(parents=True, exist_ok=True)
-    lib_path.write_text(liberty.cell_group(result, kit_cell, header))
     result["csv"] = str(csv_path)
-    result["liberty"] = str(lib_path)
+
+    # a table that misses a midpoint by more than the bound after refinement is not
+    # written, and the cell must be left out with its error
+    result["over_bound"] = over_bound(cell, result["misses"])
+    if result["over_bound"] is None:
+        lib_path.parent.mkdir(parents=True, exist_ok=True)
+        lib_path.write_text(liberty.cell_group(result, kit_cell, header))
+        result["liberty"] = str(lib_path)
     return result
 
 

@@ -61,6 +61,7 @@ def reduce(config, args):
 def characterise(config, args):
     from .characterise import characterise as run
 
+    refused = []
     for cell in cell_list(config, args.cells):
         if cell in config.left_out(args.corner):
             print(f"{cell}: left out at {args.corner}, not characterised")
@@ -74,6 +75,11 @@ def characterise(config, args):
             slew, load = miss["point"]
             print(f"  {miss['arc']} {miss['table']} at slew {slew:g}, load {load:g}: "
                   f"{miss['error'] * 1e12:+.2f} ps, {miss['ratio']:.2f} of the bound ({miss['check']})")
+        if result["over_bound"]:
+            refused.append(result["over_bound"])
+    if refused:
+        raise StageError("no Liberty is written for a cell whose tables miss by more than the bound; "
+                         "leave it out in config/cells.toml with its error: " + " | ".join(refused))
 
 
 def write(config, args):
