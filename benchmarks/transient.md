@@ -1,6 +1,6 @@
-Run: `.venv/bin/python benchmarks/transient.py` at commit b19d8b0+changes on 2026-12-22 (UTC), host with 8 cores.
-
 # Transient benchmark
+
+Run: `.venv/bin/python benchmarks/transient.py` at commit bff62d2 on 2026-12-22 (UTC), host with 8 cores.
 
 The full, reduced and plain netlists of each cell are simulated with one transient deck from the characterisation deck builder (sim.tran_deck), with the kit's combined models at section tt, 1.8 V and 25 C. The three decks of a cell differ only in their .include line. Each deck runs one arc for a rising and a falling input edge at the centre slew and load of the kit's index values for that arc. The reduced netlist is the f_max order netlist under build/reduced/fmax, and the plain netlist is the LVS netlist without resistors or capacitors. The netlists are copied to build/bench/netlists when the run starts and the decks include the copies, so a rebuild during the run changes neither the counts nor the timing. Decks, logs and CSV files of the run are written under build/bench.
 
@@ -26,12 +26,12 @@ CPU time is the time on a CPU of the ngspice process, read from /proc by a probe
 
 | cell | netlist | median (ms) | ratio to full | runs (ms) |
 |---|---|---|---|---|
-| buf_8 | full | 185.8 | 1.00 | 211.4, 182.6, 272.9, 181.8, 195.4, 185.8, 169.2 |
-| buf_8 | reduced | 256.1 | 1.38 | 254.7, 266.5, 258.9, 244.5, 256.1, 252.6, 257.0 |
-| buf_8 | plain | 57.8 | 0.31 | 63.2, 56.2, 57.8, 77.1, 55.3, 84.9, 54.4 |
-| mux4_1 | full | 183.5 | 1.00 | 183.5, 189.4, 192.8, 177.8, 170.5, 168.0, 184.9 |
-| mux4_1 | reduced | 219.5 | 1.20 | 214.2, 232.1, 325.6, 218.7, 219.5, 207.8, 276.9 |
-| mux4_1 | plain | 81.6 | 0.44 | 131.8, 96.9, 74.4, 70.3, 91.5, 81.6, 67.2 |
+| buf_8 | full | 197.8 | 1.00 | 165.6, 197.8, 230.8, 203.0, 178.1, 267.0, 174.2 |
+| buf_8 | reduced | 311.3 | 1.57 | 393.2, 235.4, 311.3, 250.0, 378.9, 246.0, 317.4 |
+| buf_8 | plain | 55.0 | 0.28 | 53.6, 55.0, 55.0, 55.3, 54.1, 58.4, 108.6 |
+| mux4_1 | full | 192.0 | 1.00 | 171.8, 192.0, 173.1, 191.5, 284.1, 224.0, 222.4 |
+| mux4_1 | reduced | 230.4 | 1.20 | 257.0, 214.4, 218.8, 221.5, 230.4, 230.9, 233.6 |
+| mux4_1 | plain | 72.5 | 0.38 | 65.7, 73.8, 72.5, 104.5, 67.3, 73.7, 71.8 |
 
 ## ngspice counts
 
