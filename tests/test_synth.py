@@ -352,15 +352,15 @@ def test_a_at_the_ends_is_accepted(a):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    ({}, "exactly one of f_max and order"),
-    ({"f_max": 1e9, "order": 2}, "exactly one of f_max and order"),
+    ({}, "give exactly one of f_max and order"),
+    ({"f_max": 1e9, "order": 2}, "give exactly one of f_max and order"),
     ({"order": -1}, "order must be a count"),
     ({"order": 1.5}, "order must be a count"),
     ({"f_max": 0.0}, "f_max must be a positive frequency"),
     ({"f_max": float("nan")}, "f_max must be a positive frequency"),
 ])
 def test_bad_mode_is_rejected(arguments, message):
-    with pytest.raises(ReductionError, match=message):
+    with pytest.raises(ReductionError, match=f"reduce_pole.spice: cell reduce_pole: {message}"):
         synth.reduce_netlist(load("pole"), **arguments)
 
 

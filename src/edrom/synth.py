@@ -175,7 +175,10 @@ class Reduction:
 
 
 def reduce_nets(netlist, a=5.0, f_max=None, order=None):
-    a, f_max, order = check_mode(a, f_max, order)
+    try:
+        a, f_max, order = check_mode(a, f_max, order)
+    except ReductionError as error:
+        raise ReductionError(f"{netlist.source}: cell {netlist.name}: {error}") from None
     nets, coupling = partition(netlist)
     reductions = {}
     for net in nets.values():
@@ -222,8 +225,8 @@ def negative_counts(netlist):
 
 def reduce_netlist(netlist, a=5.0, f_max=None, order=None):
     start = time.perf_counter()
-    a, f_max, order = check_mode(a, f_max, order)
     nets, coupling, reductions = reduce_nets(netlist, a, f_max, order)
+    a, f_max, order = check_mode(a, f_max, order)
     reduced = assemble(netlist, reductions)
 
     summary = {}
