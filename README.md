@@ -30,6 +30,8 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | characterise | `edrom characterise --cells CELL... --corner tt` | char/tt/CELL.csv, lib/tt/cells/CELL.lib |
 | write | `edrom write --corner tt` | lib/tt/edrom_tt.lib |
 
+`make bench` times one transient deck on the full, reduced and plain netlists of buf_8 and mux4_1 (CPU time of ngspice, seven repeats, medians and ratios to the full netlist) and writes benchmarks/transient.md, with its logs under build/bench.
+
 Cells are given by full name or by the part after `sky130_fd_sc_hd__`. With no `--cells` a stage works on the CI sample, and `--cells all` takes every cell of `config/cells.toml`, which holds the cells, corners, the sample, the transient limit of each stage and the cells left out with their measured error. `edrom median` prints each cell's median error against the kit's tables from signoff's reference report, and `edrom pending` prints the pending list and fails on a row under an accuracy check.
 
 The order of a net follows from f_max. With a from 5 to 10 (default 5), every pole with a decay rate up to 2 pi a f_max is kept, where f_max is 0.5 / t10-90 of the fastest input edge on the kit's grid. `--order N` keeps exactly min(N, n - z) poles on every net instead, where n counts the net's states and z its resistive islands, whose zero modes are already in the net's total capacitance and take no slot. Every net with internal nodes is replaced by its reduction, even where the reduction has more elements than the extracted net. The JSON beside each reduced netlist gives per net the sizes before and after, the negative resistors and capacitors, and whether the net grew, and `edrom reduce` prints the totals and the nets that grew.
