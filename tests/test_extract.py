@@ -285,6 +285,12 @@ def test_check_extraction_fails(paths, error, message):
         check_cases(**paths)
 
 
+def test_negative_resistor_in_the_extraction_fails(tmp_path):
+    rc = variant(tmp_path, "rc.spice", "R1 A.n0 A.t0 40.2", "R1 A.n0 A.t0 -40.2")
+    with pytest.raises(NetlistError, match=r"extract_buf_rc\.spice:9: negative resistance in an extraction"):
+        check_cases(rc_path=rc)
+
+
 # extraction with magic and netgen
 
 @pytest.fixture(scope="module")

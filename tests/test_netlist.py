@@ -46,3 +46,16 @@ def test_bad_netlist_fails(case, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(NetlistError, match="no such netlist"):
         netlist.read(tmp_path / "cell.spice")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("netlist_negative_r.spice", r"netlist_negative_r\.spice:4: negative resistance in an extraction"),
+    ("netlist_negative_c.spice", r"netlist_negative_c\.spice:5: negative capacitance in an extraction"),
+])
+def test_negative_element_of_an_extraction_fails(case, message):
+    with pytest.raises(NetlistError, match=message):
+        netlist.read(CASES / case, negative=False)
+
+    # a reduced netlist holds negative elements
+    cell = netlist.read(CASES / case)
+    assert min(item.value for item in cell.resistors + cell.capacitors) < 0

@@ -138,3 +138,21 @@ def test_floating_piece_without_capacitance_fails():
 def test_missing_reference_port_fails():
     with pytest.raises(ReductionError, match="reduce_no_vnb.spice: subckt reduce_no_vnb has no port VNB"):
         network.partition(load("no_vnb"))
+
+
+@pytest.mark.parametrize("opposite", [-100.0, -50.0])
+def test_capacitance_free_node_that_cannot_be_eliminated(opposite):
+    from edrom.netlist import Capacitor, Resistor
+
+    net = network.Net("N", boundary=["N", "N.t1"], internal=["N.n1", "N.n2"])
+    net.resistors = [Resistor("R0", "N", "N.n1", 100.0), Resistor("R1", "N.n1", "N.t1", opposite),
+                     Resistor("R2", "N.t1", "N.n2", 10.0)]
+    net.capacitors = [Capacitor("C0", "N.n2", "VNB", 1e-15)]
+    with pytest.raises(ReductionError, match="net N: the nodes without capacitance cannot be eliminated"):
+        network.multiport(net)
+
+
+def test_net_with_no_boundary_node_fails():
+    net = network.Net("Z", boundary=[], internal=["Z.n1"])
+    with pytest.raises(ReductionError, match="net Z: no boundary node"):
+        network.multiport(net)

@@ -264,7 +264,39 @@ def test_model_at_full_order_is_the_extracted_net(case, name):
 def test_mode_still_missing_at_full_steps_fails(monkeypatch):
     _, port = parts("missed", "K")
     counted = sarn.below
-    monkeypatch.setattr(sarn, "below", lambda port, sigma: counted(port, sigma) + 1)
+    monkeypatch.setattr(sarn, "below", lambda port, sigma: counted(port, sigma) + (sigma > 0))
     with pytest.raises(ReductionError, match=r"net K: the inertia count gives 1 modes under \S+ where 0 were found, "
                                              "with 12 Lanczos steps on 12 modes"):
         sarn.spectrum(port, 1)
+
+
+def garbled(resistors, capacitors):
+    # nets built here rather than read, because an extraction with a negative
+    # resistor is refused by the netlist reader
+    from edrom.netlist import Capacitor, Resistor
+
+    net = network.Net("N", boundary=["N", "N.t1"], internal=["N.n1", "N.n2"])
+    net.resistors = [Resistor(f"R{number}", a, b, value) for number, (a, b, value) in enumerate(resistors)]
+    net.capacitors = [Capacitor(f"C{number}", a, "VNB", value) for number, (a, value) in enumerate(capacitors)]
+    return net
+
+
+@pytest.mark.parametrize("order", [1, 2])
+def test_negative_decay_rate_fails(order):
+    # N.n1 and N.n2 joined by -50 ohm give Gcc one negative eigenvalue
+    net = garbled([("N", "N.n1", 100.0), ("N.n1", "N.n2", -50.0), ("N.n2", "N.t1", 1e6)],
+                  [("N.n1", 1e-15), ("N.n2", 1e-15)])
+    port = network.multiport(net)
+    with pytest.raises(ReductionError, match="net N: 1 of 2 modes have a negative decay rate"):
+        sarn.reduce(port, 5.0, order=order)
+
+
+def test_conductance_singular_outside_the_islands_fails():
+    # 100 and -100 ohm leave N.n1 with no conductance, though it is no island
+    net = garbled([("N", "N.n1", 100.0), ("N.n1", "N.t1", -100.0), ("N.n2", "N.t1", 50.0)],
+                  [("N.n1", 1e-15), ("N.n2", 1e-15)])
+    port = network.multiport(net)
+    assert port.islands == 0
+    with pytest.raises(ReductionError, match="net N: the conductance matrix of the internal nodes is "
+                                             "singular outside the islands"):
+        sarn.reduce(port, 5.0, order=1)

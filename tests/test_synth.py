@@ -467,3 +467,21 @@ def test_reduced_buf_8_nets_match_numpy(buf_8):
         assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-7 * scale), name
         checked += 1
     assert checked == 5
+
+
+def test_net_without_boundary_node_stops_the_reduction():
+    with pytest.raises(ReductionError, match="reduce_floating.spice: cell reduce_floating: net Z: no boundary node"):
+        synth.reduce_netlist(load("floating"), order=0)
+
+
+def test_reduced_name_that_clashes_with_an_extracted_one_fails():
+    with pytest.raises(ReductionError, match="reduce_clash.spice: cell reduce_clash: the element names CA__1 "
+                                             "appear twice after the reduction"):
+        synth.reduce_netlist(load("clash"), order=0)
+
+
+def test_reduce_file_refuses_a_negative_resistor(tmp_path):
+    with pytest.raises(netlist.NetlistError, match=r"netlist_negative_r\.spice:4: negative resistance"):
+        synth.reduce_file(CASES / "netlist_negative_r.spice", tmp_path / "out.spice", tmp_path / "out.json",
+                          order=0)
+    assert not (tmp_path / "out.spice").exists()

@@ -208,7 +208,7 @@ def check_extraction(cell, mag_dir, rc_path, plain_path, kit_spice, magic_log, l
     nets = plain_nets(plain)
     check_net_count(counts, len(nets), magic_log)
 
-    rc = netlist.read(rc_path, cell)
+    rc = netlist.read(rc_path, cell, negative=False)
     per_net = check_resistors(rc)
     check_connectivity(rc, plain)
 

@@ -85,7 +85,9 @@ def logical_lines(path):
     return lines
 
 
-def read(path, cell=None):
+def read(path, cell=None, negative=True):
+    """The netlist of one subckt. An extraction never holds a negative resistor or
+    capacitor, so negative=False refuses one; a reduced netlist does hold them."""
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"{path}: no such netlist")
@@ -114,7 +116,7 @@ def read(path, cell=None):
         if key.startswith("."):
             raise NetlistError(f"{where}: unexpected control line {words[0]}")
         try:
-            element(netlist, words)
+            element(netlist, words, negative)
         except (ValueError, IndexError) as error:
             raise NetlistError(f"{where}: {error}: {line}") from None
     if netlist is None:
@@ -124,12 +126,14 @@ def read(path, cell=None):
     return netlist
 
 
-def element(netlist, words):
+def element(netlist, words, negative=True):
     kind = words[0][0].upper()
     if kind in "RC":
         if len(words) < 4:
             raise ValueError("too few fields")
         number = value(words[3].split("=")[-1]) if "=" in words[3] else value(words[3])
+        if number < 0 and not negative:
+            raise ValueError(f"negative {'resistance' if kind == 'R' else 'capacitance'} in an extraction")
         if words[1] == words[2]:
             raise ValueError("both ends on one node")
         if kind == "R":

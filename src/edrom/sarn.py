@@ -65,7 +65,11 @@ def dc(port):
         pinned = anchor @ anchor.T
         if port.islands:
             pinned *= (np.abs(Gcc).max() or 1.0) / np.abs(pinned).max()
-        factor = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(Gcc + pinned))
+        try:
+            factor = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(Gcc + pinned))
+        except RuntimeError:
+            raise ReductionError(f"net {port.name}: the conductance matrix of the internal nodes "
+                                 "is singular outside the islands") from None
         transfer[p:] = -factor.solve(np.ascontiguousarray(Gpc.T))
     conductance = Gpp + Gpc @ transfer[p:]
 
@@ -122,7 +126,10 @@ def lanczos(port, steps, k, zero=None):
     lower = port.cholesky
     n = Gcc.shape[0]
     deflated = lower.T @ (zero if zero is not None else zero_modes(port))
-    factor = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(Gcc + k * Ccc))
+    try:
+        factor = scipy.sparse.linalg.splu(scipy.sparse.csc_matrix(Gcc + k * Ccc))
+    except RuntimeError:
+        raise ReductionError(f"net {port.name}: the shifted network is singular (shift {k:.6g}/s)") from None
 
     generator = np.random.default_rng(SEED)
     basis = np.zeros((n, steps))
@@ -230,6 +237,9 @@ def spectrum(port, wanted, count=ITERATIONS):
     steps = 0
     if wanted:
         k = shift(port)
+        negative = below(port, -ZERO * k)
+        if negative:
+            raise ReductionError(f"net {port.name}: {negative} of {poles} modes have a negative decay rate")
         steps = min(poles, 2 * wanted + 4)
         while True:
             rates, vectors = lanczos(port, steps, k, zero)
@@ -239,8 +249,8 @@ def spectrum(port, wanted, count=ITERATIONS):
             except MissedMode as error:
                 missed = str(error)
             if missed is None and rates[0] <= ZERO * k:
-                raise ReductionError(f"net {port.name}: decay rate {rates[0]:.6g}/s outside the "
-                                     "zero modes of the islands")
+                raise ReductionError(f"net {port.name}: zero decay rate ({rates[0]:.3g}/s) outside "
+                                     "the islands")
             if missed is None:
                 cut = rates[-1] - SAME * (rates[-1] + k)
                 under = below(port, cut) - z

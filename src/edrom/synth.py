@@ -184,7 +184,7 @@ def reduce_nets(netlist, a=5.0, f_max=None, order=None):
     for net in nets.values():
         reduction = Reduction(net)
         reductions[net.name] = reduction
-        if not (net.boundary and net.internal):
+        if not net.internal:
             continue
         try:
             reduction.port = multiport(net)
@@ -255,7 +255,7 @@ def reduce_netlist(netlist, a=5.0, f_max=None, order=None):
 
 
 def reduce_file(source, spice_path, json_path, a=5.0, f_max=None, order=None):
-    netlist = read(source)
+    netlist = read(source, negative=False)
     reduced, report = reduce_netlist(netlist, a=a, f_max=f_max, order=order)
     if order is None:
         level = f"the f_max order {report['cell_order']} (f_max {f_max:.6g} Hz, a {a:g})"
