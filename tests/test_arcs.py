@@ -65,9 +65,9 @@ def test_sequential_function_is_refused():
 
 def test_bound_switches_at_40_ps():
     assert bound(10e-12) == 2e-12
-    assert bound(40e-12) == pytest.approx(2e-12)
-    assert bound(100e-12) == pytest.approx(5e-12)
-    assert bound(-100e-12) == pytest.approx(5e-12)
+    assert bound(40e-12) == pytest.approx(2e-12, rel=1e-12, abs=0)
+    assert bound(100e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
+    assert bound(-100e-12) == pytest.approx(5e-12, rel=1e-12, abs=0)
 
 
 def test_slowest_in_both_orders():

@@ -1,16 +1,18 @@
 import csv
 import dataclasses
 import math
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from edrom import config, sim
+from edrom import arcs, config, kitlib, sim
 from edrom import characterise as char
 from edrom.arcs import Arc
 
 CASES = Path(__file__).parent / "cases"
 BUF = "sky130_fd_sc_hd__buf_8"
+GRIDS = CASES / "char_grids.lib"
 
 # every cell's four corners differ
 INDEX_1 = [0.1, 0.5, 1.0]
@@ -42,14 +44,15 @@ def linear(point):
     return 10e-12 + 0.1e-12 * x + 0.05e-12 * y
 
 
-def plan_with(index_1, index_2, errors=None):
-    """A plan whose tables are linear except for the errors {point: seconds} on cell_rise.
+def plan_with(index_1, index_2, errors=None, table="cell_rise"):
+    """A plan whose tables are linear except for the errors {point: seconds} on one table.
     Values stay below 40 ps, so the bound is 2 ps everywhere."""
-    plan = char.Plan(Arc("X", "A", "positive_unate"), index_1, index_2, [{}], kept=[{}])
+    plan = char.Plan(Arc("X", "A", "positive_unate"), index_1, index_2, [{}], "cell_x", Path("cell_x.spice"),
+                     kept=[{}])
     for point in plan.first_points():
         plan.values[point] = {quantity: linear(point) for quantity in char.QUANTITIES}
     for point, error in (errors or {}).items():
-        plan.values[point]["cell_rise"] += error
+        plan.values[point][table] += error
     return plan
 
 
@@ -76,6 +79,65 @@ def test_half_bound_on_the_load_axis(error, added):
     char.refine(plan)
     assert plan.added_2 == ([point[1]] if added else [])
     assert plan.added_1 == []
+
+
+@pytest.mark.parametrize("table", char.QUANTITIES[1:])
+def test_worst_error_in_a_later_table(table):
+    probe = plan_with([1, 2, 4], [1, 2])
+    point = slew_row(probe, 0)
+    plan = plan_with([1, 2, 4], [1, 2], {point: 1.2e-12}, table)
+    plan.values[point]["cell_rise"] += 0.4e-12
+    ratio, quantity, error = char.error_ratio(plan, point)
+    assert (quantity, ratio, error) == (table, pytest.approx(0.6), pytest.approx(-1.2e-12, rel=1e-9, abs=0))
+
+
+@pytest.mark.parametrize("first, second", [(1.4e-12, 1.0e-12), (1.0e-12, 1.4e-12)])
+@pytest.mark.parametrize("tables", [("cell_fall", "fall_transition"), ("cell_rise", "rise_transition")])
+def test_worst_of_two_tables_in_both_orders(tables, first, second):
+    probe = plan_with([1, 2, 4], [1, 2])
+    point = slew_row(probe, 0)
+    plan = plan_with([1, 2, 4], [1, 2], {point: first}, tables[0])
+    plan.values[point][tables[1]] += second
+    worst = tables[0] if first > second else tables[1]
+    ratio, quantity, error = char.error_ratio(plan, point)
+    assert (quantity, ratio, error) == (worst, pytest.approx(0.7), pytest.approx(-1.4e-12, rel=1e-9, abs=0))
+
+
+def test_refined_row_follows_a_later_table():
+    probe = plan_with([1, 2, 4], [1, 2])
+    point = slew_row(probe, 1)
+    plan = plan_with([1, 2, 4], [1, 2], {point: 1.2e-12}, "fall_transition")
+    char.refine(plan)
+    assert plan.added_1 == [point[0]]
+
+
+@pytest.mark.parametrize("error, listed", [(1.01e-12, True), (0.99e-12, False), (-1.01e-12, True)])
+def test_half_bound_at_the_centre(error, listed):
+    probe = plan_with([1, 2, 4], [1, 3, 9])
+    point = probe.centres()[(1, 0)]
+    assert point == (3.0, 2.0)
+    plan = plan_with([1, 2, 4], [1, 3, 9], {point: error}, "rise_transition")
+    assert char.refine(plan) == []
+    expected = [{"arc": "A_X_positive", "check": "linear midpoint of both axes", "interval": [[2, 4], [1, 3]],
+                 "point": [3.0, 2.0], "table": "rise_transition", "error": pytest.approx(-error, rel=1e-9, abs=0),
+                 "ratio": pytest.approx(abs(error) / 2e-12)}]
+    assert char.final_misses(plan) == (expected if listed else [])
+
+
+@pytest.mark.parametrize("ratio, listed", [(0.505, True), (0.495, False)])
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+def test_half_bound_after_three_points(axis, ratio, listed):
+    # three worse intervals take the three added points, so the first one stays a check
+    index = [1, 2, 4, 8, 16]
+    axes = (index, [1, 2]) if axis == "index_1" else ([1, 2], index)
+    probe = plan_with(*axes)
+    lines = probe.slew_checks() if axis == "index_1" else probe.load_checks()
+    ratios = [ratio, 1.2, 1.3, 1.4]
+    plan = plan_with(*axes, {lines[interval][0]: value * 2e-12 for interval, value in enumerate(ratios)})
+    char.refine(plan)
+    misses = [(miss["check"], miss["interval"], round(miss["ratio"], 6)) for miss in char.final_misses(plan)
+              if miss["check"].startswith("log midpoint")]
+    assert misses == ([(f"log midpoint of {axis}", index[:2], ratio)] if listed else [])
 
 
 def test_three_points_per_axis():
@@ -143,13 +205,17 @@ def test_rows_and_columns_meet():
     plan = plan_with([1, 2, 4], [1, 3, 9], {row: 2e-12, column: 2e-12})
     corners = char.refine(plan)
     assert corners == [(row[0], column[1])]
-    with pytest.raises(char.CharError, match="no simulated value"):
+    with pytest.raises(char.CharError, match=r"^cell_x\.spice: cell_x A_X_positive has no simulated cell_rise "
+                                             r"at 1\.41421, 5\.19615$"):
         char.table_of(plan, "cell_rise")
+    with pytest.raises(char.CharError, match=r"^cell_x\.spice: cell_x A_X_positive has no simulated"):
+        char.error_ratio(plan, (1.5, 2))
 
 
 def test_table_keeps_the_slowest_state_in_both_orders():
     for order in ((1e-10, 2e-10), (2e-10, 1e-10)):
-        plan = char.Plan(Arc("X", "A", "positive_unate"), [1, 2], [1, 2], [{"B": 0}, {"B": 1}])
+        plan = char.Plan(Arc("X", "A", "positive_unate"), [1, 2], [1, 2], [{"B": 0}, {"B": 1}], "cell_x",
+                         Path("cell_x.spice"))
         char.merge(plan, [({"B": 0}, (1, 1), {"cell_rise": order[0]}),
                           ({"B": 1}, (1, 1), {"cell_rise": order[1]})])
         assert plan.values[(1, 1)]["cell_rise"] == 2e-10
@@ -162,6 +228,73 @@ def test_transient_bound():
     assert char.transient_bound([(2, 7, 7)], 2) == 2 * 2 * (178 + 5) + 4
 
 
+def line_of(path, cell, text, occurrence=0):
+    """Number of a line at or after the cell's opening line that contains text."""
+    lines = Path(path).read_text().splitlines()
+    start = next(number for number, line in enumerate(lines) if line.strip().startswith(f'cell ("{cell}")'))
+    return [number for number, line in enumerate(lines[start:], start + 1) if text in line][occurrence]
+
+
+def grid_of(cell):
+    kit_cell = kitlib.cell(GRIDS, cell)
+    return [char.kit_grid(kit_cell, arc, GRIDS) for arc in arcs.cell_arcs(kit_cell)]
+
+
+def test_kit_grid_of_two_by_two():
+    assert grid_of("grid_buffer") == [([0.1, 1.0], [0.1, 1.0])]
+
+
+@pytest.mark.parametrize("cell, table", [("grid_other_cell_fall", "cell_fall"),
+                                         ("grid_other_rise_transition", "rise_transition"),
+                                         ("grid_other_fall_transition", "fall_transition")])
+def test_kit_grid_other_than_cell_rise(cell, table):
+    line, first = line_of(GRIDS, cell, f"{table} ("), line_of(GRIDS, cell, "cell_rise (")
+    with pytest.raises(char.CharError, match=rf"^{GRIDS}:{line}: {cell} A to Y: {table} has another grid "
+                                             rf"than cell_rise on line {first}$"):
+        grid_of(cell)
+
+
+def test_kit_grid_without_a_table():
+    line = line_of(GRIDS, "grid_no_fall_transition", "timing ()")
+    with pytest.raises(char.CharError, match=rf"^{GRIDS}:{line}: grid_no_fall_transition A to Y has no "
+                                             r"fall_transition$"):
+        grid_of("grid_no_fall_transition")
+
+
+def test_kit_grid_without_a_timing_group():
+    # A has its group, and the group of B has another timing type
+    kit_cell = kitlib.cell(GRIDS, "grid_untimed")
+    first, second = arcs.cell_arcs(kit_cell)
+    assert char.kit_grid(kit_cell, first, GRIDS) == ([0.1, 1.0], [0.1, 1.0])
+    line = line_of(GRIDS, "grid_untimed", 'pin ("Y")')
+    with pytest.raises(char.CharError, match=rf"^{GRIDS}:{line}: grid_untimed B to Y has no combinational "
+                                             r"timing group$"):
+        char.kit_grid(kit_cell, second, GRIDS)
+
+
+@pytest.mark.parametrize("cell, size", [("grid_one_slew", "1 by 2"), ("grid_one_load", "2 by 1"),
+                                        ("grid_slews_only", "2 by 0")])
+def test_kit_grid_not_two_dimensional(cell, size):
+    line = line_of(GRIDS, cell, "cell_rise (")
+    with pytest.raises(char.CharError, match=rf"^{GRIDS}:{line}: {cell} A to Y: the grid is not "
+                                             rf"two-dimensional \({size} index values\)$"):
+        grid_of(cell)
+
+
+def test_kit_grid_of_the_other_sense():
+    line = line_of(GRIDS, "grid_wrong_sense", "timing ()")
+    with pytest.raises(char.CharError, match=rf"^{GRIDS}:{line}: grid_wrong_sense A to Y is positive_unate in "
+                                             r"the kit, but the function '\(!A\)' makes it negative_unate$"):
+        grid_of("grid_wrong_sense")
+
+
+def test_kit_grid_given_twice():
+    first, second = line_of(GRIDS, "grid_twice", "timing ()"), line_of(GRIDS, "grid_twice", "timing ()", 1)
+    with pytest.raises(char.CharError, match=rf"^{GRIDS}:{second}: grid_twice A to Y has a second positive_unate "
+                                             rf"timing group, the first is on line {first}$"):
+        grid_of("grid_twice")
+
+
 @pytest.fixture(scope="module")
 def cfg():
     return config.load()
@@ -169,6 +302,58 @@ def cfg():
 
 def with_limit(cfg, limit):
     return dataclasses.replace(cfg, transients={**cfg.transients, "characterise": limit})
+
+
+def grid_corner(cfg):
+    return dataclasses.replace(cfg.corner("tt"), liberty=GRIDS)
+
+
+def test_bench_with_an_unknown_supply(cfg):
+    kit_cell = kitlib.cell(GRIDS, "grid_bad_supply")
+    line = line_of(GRIDS, "grid_bad_supply", 'pg_pin ("VPWR")')
+    with pytest.raises(char.CharError, match=rf"^{GRIDS}:{line}: pg_pin VPWR of grid_bad_supply has pg_type "
+                                             r"'backup_power'$"):
+        char.make_bench(cfg, grid_corner(cfg), kit_cell, kitlib.header(GRIDS), CASES / "char_grids.spice")
+
+
+def test_bench_with_a_port_that_is_no_pin(cfg):
+    netlist_path = CASES / "char_extra_port.spice"
+    with pytest.raises(char.CharError, match=rf"^{netlist_path}:3: ports VNB are not pins of grid_buffer "
+                                             rf"in {GRIDS}$"):
+        char.make_bench(cfg, grid_corner(cfg), kitlib.cell(GRIDS, "grid_buffer"), kitlib.header(GRIDS),
+                        netlist_path)
+
+
+def reach(tau, ramp, level):
+    """Time from the start of a ramp until a first-order RC output reaches level (a fraction of
+    the swing), once the ramp has ended."""
+    return tau * math.log(tau / ramp * math.expm1(ramp / tau) / (1 - level))
+
+
+def test_output_slews_are_divided_by_the_derate(cfg, tmp_path):
+    # char_grids.lib has a derate of 0.5, 10-90% rise and 20-80% fall thresholds. The input
+    # ramps end long before the output reaches its lower slew threshold, so each slew is that
+    # of a plain exponential, 1 kohm into the stand-in's 1 pF and the 1 pF load.
+    header = kitlib.header(GRIDS)
+    kit_cell = kitlib.cell(GRIDS, "grid_buffer")
+    (arc,) = arcs.cell_arcs(kit_cell)
+    index_1, index_2 = char.kit_grid(kit_cell, arc, GRIDS)
+    netlist_path = CASES / "char_grids.spice"
+    bench = char.make_bench(cfg, grid_corner(cfg), kit_cell, header, netlist_path)
+    assert (bench.derate, header.slew_derate) == (0.5, 0.5)
+    plan = char.Plan(arc, index_1, index_2, arc.states, kit_cell.name, netlist_path)
+    runner = char.Runner(kit_cell.name, "tt", bench, header, 1, tmp_path)
+    point = (index_1[0], index_2[-1])
+    gathered, _ = runner.arcs([(plan, {}, [point])], "grid")
+    ((state, simulated_point, values),) = gathered[id(plan)]
+    assert (state, simulated_point) == ({}, (0.1, 1.0))
+
+    tau = 1e3 * 2e-12
+    rise, fall = 0.1e-9 * 0.5 / 0.8, 0.1e-9 * 0.5 / 0.6
+    assert values["rise_transition"] == pytest.approx(tau * math.log(9) / 0.5, rel=1e-4, abs=0)
+    assert values["fall_transition"] == pytest.approx(tau * math.log(4) / 0.5, rel=1e-4, abs=0)
+    assert values["cell_rise"] == pytest.approx(reach(tau, rise, 0.5) - rise / 2, rel=1e-4, abs=0)
+    assert values["cell_fall"] == pytest.approx(reach(tau, fall, 0.5) - fall / 2, rel=1e-4, abs=0)
 
 
 def test_limit_just_over_stops_before_any_run(cfg, tmp_path, monkeypatch):
@@ -224,12 +409,19 @@ def test_stand_in_tables(stand_in):
     assert result["max_capacitance"] == {"X": 5.0}
     # fastest slew and largest load: 1 kohm into 2 fF + 5 pF is a plain RC of 5.002 ns
     tau = 1e3 * 5.002e-12
-    assert arc["tables"]["cell_rise"][0][-1] == pytest.approx(math.log(2) * tau, rel=0.005)
-    assert arc["tables"]["fall_transition"][0][-1] == pytest.approx(math.log(4) * tau, rel=0.005)
+    assert arc["tables"]["cell_rise"][0][-1] == pytest.approx(math.log(2) * tau, rel=0.005, abs=0)
+    assert arc["tables"]["fall_transition"][0][-1] == pytest.approx(math.log(4) * tau, rel=0.005, abs=0)
     # slowest slew and smallest load: the output follows the 8.33 ns ramp
-    assert arc["tables"]["rise_transition"][-1][0] == pytest.approx(5e-9, rel=0.01)
+    assert arc["tables"]["rise_transition"][-1][0] == pytest.approx(5e-9, rel=0.01, abs=0)
     for miss in result["misses"]:
         assert miss["ratio"] > char.MISS
+    # the stand-in's misses by arc, table and check
+    listed = Counter((miss["arc"], miss["table"], miss["check"]) for miss in result["misses"])
+    assert listed == {("A_X_positive", "fall_transition", "log midpoint of index_1"): 2,
+                      ("A_X_positive", "rise_transition", "log midpoint of index_2"): 1,
+                      ("A_X_positive", "cell_rise", "linear midpoint of both axes"): 1,
+                      ("A_X_positive", "rise_transition", "linear midpoint of both axes"): 2,
+                      ("A_X_positive", "fall_transition", "linear midpoint of both axes"): 3}
 
 
 def test_stand_in_csv(stand_in):

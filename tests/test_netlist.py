@@ -13,7 +13,7 @@ def test_small_netlist():
     assert cell.ports == ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
     assert cell.devices[0].params == "w=0.65 l=0.15 ad=0.1 pd=1"
     assert [r.value for r in cell.resistors] == [12.5, 2000.0]
-    assert [c.value for c in cell.capacitors] == pytest.approx([0.5e-15, 1.5e-15])
+    assert [c.value for c in cell.capacitors] == pytest.approx([0.5e-15, 1.5e-15], rel=1e-12, abs=0)
     assert cell.zero_caps == 1
     assert netlist.net_of(cell)["Y.t0"] == "Y"
 

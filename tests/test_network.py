@@ -114,7 +114,7 @@ def test_pair_tied_by_a_capacitor_is_valid():
     port = network.multiport(nets["F"])
     assert port.states == ["F.n2"]
     assert port.islands == 0
-    assert port.C[1, 1] == pytest.approx(1e-15, rel=1e-12)
+    assert port.C[1, 1] == pytest.approx(1e-15, rel=1e-12, abs=0)
 
 
 def test_cancelled_capacitance_is_named():

@@ -25,6 +25,8 @@ def bench(name, models=None, section="", cell=None):
 # edge, which is off by the whole settling time or never crosses.
 STEP = [(1e-12, 1e-18)]
 TOLERANCE = 0.005
+# pytest.approx also passes anything within 1e-12 unless abs is given, which is wider than
+# every capacitance and most times here, so each comparison sets abs=0.
 
 
 @pytest.mark.parametrize("name, sense", [("char_rc", "positive_unate"),
@@ -33,8 +35,8 @@ def test_rc_step(tmp_path, name, sense):
     deck = sim.tran_deck(f"{name}_step", bench(name), "A", "X", {}, sense, STEP)
     result = sim.run(deck, tmp_path)
     for edge in ("rise", "fall"):
-        assert result[f"cell_{edge}_0"] == pytest.approx(math.log(2) * RC, rel=TOLERANCE)
-        assert result[f"{edge}_transition_0"] == pytest.approx(math.log(4) * RC, rel=TOLERANCE)
+        assert result[f"cell_{edge}_0"] == pytest.approx(math.log(2) * RC, rel=TOLERANCE, abs=0)
+        assert result[f"{edge}_transition_0"] == pytest.approx(math.log(4) * RC, rel=TOLERANCE, abs=0)
 
 
 def test_linear_capacitor(tmp_path):
@@ -42,14 +44,26 @@ def test_linear_capacitor(tmp_path):
     deck = sim.pincap_deck("char_capacitor_pin", test_bench, "A", {}, 100e-12, {"X": 1e-15})
     found = sim.capacitances(test_bench, sim.run(deck, tmp_path))
     for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
-        assert found[key] == pytest.approx(3.3e-15, rel=TOLERANCE)
+        assert found[key] == pytest.approx(3.3e-15, rel=TOLERANCE, abs=0)
+
+
+def test_capacitance_with_memory(tmp_path):
+    # The input sees 1 fF to ground and 2 fF behind a switch that closes only while the input is
+    # above the inner node. The rise starts from 0 V on both and charges 3 fF, and the fall starts
+    # with the inner node at vdd, where the open switch holds it, so only 1 fF discharges.
+    test_bench = bench("sim_switched_capacitor")
+    deck = sim.pincap_deck("sim_switched_capacitor_pin", test_bench, "A", {}, 100e-12, {"X": 1e-15})
+    found = sim.capacitances(test_bench, sim.run(deck, tmp_path))
+    assert found["rise_capacitance"] == pytest.approx(3e-15, rel=TOLERANCE, abs=0)
+    assert found["fall_capacitance"] == pytest.approx(1e-15, rel=TOLERANCE, abs=0)
+    assert found["capacitance"] == pytest.approx(2e-15, rel=TOLERANCE, abs=0)
 
 
 def test_ramp_length():
     test_bench = bench("char_rc")
-    assert sim.ramp(test_bench, 0.6e-9, "rise") == pytest.approx(1e-9)
+    assert sim.ramp(test_bench, 0.6e-9, "rise") == pytest.approx(1e-9, rel=1e-12, abs=0)
     derated = sim.Bench(**{**test_bench.__dict__, "derate": 0.5})
-    assert sim.ramp(derated, 0.6e-9, "fall") == pytest.approx(0.5e-9)
+    assert sim.ramp(derated, 0.6e-9, "fall") == pytest.approx(0.5e-9, rel=1e-12, abs=0)
 
 
 def test_deck_shape():
@@ -110,11 +124,65 @@ def test_parse():
         sim.parse(deck, "cell_rise_0 = nan\n")
 
 
+def test_parse_refuses_the_placeholder():
+    deck = sim.Deck("parsed", "", ["cell_rise_0"], 1)
+    with pytest.raises(sim.SimError, match=r"parsed: cell_rise_0 is the placeholder of a failed measurement \(line 2"):
+        sim.parse(deck, "\ncell_rise_0 = -1.000000e+30\n")
+
+    # the deck's own check stops below -1e29
+    with pytest.raises(sim.SimError, match="placeholder"):
+        sim.parse(deck, "cell_rise_0 = -1.000100e+29\n")
+    assert sim.parse(deck, "cell_rise_0 = -9.999000e+28\n") == {"cell_rise_0": -9.999e28}
+
+
+@pytest.mark.parametrize("first, second", [("1.5e-10", "2.5e-10"), ("2.5e-10", "1.5e-10")])
+def test_parse_refuses_a_result_printed_twice(first, second):
+    deck = sim.Deck("parsed", "", ["cell_rise_0", "cell_fall_0"], 1)
+    text = f"cell_rise_0 = {first}\ncell_fall_0 = 1e-10\ncell_rise_0 = {second}\n"
+    with pytest.raises(sim.SimError, match=r"parsed: cell_rise_0 is printed twice \(lines 1 and 3\)"):
+        sim.parse(deck, text)
+
+
+def test_output_that_cannot_be_read_names_the_log(tmp_path):
+    text = (CASES / "sim_unreadable.sp").read_text()
+    log = tmp_path / "unreadable.log"
+
+    with pytest.raises(sim.SimError) as caught:
+        sim.run(sim.Deck("unreadable", text, ["cell_rise_0"], 1), tmp_path)
+    found = re.fullmatch(r"unreadable: cannot read cell_rise_0 = 1\.5e-10s \(log (.+):(\d+)\)", str(caught.value))
+    assert found and found.group(1) == str(log)
+    assert log.read_text().splitlines()[int(found.group(2)) - 1] == "cell_rise_0 = 1.5e-10s"
+
+    with pytest.raises(sim.SimError, match=re.escape(f"unreadable: no result cell_fall_0 (log {log})")):
+        sim.run(sim.Deck("unreadable", text, ["cell_fall_0"], 1), tmp_path)
+
+
+@pytest.mark.parametrize("kind", ["tran", "pincap"])
+def test_failed_operating_point_stops_ngspice(tmp_path, kind):
+    test_bench = bench("sim_shorted_input")
+    if kind == "tran":
+        deck = sim.tran_deck("shorted", test_bench, "A", "X", {}, "positive_unate", STEP)
+    else:
+        deck = sim.pincap_deck("shorted", test_bench, "A", {}, 100e-12, {"X": 1e-15})
+    log = tmp_path / "shorted.log"
+    with pytest.raises(sim.SimError, match=rf"^shorted: .* \(log {re.escape(str(log))}:\d+\)$"):
+        sim.run(deck, tmp_path)
+
+    # ngspice stops at the failed operating point instead of measuring the empty run
+    text = log.read_text()
+    assert "fatal error in ngspice" in text
+    assert not [line for line in text.splitlines() if sim.RESULT.match(line.strip())]
+
+
 def test_failed_measurement_stops_the_deck(tmp_path):
     # the rc follows its input, so a negative unate deck finds no falling output
     deck = sim.tran_deck("wrong_sense", bench("char_rc"), "A", "X", {}, "negative_unate", STEP)
-    with pytest.raises(sim.SimError, match=r"wrong_sense: edrom stop: point 0 input rise: cell_fall_0 failed"):
+    with pytest.raises(sim.SimError) as caught:
         sim.run(deck, tmp_path)
+    found = re.fullmatch(r"wrong_sense: (edrom stop: point 0 input rise: cell_fall_0 failed) \(log (.+):(\d+)\)",
+                         str(caught.value))
+    assert found and found.group(2) == str(tmp_path / "wrong_sense.log")
+    assert Path(found.group(2)).read_text().splitlines()[int(found.group(3)) - 1] == found.group(1)
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -64,6 +64,8 @@ class Plan:
     index_1: list
     index_2: list
     states: list
+    cell: str
+    netlist: Path
     kept: list = field(default_factory=list)
     added_1: list = field(default_factory=list)
     added_2: list = field(default_factory=list)
@@ -117,13 +119,18 @@ def transient_bound(grids, inputs):
     return total + 2 * inputs
 
 
+def simulated(plan, point, quantity):
+    try:
+        return plan.values[point][quantity]
+    except KeyError:
+        raise CharError(f"{plan.netlist}: {plan.cell} {plan.arc.name} has no simulated {quantity} "
+                        f"at {point[0]:g}, {point[1]:g}") from None
+
+
 def table_of(plan, quantity):
     x_axis = sorted(set(plan.index_1) | set(plan.added_1))
     y_axis = sorted(set(plan.index_2) | set(plan.added_2))
-    try:
-        values = [[plan.values[(x, y)][quantity] for y in y_axis] for x in x_axis]
-    except KeyError as missing:
-        raise CharError(f"{plan.arc.name}: no simulated value at {missing}") from None
+    values = [[simulated(plan, (x, y), quantity) for y in y_axis] for x in x_axis]
     return x_axis, y_axis, values
 
 
@@ -132,9 +139,9 @@ def error_ratio(plan, point):
     worst = (0.0, None, 0.0)
     for quantity in QUANTITIES:
         x_axis, y_axis, values = table_of(plan, quantity)
-        simulated = plan.values[point][quantity]
-        error = interpolate(x_axis, y_axis, values, *point) - simulated
-        ratio = abs(error) / bound(simulated)
+        simulated_value = simulated(plan, point, quantity)
+        error = interpolate(x_axis, y_axis, values, *point) - simulated_value
+        ratio = abs(error) / bound(simulated_value)
         if ratio > worst[0] or worst[1] is None:
             worst = (ratio, quantity, error)
     return worst
@@ -210,25 +217,64 @@ def balance(points, parts, cost):
     return [sorted(part) for part in bins if part]
 
 
+def cell_group(path, name):
+    """The kit's Liberty group of one cell, which carries the line numbers."""
+    root = kitlib.library(path, (name,))
+    found = [group for group in root.find("cell") if group.args[:1] == [name]]
+    if not found:
+        raise CharError(f"{path}: no cell {name}")
+    return found[0]
+
+
 def kit_grid(kit_cell, arc, path):
+    """Index values of the kit's timing group for an arc.
+
+    The cell function gives the sense of the arc, and the kit group must have the same
+    sense. A kit group of the other sense is refused rather than taken in its place."""
+    where = f"{kit_cell.name} {arc.related} to {arc.output}"
     pin = kit_cell.pins[arc.output]
-    groups = [timing for timing in pin.timing if timing.related_pin == arc.related
-              and timing.timing_type == arc.timing_type]
-    matching = [timing for timing in groups if timing.timing_sense == arc.sense] or groups
+    (pin_group,) = [group for group in cell_group(path, kit_cell.name).find("pin")
+                    if group.args[:1] == [arc.output]]
+    timings = zip(pin.timing, pin_group.find("timing"), strict=True)
+
+    # timing group of the arc
+    groups = [(timing, group) for timing, group in timings
+              if timing.related_pin == arc.related and timing.timing_type == arc.timing_type]
+    if not groups:
+        raise CharError(f"{path}:{pin_group.line}: {where} has no {arc.timing_type} timing group")
+    matching = [(timing, group) for timing, group in groups if timing.timing_sense == arc.sense]
     if not matching:
-        raise CharError(f"{path}: cell {kit_cell.name} has no timing group from {arc.related} to {arc.output}")
-    tables = matching[0].tables
-    missing = [kind for kind in QUANTITIES if kind not in tables]
+        timing, group = groups[0]
+        raise CharError(f"{path}:{group.line}: {where} is {timing.timing_sense} in the kit, "
+                        f"but the function {pin.function!r} makes it {arc.sense}")
+    if len(matching) > 1:
+        raise CharError(f"{path}:{matching[1][1].line}: {where} has a second {arc.sense} timing group, "
+                        f"the first is on line {matching[0][1].line}")
+    timing, group = matching[0]
+
+    # one two-dimensional grid for the four tables
+    missing = [kind for kind in QUANTITIES if kind not in timing.tables]
     if missing:
-        raise CharError(f"{path}: {kit_cell.name} {arc.related} to {arc.output} has no {', '.join(missing)}")
-    grid = tables["cell_rise"]
-    for kind in QUANTITIES:
-        if (tables[kind].index_1, tables[kind].index_2) != (grid.index_1, grid.index_2):
-            raise CharError(f"{path}: {kit_cell.name} {arc.related} to {arc.output}: "
-                            f"{kind} has another grid than cell_rise")
+        raise CharError(f"{path}:{group.line}: {where} has no {', '.join(missing)}")
+    lines = {table.kind: table.line for table in group.groups}
+    grid = timing.tables["cell_rise"]
+    for kind in QUANTITIES[1:]:
+        table = timing.tables[kind]
+        if (table.index_1, table.index_2) != (grid.index_1, grid.index_2):
+            raise CharError(f"{path}:{lines[kind]}: {where}: {kind} has another grid than cell_rise "
+                            f"on line {lines['cell_rise']}")
     if len(grid.index_1) < 2 or len(grid.index_2) < 2:
-        raise CharError(f"{path}: {kit_cell.name} {arc.related} to {arc.output}: grid is not two-dimensional")
+        raise CharError(f"{path}:{lines['cell_rise']}: {where}: the grid is not two-dimensional "
+                        f"({len(grid.index_1)} by {len(grid.index_2)} index values)")
     return list(grid.index_1), list(grid.index_2)
+
+
+def subckt_line(path, name):
+    for number, line in netlist.logical_lines(path):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1:2] == [name]:
+            return number
+    raise CharError(f"{path}: no .subckt {name}")
 
 
 def make_bench(config, corner, kit_cell, header, netlist_path):
@@ -236,7 +282,10 @@ def make_bench(config, corner, kit_cell, header, netlist_path):
         subckt = netlist.read(netlist_path, kit_cell.name)
     except netlist.NetlistError as error:
         raise CharError(str(error)) from None
+
+    # supplies
     supplies = {}
+    pg_groups = {group.args[0]: group for group in cell_group(corner.liberty, kit_cell.name).find("pg_pin")}
     for pg in kit_cell.pg_pins:
         kind = pg.attrs.get("pg_type", "")
         if kind in POWER:
@@ -244,10 +293,14 @@ def make_bench(config, corner, kit_cell, header, netlist_path):
         elif kind in GROUND:
             supplies[pg.name] = 0.0
         else:
-            raise CharError(f"{corner.liberty}: pg_pin {pg.name} of {kit_cell.name} has pg_type {kind!r}")
+            raise CharError(f"{corner.liberty}:{pg_groups[pg.name].line}: pg_pin {pg.name} of {kit_cell.name} "
+                            f"has pg_type {kind!r}")
+
     missing = [port for port in subckt.ports if port not in supplies and port not in kit_cell.pins]
     if missing:
-        raise CharError(f"{netlist_path}: ports {', '.join(missing)} are not pins of {kit_cell.name}")
+        raise CharError(f"{netlist_path}:{subckt_line(netlist_path, kit_cell.name)}: ports {', '.join(missing)} "
+                        f"are not pins of {kit_cell.name} in {corner.liberty}")
+
     # a netlist without devices (a testbench stand-in) needs no model library
     models = config.kit.models if subckt.devices else None
     return sim.Bench(kit_cell.name, Path(netlist_path).resolve(), subckt.ports, supplies, corner.vdd,
@@ -349,7 +402,8 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
     if header.driver_waveform != "ramp":
         raise CharError(f"{corner.liberty}: driver waveform {header.driver_waveform!r}, the decks drive a ramp")
     bench = make_bench(config, corner, kit_cell, header, netlist_path)
-    plans = [Plan(arc, *kit_grid(kit_cell, arc, corner.liberty), arc.states) for arc in found]
+    plans = [Plan(arc, *kit_grid(kit_cell, arc, corner.liberty), arc.states, cell, Path(netlist_path))
+             for arc in found]
 
     # budget
     counted = transient_bound([(len(plan.states), len(plan.index_1), len(plan.index_2)) for plan in plans],

@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -11,6 +12,19 @@ class KitError(Exception):
 TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                "rise_constraint", "fall_constraint")
 DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+CONSTRAINT_TYPES = {f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal", "skew",
+                                                    "non_seq_setup", "non_seq_hold")
+                    for edge in ("rising", "falling")}
+CONSTRAINT_TYPES |= {f"nochange_{clock}_{data}" for clock in ("high", "low") for data in ("high", "low")}
+CONSTRAINT_TYPES |= {"min_pulse_width", "minimum_period"}
+TIMING_TYPES = CONSTRAINT_TYPES | {"combinational", "combinational_rise", "combinational_fall",
+                                   "three_state_enable", "three_state_enable_rise", "three_state_enable_fall",
+                                   "three_state_disable", "three_state_disable_rise",
+                                   "three_state_disable_fall", "rising_edge", "falling_edge", "preset",
+                                   "clear", "max_clock_tree_path", "min_clock_tree_path"}
 
 UNIT = re.compile(r"^\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*$")
 PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6}
@@ -66,6 +80,7 @@ class Table:
     template: str
     index_1: list
     index_2: list
+    index_line: int = 0
 
 
 @dataclass
@@ -120,9 +135,12 @@ def split_args(text):
 
 def numbers(text, where):
     try:
-        return [float(item) for item in text.replace('"', " ").replace(",", " ").split()]
+        values = [float(item) for item in text.replace('"', " ").replace(",", " ").split()]
     except ValueError:
-        raise KitError(f"{where}: not a list of numbers: {text.strip()[:60]}") from None
+        values = []
+    if not values or not all(math.isfinite(value) for value in values):
+        raise KitError(f"{where}: not a list of numbers: {text.strip()[:60]}")
+    return values
 
 
 def parse(path, keep):
@@ -215,7 +233,10 @@ def parse(path, keep):
         match = SIMPLE.match(line)
         if match:
             if not skipping:
-                stack[-1].attrs[match.group(1)] = (unquote(match.group(2)), number)
+                name = match.group(1)
+                if name in stack[-1].attrs:
+                    raise KitError(f"{where}: {name} given again, first on line {stack[-1].attrs[name][1]}")
+                stack[-1].attrs[name] = (unquote(match.group(2)), number)
             continue
         match = COMPLEX.match(line)
         if match:
@@ -258,9 +279,32 @@ def attribute(group, name, path, kind=str):
     if kind is str:
         return text
     try:
-        return kind(text)
+        value = kind(text)
     except ValueError:
-        raise KitError(f"{path}:{number}: {name} is not a number: {text}") from None
+        value = math.nan
+    if not math.isfinite(value):
+        raise KitError(f"{path}:{number}: {name} is not a number: {text}")
+    return value
+
+
+def single(group, name, path):
+    """Text and line of a complex attribute that must be given once."""
+    found = group.lists.get(name, [])
+    if not found:
+        raise KitError(f"{path}:{group.line}: {group.kind} has no {name}")
+    if len(found) > 1:
+        raise KitError(f"{path}:{found[1][1]}: {name} given again, first on line {found[0][1]}")
+    return found[0]
+
+
+def positive(text, what, where):
+    try:
+        value = float(text)
+    except ValueError:
+        value = math.nan
+    if not (math.isfinite(value) and value > 0):
+        raise KitError(f"{where}: {what} is not a positive number: {text}")
+    return value
 
 
 def unit(text, base, where):
@@ -274,7 +318,7 @@ def unit(text, base, where):
     prefix = name[: -len(base)]
     if prefix not in PREFIX:
         raise KitError(f"{where}: unknown prefix in unit {text!r}")
-    return float(scale) * PREFIX[prefix]
+    return positive(scale, f"unit {text!r}", where) * PREFIX[prefix]
 
 
 def header(path):
@@ -288,17 +332,14 @@ def header(path):
                             ("resistance", "pulling_resistance_unit", "ohm")):
         text = attribute(root, name, path)
         units[key] = Unit(text, unit(text, base, f"{path}:{root.attrs[name][1]}"))
-    if "capacitive_load_unit" not in root.lists:
-        raise KitError(f"{where}: library has no capacitive_load_unit")
-    args, number = root.lists["capacitive_load_unit"][0]
+    args, number = single(root, "capacitive_load_unit", path)
     parts = split_args(args)
     if len(parts) != 2:
         raise KitError(f"{path}:{number}: capacitive_load_unit needs a value and a unit")
-    try:
-        units["capacitance"] = Unit(args, float(parts[0]) * unit("1" + parts[1], "F", f"{path}:{number}"))
-    except ValueError:
-        raise KitError(f"{path}:{number}: cannot read capacitive_load_unit({args})") from None
+    units["capacitance"] = Unit(args, positive(parts[0], "capacitive_load_unit", f"{path}:{number}")
+                                * unit("1" + parts[1], "F", f"{path}:{number}"))
 
+    # Liberty gives every threshold in percent of the supply, 0 and 100 included
     thresholds = {}
     for edge in ("rise", "fall"):
         for name, key in ((f"input_threshold_pct_{edge}", f"input_{edge}"),
@@ -306,18 +347,26 @@ def header(path):
                           (f"slew_lower_threshold_pct_{edge}", f"slew_lower_{edge}"),
                           (f"slew_upper_threshold_pct_{edge}", f"slew_upper_{edge}")):
             value = attribute(root, name, path, float)
-            if not 0 < value < 100:
-                raise KitError(f"{path}:{root.attrs[name][1]}: {name} is not a percentage: {value}")
+            if not 0 <= value <= 100:
+                raise KitError(f"{path}:{root.attrs[name][1]}: {name} is not a percentage: {value:g}")
             thresholds[key] = value / 100
+        lower, upper = f"slew_lower_threshold_pct_{edge}", f"slew_upper_threshold_pct_{edge}"
         if thresholds[f"slew_upper_{edge}"] <= thresholds[f"slew_lower_{edge}"]:
-            raise KitError(f"{where}: slew thresholds for {edge} are not in order")
+            raise KitError(f"{path}:{root.attrs[lower][1]}: {lower} is not below {upper} "
+                           f"(line {root.attrs[upper][1]})")
 
+    # Liberty puts the derate between 0 and 1, and a derate of 0 would make every slew a step
     derate = attribute(root, "slew_derate_from_library", path, float)
-    if derate <= 0:
-        raise KitError(f"{path}:{root.attrs['slew_derate_from_library'][1]}: slew_derate_from_library must be positive")
+    if not 0 < derate <= 1:
+        raise KitError(f"{path}:{root.attrs['slew_derate_from_library'][1]}: "
+                       f"slew_derate_from_library is outside (0, 1]: {derate:g}")
 
     conditions = {}
     for group in root.find("operating_conditions"):
+        if len(group.args) != 1 or not group.args[0]:
+            raise KitError(f"{path}:{group.line}: operating_conditions needs one name")
+        if group.args[0] in conditions:
+            raise KitError(f"{path}:{group.line}: operating_conditions {group.args[0]} given again")
         conditions[group.args[0]] = {key: attribute(group, key, path, float)
                                      for key in ("voltage", "process", "temperature")}
         if "tree_type" in group.attrs:
@@ -333,16 +382,32 @@ def header(path):
     for args, number in root.lists.get("voltage_map", []):
         parts = split_args(args)
         try:
-            voltage_map[parts[0]] = float(parts[1])
-        except (IndexError, ValueError):
+            supply, volts = parts
+            volts = float(volts)
+        except ValueError:
             raise KitError(f"{path}:{number}: cannot read voltage_map({args})") from None
+        if not math.isfinite(volts):
+            raise KitError(f"{path}:{number}: voltage_map for {supply} is not a number")
+        if supply in voltage_map:
+            raise KitError(f"{path}:{number}: voltage_map for {supply} given again")
+        voltage_map[supply] = volts
 
-    # a library without a driver waveform means a straight ramp
-    names = {group.attrs["driver_waveform_name"][0] for group in root.find("normalized_driver_waveform")
-             if "driver_waveform_name" in group.attrs}
-    if len(names) > 1:
-        raise KitError(f"{where}: several driver waveforms ({', '.join(sorted(names))})")
-    driver = names.pop() if names else "ramp"
+    # driver waveform
+    # A library without a normalized driver waveform is driven by a straight ramp. An unnamed
+    # one replaces the ramp for every cell, and its shape is in its table values, which are
+    # not read, so it is refused.
+    driver = "ramp"
+    names = {}
+    for group in root.find("normalized_driver_waveform"):
+        name = attribute(group, "driver_waveform_name", path)
+        if name in names:
+            raise KitError(f"{path}:{group.line}: driver waveform {name} given again, "
+                           f"first on line {names[name]}")
+        if names:
+            raise KitError(f"{path}:{group.line}: a second driver waveform {name}, "
+                           f"after {', '.join(names)}")
+        names[name] = group.line
+        driver = name
 
     return Header(path, root.args[0] if root.args else "", units, thresholds, derate,
                   attribute(root, "nom_voltage", path, float),
@@ -351,33 +416,52 @@ def header(path):
                   conditions, default, voltage_map, attribute(root, "delay_model", path), driver)
 
 
+def indices(group, path):
+    """index_1 and index_2 of a group, each as (values, line)."""
+    found = {}
+    for key in ("index_1", "index_2"):
+        if key in group.lists:
+            args, number = single(group, key, path)
+            values = numbers(args, f"{path}:{number}")
+            if any(b <= a for a, b in zip(values, values[1:])):
+                raise KitError(f"{path}:{number}: {group.kind} {key} is not increasing")
+            found[key] = (values, number)
+    return found
+
+
 def templates(root, path):
     found = {}
     for group in root.find("lu_table_template"):
-        index = {}
-        for key in ("index_1", "index_2"):
-            if key in group.lists:
-                args, number = group.lists[key][0]
-                index[key] = numbers(args, f"{path}:{number}")
-        found[group.args[0]] = index
+        if len(group.args) != 1 or not group.args[0]:
+            raise KitError(f"{path}:{group.line}: lu_table_template needs one name")
+        if group.args[0] in found:
+            raise KitError(f"{path}:{group.line}: lu_table_template {group.args[0]} given again")
+        variables = (attribute(group, "variable_1", path),)
+        if "variable_2" in group.attrs:
+            variables += (group.attrs["variable_2"][0],)
+        found[group.args[0]] = (indices(group, path), variables, group.line)
     return found
 
 
 def table(group, known, path):
     name = group.args[0] if group.args else ""
     if name == "scalar":
-        return Table(name, [], [])
-    index = dict(known.get(name, {}))
-    for key in ("index_1", "index_2"):
-        if key in group.lists:
-            args, number = group.lists[key][0]
-            index[key] = numbers(args, f"{path}:{number}")
+        return Table(name, [], [], group.line)
+    if name not in known:
+        raise KitError(f"{path}:{group.line}: {group.kind} uses no lu_table_template of the library: {name!r}")
+    inherited, variables, template_line = known[name]
+
+    # index_1 is read as the input slew and index_2 as the load
+    if group.kind in DELAY_KINDS and variables != DELAY_VARIABLES[:len(variables)]:
+        raise KitError(f"{path}:{template_line}: {group.kind} on line {group.line} needs "
+                       f"{' and '.join(DELAY_VARIABLES)} as variables, template {name} has "
+                       f"{', '.join(variables)}")
+
+    index = {**inherited, **indices(group, path)}
     if "index_1" not in index:
         raise KitError(f"{path}:{group.line}: {group.kind} has no index_1")
-    for key, values in index.items():
-        if any(b <= a for a, b in zip(values, values[1:])):
-            raise KitError(f"{path}:{group.line}: {group.kind} {key} is not increasing")
-    return Table(name, index["index_1"], index.get("index_2", []))
+    values_1, line_1 = index["index_1"]
+    return Table(name, values_1, index.get("index_2", ([], 0))[0], line_1)
 
 
 def cell(path, name):
@@ -396,12 +480,7 @@ def cell(path, name):
             if key in pin_group.attrs:
                 setattr(pin, key, pin_group.attrs[key][0])
         for timing_group in pin_group.find("timing"):
-            tables = {table_group.kind: table(table_group, known, path)
-                      for table_group in timing_group.groups if table_group.kind in TABLE_KINDS}
-            pin.timing.append(Timing(attribute(timing_group, "related_pin", path),
-                                     timing_group.attrs.get("timing_sense", ("", 0))[0],
-                                     timing_group.attrs.get("timing_type", ("combinational", 0))[0],
-                                     tables))
+            pin.timing.append(read_timing(timing_group, pin.name, known, path))
         pins[pin.name] = pin
     if not pins:
         raise KitError(f"{path}:{group.line}: cell {name} has no pins")
@@ -409,6 +488,34 @@ def cell(path, name):
     pg_pins = [PgPin(pg.args[0], {key: value for key, (value, _) in pg.attrs.items()})
                for pg in group.find("pg_pin")]
     return Cell(name, pins, pg_pins, group.line)
+
+
+def read_timing(group, pin, known, path):
+    related = attribute(group, "related_pin", path)
+
+    # Liberty makes a timing group without timing_type combinational
+    kind, line = group.attrs.get("timing_type", ("combinational", group.line))
+    if kind not in TIMING_TYPES:
+        raise KitError(f"{path}:{line}: unknown timing_type {kind}")
+
+    # Liberty lets a tool take the sense from the pin function, but the arcs here are built
+    # from the sense, so it must be given on every arc except a constraint.
+    if "timing_sense" in group.attrs:
+        sense, line = group.attrs["timing_sense"]
+        if sense not in SENSES:
+            raise KitError(f"{path}:{line}: unknown timing_sense {sense}")
+    elif kind in CONSTRAINT_TYPES:
+        sense = ""
+    else:
+        raise KitError(f"{path}:{group.line}: {kind} timing of pin {pin} from {related} has no timing_sense")
+
+    tables = {}
+    for table_group in group.groups:
+        if table_group.kind in TABLE_KINDS:
+            if table_group.kind in tables:
+                raise KitError(f"{path}:{table_group.line}: {table_group.kind} given again in one timing group")
+            tables[table_group.kind] = table(table_group, known, path)
+    return Timing(related, sense, kind, tables)
 
 
 def area(lef_path, name):
@@ -440,12 +547,15 @@ def fastest_edge(path, name):
     """t10-90 in seconds of the fastest input ramp on the cell's grid."""
     head = header(path)
     kit_cell = cell(path, name)
-    slews = [timing.tables[kind].index_1[0]
+    slews = [(timing.tables[kind].index_1[0], timing.tables[kind].index_line)
              for pin in kit_cell.pins.values() for timing in pin.timing
              for kind in DELAY_KINDS if kind in timing.tables and timing.tables[kind].index_1]
     if not slews:
         raise KitError(f"{path}:{kit_cell.line}: cell {name} has no delay tables")
-    smallest = min(slews) * head.units["time"].scale
+    least, line = min(slews)
+    if least <= 0:
+        raise KitError(f"{path}:{line}: the least input slew of cell {name} is {least:g}, not positive")
+    smallest = least * head.units["time"].scale
     return min(smallest * head.slew_derate * 0.8 / head.slew_fraction(edge) for edge in ("rise", "fall"))
 
 

@@ -5,9 +5,13 @@ from pathlib import Path
 from edrom import kitlib
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-TABLE = re.compile(r'^\s*\w+ \("([^"]+)"\) \{\s*\n\s*index_1\("([^"]*)"\);\s*\n\s*index_2\("([^"]*)"\);',
-                   re.MULTILINE)
+TABLE = re.compile(r'^\s*(\w+)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{\s*$')
+INDEX = re.compile(r'^\s*(index_[12])\s*\("([^"]*)"\);\s*$')
 CELL = re.compile(r'^\s*cell \("([^"]+)"\) \{')
+
+# largest offset of the corner from the kit's operating conditions (V, C)
+VOLTAGE_MATCH = 1e-9
+TEMPERATURE_MATCH = 1e-9
 
 
 class LibertyError(Exception):
@@ -78,14 +82,66 @@ def cell_group(result, kit_cell, header):
 
 
 def templates_of(path, group):
+    """Template name -> ((index_1, index_2), line) of every table in one cell group."""
     found = {}
-    for match in TABLE.finditer(group):
-        name, index_1, index_2 = match.groups()
-        index = (index_1, index_2)
-        if found.get(name, index) != index:
-            raise LibertyError(f"{path}: template {name} is used with two grids")
-        found[name] = index
+    lines = group.splitlines()
+    for number, line in enumerate(lines, 1):
+        match = TABLE.match(line)
+        if not match or match.group(1) not in kitlib.TABLE_KINDS:
+            continue
+        kind, name = match.groups()
+        following = [INDEX.match(entry) for entry in lines[number:number + 2]]
+        if [entry.group(1) if entry else None for entry in following] != ["index_1", "index_2"]:
+            raise LibertyError(f"{path}:{number}: {kind} table is not followed by index_1 and index_2")
+        index = (following[0].group(2), following[1].group(2))
+        if name in found and found[name][0] != index:
+            raise LibertyError(f"{path}:{number}: template {name} has another grid than at line {found[name][1]}")
+        found.setdefault(name, (index, number))
     return found
+
+
+def conditions_line(path, name):
+    return [group.line for group in kitlib.library(path).find("operating_conditions") if group.args[:1] == [name]][0]
+
+
+def check_conditions(corner, corner_name, header):
+    name = header.default_operating_conditions
+    conditions = header.operating_conditions[name]
+    where = f"{header.path}:{conditions_line(header.path, name)}"
+    for key, value, unit, limit in (("voltage", corner.vdd, "V", VOLTAGE_MATCH),
+                                    ("temperature", corner.temp, "C", TEMPERATURE_MATCH)):
+        if not abs(conditions[key] - value) <= limit:
+            raise LibertyError(f"{where}: {key} {conditions[key]:g} {unit} of operating conditions {name} "
+                               f"does not match corner {corner_name} ({value!r} {unit})")
+
+
+def origin(spans, number):
+    for first, count, source in spans:
+        if first <= number < first + count:
+            return f" (from {source}:{number - first + 1})"
+    return ""
+
+
+def read_back(path, cells, spans):
+    """Read the written library as the kit's Liberty is read, and name the cell group of a failing line."""
+    try:
+        root = kitlib.parse(path, set(cells))
+    except kitlib.KitError as error:
+        message = str(error)
+        match = re.match(rf"{re.escape(str(path))}:(\d+):", message)
+        if match:
+            message += origin(spans, int(match.group(1)))
+        raise LibertyError(f"written library does not read back: {message}") from None
+
+    # the reader stops at the brace that closes the library and ignores what follows
+    total = len(path.read_text().splitlines())
+    if root.end != total:
+        raise LibertyError(f"{path}:{root.end}: library group closes before the end of the file "
+                           f"at line {total}{origin(spans, root.end)}")
+    found = [group.args[0] for group in root.find("cell") if group.args]
+    if found != list(cells):
+        raise LibertyError(f"{path}:{root.end}: library reads back with cells {', '.join(found) or 'none'}, "
+                           f"not {', '.join(cells)}")
 
 
 def write_library(config, corner_name, cells, build_dir, out_path):
@@ -94,10 +150,7 @@ def write_library(config, corner_name, cells, build_dir, out_path):
         header = kitlib.header(corner.liberty)
     except kitlib.KitError as error:
         raise LibertyError(str(error)) from None
-    conditions = header.operating_conditions[header.default_operating_conditions]
-    if abs(conditions["voltage"] - corner.vdd) > 1e-9 or abs(conditions["temperature"] - corner.temp) > 1e-9:
-        raise LibertyError(f"{corner.liberty}: operating conditions {header.default_operating_conditions} "
-                           f"do not match corner {corner_name} ({corner.vdd} V, {corner.temp} C)")
+    check_conditions(corner, corner_name, header)
 
     groups = []
     templates = {}
@@ -109,11 +162,12 @@ def write_library(config, corner_name, cells, build_dir, out_path):
         match = CELL.match(group)
         if not match or match.group(1) != cell:
             raise LibertyError(f"{path}:1: expected the cell group of {cell}")
-        for name, index in templates_of(path, group).items():
-            if templates.get(name, index) != index:
-                raise LibertyError(f"{path}: template {name} differs from another cell's")
-            templates[name] = index
-        groups.append(group)
+        for name, (index, number) in templates_of(path, group).items():
+            if name in templates and templates[name][0] != index:
+                raise LibertyError(f"{path}:{number}: template {name} has another grid than at "
+                                   f"{templates[name][1]}")
+            templates.setdefault(name, (index, f"{path}:{number}"))
+        groups.append((path, group))
     if not groups:
         raise LibertyError(f"no cells to write for {corner_name}")
 
@@ -144,19 +198,32 @@ def write_library(config, corner_name, cells, build_dir, out_path):
         lines.append("    }")
     for supply, volts in header.voltage_map.items():
         lines.append(f'    voltage_map ("{supply}", {text(volts)});')
-    for template, (index_1, index_2) in sorted(templates.items()):
+    for template, ((index_1, index_2), _) in sorted(templates.items()):
         lines += [f'    lu_table_template ("{template}") {{',
                   '        variable_1 : "input_net_transition";',
                   '        variable_2 : "total_output_net_capacitance";',
                   f'        index_1("{index_1}");',
                   f'        index_2("{index_2}");',
                   "    }"]
-    text_out = "\n".join(lines) + "\n\n" + "\n".join(groups) + "}\n"
+    text_out = "\n".join(lines) + "\n"
+    spans = []
+    for path, group in groups:
+        text_out += "\n"
+        group = group if group.endswith("\n") else group + "\n"
+        spans.append((text_out.count("\n") + 1, group.count("\n"), path))
+        text_out += group
+    text_out += "}\n"
+
+    # Write beside the target and rename only after a clean read-back, so a rejected
+    # library is kept for inspection and never left where make takes it as built.
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(text_out)
+    part = out_path.with_name(out_path.name + ".part")
+    part.write_text(text_out)
     try:
-        kitlib.parse(out_path, set(cells))
-    except kitlib.KitError as error:
-        raise LibertyError(f"written library does not read back: {error}") from None
+        read_back(part, cells, spans)
+    except LibertyError:
+        out_path.unlink(missing_ok=True)
+        raise
+    part.replace(out_path)
     return out_path

@@ -20,6 +20,8 @@ START = 10e-12
 # simulated time allowed after a ramp; a run ends once its output is past the last threshold
 HORIZON = 100e-9
 MISSING = -1e30
+# a value below this is the placeholder of a failed measurement
+FAILED = MISSING / 10
 
 RESULT = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 FAILURE = re.compile(r"edrom stop|\berror\b|failed!|timestep too small|no such vector|singular matrix|fatal",
@@ -111,7 +113,7 @@ def measure(name, how, where):
     otherwise leave the rest of the deck running to the horizon."""
     return [f"let {name} = {MISSING}",
             f"meas tran {name} {how}",
-            f"if {name} < {MISSING / 10:.0e}",
+            f"if {name} < {FAILED:.0e}",
             f'  echo "edrom stop: {where}: {name} failed"',
             "  quit 1",
             "end",
@@ -198,22 +200,40 @@ def capacitances(bench, charges):
     return {"rise_capacitance": rise, "fall_capacitance": fall, "capacitance": (rise + fall) / 2}
 
 
-def parse(deck, text):
+def parse(deck, text, log=None):
+    """Results of deck from ngspice's printed output, each printed exactly once."""
+    def place(number):
+        return f"log {log}:{number}" if log else f"line {number}"
+
     found = {}
-    for line in text.splitlines():
+    printed = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
         if FAILURE.search(line):
-            raise SimError(f"{deck.name}: {line.strip()}")
-        match = RESULT.match(line.strip())
-        if match and match.group(1) in deck.results:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise SimError(f"{deck.name}: cannot read {line.strip()}") from None
-    for name in deck.results:
-        if name not in found:
-            raise SimError(f"{deck.name}: no result {name}")
-        if not math.isfinite(found[name]):
-            raise SimError(f"{deck.name}: {name} is {found[name]}")
+            raise SimError(f"{deck.name}: {line} ({place(number)})")
+        match = RESULT.match(line)
+        if not match or match.group(1) not in deck.results:
+            continue
+        name = match.group(1)
+        if name in printed:
+            where = f"lines {printed[name]} and {number}"
+            if log:
+                where = f"log {log}, {where}"
+            raise SimError(f"{deck.name}: {name} is printed twice ({where})")
+        printed[name] = number
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SimError(f"{deck.name}: cannot read {line} ({place(number)})") from None
+        if not math.isfinite(value):
+            raise SimError(f"{deck.name}: {name} is {value} ({place(number)})")
+        if value < FAILED:
+            raise SimError(f"{deck.name}: {name} is the placeholder of a failed measurement ({place(number)})")
+        found[name] = value
+
+    missing = [name for name in deck.results if name not in found]
+    if missing:
+        raise SimError(f"{deck.name}: no result {', '.join(missing)}" + (f" (log {log})" if log else ""))
     return {name: found[name] for name in deck.results}
 
 
@@ -232,12 +252,16 @@ def run(deck, folder):
     output = done.stdout + "\n" + done.stderr
     log = folder / f"{deck.name}.log"
     log.write_text(output)
+
     if done.returncode != 0:
-        stop = [line.strip() for line in output.splitlines() if line.startswith("edrom stop")]
-        first = [line.strip() for line in output.splitlines() if FAILURE.search(line)]
-        reason = (stop or first or [f"ngspice exited with {done.returncode}"])[0]
-        raise SimError(f"{deck.name}: {reason} (log {log})")
-    return parse(deck, output)
+        lines = output.splitlines()
+        stops = [number for number, line in enumerate(lines, 1) if line.startswith("edrom stop")]
+        failures = [number for number, line in enumerate(lines, 1) if FAILURE.search(line)]
+        if stops or failures:
+            number = (stops or failures)[0]
+            raise SimError(f"{deck.name}: {lines[number - 1].strip()} (log {log}:{number})")
+        raise SimError(f"{deck.name}: ngspice exited with {done.returncode} (log {log})")
+    return parse(deck, output, log)
 
 
 folder_of_worker = None

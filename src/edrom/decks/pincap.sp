@@ -11,6 +11,9 @@ x1 {{ports}} {{cell}}
 {{loads}}
 
 .control
+* pre_set takes effect before the circuit is built. Strict error handling makes ngspice exit at a failed
+* operating point. Without it ngspice goes on and can measure the empty run as zero.
+pre_set strict_errorhandling
 set num_threads=1
 {{runs}}
 .endc
