@@ -483,3 +483,18 @@ def test_zero_slew(tmp_path, place):
 def test_small_slew_is_read(tmp_path):
     path, _ = variant(tmp_path, EDGE, {SLEWS["last"]: 'index_1("0.001, 400");'})
     assert kitlib.fastest_edge(path, "edge_nand2") == pytest.approx(0.6e-15, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("tail, fails", [("\n/* comment */\n\n", False), ("\nlibrary (other) {\n}\n", True),
+                                         ("}\n", True)])
+def test_text_after_the_library_group(tmp_path, tail, fails):
+    path = tmp_path / "tail.lib"
+    text = HEADER.read_text()
+    path.write_text(text + tail)
+    closing = len(text.splitlines())
+    if not fails:
+        assert kitlib.parse(path, set()).end == closing
+        return
+    with pytest.raises(kitlib.KitError, match=re.escape(f"{path}:") + r"\d+: text after the library group, "
+                                       f"which closed on line {closing}"):
+        kitlib.parse(path, set())

@@ -223,7 +223,7 @@ def test_cell_group_that_closes_the_library(cfg, tmp_path):
     _, group = place_group(cfg, tmp_path, synthetic(), lambda group: group + "}\n")
     line = len(group.splitlines())
     with pytest.raises(liberty.LibertyError,
-                       match=rf"out\.lib\.part:\d+: library group closes before the end of the file at line \d+ "
+                       match=rf"out\.lib\.part:\d+: text after the library group, which closed on line \d+ "
                              rf"\(from \S*{BUF}\.lib:{line}\)"):
         liberty.write_library(cfg, "tt", [BUF], tmp_path, tmp_path / "out.lib")
     assert not (tmp_path / "out.lib").exists()

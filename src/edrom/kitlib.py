@@ -183,6 +183,8 @@ def parse(path, keep):
         if not line:
             continue
         where = f"{path}:{number}"
+        if root is not None and not stack:
+            raise KitError(f"{where}: text after the library group, which closed on line {root.end}")
 
         if pending is not None:
             pending[2] += " " + line.rstrip("\\").strip()
@@ -205,7 +207,7 @@ def parse(path, keep):
                 raise KitError(f"{where}: '}}' with no open group")
             stack.pop()
             if not stack:
-                break
+                root.end = number
             continue
 
         match = OPEN.match(line)
@@ -257,7 +259,6 @@ def parse(path, keep):
         raise KitError(f"{path}:{number}: no library group")
     if stack or skipping:
         raise KitError(f"{path}:{number}: file ends inside a group")
-    root.end = number
     return root
 
 

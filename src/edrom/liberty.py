@@ -129,15 +129,11 @@ def read_back(path, cells, spans):
     except kitlib.KitError as error:
         message = str(error)
         match = re.match(rf"{re.escape(str(path))}:(\d+):", message)
-        if match:
-            message += origin(spans, int(match.group(1)))
+        numbers = [int(match.group(1))] if match else []
+        numbers += [int(number) for number in re.findall(r"on line (\d+)", message)]
+        message += "".join(dict.fromkeys(origin(spans, number) for number in numbers))
         raise LibertyError(f"written library does not read back: {message}") from None
 
-    # the reader stops at the brace that closes the library and ignores what follows
-    total = len(path.read_text().splitlines())
-    if root.end != total:
-        raise LibertyError(f"{path}:{root.end}: library group closes before the end of the file "
-                           f"at line {total}{origin(spans, root.end)}")
     found = [group.args[0] for group in root.find("cell") if group.args]
     if found != list(cells):
         raise LibertyError(f"{path}:{root.end}: library reads back with cells {', '.join(found) or 'none'}, "
