@@ -4,7 +4,7 @@ EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all sample cells liberty check test signoff pending bench clean
+.PHONY: all sample cells compare liberty check test signoff pending bench clean
 
 all: sample
 
@@ -19,6 +19,9 @@ sample: $(VENV)/installed
 	$(EDROM) reduce --corner $(CORNER)
 	$(EDROM) characterise --corner $(CORNER) --workers $(WORKERS)
 	$(EDROM) write --corner $(CORNER)
+
+compare: $(VENV)/installed
+	$(EDROM) compare --corner $(CORNER) --workers $(WORKERS)
 
 cells: $(VENV)/installed
 	$(EDROM) extract --cells all
@@ -41,7 +44,7 @@ pending: $(VENV)/installed
 bench: $(VENV)/installed
 	$(VENV)/bin/python benchmarks/transient.py
 
-check: test cells sample signoff pending
+check: test cells sample compare signoff pending
 
 clean:
 	rm -rf build

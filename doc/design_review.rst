@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, and rows 23 to 26 by a later reading of the plan and the specification. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, and row 27 by a run of the comparison. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Every net of mux4_1 has so few internal nodes that the Lanczos run spans the whole space, so skipping refinement cannot move an arc (order 0 lies within 0.01 to 0.024 ps of the full netlist).
      - high
      - The unrefined-spectrum fault is kept and its measured shift reported. A second fault skips refinement on a case net with more internal nodes than Lanczos steps and clustered modes, judged by its order-2 port AC response against numpy. ``--order N`` keeps exactly min(N, n - z) poles (row 14).
-     - ``--order``: test_order_is_capped_at_the_pole_count. Refinement on reduce_cluster: test_refinement_fixes_clustered_ritz_pairs, and test_written_network_matches_numpy at order 2, which fails when refinement is skipped. Both faults come with the comparison (pending).
+     - ``--order``: test_order_is_capped_at_the_pole_count. The fault unrefined_spectrum_case is caught by test_refinement_fixes_clustered_ritz_pairs on reduce_cluster and by test_written_network_matches_numpy on net A of reduce_ladder at order 1. The order-2 response of reduce_cluster itself no longer catches it, because the inertia count of row 15 repeats the Lanczos run until the unrefined pairs are exact. The fault unrefined_spectrum on mux4_1 at order 2 moves no arc by more than 0.022 ps and stands in ``signoff/pending`` (``make check`` at the commit of the comparison).
    * - 2
      - At order 0 buf_8 grows from 216 resistors and 192 capacitors to about 466 and 536, and its transient runs 1.65 times slower than the full netlist.
      - high
      - Every net with internal nodes is replaced by its reduction, whatever its size (row 13). Sizes, negative elements and growth of every net are in the reduction JSON, and the transient times of the full, reduced and plain netlists are measured in one run. A faster realisation of the remainders is a later step of its own.
-     - test_net_that_grows_is_still_replaced, test_negative_elements_are_counted and test_grew_compares_nodes_and_elements. Transient times: benchmarks/transient.md.
+     - test_net_that_grows_is_still_replaced, test_negative_elements_are_counted and test_grew_compares_nodes_and_elements. Sizes of both netlists: reports/CELL.md of ``edrom compare``. Transient times: benchmarks/transient.md.
    * - 3
      - Without ``select top cell`` before extresist Magic writes capacitors and no resistors, so full and reduced netlists are both capacitance-only and every comparison passes.
      - high
@@ -36,7 +36,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The leave-out rules contradicted each other, and the dropped-C fault on a left-out cell would give signoff's arcs check nothing to fail.
      - high
      - A cell that misses is left out and listed by name with its measured error. Leave-out decisions are committed in config/cells.toml with their run before the library is written, and ``signoff/pending`` is committed, never written by the build. The dropped-C fault runs the project's own comparison on buf_8.
-     - test_left_out_cell and test_left_out_cell_is_not_characterised. CI fails on a pending row under an accuracy check (test_row_under_accuracy_check_is_refused). The fault comes with the comparison (pending).
+     - test_left_out_cell and test_left_out_cell_is_not_characterised. CI fails on a pending row under an accuracy check (test_row_under_accuracy_check_is_refused). The fault dropped_remainder_c of signoff/edrom.toml makes ``edrom compare`` fail on buf_8: every net loses its total capacitance and A to X is 7.7 ps (12%) fast at 10 ps and 0.5 fF, 41 ps at 5 ns and 0.5 fF (``make check`` at the commit of the comparison).
    * - 6
      - The shifted operator has eigenvalues 1 / (lambda + k), and the plan's lambda = 1/mu + k gave lambda + 2k on every mode.
      - high
@@ -66,7 +66,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Port AC decks loaded the MOSFET models for nothing.
      - low
      - AC decks hold one net's RC network and no model library.
-     - Comes with the comparison (pending).
+     - ``edrom compare`` writes one AC deck per net from the ac.sp template with no model library (test_single_rc_against_its_hand_worked_admittance).
    * - 12
      - Yosys cannot map with the six brief cells alone.
      - high
@@ -121,7 +121,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Without refinement, rail nets of mux4_1's shape left an indefinite remainder C in one case of ten, and nothing stopped the active reduced net.
      - high
      - Synthesis stops a net whose capacitance outside the poles (the remainder C) or whose Go has an eigenvalue below -1e-9 of its largest, naming the file, the cell, the net and the eigenvalue. The conductance left for the resistors between ports after the stars' own DC admittance is not checked, because it is indefinite for exact modes on ordinary nets (net A of reduce_ladder at order 1, and net A2 of a2111oi_2 with a least eigenvalue of -1.6 mS in ``edrom reduce --cells a2111oi_2 --order 1``) while the written net is exactly the truncated model. Whether the unrefined-spectrum fault moves an arc of mux4_1 is measured with the comparison.
-     - test_remainder_just_inside_the_passivity_limit and test_remainder_just_past_the_passivity_limit on reduce_passive (-0.99e-9 and -1.01e-9, worked by hand), test_passivity_error_names_the_file_and_cell, test_indefinite_branches_between_ports_are_not_a_passivity_failure. The fault comes with the comparison (pending).
+     - test_remainder_just_inside_the_passivity_limit and test_remainder_just_past_the_passivity_limit on reduce_passive (-0.99e-9 and -1.01e-9, worked by hand), test_passivity_error_names_the_file_and_cell, test_indefinite_branches_between_ports_are_not_a_passivity_failure. Skipping refinement on mux4_1 at order 2 left every remainder semidefinite and moved no arc by more than 0.022 ps, so the fault unrefined_spectrum is not caught and stands in ``signoff/pending``.
    * - 21
      - A shift far above the wanted rates and repeated zero modes drove a 10,000-node grid to 384 and 512 Lanczos steps where 12 and 32 were planned.
      - high
@@ -152,3 +152,8 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - Already in the plan: the study divides each entry error by the larger of the entry and the geometric mean of its two diagonal terms.
      - Comes with the order study (pending).
+   * - 27
+     - Magic writes the coupling capacitors of a cell in another order and with other names on every run, so the extracted netlist, and every result cached under its hash, changed with each extraction.
+     - low
+     - The extractor writes the capacitors in one order, sorted by their ends and value, and numbers them afresh.
+     - test_capacitors_in_one_order_whatever_magic_wrote, and three extractions of mux4_1 with one hash.

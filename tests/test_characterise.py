@@ -301,7 +301,7 @@ def cfg():
 
 
 def with_limit(cfg, limit):
-    return dataclasses.replace(cfg, transients={**cfg.transients, "characterise": limit})
+    return dataclasses.replace(cfg, transients={**cfg.transients, "characterise": {BUF: limit}})
 
 
 def grid_corner(cfg):

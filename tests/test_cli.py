@@ -1,4 +1,7 @@
+import dataclasses
 from pathlib import Path
+
+import pytest
 
 from edrom import cli
 
@@ -40,3 +43,23 @@ def test_cell_over_the_bound_fails_the_stage(tmp_path, capsys, monkeypatch):
     netlist.write_text("")
     assert cli.main(["--build", str(tmp_path), "characterise", "--cells", "buf_8"]) == 1
     assert "sky130_fd_sc_hd__buf_8: the tables miss" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("limit, runs", [(357, False), (358, True)])
+def test_sum_over_the_sample_is_checked_before_any_run(tmp_path, capsys, monkeypatch, limit, runs):
+    from edrom import characterise, config
+
+    ran = []
+    monkeypatch.setattr(characterise, "count", lambda *args: 358)
+    monkeypatch.setattr(characterise, "characterise", lambda config, corner, cell, *rest, **options: ran.append(cell)
+                        or {"transients": 1, "seconds": 0.0, "misses": [], "over_bound": None})
+    loaded = config.load()
+    monkeypatch.setattr(config, "load", lambda path: dataclasses.replace(
+        loaded, transients={**loaded.transients, "sample": {"characterise": limit}}))
+    netlist = tmp_path / "reduced" / "fmax" / "sky130_fd_sc_hd__buf_8.spice"
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("")
+    status = cli.main(["--build", str(tmp_path), "characterise"])
+    assert (status == 0) == runs and bool(ran) == runs
+    if not runs:
+        assert "the sample counts 358 transients for characterise, over its limit of 357" in capsys.readouterr().err

@@ -22,7 +22,7 @@ def test_project_configuration_loads():
     ("config_a_high.toml", "a must be a number from 5 to 10"),
     ("config_sample_outside.toml", "sample cells not in cells"),
     ("config_garbled.toml", "config_garbled.toml"),
-    ("config_zero_limit.toml", "transients.characterise must be a positive count"),
+    ("config_zero_limit.toml", "transients.characterise.sky130_fd_sc_hd__buf_8 must be a positive count"),
     ("config_decision_twice.toml", "a second decision on sky130_fd_sc_hd__buf_8 at tt"),
     ("config_decision_no_written.toml", "decision 1: missing key 'written'"),
 ])
@@ -50,6 +50,37 @@ def test_unknown_corner_fails():
 
 
 def test_left_out_cell():
-    assert config.load().left_out("tt") == {}
+    assert list(config.load().left_out("tt")) == ["sky130_fd_sc_hd__mux4_1"]
     left = config.load(CASES / "config_left_out.toml").left_out("tt")
     assert list(left) == ["sky130_fd_sc_hd__buf_8"] and "12.5%" in left["sky130_fd_sc_hd__buf_8"].error
+
+
+def test_limits_per_cell_and_over_the_sample():
+    loaded = config.load()
+    assert loaded.limit("characterise", "sky130_fd_sc_hd__buf_8") == 400
+    with pytest.raises(ConfigError, match="no transient limit for characterise of sky130_fd_sc_hd__fa_1"):
+        loaded.limit("characterise", "sky130_fd_sc_hd__fa_1")
+    with pytest.raises(ConfigError, match="no transient limit for nostage of sky130_fd_sc_hd__buf_8"):
+        loaded.limit("nostage", "sky130_fd_sc_hd__buf_8")
+    assert loaded.sample_limit("characterise") == 400
+    with pytest.raises(ConfigError, match="no transient limit for nostage over the sample"):
+        loaded.sample_limit("nostage")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("sky130_fd_sc_hd__buf_8 = 400", "sky130_fd_sc_hd__inv_7 = 400",
+     "transients.characterise.sky130_fd_sc_hd__inv_7 names no cell"),
+    ("[transients.sample]\ncharacterise = 400", "[transients.sample]\ncompare = 400",
+     "transients.sample.compare names no stage"),
+    ("[transients.characterise]\nsky130_fd_sc_hd__buf_8 = 400", "[transients]\ncharacterise = 400",
+     "transients.characterise must be a table of limits"),
+    ("sky130_fd_sc_hd__buf_8 = 400", "sky130_fd_sc_hd__buf_8 = 400.0",
+     "transients.characterise.sky130_fd_sc_hd__buf_8 must be a positive count"),
+])
+def test_garbled_limits_fail(tmp_path, old, new, message):
+    text = (CASES / "config_left_out.toml").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(ConfigError, match=message):
+        config.load(path)

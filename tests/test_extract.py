@@ -342,3 +342,13 @@ def test_extract_without_selection(kit_config, tmp_path, monkeypatch):
     with pytest.raises(ExtractError, match="Couldn't find def corresponding to box"):
         extract.extract_cell(kit_config, BUF_8, tmp_path)
     assert not (tmp_path / "extracted" / f"{BUF_8}.spice").exists()
+
+
+def test_capacitors_in_one_order_whatever_magic_wrote():
+    first = [netlist.Capacitor("C0", "VPB", "A2", 7.872e-17), netlist.Capacitor("C1", "A1", "A0", 1.4e-16),
+             netlist.Capacitor("C2", "A0", "A1", 1.2e-16)]
+    second = [netlist.Capacitor("C7", "A0", "A1", 1.4e-16), netlist.Capacitor("C3", "A2", "VPB", 7.872e-17),
+              netlist.Capacitor("C9", "A1", "A0", 1.2e-16)]
+    assert extract.canonical(first) == extract.canonical(second) == [
+        netlist.Capacitor("C0", "A0", "A1", 1.2e-16), netlist.Capacitor("C1", "A0", "A1", 1.4e-16),
+        netlist.Capacitor("C2", "A2", "VPB", 7.872e-17)]

@@ -382,6 +382,24 @@ def pincap_decks(plans, kit_cell, bench, time_scale, cap_scale):
     return decks, settings
 
 
+def bound_of(plans, kit_cell):
+    return transient_bound([(len(plan.states), len(plan.index_1), len(plan.index_2)) for plan in plans],
+                           len(kit_cell.inputs()))
+
+
+def count(config, corner_name, cell, netlist_path):
+    """The transients that characterise would count for a cell, before any run."""
+    corner = config.corner(corner_name)
+    try:
+        kit_cell = kitlib.cell(corner.liberty, cell)
+        found = arcs_module.cell_arcs(kit_cell)
+    except (kitlib.KitError, arcs_module.ArcError) as error:
+        raise CharError(str(error)) from None
+    plans = [Plan(arc, *kit_grid(kit_cell, arc, corner.liberty), arc.states, cell, Path(netlist_path))
+             for arc in found]
+    return bound_of(plans, kit_cell)
+
+
 def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
     started = time.monotonic()
     corner = config.corner(corner_name)
@@ -406,11 +424,8 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
              for arc in found]
 
     # budget
-    counted = transient_bound([(len(plan.states), len(plan.index_1), len(plan.index_2)) for plan in plans],
-                              len(kit_cell.inputs()))
-    limit = config.transients.get("characterise")
-    if limit is None:
-        raise CharError(f"{config.path}: no transient limit for characterise")
+    counted = bound_of(plans, kit_cell)
+    limit = config.limit("characterise", cell)
     if counted > limit:
         raise CharError(f"{cell} at {corner_name}: {counted} transients counted, over the limit of {limit}")
 

@@ -1,5 +1,6 @@
 import argparse
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -60,15 +61,27 @@ def reduce(config, args):
 
 def characterise(config, args):
     from .characterise import characterise as run
+    from .characterise import count
 
-    refused = []
-    for cell in cell_list(config, args.cells):
+    cells = cell_list(config, args.cells)
+    netlists = {}
+    for cell in cells:
         if cell in config.left_out(args.corner):
             print(f"{cell}: left out at {args.corner}, not characterised")
             continue
-        netlist = args.build / "reduced" / order_folder(args.order) / f"{cell}.spice"
-        if not netlist.is_file():
-            raise StageError(f"{netlist}: no reduced netlist, run edrom reduce first")
+        netlists[cell] = args.build / "reduced" / order_folder(args.order) / f"{cell}.spice"
+        if not netlists[cell].is_file():
+            raise StageError(f"{netlists[cell]}: no reduced netlist, run edrom reduce first")
+
+    # the sample has one limit on its sum, checked before any cell runs
+    if cells == list(config.sample):
+        total = sum(count(config, args.corner, cell, path) for cell, path in netlists.items())
+        limit = config.sample_limit("characterise")
+        if total > limit:
+            raise StageError(f"the sample counts {total} transients for characterise, over its limit of {limit}")
+
+    refused = []
+    for cell, netlist in netlists.items():
         result = run(config, args.corner, cell, netlist, args.build, workers=args.workers)
         print(f"{cell}: {result['transients']} transients, {result['seconds']:.1f} s")
         for miss in result.get("misses", []):
@@ -80,6 +93,58 @@ def characterise(config, args):
     if refused:
         raise StageError("no Liberty is written for a cell whose tables miss by more than the bound; "
                          "leave it out in config/cells.toml with its error: " + " | ".join(refused))
+
+
+def revision():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+        changes = subprocess.run(["git", "status", "--porcelain", "--", "src", "config"], capture_output=True,
+                                 text=True)
+    except OSError:
+        return "outside a git checkout"
+    if commit.returncode != 0:
+        return "outside a git checkout"
+    return f"commit {commit.stdout.strip()}" + ("+changes" if changes.stdout.strip() else "")
+
+
+def compare(config, args):
+    from .compare import compare as run
+    from .compare import count, report, write_csv
+    from .kitlib import fmax
+
+    a = configuration.check_a(config.a)
+    corner = config.corner(args.corner)
+    folder = order_folder(args.order)
+    cells = cell_list(config, args.cells)
+    if cells == list(config.sample) and "arcs" in args.only:
+        total = sum(count(config, args.corner, cell) for cell in cells)
+        limit = config.sample_limit("compare")
+        if total > limit:
+            raise StageError(f"the sample counts {total} transients for compare, over its limit of {limit}")
+    failed = []
+    for cell in cells:
+        full = args.build / "extracted" / f"{cell}.spice"
+        reduced = args.build / "reduced" / folder / f"{cell}.spice"
+        for path in (full, reduced):
+            if not path.is_file():
+                raise StageError(f"{path}: no netlist, run edrom extract and edrom reduce first")
+        result = run(config, args.corner, cell, full, reduced, args.build, fmax(corner.liberty, cell), a,
+                     workers=args.workers, parts=args.only)
+        out = args.build / "compare" / args.corner / ("" if args.order is None else folder)
+        write_csv(result, out / f"{cell}.csv")
+        command = " ".join(["edrom compare", "--cells", cell, "--corner", args.corner]
+                           + ([] if args.order is None else ["--order", str(args.order)]))
+        page = Path("reports") / f"{cell}.md" if args.order is None and set(args.only) == {"ac", "arcs"} \
+            else out / f"{cell}.md"
+        page.parent.mkdir(parents=True, exist_ok=True)
+        page.write_text(report(result, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}, "
+                                       f"{result.transients} transients run and {result.cached} decks from the cache"))
+        worst = max([miss.ratio for miss in result.misses], default=0.0)
+        print(f"{cell}: {len(result.misses)} items out of bound (worst {worst:.2f} of its bound), "
+              f"{result.transients} transients, {result.cached} cached decks, {result.seconds:.1f} s, report {page}")
+        failed += [f"{cell}: {miss.text}" for miss in result.misses]
+    if failed:
+        raise StageError("reduced against full is out of bound: " + "; ".join(failed))
 
 
 def write(config, args):
@@ -134,6 +199,10 @@ def main(argv=None):
     sub = stage("characterise", characterise)
     sub.add_argument("--order", type=int)
     sub.add_argument("--workers", type=int, default=os.cpu_count())
+    sub = stage("compare", compare)
+    sub.add_argument("--order", type=int)
+    sub.add_argument("--workers", type=int, default=os.cpu_count())
+    sub.add_argument("--only", nargs="+", choices=["ac", "arcs"], default=["ac", "arcs"])
     stage("write", write)
     sub = stage("median", median)
     sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"))

@@ -86,6 +86,18 @@ class Config:
             raise ConfigError(f"{self.path}: cells not in the configuration: {', '.join(unknown)}")
         return names
 
+    def limit(self, stage, cell):
+        limits = self.transients.get(stage, {})
+        if cell not in limits:
+            raise ConfigError(f"{self.path}: no transient limit for {stage} of {cell}")
+        return limits[cell]
+
+    def sample_limit(self, stage):
+        limits = self.transients.get("sample", {})
+        if stage not in limits:
+            raise ConfigError(f"{self.path}: no transient limit for {stage} over the sample")
+        return limits[stage]
+
     def left_out(self, corner):
         return {entry.cell: entry for entry in self.decisions
                 if entry.corner == corner and not entry.written}
@@ -165,10 +177,18 @@ def load(path=DEFAULT):
     except ConfigError as error:
         raise ConfigError(f"{path}: {error}") from None
 
+    # one limit per cell and stage, and one on the sum over the sample per stage
     transients = need(data, "transients", dict, path)
-    for stage, limit in transients.items():
-        if isinstance(limit, bool) or not isinstance(limit, int) or limit <= 0:
-            raise ConfigError(f"{path}: transients.{stage} must be a positive count")
+    for stage, limits in transients.items():
+        if not isinstance(limits, dict):
+            raise ConfigError(f"{path}: transients.{stage} must be a table of limits")
+        for key, limit in limits.items():
+            if isinstance(limit, bool) or not isinstance(limit, int) or limit <= 0:
+                raise ConfigError(f"{path}: transients.{stage}.{key} must be a positive count")
+            known = set(transients) - {"sample"} if stage == "sample" else set(cells)
+            if key not in known:
+                raise ConfigError(f"{path}: transients.{stage}.{key} names no "
+                                  f"{'stage' if stage == 'sample' else 'cell'} of the configuration")
 
     decisions = []
     for number, entry in enumerate(data.get("decision", []), 1):

@@ -185,6 +185,12 @@ def check_connectivity(rc, plain):
         raise ExtractError(f"{rc.source} differs from {plain.source}: {shown}{more}")
 
 
+def canonical(capacitors):
+    ordered = sorted(capacitors, key=lambda item: (*sorted((item.a, item.b)), item.value))
+    return [netlist.Capacitor(f"C{number}", *sorted((item.a, item.b)), item.value)
+            for number, item in enumerate(ordered)]
+
+
 def match_kit(extracted, kit):
     if sorted(extracted.ports) != sorted(kit.ports):
         raise ExtractError(f"{extracted.source}: ports {' '.join(extracted.ports)} differ from "
@@ -282,6 +288,9 @@ def extract_cell(config, cell, build_dir):
     summary["extract_seconds"] = round(extract_seconds, 3)
     summary["lvs_seconds"] = round(lvs_seconds, 3)
 
+    # Magic lists the coupling capacitors in another order on every run, so they are
+    # put in one order and renamed, to make the netlist and every hash of it repeatable
+    rc.capacitors = canonical(rc.capacitors)
     netlist.write(rc, outputs[".spice"], f"{cell} extracted by Magic with coupling capacitance")
     netlist.write(plain, outputs[".plain.spice"], f"{cell} plain LVS netlist from Magic")
     outputs[".json"].write_text(json.dumps(summary, indent=1) + "\n")

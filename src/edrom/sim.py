@@ -5,7 +5,7 @@ import re
 import shutil
 import subprocess
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 DECKS = Path(__file__).parent / "decks"
@@ -53,6 +53,7 @@ class Deck:
     text: str
     results: list
     transients: int
+    tables: list = field(default_factory=list)
 
 
 def template(name):
@@ -246,6 +247,9 @@ def run(deck, folder):
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     path = folder / f"{deck.name}.sp"
     path.write_text(deck.text)
+    # a table of an earlier deck in this folder must never be read as this one's
+    for name in deck.tables:
+        (folder / name).unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run([program, "-b", path.name], cwd=folder, capture_output=True, text=True,
                           env=environment)
@@ -261,7 +265,34 @@ def run(deck, folder):
             number = (stops or failures)[0]
             raise SimError(f"{deck.name}: {lines[number - 1].strip()} (log {log}:{number})")
         raise SimError(f"{deck.name}: ngspice exited with {done.returncode} (log {log})")
+    if deck.tables:
+        for number, line in enumerate(output.splitlines(), 1):
+            if FAILURE.search(line):
+                raise SimError(f"{deck.name}: {line.strip()} (log {log}:{number})")
+        return {name: read_table(folder / name, deck.name) for name in deck.tables}
     return parse(deck, output, log)
+
+
+def read_table(path, name):
+    """Columns of a wrdata file with vector names, as (names, rows)."""
+    if not path.is_file():
+        raise SimError(f"{name}: no table {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimError(f"{name}: {path} is empty")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise SimError(f"{name}: {path}:{number}: not a row of numbers") from None
+        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
+            raise SimError(f"{name}: {path}:{number}: {len(row)} values under {len(names)} names")
+        rows.append(row)
+    if not rows:
+        raise SimError(f"{name}: {path} has no rows")
+    return names, rows
 
 
 folder_of_worker = None

@@ -22,5 +22,8 @@ liberty = "sky130_fd_sc_hd__tt_025C_1v80.lib"
 a = 5
 
 # transients a stage may start for one cell at one corner
-[transients]
+[transients.characterise]
+sky130_fd_sc_hd__buf_8 = 400
+
+[transients.sample]
 characterise = 400

@@ -1,0 +1,443 @@
+import csv
+import hashlib
+import json
+import math
+import statistics
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import arcs as arcs_module
+from . import characterise, kitlib, netlist, network, sarn, sim
+from .arcs import bound
+from .network import REFERENCE, ReductionError
+
+AC_BOUND = 0.05
+CAPACITANCE_BOUND = 1e-9
+PER_DECADE = 20
+START = 1e6
+# ngspice against numpy on the full network checks the AC deck itself, so it is held far
+# tighter than the reduction's bound; wrdata prints nine significant digits
+AGREE = 1e-6
+QUANTITIES = characterise.QUANTITIES
+
+
+class CompareError(Exception):
+    pass
+
+
+@dataclass
+class Miss:
+    kind: str
+    where: str
+    ratio: float
+    text: str
+
+
+@dataclass
+class Result:
+    cell: str
+    corner: str
+    ac: dict = field(default_factory=dict)
+    unchanged: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)
+    arcs: dict = field(default_factory=dict)
+    sizes: dict = field(default_factory=dict)
+    rows: list = field(default_factory=list)
+    misses: list = field(default_factory=list)
+    transients: int = 0
+    cached: int = 0
+
+
+# bounds
+
+def entry_errors(found, expected):
+    """|found - expected| over the larger of |expected| and the geometric mean of its
+    diagonal terms, entry by entry, for arrays of shape (frequencies, p, p)."""
+    diagonal = np.abs(np.diagonal(expected, axis1=1, axis2=2))
+    scale = np.maximum(np.abs(expected), np.sqrt(diagonal[:, :, None] * diagonal[:, None, :]))
+    error = np.abs(found - expected)
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = np.where(scale > 0, error / np.where(scale > 0, scale, 1.0), np.where(error > 0, np.inf, 0.0))
+    return ratio
+
+
+def worst_entry(ratio, frequencies, ports, limit):
+    """The worst ratio at or below the frequency limit, with where it was found."""
+    inside = frequencies <= limit * (1 + 1e-9)
+    if not inside.any():
+        raise CompareError(f"no frequency at or below {limit:.6g} Hz")
+    part = ratio[inside]
+    index = np.unravel_index(int(np.argmax(part)), part.shape)
+    return float(part[index]), float(frequencies[inside][index[0]]), ports[index[1]], ports[index[2]]
+
+
+def arc_error(full, reduced):
+    error = reduced - full
+    return error, abs(error) / bound(full)
+
+
+# port AC
+
+def ac_deck(name, net, ports):
+    """One net's RC network with VNB as ground, a source on every port, and one AC
+    sweep per port with only that port driven."""
+    def node(name_):
+        return "0" if name_ == REFERENCE else name_
+
+    elements = [f"r{number} {node(item.a)} {node(item.b)} {item.value!r}"
+                for number, item in enumerate(net.resistors)]
+    elements += [f"c{number} {node(item.a)} {node(item.b)} {item.value!r}"
+                 for number, item in enumerate(net.capacitors)]
+    sources = [f"vport{number} {port} 0 dc 0 ac 0" for number, port in enumerate(ports)]
+    currents = " ".join(f"i(vport{number})" for number in range(len(ports)))
+    tables = []
+    runs = []
+    for number in range(len(ports)):
+        tables.append(f"{name}.port{number}.txt")
+        runs += [f"alter @vport{number}[acmag] = 1",
+                 f"ac dec {PER_DECADE} {START:.6e} {{stop}}",
+                 f"wrdata {tables[-1]} {currents}",
+                 "destroy all",
+                 f"alter @vport{number}[acmag] = 0"]
+    return elements, sources, runs, tables
+
+
+def ac_run(name, net, ports, stop):
+    elements, sources, runs, tables = ac_deck(name, net, ports)
+    text = sim.fill(sim.template("ac"), {
+        "name": name, "elements": "\n".join(elements), "sources": "\n".join(sources),
+        "runs": "\n".join(runs).replace("{stop}", f"{stop:.6e}")})
+    return sim.Deck(name, text, [], 0, tables)
+
+
+def admittance_of(deck, tables, ports):
+    """Y(f) from the port tables: column j is the run with port j driven, and the
+    current into the network is the negative of the source current."""
+    frequencies = None
+    columns = []
+    for number, table in enumerate(deck.tables):
+        names, rows = tables[table]
+        expected = ["frequency"] + [f"i(vport{port})" for port in range(len(ports)) for _ in (0, 1)]
+        if names != expected:
+            raise CompareError(f"{deck.name}: {table} has the columns {' '.join(names)}")
+        rows = np.array(rows)
+        if frequencies is None:
+            frequencies = rows[:, 0]
+        elif rows.shape[0] != frequencies.size or np.any(np.abs(rows[:, 0] / frequencies - 1) > 1e-9):
+            raise CompareError(f"{deck.name}: {table} has other frequencies than the first table")
+        columns.append(-(rows[:, 1::2] + 1j * rows[:, 2::2]))
+    return frequencies, np.stack(columns, axis=2)
+
+
+def total_capacitance(net):
+    """Sum of C0, the capacitance seen at DC over every port."""
+    if not net.internal:
+        _, C = network.net_matrices(net)
+        return float(C[:len(net.boundary), :len(net.boundary)].sum())
+    _, capacitance, _ = sarn.dc(network.multiport(net))
+    return float(capacitance.sum())
+
+
+def compare_ac(result, cell, full, reduced, f_max, a, workers, root):
+    full_nets, _ = network.partition(full)
+    reduced_nets, _ = network.partition(reduced)
+    names = [name for name, net in full_nets.items() if net.internal]
+    result.unchanged = [name for name, net in full_nets.items() if not net.internal]
+    decks = []
+    for name in names:
+        ours = reduced_nets.get(name)
+        if ours is None or ours.boundary != full_nets[name].boundary:
+            raise CompareError(f"{cell}: net {name} has other boundary nodes in the reduced netlist")
+        ports = full_nets[name].boundary
+        for kind, net in (("full", full_nets[name]), ("reduced", ours)):
+            decks.append(ac_run(f"{cell}_{name}_{kind}_ac", net, ports, a * f_max))
+    try:
+        outputs = sim.run_all(decks, workers, root)
+    except sim.SimError as error:
+        raise CompareError(f"{cell}: port AC stopped: {error}") from None
+
+    for number, name in enumerate(names):
+        ports = full_nets[name].boundary
+        frequencies, full_y = admittance_of(decks[2 * number], outputs[2 * number], ports)
+        check, reduced_y = admittance_of(decks[2 * number + 1], outputs[2 * number + 1], ports)
+        if check.size != frequencies.size or np.any(np.abs(check / frequencies - 1) > 1e-9):
+            raise CompareError(f"{cell}: net {name}: the two AC runs have other frequencies")
+
+        # second computation of the full network
+        G, C = network.net_matrices(full_nets[name])
+        exact = network.admittance(G, C, len(ports), frequencies)
+        agreement, at, row, column = worst_entry(entry_errors(full_y, exact), frequencies, ports, frequencies[-1])
+        if agreement > AGREE:
+            raise CompareError(f"{cell}: net {name}: ngspice and numpy differ by {agreement:.3g} of the entry "
+                               f"{row}, {column} at {at:.6g} Hz, so the AC deck is wrong")
+
+        ratio, at, row, column = worst_entry(entry_errors(reduced_y, full_y), frequencies, ports, f_max)
+        beyond = float(entry_errors(reduced_y, full_y).max())
+        result.ac[name] = {"ports": len(ports), "worst": ratio, "frequency": at, "entry": (row, column),
+                           "beyond": beyond, "agreement": agreement}
+        result.rows.append(("ac", name, f"{row} {column}", at, "", "", "", "", ratio))
+        if ratio > AC_BOUND:
+            result.misses.append(Miss("ac", name, ratio / AC_BOUND,
+                                      f"net {name}: port AC entry {row}, {column} at {at:.4g} Hz is off by "
+                                      f"{ratio:.3%} of its scale (bound {AC_BOUND:.0%})"))
+
+        full_total = total_capacitance(full_nets[name])
+        reduced_total = total_capacitance(reduced_nets[name])
+        relative = abs(reduced_total - full_total) / abs(full_total) if full_total else math.inf
+        result.capacitance[name] = {"full": full_total, "reduced": reduced_total, "relative": relative}
+        result.rows.append(("capacitance", name, "", "", "", "total", full_total, reduced_total, relative))
+        if not relative <= CAPACITANCE_BOUND:
+            result.misses.append(Miss("capacitance", name, relative / CAPACITANCE_BOUND,
+                                      f"net {name}: total capacitance {reduced_total:.6g} F against "
+                                      f"{full_total:.6g} F, {relative:.3g} relative (bound {CAPACITANCE_BOUND:g})"))
+
+
+# arcs
+
+def arc_points(index_1, index_2):
+    """Grid corners, the centre, and two points off the grid in opposite corners."""
+    corners = [(index_1[i], index_2[j]) for i in (0, -1) for j in (0, -1)]
+    centre = (index_1[len(index_1) // 2], index_2[len(index_2) // 2])
+    off = [(characterise.log_mid(index_1[0], index_1[1]), characterise.log_mid(index_2[-2], index_2[-1])),
+           (characterise.log_mid(index_1[-2], index_1[-1]), characterise.log_mid(index_2[0], index_2[1]))]
+    return list(dict.fromkeys(corners + [centre] + off))
+
+
+def deck_key(deck, netlist_path):
+    """Hash of the deck with its include line taken out, and of the netlist it includes."""
+    lines = [line for line in deck.text.splitlines() if not line.startswith(".include")]
+    digest = hashlib.sha256(Path(netlist_path).read_bytes())
+    digest.update("\n".join(lines).encode())
+    return digest.hexdigest()
+
+
+def run_cached(decks, netlist_path, cache, workers, root):
+    """Results of decks, from the cache where the same deck ran on the same netlist."""
+    cache.mkdir(parents=True, exist_ok=True)
+    keys = [deck_key(deck, netlist_path) for deck in decks]
+    results = [None] * len(decks)
+    for number, key in enumerate(keys):
+        path = cache / f"{key}.json"
+        if path.is_file():
+            stored = json.loads(path.read_text())
+            if sorted(stored) != sorted(decks[number].results):
+                raise CompareError(f"{path}: cached results do not match deck {decks[number].name}")
+            results[number] = stored
+    missing = [number for number, found in enumerate(results) if found is None]
+    try:
+        fresh = sim.run_all([decks[number] for number in missing], workers, root)
+    except sim.SimError as error:
+        raise CompareError(str(error)) from None
+    for number, found in zip(missing, fresh):
+        (cache / f"{keys[number]}.json").write_text(json.dumps(found))
+        results[number] = found
+    return results, len(decks) - len(missing), sum(decks[number].transients for number in missing)
+
+
+def plans_of(kit_cell, found, corner):
+    plans = []
+    for arc in found:
+        index_1, index_2 = characterise.kit_grid(kit_cell, arc, corner.liberty)
+        plans.append((arc, arc_points(index_1, index_2), index_1, index_2))
+    return plans
+
+
+def bound_of(plans):
+    """Transients of every state on both netlists, two edges a point."""
+    return sum(2 * 2 * len(points) * len(arc.states) for arc, points, _, _ in plans)
+
+
+def count(config, corner_name, cell):
+    corner = config.corner(corner_name)
+    try:
+        kit_cell = kitlib.cell(corner.liberty, cell)
+        return bound_of(plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner))
+    except (kitlib.KitError, arcs_module.ArcError, characterise.CharError) as error:
+        raise CompareError(f"{cell}: {error}") from None
+
+
+def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers, root, cache):
+    header = kitlib.header(corner.liberty)
+    kit_cell = kitlib.cell(corner.liberty, cell)
+    found = arcs_module.cell_arcs(kit_cell)
+    time_scale = header.units["time"].scale
+    cap_scale = header.units["capacitance"].scale
+    benches = {kind: characterise.make_bench(config, corner, kit_cell, header, path)
+               for kind, path in (("full", full_path), ("reduced", reduced_path))}
+
+    plans = plans_of(kit_cell, found, corner)
+
+    # budget
+    counted = bound_of(plans)
+    limit = config.limit("compare", cell)
+    if counted > limit:
+        raise CompareError(f"{cell} at {corner.name}: {counted} transients counted, over the limit of {limit}")
+
+    def decks_of(kind, jobs):
+        return [sim.tran_deck(f"{cell}_{arc.name}_{arcs_module.state_name(state)}_compare", benches[kind],
+                              arc.related, arc.output, dict(state), arc.sense,
+                              [(x * time_scale, y * cap_scale) for x, y in points])
+                for arc, state, points in jobs]
+
+    def values_of(output, points):
+        values = {}
+        for number, point in enumerate(points):
+            entry = {quantity: output[f"{quantity}_{number}"] for quantity in QUANTITIES}
+            for quantity in ("rise_transition", "fall_transition"):
+                entry[quantity] /= header.slew_derate
+            values[point] = entry
+        return values
+
+    # every state of the full netlist, then the screen keeps the states as characterise does
+    jobs = [(arc, state, points) for arc, points, _, _ in plans for state in arc.states]
+    outputs, hits, ran = run_cached(decks_of("full", jobs), full_path, cache, workers, root / "full")
+    result.cached += hits
+    result.transients += ran
+    full_values = {}
+    for (arc, state, points), output in zip(jobs, outputs):
+        full_values[(arc.name, arcs_module.state_name(state))] = values_of(output, points)
+
+    kept_jobs = []
+    for arc, points, index_1, index_2 in plans:
+        if len(arc.states) == 1:
+            kept = list(arc.states)
+        else:
+            screen_points = points[:5]
+            table = {arcs_module.state_name(state): {
+                (point, quantity): full_values[(arc.name, arcs_module.state_name(state))][point][quantity]
+                for point in screen_points for quantity in QUANTITIES} for state in arc.states}
+            names = arcs_module.keep_states(table)
+            kept = [state for state in arc.states if arcs_module.state_name(state) in names]
+        kept_jobs += [(arc, state, points) for state in kept]
+
+    outputs, hits, ran = run_cached(decks_of("reduced", kept_jobs), reduced_path, cache, workers,
+                                    root / "reduced")
+    result.cached += hits
+    result.transients += ran
+
+    for (arc, state, points), output in zip(kept_jobs, outputs):
+        name = arcs_module.state_name(state)
+        reduced_values = values_of(output, points)
+        entry = result.arcs.setdefault(arc.name, {"states": len(arc.states), "kept": 0, "ratios": [],
+                                                  "worst": None})
+        entry["kept"] += 1
+        for point in points:
+            for quantity in QUANTITIES:
+                full = full_values[(arc.name, name)][point][quantity]
+                reduced = reduced_values[point][quantity]
+                error, ratio = arc_error(full, reduced)
+                entry["ratios"].append(ratio)
+                result.rows.append(("arc", arc.name, name, point[0] * time_scale, point[1] * cap_scale,
+                                    quantity, full, reduced, ratio))
+                if entry["worst"] is None or ratio > entry["worst"]["ratio"]:
+                    entry["worst"] = {"ratio": ratio, "state": name, "point": point, "quantity": quantity,
+                                      "full": full, "reduced": reduced, "error": error}
+                if ratio > 1:
+                    result.misses.append(Miss(
+                        "arc", arc.name, ratio,
+                        f"{arc.name} {quantity} ({name}) at slew {point[0]:g}, load {point[1]:g}: "
+                        f"{error * 1e12:+.2f} ps on {full * 1e12:.2f} ps, {ratio:.2f} of the bound"))
+
+
+# sizes
+
+def sizes(path, negative):
+    found = netlist.read(path, negative=negative)
+    return {"nodes": len(found.nodes()), "resistors": len(found.resistors), "capacitors": len(found.capacitors),
+            "negative": sum(1 for item in found.resistors + found.capacitors if item.value < 0)}
+
+
+def compare(config, corner_name, cell, full_path, reduced_path, build_dir, f_max, a, workers=1,
+            parts=("ac", "arcs")):
+    started = time.monotonic()
+    corner = config.corner(corner_name)
+    build_dir = Path(build_dir)
+    result = Result(cell, corner_name)
+    try:
+        full = netlist.read(full_path, cell, negative=False)
+        reduced = netlist.read(reduced_path, cell)
+        result.sizes = {"full": sizes(full_path, False), "reduced": sizes(reduced_path, True)}
+        root = build_dir / "run" / "compare" / corner_name / cell
+        if "ac" in parts:
+            compare_ac(result, cell, full, reduced, f_max, a, workers, root / "ac")
+        if "arcs" in parts:
+            compare_arcs(result, config, corner, cell, Path(full_path), Path(reduced_path), workers, root,
+                         build_dir / "cache" / "compare")
+    except (netlist.NetlistError, ReductionError, kitlib.KitError, arcs_module.ArcError,
+            characterise.CharError) as error:
+        raise CompareError(f"{cell}: {error}") from None
+    result.misses.sort(key=lambda miss: -miss.ratio)
+    result.seconds = time.monotonic() - started
+    return result
+
+
+def write_csv(result, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["kind", "net_or_arc", "entry_or_state", "frequency_or_slew", "load", "quantity",
+                         "full", "reduced", "ratio"])
+        writer.writerows(result.rows)
+
+
+def median(values):
+    return statistics.median(values) if values else math.nan
+
+
+def report(result, run):
+    """Short Markdown report of one comparison."""
+    lines = [f"# {result.cell} at {result.corner}: reduced against full", "", f"Run: {run}.", ""]
+    full, reduced = result.sizes["full"], result.sizes["reduced"]
+    lines += ["| netlist | nodes | resistors | capacitors | negative elements |", "|---|---|---|---|---|",
+              f"| full | {full['nodes']} | {full['resistors']} | {full['capacitors']} | {full['negative']} |",
+              f"| reduced | {reduced['nodes']} | {reduced['resistors']} | {reduced['capacitors']} | "
+              f"{reduced['negative']} |", "",
+              "The transient times of both netlists on one deck are measured by the benchmark in "
+              "benchmarks/transient.md.", ""]
+    if result.ac:
+        lines += ["## Port AC", "",
+                  f"Each entry's error is divided by the larger of the entry and the geometric mean of its "
+                  f"diagonal terms, and is bounded by {AC_BOUND:.0%} up to f_max. The full network's ngspice run "
+                  "agrees with its numpy admittance as the last column gives.", "",
+                  "| net | ports | worst to f_max | at (Hz) | entry | worst to a f_max | ngspice against numpy |",
+                  "|---|---|---|---|---|---|---|"]
+        for name, entry in result.ac.items():
+            lines.append(f"| {name} | {entry['ports']} | {entry['worst']:.3g} | {entry['frequency']:.4g} | "
+                         f"{entry['entry'][0]}, {entry['entry'][1]} | {entry['beyond']:.3g} | "
+                         f"{entry['agreement']:.2g} |")
+        worst = max(entry["worst"] for entry in result.ac.values())
+        lines += ["", f"Worst {worst:.3g}, median {median([e['worst'] for e in result.ac.values()]):.3g} "
+                      "over the nets."]
+        if result.unchanged:
+            lines.append(f"The nets {', '.join(result.unchanged)} have no internal node, are copied unchanged "
+                         "and are not compared.")
+        lines += ["", "## Total capacitance", "",
+                  "| net | full (fF) | reduced (fF) | relative difference |", "|---|---|---|---|"]
+        for name, entry in result.capacitance.items():
+            lines.append(f"| {name} | {entry['full'] * 1e15:.6f} | {entry['reduced'] * 1e15:.6f} | "
+                         f"{entry['relative']:.2g} |")
+        lines.append("")
+    if result.arcs:
+        lines += ["## Arcs", "",
+                  "Delay and slew of every kept side state at the grid corners, the centre and two points off "
+                  "the grid, as a share of the bound (the larger of 5% and 2 ps).", "",
+                  "| arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) "
+                  "| reduced (ps) |", "|---|---|---|---|---|---|---|---|"]
+        for name, entry in result.arcs.items():
+            worst = entry["worst"]
+            lines.append(f"| {name} | {entry['kept']} of {entry['states']} | {worst['ratio']:.3g} | "
+                         f"{median(entry['ratios']):.3g} | {worst['state']}, {worst['point'][0]:g}, "
+                         f"{worst['point'][1]:g} | {worst['quantity']} | {worst['full'] * 1e12:.2f} | "
+                         f"{worst['reduced'] * 1e12:.2f} |")
+        ratios = [ratio for entry in result.arcs.values() for ratio in entry["ratios"]]
+        lines += ["", f"Worst {max(ratios):.3g}, median {median(ratios):.3g} of the bound over "
+                      f"{len(ratios)} entries.", ""]
+    lines += ["## Verdict", ""]
+    if result.misses:
+        lines += [f"{len(result.misses)} items out of bound:", ""] + [f"- {miss.text}" for miss in result.misses]
+    else:
+        lines.append("Every net and arc is within its bound.")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,184 @@
+import dataclasses
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from edrom import compare, config, network, sim
+from edrom.netlist import Capacitor, Resistor
+
+CASES = Path(__file__).parent / "cases"
+BUF = "sky130_fd_sc_hd__buf_8"
+
+
+@pytest.fixture(scope="module")
+def cfg():
+    return config.load()
+
+
+def matrix(entries):
+    return np.array([entries], dtype=complex)
+
+
+# port AC bound
+
+@pytest.mark.parametrize("off, ratio", [(0.0501, 0.0501), (0.0499, 0.0499)])
+def test_entry_error_on_a_diagonal(off, ratio):
+    expected = matrix([[2.0, -0.5], [-0.5, 8.0]])
+    found = expected.copy()
+    found[0, 0, 0] *= 1 + off
+    errors = compare.entry_errors(found, expected)
+    assert errors[0, 0, 0] == pytest.approx(ratio, rel=1e-9, abs=0)
+    assert (errors.max() > compare.AC_BOUND) == (off > compare.AC_BOUND)
+
+
+def test_small_entry_is_held_to_its_diagonal():
+    # Y12 of 1e-3 beside diagonal terms of 2 and 8 is held to their geometric mean of 4,
+    # and an entry larger than that mean is held to itself
+    expected = matrix([[2.0, 1e-3], [1e-3, 8.0]])
+    found = expected.copy()
+    found[0, 0, 1] += 0.19
+    assert compare.entry_errors(found, expected)[0, 0, 1] == pytest.approx(0.19 / 4, rel=1e-9, abs=0)
+    expected = matrix([[2.0, 5.0], [5.0, 8.0]])
+    found = expected.copy()
+    found[0, 0, 1] += 0.26
+    assert compare.entry_errors(found, expected)[0, 0, 1] == pytest.approx(0.26 / 5, rel=1e-9, abs=0)
+
+
+def test_zero_entry_with_an_error_is_infinite():
+    expected = matrix([[0.0]])
+    assert compare.entry_errors(matrix([[1e-30]]), expected)[0, 0, 0] == np.inf
+    assert compare.entry_errors(matrix([[0.0]]), expected)[0, 0, 0] == 0
+
+
+@pytest.mark.parametrize("order", [[0.01, 0.03], [0.03, 0.01]])
+def test_worst_entry_in_both_orders(order):
+    ratio = np.zeros((3, 2, 2))
+    ratio[0, 0, 1], ratio[1, 1, 0] = order
+    ratio[2, 1, 1] = 0.5
+    frequencies = np.array([1e6, 1e7, 1e8])
+    worst, at, row, column = compare.worst_entry(ratio, frequencies, ["P", "Q"], 1e7)
+    assert worst == 0.03
+    assert (at, row, column) == ((1e6, "P", "Q") if order[0] == 0.03 else (1e7, "Q", "P"))
+    assert compare.worst_entry(ratio, frequencies, ["P", "Q"], 1e8)[0] == 0.5
+    with pytest.raises(compare.CompareError, match="no frequency at or below"):
+        compare.worst_entry(ratio, frequencies, ["P", "Q"], 1e5)
+
+
+# arc bound
+
+@pytest.mark.parametrize("full, error, miss", [
+    (100e-12, 5.01e-12, True), (100e-12, 4.99e-12, False),     # 5% is the larger
+    (100e-12, -5.01e-12, True),
+    (20e-12, 2.01e-12, True), (20e-12, 1.99e-12, False),       # 2 ps is the larger
+])
+def test_arc_bound_just_past(full, error, miss):
+    found, ratio = compare.arc_error(full, full + error)
+    assert found == pytest.approx(error, rel=1e-6, abs=0)
+    assert (ratio > 1) == miss
+
+
+# port AC deck
+
+def single_rc():
+    net = network.Net("P", boundary=["P"], internal=["P.n1"])
+    net.resistors = [Resistor("R0", "P", "P.n1", 1e3)]
+    net.capacitors = [Capacitor("C0", "P.n1", "VNB", 1e-15)]
+    return net
+
+
+def test_single_rc_against_its_hand_worked_admittance(tmp_path):
+    net = single_rc()
+    deck = compare.ac_run("rc_ac", net, ["P"], 1e10)
+    tables = sim.run(deck, tmp_path)
+    frequencies, found = compare.admittance_of(deck, tables, ["P"])
+
+    # 1 kohm in series with 1 fF at 1 GHz: Y = 1 / (1000 - j 159154.94)
+    at = int(np.argmin(np.abs(frequencies - 1e9)))
+    assert frequencies[at] == pytest.approx(1e9, rel=1e-8, abs=0)
+    expected = 1 / (1000 - 1j / (2 * np.pi * 1e9 * 1e-15))
+    assert abs(found[at, 0, 0] - expected) <= 1e-8 * abs(expected)
+    assert abs(expected.imag) > 100 * abs(expected.real) > 0
+
+
+def write_table(path, header, rows):
+    path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.8e}" for value in row) for row in rows) + "\n")
+
+
+def test_garbled_and_missing_ac_output_fail(tmp_path):
+    deck = compare.ac_run("rc_ac", single_rc(), ["P"], 1e10)
+    table = tmp_path / deck.tables[0]
+    with pytest.raises(sim.SimError, match="no table"):
+        sim.read_table(table, deck.name)
+    table.write_text(" frequency i(vport0) i(vport0)\n 1e6 -1e-3 x\n")
+    with pytest.raises(sim.SimError, match=r"port0.txt:2: not a row of numbers"):
+        sim.read_table(table, deck.name)
+    table.write_text(" frequency i(vport0) i(vport0)\n 1e6 -1e-3\n")
+    with pytest.raises(sim.SimError, match=r"port0.txt:2: 2 values under 3 names"):
+        sim.read_table(table, deck.name)
+    write_table(table, " frequency i(vport1) i(vport1)", [[1e6, -1e-3, 0.0]])
+    with pytest.raises(compare.CompareError, match="has the columns frequency i\\(vport1\\)"):
+        compare.admittance_of(deck, {deck.tables[0]: sim.read_table(table, deck.name)}, ["P"])
+
+
+def test_ngspice_failure_in_the_ac_deck_fails(tmp_path):
+    net = single_rc()
+    net.resistors[0] = Resistor("R0", "P", "P.n1", "1k garbled")
+    deck = compare.ac_run("rc_ac", net, ["P"], 1e10)
+    with pytest.raises(sim.SimError):
+        sim.run(deck, tmp_path)
+
+
+# arcs, budget and cache
+
+def test_arc_points_are_corners_centre_and_two_off_the_grid():
+    points = compare.arc_points([1, 2, 4, 8], [10, 20, 40])
+    assert points[:5] == [(1, 10), (1, 40), (8, 10), (8, 40), (4, 20)]
+    assert points[5] == pytest.approx((2 ** 0.5, 800 ** 0.5))
+    assert points[6] == pytest.approx((32 ** 0.5, 200 ** 0.5))
+    assert all(point not in [(x, y) for x in [1, 2, 4, 8] for y in [10, 20, 40]] for point in points[5:])
+
+
+@pytest.mark.parametrize("limit, runs", [(27, False), (28, True)])
+def test_compare_budget_just_over_stops_before_any_run(cfg, tmp_path, monkeypatch, limit, runs):
+    class Reached(Exception):
+        pass
+
+    def reached(*args, **kwargs):
+        raise Reached
+
+    monkeypatch.setattr(sim, "run_all", reached)
+    limited = dataclasses.replace(cfg, transients={**cfg.transients, "compare": {BUF: limit}})
+    result = compare.Result(BUF, "tt")
+    buffer = CASES / "char_buffer.spice"
+    arguments = (result, limited, cfg.corner("tt"), BUF, buffer, buffer, 1, tmp_path / "run", tmp_path / "cache")
+    if runs:
+        with pytest.raises(Reached):
+            compare.compare_arcs(*arguments)
+    else:
+        with pytest.raises(compare.CompareError, match="28 transients counted, over the limit of 27"):
+            compare.compare_arcs(*arguments)
+
+
+def test_cache_hit_runs_nothing_and_a_wrong_entry_fails(tmp_path, monkeypatch):
+    deck = sim.Deck("one", ".include \"a.spice\"\n* body\n", ["cell_rise_0"], 2)
+    netlist_path = tmp_path / "a.spice"
+    netlist_path.write_text("* netlist\n")
+    monkeypatch.setattr(sim, "run_all", lambda decks, workers, root: [{"cell_rise_0": 1.5e-11} for _ in decks])
+    first, hits, ran = compare.run_cached([deck], netlist_path, tmp_path / "cache", 1, tmp_path / "run")
+    assert (first, hits, ran) == ([{"cell_rise_0": 1.5e-11}], 0, 2)
+
+    monkeypatch.setattr(sim, "run_all", lambda decks, workers, root: [] if not decks else pytest.fail("ran"))
+    moved = dataclasses.replace(deck, text=".include \"elsewhere/a.spice\"\n* body\n")
+    again, hits, ran = compare.run_cached([moved], netlist_path, tmp_path / "cache", 1, tmp_path / "run")
+    assert (again, hits, ran) == (first, 1, 0)
+
+    # another netlist is another key
+    before = compare.deck_key(deck, netlist_path)
+    netlist_path.write_text("* another netlist\n")
+    key = compare.deck_key(deck, netlist_path)
+    assert key != before
+    (tmp_path / "cache" / f"{key}.json").write_text(json.dumps({"cell_fall_0": 1.0}))
+    with pytest.raises(compare.CompareError, match="cached results do not match deck one"):
+        compare.run_cached([deck], netlist_path, tmp_path / "cache", 1, tmp_path / "run")

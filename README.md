@@ -7,7 +7,7 @@ edrom checks what parasitic reduction does to a standard-cell library. Each cell
 Two commands do all the set-up on a fresh machine with the tools below on the PATH and the kit under `$PDK_ROOT` (default /opt/pdk):
 
     make          # builds the CI sample from extraction to build/lib/tt/edrom_tt.lib
-    make check    # unit tests, extraction and reduction of every cell, the sample build, signoff run signoff/edrom.toml, and the pending list
+    make check    # unit tests, extraction and reduction of every cell, the sample build and comparison, signoff run signoff/edrom.toml, and the pending list
 
 Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, matplotlib and pytest. `make test` runs the unit tests alone (`.venv/bin/python -m pytest`).
 
@@ -28,9 +28,14 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | extract | `edrom extract --cells CELL...` | extracted/CELL.spice, CELL.plain.spice, CELL.lvs.log, CELL.json |
 | reduce | `edrom reduce --cells CELL... [--order N] [--a A] [--fmax HZ]` | reduced/fmax/CELL.spice and CELL.json (or reduced/N/ with `--order N`) |
 | characterise | `edrom characterise --cells CELL... --corner tt` | char/tt/CELL.csv, lib/tt/cells/CELL.lib |
+| compare | `edrom compare --cells CELL... --corner tt [--order N] [--only ac arcs]` | compare/tt/CELL.csv, and reports/CELL.md at the f_max order |
 | write | `edrom write --corner tt` | lib/tt/edrom_tt.lib |
 
 `edrom characterise` checks the tables between grid points after adding at most three points per axis. A cell whose tables still miss a checked midpoint by more than the bound (the larger of 5% and 2 ps) gets no Liberty, and the stage fails naming every such miss, so the cell has to be left out in `config/cells.toml` with its error.
+
+`edrom compare` judges the reduced netlist against the full one with the same decks. Every net with internal nodes gets an AC deck of its RC network alone (no model library, one source per port, 1 MHz to a f_max), whose full side must agree with the numpy admittance of the same network. Each entry error is divided by the larger of the entry and the geometric mean of its diagonal terms and is held to 5% up to f_max. The total capacitance of every net must agree to 1e-9. Every arc and every side state that the screen keeps is simulated at the grid corners, the centre and two points off the grid, and delay and slew are held to the larger of 5% and 2 ps. Results of the full netlist are cached under build/cache by the hash of the netlist and the deck. The stage writes a CSV and a short report and exits non-zero naming every item out of bound.
+
+The CI sample is buf_8 and mux4_1. mux4_1 is left out of the library for its median against the kit's tables (see `config/cells.toml`), but it is extracted, reduced and compared like buf_8, and the planted faults run on both.
 
 `make bench` times one transient deck on the full, reduced and plain netlists of buf_8 and mux4_1 (CPU time of ngspice, seven repeats, medians and ratios to the full netlist) and writes benchmarks/transient.md, with its logs under build/bench.
 
