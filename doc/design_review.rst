@@ -116,7 +116,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - One transient limit of 400 per cell refuses ordinary cells (1,432 and 1,816 counted).
      - low
      - Each cell has its own limit with headroom over its counted need, and CI holds one limit on the sum over its sample.
-     - Not built yet (pending).
+     - Limits per cell and stage in config/cells.toml, each beside the run that counted it: test_limits_per_cell_and_over_the_sample, test_garbled_limits_fail, test_sum_over_the_sample_is_checked_before_any_run (357 and 358) and test_compare_budget_just_over_stops_before_any_run (27 and 28).
    * - 20
      - Without refinement, rail nets of mux4_1's shape left an indefinite remainder C in one case of ten, and nothing stopped the active reduced net.
      - high

@@ -49,6 +49,7 @@ class Result:
     misses: list = field(default_factory=list)
     transients: int = 0
     cached: int = 0
+    seconds: float = 0.0
 
 
 # bounds
@@ -84,12 +85,12 @@ def arc_error(full, reduced):
 def ac_deck(name, net, ports):
     """One net's RC network with VNB as ground, a source on every port, and one AC
     sweep per port with only that port driven."""
-    def node(name_):
-        return "0" if name_ == REFERENCE else name_
+    def spice(node):
+        return "0" if node == REFERENCE else node
 
-    elements = [f"r{number} {node(item.a)} {node(item.b)} {item.value!r}"
+    elements = [f"r{number} {spice(item.a)} {spice(item.b)} {item.value!r}"
                 for number, item in enumerate(net.resistors)]
-    elements += [f"c{number} {node(item.a)} {node(item.b)} {item.value!r}"
+    elements += [f"c{number} {spice(item.a)} {spice(item.b)} {item.value!r}"
                  for number, item in enumerate(net.capacitors)]
     sources = [f"vport{number} {port} 0 dc 0 ac 0" for number, port in enumerate(ports)]
     currents = " ".join(f"i(vport{number})" for number in range(len(ports)))

@@ -1,11 +1,13 @@
 # sky130_fd_sc_hd__buf_8 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__buf_8 --corner tt` at commit 82cb21c+changes on 2026-12-22, 28 transients run and 0 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__buf_8 --corner tt` at commit abc821b on 2026-12-22, 28 transients run and 0 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
 | full | 194 | 216 | 192 | 0 |
 | reduced | 94 | 466 | 536 | 444 |
+
+The transient times of both netlists on one deck are measured by the benchmark in benchmarks/transient.md.
 
 ## Port AC
 
@@ -20,6 +22,7 @@ Each entry's error is divided by the larger of the entry and the geometric mean 
 | a_27_47 | 22 | 5.36e-06 | 3.715e+10 | a_27_47.t3, a_27_47.t3 | 0.000136 | 2.5e-09 |
 
 Worst 8.02e-06, median 2.29e-06 over the nets.
+The nets VNB, VPB have no internal node, are copied unchanged and are not compared.
 
 ## Total capacitance
 
@@ -37,9 +40,9 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 
 | arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
 |---|---|---|---|---|---|---|---|
-| A_X_positive | 1 of 1 | 0.0105 | 0.00074 | none, 5, 0.0005 | cell_rise | 66.20 | 66.24 |
+| A_X_positive | 1 of 1 | 0.0105 | 0.00072 | none, 5, 0.0005 | cell_rise | 66.20 | 66.24 |
 
-Worst 0.0105, median 0.00074 of the bound over 28 entries.
+Worst 0.0105, median 0.00072 of the bound over 28 entries.
 
 ## Verdict
 

@@ -1,11 +1,13 @@
 # sky130_fd_sc_hd__mux4_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__mux4_1 --corner tt` at commit 82cb21c+changes on 2026-12-22, 1792 transients run and 0 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__mux4_1 --corner tt` at commit abc821b on 2026-12-22, 1792 transients run and 0 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
 | full | 204 | 206 | 219 | 0 |
 | reduced | 115 | 196 | 291 | 161 |
+
+The transient times of both netlists on one deck are measured by the benchmark in benchmarks/transient.md.
 
 ## Port AC
 
@@ -30,6 +32,7 @@ Each entry's error is divided by the larger of the entry and the geometric mean 
 | a_1478_413 | 6 | 4.67e-05 | 3.715e+10 | a_1478_413.t4, a_1478_413.t4 | 0.00118 | 1.7e-09 |
 
 Worst 0.000619, median 1.53e-05 over the nets.
+The nets VNB, VPB, X, a_27_413, a_757_363, a_27_47, a_193_47, a_923_363, a_193_413 have no internal node, are copied unchanged and are not compared.
 
 ## Total capacitance
 
@@ -59,14 +62,14 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 |---|---|---|---|---|---|---|---|
 | A0_X_positive | 8 of 8 | 0.0304 | 0.000814 | A10A20A31S00S10, 0.987985, 0.000809077 | rise_transition | 57.05 | 56.96 |
 | S0_X_positive | 8 of 8 | 0.022 | 0.000699 | A01A10A20A31S11, 0.987985, 0.000809077 | rise_transition | 62.98 | 63.05 |
-| S0_X_negative | 8 of 8 | 0.0342 | 0.000881 | A01A10A21A31S10, 1.5, 0.0005 | rise_transition | 46.65 | 46.73 |
+| S0_X_negative | 8 of 8 | 0.0341 | 0.000881 | A01A10A21A31S10, 1.5, 0.0005 | rise_transition | 46.65 | 46.73 |
 | S1_X_positive | 8 of 8 | 0.0134 | 0.000671 | A00A10A21A31S00, 1.5, 0.0005 | rise_transition | 72.99 | 73.04 |
-| S1_X_negative | 8 of 8 | 0.0203 | 0.00132 | A01A10A20A31S00, 1.5, 0.0005 | rise_transition | 44.46 | 44.50 |
+| S1_X_negative | 8 of 8 | 0.0203 | 0.00133 | A01A10A20A31S00, 1.5, 0.0005 | rise_transition | 44.46 | 44.50 |
 | A1_X_positive | 8 of 8 | 0.0325 | 0.000752 | A01A20A31S01S10, 0.122474, 0.00897616 | fall_transition | 154.59 | 154.34 |
-| A2_X_positive | 8 of 8 | 0.0224 | 0.000498 | A00A10A31S00S11, 1.5, 0.0005 | fall_transition | 116.66 | 116.53 |
+| A2_X_positive | 8 of 8 | 0.0224 | 0.000505 | A00A10A31S00S11, 1.5, 0.0005 | fall_transition | 116.66 | 116.53 |
 | A3_X_positive | 8 of 8 | 0.0242 | 0.000543 | A01A10A21S01S11, 0.987985, 0.000809077 | rise_transition | 58.40 | 58.47 |
 
-Worst 0.0342, median 0.000724 of the bound over 1792 entries.
+Worst 0.0341, median 0.000724 of the bound over 1792 entries.
 
 ## Verdict
 
