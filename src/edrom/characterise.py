@@ -217,15 +217,6 @@ def balance(points, parts, cost):
     return [sorted(part) for part in bins if part]
 
 
-def cell_group(path, name):
-    """The kit's Liberty group of one cell, which carries the line numbers."""
-    root = kitlib.library(path, (name,))
-    found = [group for group in root.find("cell") if group.args[:1] == [name]]
-    if not found:
-        raise CharError(f"{path}: no cell {name}")
-    return found[0]
-
-
 def kit_grid(kit_cell, arc, path):
     """Index values of the kit's timing group for an arc.
 
@@ -233,38 +224,33 @@ def kit_grid(kit_cell, arc, path):
     sense. A kit group of the other sense is refused rather than taken in its place."""
     where = f"{kit_cell.name} {arc.related} to {arc.output}"
     pin = kit_cell.pins[arc.output]
-    (pin_group,) = [group for group in cell_group(path, kit_cell.name).find("pin")
-                    if group.args[:1] == [arc.output]]
-    timings = zip(pin.timing, pin_group.find("timing"), strict=True)
 
     # timing group of the arc
-    groups = [(timing, group) for timing, group in timings
+    groups = [timing for timing in pin.timing
               if timing.related_pin == arc.related and timing.timing_type == arc.timing_type]
     if not groups:
-        raise CharError(f"{path}:{pin_group.line}: {where} has no {arc.timing_type} timing group")
-    matching = [(timing, group) for timing, group in groups if timing.timing_sense == arc.sense]
+        raise CharError(f"{path}:{pin.line}: {where} has no {arc.timing_type} timing group")
+    matching = [timing for timing in groups if timing.timing_sense == arc.sense]
     if not matching:
-        timing, group = groups[0]
-        raise CharError(f"{path}:{group.line}: {where} is {timing.timing_sense} in the kit, "
+        raise CharError(f"{path}:{groups[0].line}: {where} is {groups[0].timing_sense} in the kit, "
                         f"but the function {pin.function!r} makes it {arc.sense}")
     if len(matching) > 1:
-        raise CharError(f"{path}:{matching[1][1].line}: {where} has a second {arc.sense} timing group, "
-                        f"the first is on line {matching[0][1].line}")
-    timing, group = matching[0]
+        raise CharError(f"{path}:{matching[1].line}: {where} has a second {arc.sense} timing group, "
+                        f"the first is on line {matching[0].line}")
+    timing = matching[0]
 
     # one two-dimensional grid for the four tables
     missing = [kind for kind in QUANTITIES if kind not in timing.tables]
     if missing:
-        raise CharError(f"{path}:{group.line}: {where} has no {', '.join(missing)}")
-    lines = {table.kind: table.line for table in group.groups}
+        raise CharError(f"{path}:{timing.line}: {where} has no {', '.join(missing)}")
     grid = timing.tables["cell_rise"]
     for kind in QUANTITIES[1:]:
         table = timing.tables[kind]
         if (table.index_1, table.index_2) != (grid.index_1, grid.index_2):
-            raise CharError(f"{path}:{lines[kind]}: {where}: {kind} has another grid than cell_rise "
-                            f"on line {lines['cell_rise']}")
+            raise CharError(f"{path}:{table.line}: {where}: {kind} has another grid than cell_rise "
+                            f"on line {grid.line}")
     if len(grid.index_1) < 2 or len(grid.index_2) < 2:
-        raise CharError(f"{path}:{lines['cell_rise']}: {where}: the grid is not two-dimensional "
+        raise CharError(f"{path}:{grid.line}: {where}: the grid is not two-dimensional "
                         f"({len(grid.index_1)} by {len(grid.index_2)} index values)")
     return list(grid.index_1), list(grid.index_2)
 
@@ -285,7 +271,6 @@ def make_bench(config, corner, kit_cell, header, netlist_path):
 
     # supplies
     supplies = {}
-    pg_groups = {group.args[0]: group for group in cell_group(corner.liberty, kit_cell.name).find("pg_pin")}
     for pg in kit_cell.pg_pins:
         kind = pg.attrs.get("pg_type", "")
         if kind in POWER:
@@ -293,7 +278,7 @@ def make_bench(config, corner, kit_cell, header, netlist_path):
         elif kind in GROUND:
             supplies[pg.name] = 0.0
         else:
-            raise CharError(f"{corner.liberty}:{pg_groups[pg.name].line}: pg_pin {pg.name} of {kit_cell.name} "
+            raise CharError(f"{corner.liberty}:{pg.line}: pg_pin {pg.name} of {kit_cell.name} "
                             f"has pg_type {kind!r}")
 
     missing = [port for port in subckt.ports if port not in supplies and port not in kit_cell.pins]
@@ -387,17 +372,23 @@ def bound_of(plans, kit_cell):
                            len(kit_cell.inputs()))
 
 
+def plans_of(corner, kit_cell, netlist_path):
+    try:
+        found = arcs_module.cell_arcs(kit_cell)
+    except arcs_module.ArcError as error:
+        raise CharError(str(error)) from None
+    return [Plan(arc, *kit_grid(kit_cell, arc, corner.liberty), arc.states, kit_cell.name, Path(netlist_path))
+            for arc in found]
+
+
 def count(config, corner_name, cell, netlist_path):
     """The transients that characterise would count for a cell, before any run."""
     corner = config.corner(corner_name)
     try:
         kit_cell = kitlib.cell(corner.liberty, cell)
-        found = arcs_module.cell_arcs(kit_cell)
-    except (kitlib.KitError, arcs_module.ArcError) as error:
+    except kitlib.KitError as error:
         raise CharError(str(error)) from None
-    plans = [Plan(arc, *kit_grid(kit_cell, arc, corner.liberty), arc.states, cell, Path(netlist_path))
-             for arc in found]
-    return bound_of(plans, kit_cell)
+    return bound_of(plans_of(corner, kit_cell, netlist_path), kit_cell)
 
 
 def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
@@ -414,14 +405,12 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
         header = kitlib.header(corner.liberty)
         kit_cell = kitlib.cell(corner.liberty, cell)
         area = kitlib.area(config.kit.lef, cell)
-        found = arcs_module.cell_arcs(kit_cell)
-    except (kitlib.KitError, arcs_module.ArcError) as error:
+    except kitlib.KitError as error:
         raise CharError(str(error)) from None
     if header.driver_waveform != "ramp":
         raise CharError(f"{corner.liberty}: driver waveform {header.driver_waveform!r}, the decks drive a ramp")
     bench = make_bench(config, corner, kit_cell, header, netlist_path)
-    plans = [Plan(arc, *kit_grid(kit_cell, arc, corner.liberty), arc.states, cell, Path(netlist_path))
-             for arc in found]
+    plans = plans_of(corner, kit_cell, netlist_path)
 
     # budget
     counted = bound_of(plans, kit_cell)

@@ -175,8 +175,9 @@ def compare_ac(result, cell, full, reduced, f_max, a, workers, root):
             raise CompareError(f"{cell}: net {name}: ngspice and numpy differ by {agreement:.3g} of the entry "
                                f"{row}, {column} at {at:.6g} Hz, so the AC deck is wrong")
 
-        ratio, at, row, column = worst_entry(entry_errors(reduced_y, full_y), frequencies, ports, f_max)
-        beyond = float(entry_errors(reduced_y, full_y).max())
+        errors = entry_errors(reduced_y, full_y)
+        ratio, at, row, column = worst_entry(errors, frequencies, ports, f_max)
+        beyond = float(errors.max())
         result.ac[name] = {"ports": len(ports), "worst": ratio, "frequency": at, "entry": (row, column),
                            "beyond": beyond, "agreement": agreement}
         result.rows.append(("ac", name, f"{row} {column}", at, "", "", "", "", ratio))

@@ -81,6 +81,7 @@ class Table:
     index_1: list
     index_2: list
     index_line: int = 0
+    line: int = 0
 
 
 @dataclass
@@ -89,6 +90,7 @@ class Timing:
     timing_sense: str
     timing_type: str
     tables: dict
+    line: int = 0
 
 
 @dataclass
@@ -100,12 +102,14 @@ class Pin:
     related_power_pin: str = ""
     related_ground_pin: str = ""
     timing: list = field(default_factory=list)
+    line: int = 0
 
 
 @dataclass
 class PgPin:
     name: str
     attrs: dict
+    line: int = 0
 
 
 @dataclass
@@ -447,7 +451,7 @@ def templates(root, path):
 def table(group, known, path):
     name = group.args[0] if group.args else ""
     if name == "scalar":
-        return Table(name, [], [], group.line)
+        return Table(name, [], [], group.line, group.line)
     if name not in known:
         raise KitError(f"{path}:{group.line}: {group.kind} uses no lu_table_template of the library: {name!r}")
     inherited, variables, template_line = known[name]
@@ -462,7 +466,7 @@ def table(group, known, path):
     if "index_1" not in index:
         raise KitError(f"{path}:{group.line}: {group.kind} has no index_1")
     values_1, line_1 = index["index_1"]
-    return Table(name, values_1, index.get("index_2", ([], 0))[0], line_1)
+    return Table(name, values_1, index.get("index_2", ([], 0))[0], line_1, group.line)
 
 
 def cell(path, name):
@@ -476,7 +480,7 @@ def cell(path, name):
 
     pins = {}
     for pin_group in group.find("pin"):
-        pin = Pin(pin_group.args[0], attribute(pin_group, "direction", path))
+        pin = Pin(pin_group.args[0], attribute(pin_group, "direction", path), line=pin_group.line)
         for key in ("function", "three_state", "related_power_pin", "related_ground_pin"):
             if key in pin_group.attrs:
                 setattr(pin, key, pin_group.attrs[key][0])
@@ -486,7 +490,7 @@ def cell(path, name):
     if not pins:
         raise KitError(f"{path}:{group.line}: cell {name} has no pins")
 
-    pg_pins = [PgPin(pg.args[0], {key: value for key, (value, _) in pg.attrs.items()})
+    pg_pins = [PgPin(pg.args[0], {key: value for key, (value, _) in pg.attrs.items()}, pg.line)
                for pg in group.find("pg_pin")]
     return Cell(name, pins, pg_pins, group.line)
 
@@ -516,7 +520,7 @@ def read_timing(group, pin, known, path):
             if table_group.kind in tables:
                 raise KitError(f"{path}:{table_group.line}: {table_group.kind} given again in one timing group")
             tables[table_group.kind] = table(table_group, known, path)
-    return Timing(related, sense, kind, tables)
+    return Timing(related, sense, kind, tables, group.line)
 
 
 def area(lef_path, name):
