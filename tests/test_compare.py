@@ -182,3 +182,29 @@ def test_cache_hit_runs_nothing_and_a_wrong_entry_fails(tmp_path, monkeypatch):
     (tmp_path / "cache" / f"{key}.json").write_text(json.dumps({"cell_fall_0": 1.0}))
     with pytest.raises(compare.CompareError, match="cached results do not match deck one"):
         compare.run_cached([deck], netlist_path, tmp_path / "cache", 1, tmp_path / "run")
+
+
+@pytest.mark.parametrize("off, fails", [(1.01e-6, True), (0.99e-6, False)])
+def test_ngspice_against_numpy_just_past_its_limit(off, fails):
+    exact = np.array([[[2.0, -0.5], [-0.5, 8.0]], [[2.5, -0.7], [-0.7, 9.0]]], dtype=complex)
+    found = exact.copy()
+    found[1, 1, 1] *= 1 + off
+    arguments = ("net X", found, exact, np.array([1e6, 1e9]), ["X", "X.t1"])
+    if fails:
+        with pytest.raises(compare.CompareError, match=r"net X: ngspice and numpy differ by 1.01e-06 of the entry "
+                                                       r"X.t1, X.t1 at 1e\+09 Hz"):
+            compare.check_agreement(*arguments)
+    else:
+        assert compare.check_agreement(*arguments) == pytest.approx(off, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("off, fails", [(1.01e-9, True), (0.99e-9, False), (-1.01e-9, True)])
+def test_total_capacitance_just_past_its_bound(off, fails):
+    relative, miss = compare.capacitance_miss("X", 2e-15, 2e-15 * (1 + off))
+    assert relative == pytest.approx(abs(off), rel=1e-4, abs=0)
+    assert (miss is not None) == fails
+
+
+def test_total_capacitance_of_nothing_is_a_miss():
+    relative, miss = compare.capacitance_miss("X", 0.0, 0.0)
+    assert relative == np.inf and miss is not None

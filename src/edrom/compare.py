@@ -75,6 +75,24 @@ def worst_entry(ratio, frequencies, ports, limit):
     return float(part[index]), float(frequencies[inside][index[0]]), ports[index[1]], ports[index[2]]
 
 
+def check_agreement(where, found, exact, frequencies, ports):
+    """ngspice's AC of the full network against its numpy admittance, over the whole sweep."""
+    agreement, at, row, column = worst_entry(entry_errors(found, exact), frequencies, ports, frequencies[-1])
+    if agreement > AGREE:
+        raise CompareError(f"{where}: ngspice and numpy differ by {agreement:.3g} of the entry "
+                           f"{row}, {column} at {at:.6g} Hz, so the AC deck is wrong")
+    return agreement
+
+
+def capacitance_miss(name, full, reduced):
+    relative = abs(reduced - full) / abs(full) if full else math.inf
+    if relative <= CAPACITANCE_BOUND:
+        return relative, None
+    return relative, Miss("capacitance", name, relative / CAPACITANCE_BOUND,
+                          f"net {name}: total capacitance {reduced:.6g} F against {full:.6g} F, "
+                          f"{relative:.3g} relative (bound {CAPACITANCE_BOUND:g})")
+
+
 def arc_error(full, reduced):
     error = reduced - full
     return error, abs(error) / bound(full)
@@ -170,10 +188,7 @@ def compare_ac(result, cell, full, reduced, f_max, a, workers, root):
         # second computation of the full network
         G, C = network.net_matrices(full_nets[name])
         exact = network.admittance(G, C, len(ports), frequencies)
-        agreement, at, row, column = worst_entry(entry_errors(full_y, exact), frequencies, ports, frequencies[-1])
-        if agreement > AGREE:
-            raise CompareError(f"{cell}: net {name}: ngspice and numpy differ by {agreement:.3g} of the entry "
-                               f"{row}, {column} at {at:.6g} Hz, so the AC deck is wrong")
+        agreement = check_agreement(f"{cell}: net {name}", full_y, exact, frequencies, ports)
 
         errors = entry_errors(reduced_y, full_y)
         ratio, at, row, column = worst_entry(errors, frequencies, ports, f_max)
@@ -188,13 +203,11 @@ def compare_ac(result, cell, full, reduced, f_max, a, workers, root):
 
         full_total = total_capacitance(full_nets[name])
         reduced_total = total_capacitance(reduced_nets[name])
-        relative = abs(reduced_total - full_total) / abs(full_total) if full_total else math.inf
+        relative, miss = capacitance_miss(name, full_total, reduced_total)
         result.capacitance[name] = {"full": full_total, "reduced": reduced_total, "relative": relative}
         result.rows.append(("capacitance", name, "", "", "", "total", full_total, reduced_total, relative))
-        if not relative <= CAPACITANCE_BOUND:
-            result.misses.append(Miss("capacitance", name, relative / CAPACITANCE_BOUND,
-                                      f"net {name}: total capacitance {reduced_total:.6g} F against "
-                                      f"{full_total:.6g} F, {relative:.3g} relative (bound {CAPACITANCE_BOUND:g})"))
+        if miss:
+            result.misses.append(miss)
 
 
 # arcs
