@@ -4,7 +4,7 @@ EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all sample cells compare liberty check test signoff pending bench clean
+.PHONY: all sample cells compare map liberty release release-liberty check test signoff pending bench clean
 
 all: sample
 
@@ -23,6 +23,9 @@ sample: $(VENV)/installed
 compare: $(VENV)/installed
 	$(EDROM) compare --corner $(CORNER) --workers $(WORKERS)
 
+map: $(VENV)/installed
+	$(EDROM) map --corner $(CORNER)
+
 cells: $(VENV)/installed
 	$(EDROM) extract --cells all
 	$(EDROM) reduce --cells all --corner $(CORNER)
@@ -31,6 +34,21 @@ liberty: sample
 	{ printf '/* edrom sample library, written by make liberty at commit %s on %s */\n' \
 	    "$$(git rev-parse --short HEAD)" "$$(date -u +%F)"; \
 	  cat build/lib/$(CORNER)/edrom_$(CORNER).lib; } > liberty/edrom_$(CORNER).lib
+
+# every cell that the method covers, judged by its own sign-off
+release: $(VENV)/installed
+	$(EDROM) extract --cells all
+	$(EDROM) reduce --cells all --corner $(CORNER)
+	$(EDROM) characterise --cells covered --corner $(CORNER) --workers $(WORKERS)
+	$(EDROM) compare --cells covered --corner $(CORNER) --workers $(WORKERS)
+	$(EDROM) write --cells covered --release --corner $(CORNER)
+	$(EDROM) map --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib
+	signoff run signoff/edrom_release.toml
+
+release-liberty:
+	{ printf '/* edrom release library, written by make release at commit %s on %s */\n' \
+	    "$$(git rev-parse --short HEAD)" "$$(date -u +%F)"; \
+	  cat build/lib/$(CORNER)/release/edrom_$(CORNER).lib; } > liberty/edrom_$(CORNER)_release.lib
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q
@@ -44,7 +62,7 @@ pending: $(VENV)/installed
 bench: $(VENV)/installed
 	$(VENV)/bin/python benchmarks/transient.py
 
-check: test cells sample compare signoff pending
+check: test cells sample compare map signoff pending
 
 clean:
 	rm -rf build

@@ -45,21 +45,48 @@ def test_cell_over_the_bound_fails_the_stage(tmp_path, capsys, monkeypatch):
     assert "sky130_fd_sc_hd__buf_8: the tables miss" in capsys.readouterr().err
 
 
-@pytest.mark.parametrize("limit, runs", [(357, False), (358, True)])
-def test_sum_over_the_sample_is_checked_before_any_run(tmp_path, capsys, monkeypatch, limit, runs):
+@pytest.mark.parametrize("extra, runs", [(-1, False), (0, True)])
+def test_sum_over_the_sample_is_checked_before_any_run(tmp_path, capsys, monkeypatch, extra, runs):
     from edrom import characterise, config
 
     ran = []
+    loaded = config.load()
+    kept = [cell for cell in loaded.sample if cell not in loaded.left_out("tt")]
+    total = 358 * len(kept)
     monkeypatch.setattr(characterise, "count", lambda *args: 358)
     monkeypatch.setattr(characterise, "characterise", lambda config, corner, cell, *rest, **options: ran.append(cell)
                         or {"transients": 1, "seconds": 0.0, "misses": [], "over_bound": None})
-    loaded = config.load()
     monkeypatch.setattr(config, "load", lambda path: dataclasses.replace(
-        loaded, transients={**loaded.transients, "sample": {"characterise": limit}}))
-    netlist = tmp_path / "reduced" / "fmax" / "sky130_fd_sc_hd__buf_8.spice"
-    netlist.parent.mkdir(parents=True)
-    netlist.write_text("")
+        loaded, transients={**loaded.transients, "sample": {"characterise": total + extra}}))
+    for cell in kept:
+        netlist = tmp_path / "reduced" / "fmax" / f"{cell}.spice"
+        netlist.parent.mkdir(parents=True, exist_ok=True)
+        netlist.write_text("")
     status = cli.main(["--build", str(tmp_path), "characterise"])
     assert (status == 0) == runs and bool(ran) == runs
     if not runs:
-        assert "the sample counts 358 transients for characterise, over its limit of 357" in capsys.readouterr().err
+        assert (f"the sample counts {total} transients for characterise, over its limit of {total - 1}"
+                in capsys.readouterr().err)
+
+
+def mapping_args(tmp_path, design, top, rows):
+    listed = tmp_path / "pending"
+    listed.write_text(rows)
+    return ["--build", str(tmp_path), "map", "--liberty", str(CASES / "map_small.lib"), "--design",
+            str(CASES / design), "--top", top, "--pending", str(listed)]
+
+
+def test_mapping_failure_listed_in_pending_is_a_listed_miss(tmp_path, capsys):
+    rows = "brief:mapping:outside  the design uses a cell outside the library\n"
+    assert cli.main(mapping_args(tmp_path, "map_outside_cell.v", "outside", rows)) == 0
+    assert "a listed miss" in capsys.readouterr().out
+    assert cli.main(mapping_args(tmp_path, "map_outside_cell.v", "outside", "")) == 1
+    assert "cells outside the library: outside_xor2" in capsys.readouterr().err
+
+
+def test_mapping_that_passes_under_a_pending_row_fails(tmp_path, capsys):
+    rows = "brief:mapping:adder_select  the library cannot map the design\n"
+    assert cli.main(mapping_args(tmp_path, "map_adder_select.v", "adder_select", rows)) == 1
+    assert "must leave" in capsys.readouterr().err
+    assert cli.main(mapping_args(tmp_path, "map_adder_select.v", "adder_select", "")) == 0
+    assert "proved equal" in capsys.readouterr().out

@@ -50,7 +50,7 @@ def test_unknown_corner_fails():
 
 
 def test_left_out_cell():
-    assert list(config.load().left_out("tt")) == ["sky130_fd_sc_hd__mux4_1"]
+    assert "sky130_fd_sc_hd__mux4_1" in config.load().left_out("tt")
     left = config.load(CASES / "config_left_out.toml").left_out("tt")
     assert list(left) == ["sky130_fd_sc_hd__buf_8"] and "12.5%" in left["sky130_fd_sc_hd__buf_8"].error
 
@@ -58,8 +58,8 @@ def test_left_out_cell():
 def test_limits_per_cell_and_over_the_sample():
     loaded = config.load()
     assert loaded.limit("characterise", "sky130_fd_sc_hd__buf_8") == 400
-    with pytest.raises(ConfigError, match="no transient limit for characterise of sky130_fd_sc_hd__fa_1"):
-        loaded.limit("characterise", "sky130_fd_sc_hd__fa_1")
+    with pytest.raises(ConfigError, match="no transient limit for characterise of sky130_fd_sc_hd__ebufn_4"):
+        loaded.limit("characterise", "sky130_fd_sc_hd__ebufn_4")
     with pytest.raises(ConfigError, match="no transient limit for nostage of sky130_fd_sc_hd__buf_8"):
         loaded.limit("nostage", "sky130_fd_sc_hd__buf_8")
     assert loaded.sample_limit("characterise") == 400

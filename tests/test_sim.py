@@ -100,6 +100,16 @@ def test_undriven_port_is_refused_by_the_pin_deck():
         sim.pincap_deck("partial", partial, "A", {}, 100e-12, {"X": 1e-15})
 
 
+def test_other_output_of_a_two_output_cell_stays_open():
+    two = sim.Bench(**{**bench("char_rc").__dict__, "ports": ["A", "B", "VGND", "VNB", "VPB", "VPWR", "X", "Y"],
+                       "outputs": ["X", "Y"]})
+    deck = sim.tran_deck("two", two, "A", "X", {"B": 1}, "positive_unate", STEP)
+    assert "x1 A B VGND VNB VPB VPWR X Y char_rc" in deck.text
+    assert not re.search(r"^\S+ Y ", deck.text, re.M)
+    with pytest.raises(sim.SimError, match="ports B of char_rc are not driven"):
+        sim.tran_deck("two", two, "A", "X", {}, "positive_unate", STEP)
+
+
 def test_deck_without_points_is_refused():
     with pytest.raises(sim.SimError, match="no points"):
         sim.tran_deck("empty", bench("char_rc"), "A", "X", {}, "positive_unate", [])

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from edrom import arcs as arcs_module
-from edrom import kitlib, liberty, netlist, sim
+from edrom import kitlib, liberty, netlist, release, sim
 from edrom.arcs import bound
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -289,7 +289,8 @@ def make_bench(config, corner, kit_cell, header, netlist_path):
     # a netlist without devices (a testbench stand-in) needs no model library
     models = config.kit.models if subckt.devices else None
     return sim.Bench(kit_cell.name, Path(netlist_path).resolve(), subckt.ports, supplies, corner.vdd,
-                     corner.temp, header.thresholds, header.slew_derate, models, corner.process)
+                     corner.temp, header.thresholds, header.slew_derate, models, corner.process,
+                     kit_cell.outputs())
 
 
 def merge(plan, gathered):
@@ -397,8 +398,9 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
     build_dir = Path(build_dir)
     csv_path = build_dir / "char" / corner_name / f"{cell}.csv"
     lib_path = build_dir / "lib" / corner_name / "cells" / f"{cell}.lib"
+    record_path = lib_path.with_suffix(".json")
     # results of an earlier run must not outlive a failed one
-    for stale in (csv_path, lib_path):
+    for stale in (csv_path, lib_path, record_path):
         stale.unlink(missing_ok=True)
 
     try:
@@ -468,6 +470,8 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
     if result["over_bound"] is None:
         lib_path.parent.mkdir(parents=True, exist_ok=True)
         lib_path.write_text(liberty.cell_group(result, kit_cell, header))
+        release.write_record(record_path, {"cell": cell, "corner": corner_name, "netlist": release.digest(netlist_path),
+                                           "path": str(netlist_path), "transients": runner.ran})
         result["liberty"] = str(lib_path)
     return result
 

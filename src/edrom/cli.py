@@ -12,11 +12,18 @@ class StageError(Exception):
     pass
 
 
-def cell_list(config, names):
+def cell_list(config, names, corner="tt"):
     if not names:
         return list(config.sample)
     if names == ["all"]:
         return list(config.cells)
+    if names == ["covered"]:
+        from .release import covered
+
+        taken, reasons = covered(config, corner)
+        for cell, reason in reasons.items():
+            print(f"{cell}: not covered by the method yet ({reason})")
+        return taken
     full = [name if name in config.cells else f"{config.kit.library}__{name}" for name in names]
     return config.check_cells(full)
 
@@ -41,7 +48,7 @@ def reduce(config, args):
 
     a = configuration.check_a(args.a if args.a is not None else config.a)
     corner = config.corner(args.corner)
-    for cell in cell_list(config, args.cells):
+    for cell in cell_list(config, args.cells, args.corner):
         source = args.build / "extracted" / f"{cell}.spice"
         folder = args.build / "reduced" / order_folder(args.order)
         f_max = None
@@ -63,7 +70,7 @@ def characterise(config, args):
     from .characterise import characterise as run
     from .characterise import count
 
-    cells = cell_list(config, args.cells)
+    cells = cell_list(config, args.cells, args.corner)
     netlists = {}
     for cell in cells:
         if cell in config.left_out(args.corner):
@@ -108,6 +115,7 @@ def revision():
 
 
 def compare(config, args):
+    from . import release
     from .compare import compare as run
     from .compare import count, report, write_csv
     from .kitlib import fmax
@@ -115,7 +123,7 @@ def compare(config, args):
     a = configuration.check_a(config.a)
     corner = config.corner(args.corner)
     folder = order_folder(args.order)
-    cells = cell_list(config, args.cells)
+    cells = cell_list(config, args.cells, args.corner)
     if cells == list(config.sample) and "arcs" in args.only:
         total = sum(count(config, args.corner, cell) for cell in cells)
         limit = config.sample_limit("compare")
@@ -132,6 +140,10 @@ def compare(config, args):
                      workers=args.workers, parts=args.only)
         out = args.build / "compare" / args.corner / ("" if args.order is None else folder)
         write_csv(result, out / f"{cell}.csv")
+        release.write_record(out / f"{cell}.json", {
+            "cell": cell, "corner": args.corner, "order": args.order, "full": release.digest(full),
+            "reduced": release.digest(reduced), "parts": sorted(args.only), "misses": len(result.misses),
+            "transients": result.transients})
         command = " ".join(["edrom compare", "--cells", cell, "--corner", args.corner]
                            + ([] if args.order is None else ["--order", str(args.order)]))
         page = Path("reports") / f"{cell}.md" if args.order is None and set(args.only) == {"ac", "arcs"} \
@@ -148,15 +160,42 @@ def compare(config, args):
 
 
 def write(config, args):
+    from . import release
     from .liberty import write_library
 
     left = config.left_out(args.corner)
-    cells = [cell for cell in cell_list(config, args.cells) if cell not in left]
+    cells = [cell for cell in cell_list(config, args.cells, args.corner) if cell not in left]
     out = args.build / "lib" / args.corner / f"edrom_{args.corner}.lib"
+    if args.release:
+        release.check(config, args.corner, cells, args.build)
+        out = args.build / "lib" / args.corner / "release" / f"edrom_{args.corner}.lib"
     write_library(config, args.corner, cells, args.build, out)
     for cell, entry in left.items():
         print(f"{cell}: left out ({entry.error}, {entry.run})")
     print(f"{out}: {len(cells)} cells")
+
+
+def map_design(config, args):
+    from . import pending
+    from .mapping import MapError
+    from .mapping import map_design as run
+
+    liberty = args.liberty or args.build / "lib" / args.corner / f"edrom_{args.corner}.lib"
+    folder = args.build / "map" / args.corner / args.top
+    key = f"brief:mapping:{args.top}"
+    listed = args.pending and any(row[1] == key for row in pending.rows(args.pending))
+    try:
+        counts = run(liberty, args.design, args.top, folder)
+    except MapError as error:
+        if not listed:
+            raise
+        print(f"{args.top}: mapping fails, a listed miss ({key} in {args.pending}): {error}")
+        return
+    if listed:
+        raise StageError(f"{args.top}: mapping passes, so the row {key} must leave {args.pending}")
+    used = ", ".join(f"{cell} {number}" for cell, number in sorted(counts.items()))
+    print(f"{args.top}: mapped onto {liberty} alone, {sum(counts.values())} cells ({used}), "
+          f"proved equal to {args.design}, paths timed by OpenSTA with no message; {folder}")
 
 
 def median(config, args):
@@ -203,7 +242,13 @@ def main(argv=None):
     sub.add_argument("--order", type=int)
     sub.add_argument("--workers", type=int, default=os.cpu_count())
     sub.add_argument("--only", nargs="+", choices=["ac", "arcs"], default=["ac", "arcs"])
-    stage("write", write)
+    sub = stage("write", write)
+    sub.add_argument("--release", action="store_true")
+    sub = stage("map", map_design)
+    sub.add_argument("--liberty", type=Path)
+    sub.add_argument("--design", type=Path, default=Path("tests/cases/map_adder_select.v"))
+    sub.add_argument("--top", default="adder_select")
+    sub.add_argument("--pending", type=Path)
     sub = stage("median", median)
     sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"))
     sub = stages.add_parser("pending")

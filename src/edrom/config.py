@@ -98,6 +98,9 @@ class Config:
             raise ConfigError(f"{self.path}: no transient limit for {stage} over the sample")
         return limits[stage]
 
+    def decision(self, cell, corner):
+        return next((entry for entry in self.decisions if (entry.cell, entry.corner) == (cell, corner)), None)
+
     def left_out(self, corner):
         return {entry.cell: entry for entry in self.decisions
                 if entry.corner == corner and not entry.written}

@@ -45,6 +45,7 @@ class Bench:
     derate: float
     models: Path = None
     section: str = ""
+    outputs: list = field(default_factory=list)
 
 
 @dataclass
@@ -84,7 +85,9 @@ def ramp(bench, slew, edge):
 
 
 def common(name, bench, inputs):
-    missing = [port for port in bench.ports if port not in bench.supplies and port not in inputs]
+    # outputs not named by the deck stay open, as an unloaded output of a multi-output cell
+    missing = [port for port in bench.ports
+               if port not in bench.supplies and port not in inputs and port not in bench.outputs]
     if missing:
         raise SimError(f"{name}: ports {', '.join(missing)} of {bench.cell} are not driven")
     library = (f'.lib "{bench.models}" {bench.section}' if bench.models else "* no device models")
