@@ -24,7 +24,7 @@ compare: $(VENV)/installed
 	$(EDROM) compare --corner $(CORNER) --workers $(WORKERS)
 
 map: $(VENV)/installed
-	$(EDROM) map --corner $(CORNER)
+	$(EDROM) map --corner $(CORNER) --pending signoff/pending
 
 cells: $(VENV)/installed
 	$(EDROM) extract --cells all
@@ -42,7 +42,7 @@ release: $(VENV)/installed
 	$(EDROM) characterise --cells covered --corner $(CORNER) --workers $(WORKERS)
 	$(EDROM) compare --cells covered --corner $(CORNER) --workers $(WORKERS)
 	$(EDROM) write --cells covered --release --corner $(CORNER)
-	$(EDROM) map --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib
+	$(EDROM) map --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib --pending signoff/pending
 	signoff run signoff/edrom_release.toml
 
 release-liberty:

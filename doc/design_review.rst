@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, and row 27 by a run of the comparison. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, and rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -68,10 +68,10 @@ The design review of the architecture looked for faults in ordinary operation, i
      - AC decks hold one net's RC network and no model library.
      - ``edrom compare`` writes one AC deck per net from the ac.sp template with no model library (test_single_rc_against_its_hand_worked_admittance).
    * - 12
-     - Yosys cannot map with the six brief cells alone.
+     - Yosys cannot map with the six brief cells alone. Measured on subsets of the kit's cells, ABC maps the adder-select design only with a buffer, an inverter and a two-input gate, refuses a library of two cell classes, and crashes (signal 11) when the library has no buffer.
      - high
-     - The library grows by the small cells that mapping needs, each characterised by the same method.
-     - Comes with the mapping check (pending).
+     - The library grows by inv_1 and nand2_1, which join buf_8 and are extracted, reduced, compared and characterised by the same method. The mapping check of ``edrom map`` maps onto the written library alone, requires every mapped cell to be a library cell, proves the mapped netlist equal to the RTL with a SAT miter, and requires an OpenSTA path report with no warning or error.
+     - test_adder_select_maps_onto_the_library_alone, test_cell_outside_the_library_fails, test_library_that_yosys_cannot_read_fails, test_netlist_unequal_to_the_rtl_is_not_proved and the path report cases. inv_1 and nand2_1 are left out for their kit medians, so mapping onto the written library fails and stands in ``signoff/pending``.
    * - S1
      - The kit's index grids differ between corners.
      - medium
@@ -111,7 +111,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Most extracted cells will miss the kit median (two combinational cells at 14% and 22%, mux4_1 at 15 to 20%).
      - high
      - None in the design. Such cells are left out and listed with their medians, and the extraction is studied step by step.
-     - The kit offset study is not built yet (pending).
+     - Measured by ``signoff run signoff/edrom.toml --only reference,arcs,logic,liberty`` at commit beb424b: a2111oi_2 17.01%, fa_1 14.70%, inv_1 15.17% and nand2_1 18.52%, each left out by name in ``signoff/pending``, with buf_8 at 4.08%. The kit offset study is not built yet (pending).
    * - 19
      - One transient limit of 400 per cell refuses ordinary cells (1,432 and 1,816 counted).
      - low
@@ -157,3 +157,18 @@ The design review of the architecture looked for faults in ordinary operation, i
      - low
      - The extractor writes the capacitors in one order, sorted by their ends and value, and numbers them afresh.
      - test_capacitors_in_one_order_whatever_magic_wrote, and three extractions of mux4_1 with one hash.
+   * - 28
+     - fa_1 has two outputs, and the deck of the A to COUT arc left SUM unconnected, which the check for undriven ports refused.
+     - medium
+     - Outputs that a deck does not measure stay open, as unloaded outputs. Inputs still must be driven.
+     - test_other_output_of_a_two_output_cell_stays_open, and fa_1 characterised with 6,270 transients.
+   * - 29
+     - Yosys keeps the libraries that ``abc -liberty`` merges in a cache under the temp folder, and a library rewritten at the same path was mapped from the stale entry (a library without nor2_1 gave a netlist of nor2_1 cells).
+     - high
+     - The mapping script turns the cache off, so every run reads the library file.
+     - test_library_rewritten_at_the_same_path_is_read_again, and the planted fault library_cache.
+   * - 30
+     - A release written from per-cell Liberty and comparisons of netlists that were built again since would judge one netlist and ship another.
+     - high
+     - Characterisation and comparison record the SHA-256 of the netlists they read. ``edrom write --release`` refuses a cell without a ``written = true`` decision, whose records name other netlists, whose comparison left out the port AC or the arcs, or that has an item out of bound.
+     - tests/test_release.py.

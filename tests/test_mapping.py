@@ -97,3 +97,14 @@ def test_garbled_or_empty_netlist_fails(tmp_path, text):
     path.write_text(text)
     with pytest.raises(mapping.MapError, match="mapped.json"):
         mapping.used_cells(path, "top")
+
+
+def test_library_rewritten_at_the_same_path_is_read_again(tmp_path):
+    library = tmp_path / "rewritten.lib"
+    text = SMALL.read_text()
+    library.write_text(text)
+    assert "small_nor2" in mapping.map_design(library, DESIGN, "adder_select", tmp_path / "first")
+    start = text.index('    cell ("small_nor2")')
+    library.write_text(text[:start] + "}\n")
+    assert set(mapping.map_design(library, DESIGN, "adder_select", tmp_path / "second")) == {"small_inv",
+                                                                                             "small_nand2"}

@@ -7,7 +7,7 @@ edrom checks what parasitic reduction does to a standard-cell library. Each cell
 Two commands do all the set-up on a fresh machine with the tools below on the PATH and the kit under `$PDK_ROOT` (default /opt/pdk):
 
     make          # builds the CI sample from extraction to build/lib/tt/edrom_tt.lib
-    make check    # unit tests, extraction and reduction of every cell, the sample build and comparison, signoff run signoff/edrom.toml, and the pending list
+    make check    # unit tests, extraction and reduction of every cell, the sample build and comparison, the mapping check, signoff run signoff/edrom.toml, and the pending list
 
 Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, matplotlib and pytest. `make test` runs the unit tests alone (`.venv/bin/python -m pytest`).
 
@@ -16,7 +16,7 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | Magic | extraction with extresist |
 | Netgen | LVS of the plain extraction against the kit netlist |
 | ngspice | every transient and AC run (the kit's combined models) |
-| OpenSTA (`sta`), Yosys | reading the written Liberty |
+| Yosys, OpenSTA (`sta`) | mapping a design onto the written Liberty, its proof and its paths |
 | signoff | the project's sign-off |
 
 `signoff run signoff/edrom.toml` judges the written library against fresh ngspice runs of the full extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints. CI (`.ci/run`) fails when the verdict is FAIL or ERROR, or when a row of `signoff/pending` stands under an accuracy check (arcs, reference, or the comparison of reduced against full).
@@ -29,13 +29,18 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | reduce | `edrom reduce --cells CELL... [--order N] [--a A] [--fmax HZ]` | reduced/fmax/CELL.spice and CELL.json (or reduced/N/ with `--order N`) |
 | characterise | `edrom characterise --cells CELL... --corner tt` | char/tt/CELL.csv, lib/tt/cells/CELL.lib |
 | compare | `edrom compare --cells CELL... --corner tt [--order N] [--only ac arcs]` | compare/tt/CELL.csv, and reports/CELL.md at the f_max order |
-| write | `edrom write --corner tt` | lib/tt/edrom_tt.lib |
+| write | `edrom write --corner tt [--release]` | lib/tt/edrom_tt.lib, or lib/tt/release/edrom_tt.lib |
+| map | `edrom map --corner tt [--liberty LIB] [--design V --top TOP] [--pending FILE]` | map/tt/TOP/ (scripts, logs, mapped netlist) |
 
 `edrom characterise` checks the tables between grid points after adding at most three points per axis. A cell whose tables still miss a checked midpoint by more than the bound (the larger of 5% and 2 ps) gets no Liberty, and the stage fails naming every such miss, so the cell has to be left out in `config/cells.toml` with its error.
 
 `edrom compare` judges the reduced netlist against the full one with the same decks. Every net with internal nodes gets an AC deck of its RC network alone (no model library, one source per port, 1 MHz to a f_max), whose full side must agree with the numpy admittance of the same network. Each entry error is divided by the larger of the entry and the geometric mean of its diagonal terms and is held to 5% up to f_max. The total capacitance of every net must agree to 1e-9. Every arc and every side state that the screen keeps is simulated at the grid corners, the centre and two points off the grid, and delay and slew are held to the larger of 5% and 2 ps. Results of the full netlist are cached under build/cache by the hash of the netlist and the deck. The stage writes a CSV and a short report and exits non-zero naming every item out of bound.
 
-The CI sample is buf_8 and mux4_1. mux4_1 is left out of the library for its median against the kit's tables (see `config/cells.toml`), but it is extracted, reduced and compared like buf_8, and the planted faults run on both.
+The CI sample is buf_8 and mux4_1, with inv_1 and nand2_1 for the mapping check. mux4_1, inv_1 and nand2_1 are left out of the library for their medians against the kit's tables (see `config/cells.toml`), but they are extracted, reduced and compared like buf_8, and the planted faults run on buf_8 and mux4_1. A multi-output cell (fa_1) is driven on one output at a time, and its other outputs stay open.
+
+`edrom map` reads a small design (tests/cases/map_adder_select.v, a 4-bit adder whose sum bits feed a 4-to-1 select), synthesises it with Yosys and maps it with `abc -liberty` onto the written library alone. It fails unless every cell of the mapped netlist is a cell of that library, a SAT proof of a miter shows the mapped netlist equal to the RTL (the library cells read with their functions), and OpenSTA reads the library and the netlist and reports a max and a min path with no warning or error. ABC maps only with a buffer, an inverter and a two-input gate in the library, and it crashes without a buffer, so inv_1 and nand2_1 join buf_8 for mapping. While they are left out the check fails on the written library, and `make check` runs it with `--pending signoff/pending`, where the row brief:mapping:adder_select turns that failure into a listed miss. A passing check under that row fails, because the row has to go.
+
+`make release` extracts and reduces every cell, characterises and compares every cell that the method covers so far (the combinational ones), writes build/lib/tt/release/edrom_tt.lib, maps the design onto it and runs `signoff run signoff/edrom_release.toml`. The write refuses a cell without a `written = true` decision, and a cell whose characterisation or comparison was made from other netlists than the ones built (by SHA-256 of the netlists), left out a part of the comparison, or has an item out of bound. `make release-liberty` copies the library to liberty/edrom_tt_release.lib with the commit and date of the run. signoff/edrom_release.toml lists exactly the cells written, and both sign-off configurations include the one list of planted faults in signoff/faults.toml.
 
 `make bench` times one transient deck on the full, reduced and plain netlists of buf_8 and mux4_1 (CPU time of ngspice, seven repeats, medians and ratios to the full netlist) and writes benchmarks/transient.md, with its logs under build/bench.
 

@@ -1,0 +1,43 @@
+# sky130_fd_sc_hd__inv_1 at tt: reduced against full
+
+Run: `edrom compare --cells sky130_fd_sc_hd__inv_1 --corner tt` at commit beb424b on 2026-12-22, 0 transients run and 2 decks from the cache.
+
+| netlist | nodes | resistors | capacitors | negative elements |
+|---|---|---|---|---|
+| full | 16 | 11 | 24 | 0 |
+| reduced | 14 | 9 | 26 | 4 |
+
+The transient times of both netlists on one deck are measured by the benchmark in benchmarks/transient.md.
+
+## Port AC
+
+Each entry's error is divided by the larger of the entry and the geometric mean of its diagonal terms, and is bounded by 5% up to f_max. The full network's ngspice run agrees with its numpy admittance as the last column gives.
+
+| net | ports | worst to f_max | at (Hz) | entry | worst to a f_max | ngspice against numpy |
+|---|---|---|---|---|---|---|
+| A | 3 | 7.87e-07 | 3.715e+10 | A, A.t0 | 2.01e-05 | 1.5e-09 |
+| Y | 3 | 3.71e-08 | 3.715e+10 | Y, Y | 9.47e-07 | 4.4e-09 |
+
+Worst 7.87e-07, median 4.12e-07 over the nets.
+The nets VGND, VNB, VPB, VPWR have no internal node, are copied unchanged and are not compared.
+
+## Total capacitance
+
+| net | full (fF) | reduced (fF) | relative difference |
+|---|---|---|---|
+| A | 0.319070 | 0.319070 | 1.5e-16 |
+| Y | 0.388900 | 0.388900 | 0 |
+
+## Arcs
+
+Delay and slew of every kept side state at the grid corners, the centre and two points off the grid, as a share of the bound (the larger of 5% and 2 ps).
+
+| arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
+|---|---|---|---|---|---|---|---|
+| A_Y_negative | 1 of 1 | 0.0067 | 0.000492 | none, 0.122474, 0.00952062 | cell_rise | 152.27 | 152.22 |
+
+Worst 0.0067, median 0.000492 of the bound over 28 entries.
+
+## Verdict
+
+Every net and arc is within its bound.
