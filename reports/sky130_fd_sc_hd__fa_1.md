@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__fa_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__fa_1 --corner tt` at commit beb424b on 2026-12-22, 0 transients run and 36 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__fa_1 --corner tt` at commit 60da040+changes on 2026-12-22, 0 transients run and 36 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
