@@ -216,6 +216,34 @@ def pending(config, args):
         raise StageError(f"{args.file}: {len(errors)} rows stand under an accuracy check")
 
 
+def study(config, args):
+    from .study import prepare, report, run, write_csv
+
+    cells = cell_list(config, args.cells, args.corner)
+    studies = []
+    for cell in cells:
+        found, shorted = prepare(config, args.corner, cell, args.build)
+        print(f"{cell}: {found.transients} transients, {found.per_netlist} on each of {len(found.netlists)} "
+              f"netlists; {shorted['c_only']} resistors shorted for c_only, {shorted['supplies_shorted']} "
+              f"for supplies_shorted")
+        studies.append(found)
+    print(f"{sum(found.transients for found in studies)} transients in all")
+
+    results = []
+    for found in studies:
+        result = run(found, args.workers, args.build / "run" / "study" / found.cell, args.build / "cache" / "study")
+        print(f"{found.cell}: {result.ran} transients run, {result.cached} decks from the cache, "
+              f"{result.seconds:.1f} s")
+        results.append(result)
+
+    folder = args.build / "study" / args.corner
+    write_csv(results, folder / "kit_offset.csv")
+    command = " ".join(["edrom study", args.kind, "--cells", *cells, "--corner", args.corner])
+    text = report(results, args.corner, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}")
+    (folder / "kit_offset.md").write_text(text)
+    print(text, end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="edrom")
     parser.add_argument("--config", type=Path, default=configuration.DEFAULT)
@@ -251,6 +279,9 @@ def main(argv=None):
     sub.add_argument("--pending", type=Path)
     sub = stage("median", median)
     sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"))
+    sub = stage("study", study)
+    sub.add_argument("kind", choices=["kit-offset"])
+    sub.add_argument("--workers", type=int, default=os.cpu_count())
     sub = stages.add_parser("pending")
     sub.add_argument("file", type=Path, nargs="?", default=Path("signoff/pending"))
     sub.set_defaults(function=pending)

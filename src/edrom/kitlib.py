@@ -85,6 +85,11 @@ class Table:
 
 
 @dataclass
+class FilledTable(Table):
+    values: list = field(default_factory=list)
+
+
+@dataclass
 class Timing:
     related_pin: str
     timing_sense: str
@@ -147,12 +152,12 @@ def numbers(text, where):
     return values
 
 
-def parse(path, keep):
+def parse(path, keep, values=False):
     """Read a Liberty file line by line into groups.
 
     Groups are built only for the library header and for cells named in keep, but
     every line is classified, so a garbled line anywhere stops the read. Table values
-    are dropped as they are read."""
+    are dropped as they are read unless values is set."""
     path = Path(path)
     if not path.is_file():
         raise KitError(f"{path}: no such Liberty file")
@@ -198,7 +203,7 @@ def parse(path, keep):
                 raise KitError(f"{where}: unterminated attribute {pending[0]}")
             name, first, body = pending
             pending = None
-            if not skipping and name != "values":
+            if not skipping and (values or name != "values"):
                 args = body.strip()[:-2]
                 stack[-1].lists.setdefault(name, []).append((args, first))
             continue
@@ -246,7 +251,7 @@ def parse(path, keep):
             continue
         match = COMPLEX.match(line)
         if match:
-            if not skipping and match.group(1) != "values":
+            if not skipping and (values or match.group(1) != "values"):
                 stack[-1].lists.setdefault(match.group(1), []).append((match.group(2), number))
             continue
         match = START.match(line)
@@ -267,14 +272,14 @@ def parse(path, keep):
 
 
 @lru_cache(maxsize=16)
-def cached(path, stamp, keep):
-    return parse(path, set(keep))
+def cached(path, stamp, keep, values):
+    return parse(path, set(keep), values)
 
 
-def library(path, cells=()):
+def library(path, cells=(), values=False):
     path = Path(path)
     stamp = path.stat().st_mtime_ns if path.is_file() else 0
-    return cached(str(path), stamp, tuple(sorted(cells)))
+    return cached(str(path), stamp, tuple(sorted(cells)), values)
 
 
 def attribute(group, name, path, kind=str):
@@ -448,10 +453,11 @@ def templates(root, path):
     return found
 
 
-def table(group, known, path):
+def table(group, known, path, values=False):
     name = group.args[0] if group.args else ""
     if name == "scalar":
-        return Table(name, [], [], group.line, group.line)
+        found = Table(name, [], [], group.line, group.line)
+        return filled(found, group, path) if values else found
     if name not in known:
         raise KitError(f"{path}:{group.line}: {group.kind} uses no lu_table_template of the library: {name!r}")
     inherited, variables, template_line = known[name]
@@ -466,12 +472,28 @@ def table(group, known, path):
     if "index_1" not in index:
         raise KitError(f"{path}:{group.line}: {group.kind} has no index_1")
     values_1, line_1 = index["index_1"]
-    return Table(name, values_1, index.get("index_2", ([], 0))[0], line_1, group.line)
+    found = Table(name, values_1, index.get("index_2", ([], 0))[0], line_1, group.line)
+    return filled(found, group, path) if values else found
 
 
-def cell(path, name):
+def filled(found, group, path):
+    """The table with its values as rows over index_1, each row over index_2."""
+    args, number = single(group, "values", path)
+    rows = [numbers(row, f"{path}:{number}") for row in re.findall(r'"([^"]*)"', args) or [args]]
+    if found.index_2:
+        shape = (len(found.index_1), len(found.index_2))
+    else:
+        shape = (1, len(found.index_1) or 1)
+    if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+        raise KitError(f"{path}:{number}: {group.kind} has {len(rows)} rows of "
+                       f"{', '.join(str(len(row)) for row in rows)} values, its index needs "
+                       f"{shape[0]} rows of {shape[1]}")
+    return FilledTable(found.template, found.index_1, found.index_2, found.index_line, found.line, rows)
+
+
+def cell(path, name, values=False):
     path = Path(path)
-    root = library(path, (name,))
+    root = library(path, (name,), values)
     found = [group for group in root.find("cell") if group.args and group.args[0] == name]
     if not found:
         raise KitError(f"{path}:{root.end}: library ends with no cell {name}")
@@ -485,7 +507,7 @@ def cell(path, name):
             if key in pin_group.attrs:
                 setattr(pin, key, pin_group.attrs[key][0])
         for timing_group in pin_group.find("timing"):
-            pin.timing.append(read_timing(timing_group, pin.name, known, path))
+            pin.timing.append(read_timing(timing_group, pin.name, known, path, values))
         pins[pin.name] = pin
     if not pins:
         raise KitError(f"{path}:{group.line}: cell {name} has no pins")
@@ -495,7 +517,7 @@ def cell(path, name):
     return Cell(name, pins, pg_pins, group.line)
 
 
-def read_timing(group, pin, known, path):
+def read_timing(group, pin, known, path, values=False):
     related = attribute(group, "related_pin", path)
 
     # Liberty makes a timing group without timing_type combinational
@@ -519,7 +541,7 @@ def read_timing(group, pin, known, path):
         if table_group.kind in TABLE_KINDS:
             if table_group.kind in tables:
                 raise KitError(f"{path}:{table_group.line}: {table_group.kind} given again in one timing group")
-            tables[table_group.kind] = table(table_group, known, path)
+            tables[table_group.kind] = table(table_group, known, path, values)
     return Timing(related, sense, kind, tables, group.line)
 
 
