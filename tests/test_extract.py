@@ -352,3 +352,72 @@ def test_capacitors_in_one_order_whatever_magic_wrote():
     assert extract.canonical(first) == extract.canonical(second) == [
         netlist.Capacitor("C0", "A0", "A1", 1.2e-16), netlist.Capacitor("C1", "A0", "A1", 1.4e-16),
         netlist.Capacitor("C2", "A2", "VPB", 7.872e-17)]
+
+
+# capacitance to the substrate
+
+SHORT = CASES / "study_short.spice"
+SHORT_EXT = CASES / "study_short.ext"
+
+
+def ext_variant(tmp_path, old, new):
+    text = SHORT_EXT.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "short.ext"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_substrate_capacitance_counted_once():
+    rc = netlist.read(SHORT, "study_short", negative=False)
+    once, before, after = extract.count_once(rc, extract.read_ext(SHORT_EXT))
+    assert {item.name: item.value for item in once.capacitors} == pytest.approx(
+        {"C0": 1e-15, "C1": 2e-15, "C2": 3e-15, "C3": 2e-15, "C4": 5e-15, "C5": 6e-15}, abs=1e-24)
+    assert (before, after) == pytest.approx((10e-15, 8e-15), abs=1e-24)
+    again, before, after = extract.count_once(once, extract.read_ext(SHORT_EXT))
+    assert before == pytest.approx(after, abs=1e-24)
+
+
+def test_coupling_missing_from_the_netlist_goes_to_the_substrate_on_both_sides(tmp_path):
+    rc = netlist.read(SHORT, "study_short", negative=False)
+    path = ext_variant(tmp_path, 'cap "Y" "VGND" 2000', 'cap "Y" "VGND" 2000\ncap "a_5#" "Y" 500')
+    once, _, after = extract.count_once(rc, extract.read_ext(path))
+    values = {item.name: item.value for item in once.capacitors}
+    assert values["C3"] == pytest.approx(2.5e-15, abs=1e-24) and values["C5"] == pytest.approx(6.5e-15, abs=1e-24)
+    assert after == pytest.approx(9e-15, abs=1e-24)
+
+
+def test_capacitance_with_no_substrate_capacitor_to_hold_it_fails(tmp_path):
+    rc = netlist.read(SHORT, "study_short", negative=False)
+    path = ext_variant(tmp_path, 'node "A" 0 0 0 0 li', 'node "A" 0 700 0 0 li')
+    with pytest.raises(ExtractError, match="net A has 7e-16 F to VNB and no capacitor to put it on"):
+        extract.count_once(rc, extract.read_ext(path))
+
+
+@pytest.mark.parametrize("value, fails", [("2000.02", False), ("2000.03", True), ("1999.97", True)])
+def test_coupling_that_differs_from_the_ext_file_fails(tmp_path, value, fails):
+    # one capacitor of 2 fF: the limit is 1e-5 relative (0.02 aF) and 0.005 aF of spice rounding
+    rc = netlist.read(SHORT, "study_short", negative=False)
+    path = ext_variant(tmp_path, 'cap "Y" "VGND" 2000', f'cap "Y" "VGND" {value}')
+    if fails:
+        with pytest.raises(ExtractError, match="VGND to Y is 2e-15 F, not"):
+            extract.count_once(rc, extract.read_ext(path))
+    else:
+        extract.count_once(rc, extract.read_ext(path))
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ('cap "Y" "VGND" 2000', 'cap "Y" "VGND" 2k0', "cannot parse"),
+    ('cap "Y" "VGND" 2000', 'cap "Y" 2000', "cannot parse"),
+    ('substrate "VNB" 0 0 0 0 pw', "", "no substrate"),
+    ("scale 1000 1 500000", "", "before the scale line"),
+    ("tech sky130A", "use sub sub_0 1 0 0 0 1 0", "subcells is not handled"),
+])
+def test_garbled_ext_file_fails(tmp_path, old, new, says):
+    with pytest.raises(ExtractError, match=says):
+        extract.read_ext(ext_variant(tmp_path, old, new))
+
+
+def test_missing_ext_file_fails(tmp_path):
+    with pytest.raises(ExtractError, match="noext.ext: no .ext file"):
+        extract.read_ext(tmp_path / "noext.ext")

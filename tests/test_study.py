@@ -94,6 +94,17 @@ def offsets(base, *steps):
     return found
 
 
+def test_negative_kit_value_keeps_the_sense_of_a_step():
+    key = ("A_X_positive", (1.5, 0.0005), "cell_fall")
+    kit = {key: -0.02}
+    values = {"kit": {key: -0.01}, "plain": {key: -0.012}, "c_only": {key: -0.012}, "supplies_shorted": {key: -0.012},
+              "full": {key: -0.008}}
+    found = study.changes(kit, values)
+    assert found["kit netlist against the kit's table"][key] == pytest.approx(50, abs=1e-9)
+    assert found["plain layout netlist against the kit netlist"][key] == pytest.approx(-10, abs=1e-9)
+    assert found["resistance of the supply nets"][key] == pytest.approx(20, abs=1e-9)
+
+
 def test_medians_per_group_by_hand():
     # one arc at two points, each value given as the kit's value moved by a percentage
     points = ((0.1, 0.01), (0.5, 0.1))
@@ -182,6 +193,8 @@ def test_derived_netlists(tmp_path):
     extracted.mkdir()
     shutil.copy(CASES / "study_short.spice", extracted / "study_short.spice")
     shutil.copy(CASES / "study_short.spice", extracted / "study_short.plain.spice")
+    (tmp_path / "run" / "extract" / "study_short" / "ext").mkdir(parents=True)
+    shutil.copy(CASES / "study_short.ext", tmp_path / "run" / "extract" / "study_short" / "ext" / "study_short.ext")
     paths, shorted = study.derive("study_short", CASES / "study_kit.spice", SUPPLIES, tmp_path)
     assert shorted == {"c_only": 9, "supplies_shorted": 3}
     assert paths["plain"] == extracted / "study_short.plain.spice" and paths["full"] == extracted / "study_short.spice"
@@ -197,6 +210,11 @@ def test_derived_netlists(tmp_path):
     assert (len(c_only.resistors), len(c_only.capacitors)) == (0, 3)
     supplies_shorted = netlist.read(paths["supplies_shorted"], "study_short")
     assert (len(supplies_shorted.resistors), len(supplies_shorted.capacitors)) == (6, 5)
+    once = {item.name: item.value for item in netlist.read(paths["coupling_once"], "study_short").capacitors}
+    assert once == pytest.approx({"C0": 1e-15, "C1": 2e-15, "C2": 3e-15, "C3": 2e-15, "C4": 5e-15, "C5": 6e-15},
+                                 abs=1e-24)
+    assert all(device.params.endswith("nrd=0 nrs=0")
+               for device in netlist.read(paths["nrd_zero"], "study_short").devices)
 
 
 # missing netlists
@@ -307,5 +325,21 @@ def test_stand_in_outputs(stand_in):
     assert {row["slowest_state"] for row in rows} == {"none"}
     text = study.report([result], "tt", "`edrom study kit-offset` at a test")
     assert "## study_rc" in text and "| step | all | delay | slew | rise | fall |" in text
-    for step, _, _ in study.STEPS:
+    assert not any(step.startswith("alternative") for step in result.medians)
+    for step in result.medians:
         assert len(re.findall(rf"^\| {re.escape(step)}( \| [+-]\d+\.\d\d){{5}} \|$", text, re.MULTILINE)) == 1
+
+
+def capacitors(*items):
+    found = netlist.Netlist("cell", ["A", "Y", "VGND", "VNB"], source="hand")
+    found.capacitors = [netlist.Capacitor(f"C{number}", a, b, value) for number, (a, b, value) in enumerate(items)]
+    return found
+
+
+def test_model_resistance_switched_off_on_every_device():
+    found = capacitors()
+    found.devices = [netlist.Device("X0", ["Y", "A", "VGND", "VNB"], "sky130_fd_pr__nfet_01v8", "w=0.65 l=0.15"),
+                     netlist.Device("X1", ["Y", "A", "VPWR", "VPB"], "sky130_fd_pr__pfet_01v8_hvt", "")]
+    changed = study.without_model_resistance(found)
+    assert [device.params for device in changed.devices] == ["w=0.65 l=0.15 nrd=0 nrs=0", "nrd=0 nrs=0"]
+    assert [device.params for device in found.devices] == ["w=0.65 l=0.15", ""]

@@ -17,6 +17,16 @@ UNIQUE = "Circuits match uniquely."
 COUNTS = {"Total Nets": "total", "Nets extracted": "extracted", "Nets output": "output"}
 COUNT_LINE = re.compile(r"^(Total Nets|Nets extracted|Nets output):\s*(.*)$")
 COUNT_VALUE = re.compile(r"^(\d+)(?:\s+\(\d+(?:\.\d*)?\))?$")
+EXT_SCALE = re.compile(r"^scale (\S+) (\S+) (\S+)$")
+EXT_NODE = re.compile(r'^node "([^"]+)" \S+ (\S+) ')
+EXT_CAP = re.compile(r'^cap "([^"]+)" "([^"]+)" (\S+)$')
+EXT_SUBSTRATE = re.compile(r'^substrate "([^"]+)" ')
+# .ext values carry six digits, and ext2spice writes each capacitor to 0.01 aF
+EXT_ROUNDING = 1e-5
+SPICE_ROUNDING = 0.005e-18
+# the device models hold a source and drain resistance of their own (rsh times nrd and nrs,
+# nrd = nrs = 0.14 / w by default), which the extracted diffusion and contact resistors repeat
+MODEL_RESISTANCE_OFF = "nrd=0 nrs=0"
 
 
 class ExtractError(Exception):
@@ -226,6 +236,91 @@ def check_extraction(cell, mag_dir, rc_path, plain_path, kit_spice, magic_log, l
     return rc, plain, summary
 
 
+def read_ext(path):
+    """Substrate and coupling capacitance in farads of a flat .ext file, by net."""
+    path = Path(path)
+    if not path.is_file():
+        raise ExtractError(f"{path}: no .ext file")
+    scale, substrate, nodes, couplings = None, None, {}, {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{path}:{number}"
+        kind = line.split(" ", 1)[0]
+        if kind == "use":
+            raise ExtractError(f"{where}: a cell with subcells is not handled")
+        match = {"scale": EXT_SCALE, "node": EXT_NODE, "cap": EXT_CAP, "substrate": EXT_SUBSTRATE}.get(kind)
+        if match is None:
+            continue
+        found = match.match(line)
+        if not found:
+            raise ExtractError(f"{where}: cannot parse: {line[:60]}")
+        try:
+            if kind == "scale":
+                scale = float(found.group(2)) * 1e-18
+            elif kind == "substrate":
+                substrate = plain_name(found.group(1))
+            elif scale is None:
+                raise ExtractError(f"{where}: {kind} before the scale line")
+            elif kind == "node":
+                net = plain_name(found.group(1))
+                nodes[net] = nodes.get(net, 0.0) + float(found.group(2)) * scale
+            else:
+                pair = tuple(sorted((plain_name(found.group(1)), plain_name(found.group(2)))))
+                couplings[pair] = couplings.get(pair, 0.0) + float(found.group(3)) * scale
+        except ValueError:
+            raise ExtractError(f"{where}: cannot parse: {line[:60]}") from None
+    if substrate is None or not nodes:
+        raise ExtractError(f"{path}: no substrate or node lines")
+    return substrate, nodes, couplings
+
+
+def count_once(rc, ext):
+    """rc with the capacitance of each net to the substrate taken from the .ext file.
+
+    extresist gives every node a share of its net's coupling, which ext2spice writes to
+    the substrate beside the coupling capacitors themselves, and drops the substrate
+    capacitance of nets with generated names. Each net gets its substrate capacitance
+    and its coupling to nets without a coupling capacitor in rc, spread over its
+    capacitors to the substrate in their proportions."""
+    substrate, nodes, couplings = ext
+    names = {node: plain_name(net) for node, net in netlist.net_of(rc).items()}
+    grounded, written, count = {}, {}, {}
+    for item in rc.capacitors:
+        a, b = sorted((names[item.a], names[item.b]))
+        if a == b:
+            continue
+        if substrate in (a, b):
+            other = b if a == substrate else a
+            grounded[other] = grounded.get(other, 0.0) + item.value
+        else:
+            written[(a, b)] = written.get((a, b), 0.0) + item.value
+            count[(a, b)] = count.get((a, b), 0) + 1
+
+    problems = []
+    for pair, value in written.items():
+        wanted = couplings.get(pair, 0.0)
+        if abs(value - wanted) > EXT_ROUNDING * max(abs(wanted), abs(value)) + SPICE_ROUNDING * count[pair]:
+            problems.append(f"{' to '.join(pair)} is {value:.6g} F, not {wanted:.6g} F as in the .ext file")
+    target = {net: value for net, value in nodes.items() if net != substrate}
+    for pair, value in couplings.items():
+        if pair not in written and substrate not in pair:
+            for net in pair:
+                target[net] = target.get(net, 0.0) + value
+    for net, value in target.items():
+        if value > 0 and grounded.get(net, 0.0) <= 0:
+            problems.append(f"net {net} has {value:.6g} F to {substrate} and no capacitor to put it on")
+    if problems:
+        raise ExtractError(f"{rc.source}: {'; '.join(problems[:10])}")
+
+    scale = {net: target.get(net, 0.0) / value for net, value in grounded.items()}
+    capacitors = []
+    for item in rc.capacitors:
+        a, b = names[item.a], names[item.b]
+        if a != b and substrate in (a, b):
+            item = netlist.Capacitor(item.name, item.a, item.b, item.value * scale[b if a == substrate else a])
+        capacitors.append(item)
+    return dataclasses.replace(rc, capacitors=capacitors), sum(grounded.values()), sum(target.values())
+
+
 def run_tool(args, folder, log, env):
     with open(log, "w") as out:
         result = subprocess.run(args, cwd=folder, env=env, stdin=subprocess.DEVNULL,
@@ -287,6 +382,12 @@ def extract_cell(config, cell, build_dir):
                                           outputs[".lvs.log"])
     summary["extract_seconds"] = round(extract_seconds, 3)
     summary["lvs_seconds"] = round(lvs_seconds, 3)
+
+    # substrate capacitance counted once, and source and drain resistance held by the extraction alone
+    rc, before, after = count_once(rc, read_ext(folder / "ext" / f"{cell}.ext"))
+    summary["substrate_capacitance"] = {"magic": before, "written": after}
+    rc.devices = [dataclasses.replace(device, params=f"{device.params} {MODEL_RESISTANCE_OFF}".strip())
+                  for device in rc.devices]
 
     # Magic lists the coupling capacitors in another order on every run, so they are
     # put in one order and renamed, to make the netlist and every hash of it repeatable

@@ -5,11 +5,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import arcs as arcs_module
-from . import characterise, compare, kitlib, netlist, sim
+from . import characterise, compare, extract, kitlib, netlist, sim
 from .characterise import QUANTITIES
 from .config import ConfigError
 
 NETLISTS = ("kit", "plain", "c_only", "supplies_shorted", "full")
+ALTERNATIVES = ("nrd_zero", "coupling_once")
 TABLE = "table"
 STEPS = (
     ("kit netlist against the kit's table", TABLE, "kit"),
@@ -18,6 +19,9 @@ STEPS = (
     ("resistance of signal nets", "c_only", "supplies_shorted"),
     ("resistance of the supply nets", "supplies_shorted", "full"),
     ("full RC against the kit's table", TABLE, "full"),
+    ("alternative: source and drain resistance of the extraction alone (nrd = nrs = 0)", "full", "nrd_zero"),
+    ("alternative: capacitance to the substrate from the .ext file, coupling counted once", "full",
+     "coupling_once"),
 )
 GROUPS = {
     "all": QUANTITIES,
@@ -41,6 +45,10 @@ class Study:
     kit: dict
     netlists: dict
     benches: dict
+
+    @property
+    def kinds(self):
+        return list(self.netlists)
 
     @property
     def per_netlist(self):
@@ -124,12 +132,23 @@ def supply_resistors(found, supplies):
     return chosen
 
 
+def without_model_resistance(found):
+    """found with the device model's own source and drain resistance switched off."""
+    changed = netlist.Netlist(found.name, list(found.ports), source=found.source)
+    changed.devices = [netlist.Device(device.name, list(device.nodes), device.model,
+                                      f"{device.params} nrd=0 nrs=0".strip()) for device in found.devices]
+    changed.resistors = list(found.resistors)
+    changed.capacitors = list(found.capacitors)
+    return changed
+
+
 def derive(cell, kit_spice, supplies, build_dir):
     """The five netlists of a cell, writing the kit's subckt and the two shorted extractions."""
     build_dir = Path(build_dir)
     plain = build_dir / "extracted" / f"{cell}.plain.spice"
     full = build_dir / "extracted" / f"{cell}.spice"
-    for path in (Path(kit_spice), plain, full):
+    ext = build_dir / "run" / "extract" / cell / "ext" / f"{cell}.ext"
+    for path in (Path(kit_spice), plain, full, ext):
         if not path.is_file():
             raise StudyError(f"{path}: no such netlist")
     folder = build_dir / "study" / "netlists"
@@ -146,6 +165,17 @@ def derive(cell, kit_spice, supplies, build_dir):
                   f"{cell}: {full.name} with all {len(extracted.resistors)} resistors shorted")
     netlist.write(short(extracted, chosen), paths["supplies_shorted"],
                   f"{cell}: {full.name} with the {len(chosen)} resistors of {', '.join(supplies)} shorted")
+
+    paths["nrd_zero"] = folder / f"{cell}.nrd_zero.spice"
+    netlist.write(without_model_resistance(extracted), paths["nrd_zero"],
+                  f"{cell}: {full.name} with nrd=0 nrs=0 on every device")
+    paths["coupling_once"] = folder / f"{cell}.coupling_once.spice"
+    try:
+        once, _, _ = extract.count_once(extracted, extract.read_ext(ext))
+    except extract.ExtractError as error:
+        raise StudyError(str(error)) from None
+    netlist.write(once, paths["coupling_once"], f"{cell}: {full.name} with its capacitance to the substrate "
+                                                f"from {ext.name}")
     return paths, {"c_only": len(extracted.resistors), "supplies_shorted": len(chosen)}
 
 
@@ -172,8 +202,9 @@ def kit_values(kit_cell, plans, path, time_scale):
             for point in points:
                 value = table.values[table.index_1.index(point[0])][table.index_2.index(point[1])]
 
-                # a step is a share of this value, and a sign change would turn the step around
-                if value <= 0:
+                # NLDM delays can be negative at a slow input and a light load, so a step is a share
+                # of the magnitude and keeps its sign, and only a zero is refused
+                if value == 0:
                     raise StudyError(f"{kit_cell.name} {arc.name}: {quantity} of the kit is {value:g} at slew "
                                      f"{point[0]:g}, load {point[1]:g} ({path}:{table.line})")
                 found[(arc.name, point, quantity)] = value * time_scale
@@ -208,11 +239,20 @@ def setup(config, corner_name, cell, netlists):
     except (kitlib.KitError, arcs_module.ArcError, characterise.CharError) as error:
         raise StudyError(f"{cell}: {error}") from None
 
-    for kind in NETLISTS[1:]:
+    kinds = list(NETLISTS) + [kind for kind in ALTERNATIVES if kind in netlists]
+    for kind in kinds[len(NETLISTS):]:
+        path = Path(netlists[kind])
+        if not path.is_file():
+            raise StudyError(f"{path}: no such netlist")
+        try:
+            benches[kind] = characterise.make_bench(config, corner, kit_cell, header, path)
+        except characterise.CharError as error:
+            raise StudyError(f"{cell}: {error}") from None
+    for kind in kinds[1:]:
         if benches[kind].ports != benches["kit"].ports:
             raise StudyError(f"{netlists[kind]}: ports {' '.join(benches[kind].ports)} differ from "
                              f"{' '.join(benches['kit'].ports)} of {netlists['kit']}")
-    return Study(cell, corner_name, header, plans, kit, {kind: Path(netlists[kind]) for kind in NETLISTS},
+    return Study(cell, corner_name, header, plans, kit, {kind: Path(netlists[kind]) for kind in kinds},
                  benches)
 
 
@@ -245,7 +285,7 @@ def measure(study, workers, root, cache):
     jobs = [(arc, state, points) for arc, points in study.plans for state in arc.states]
     values, states = {}, {}
     ran = cached = 0
-    for kind in NETLISTS:
+    for kind in study.kinds:
         try:
             decks = [sim.tran_deck(f"{study.cell}_{arc.name}_{arcs_module.state_name(state)}_study",
                                    study.benches[kind], arc.related, arc.output, dict(state), arc.sense,
@@ -273,10 +313,11 @@ def measure(study, workers, root, cache):
 
 
 def changes(kit, values):
-    """Signed change of every step at every entry, in percent of the kit's value."""
+    """Signed change of every step at every entry, in percent of the kit's value, positive
+    where the later netlist is slower."""
     columns = {TABLE: kit, **values}
-    return {step: {key: (columns[after][key] - columns[before][key]) / kit[key] * 100 for key in kit}
-            for step, before, after in STEPS}
+    return {step: {key: (columns[after][key] - columns[before][key]) / abs(kit[key]) * 100 for key in kit}
+            for step, before, after in STEPS if before in columns and after in columns}
 
 
 def medians(kit, values):
@@ -298,7 +339,7 @@ def run(study, workers, root, cache):
     cap_scale = study.header.units["capacitance"].scale
     rows = [(study.cell, kind, arc, states[kind][(arc, point, quantity)], point[0] * time_scale,
              point[1] * cap_scale, quantity, values[kind][(arc, point, quantity)], kit)
-            for kind in NETLISTS for (arc, point, quantity), kit in study.kit.items()]
+            for kind in study.kinds for (arc, point, quantity), kit in study.kit.items()]
     return Result(study.cell, len(study.plans), len(study.kit), medians(study.kit, values), values, rows,
                   study.transients, ran, cached, time.monotonic() - started)
 
@@ -330,7 +371,7 @@ def report(results, corner, run_line):
                   f"Of its {result.transients} transients {result.ran} were run and the rest came from "
                   f"{result.cached} cached decks, in {result.seconds:.0f} s.", "",
                   "| step | " + " | ".join(GROUPS) + " |", "|---" * (len(GROUPS) + 1) + "|"]
-        for step, _, _ in STEPS:
+        for step in result.medians:
             lines.append(f"| {step} | " + " | ".join(f"{result.medians[step][group]:+.2f}" for group in GROUPS)
                          + " |")
         lines.append("")
