@@ -39,10 +39,12 @@ def write(tmp_path, name, text):
 # template
 
 def test_template_order():
-    text = extract.Template(extract.TEMPLATE.read_text()).substitute(cell=CELL, mag_dir=MAG, done=extract.DONE)
+    text = extract.Template(extract.TEMPLATE.read_text()).substitute(cell=CELL, mag_dir=MAG, done=extract.DONE,
+                                                                     variant="", tolerance="10")
     lines = [line.strip() for line in text.splitlines() if line.strip() and not line.startswith("#")]
     assert "@" not in text
-    order = ["path search \"kit/mag .\"", "load buf", "select top cell", "extract do coupling", "extract all",
+    order = ["path search \"kit/mag .\"", "load buf", "select top cell", "extract style ngspice()",
+             "extract do coupling", "extract all",
              "ext2sim labels on", "extresist tolerance 10", "extresist all", "ext2spice cthresh 0",
              "ext2spice extresist on", "ext2spice -p ext -o buf.spice", "ext2spice extresist off",
              "ext2spice -p ext -o buf.plain.spice", f"puts stdout \"{extract.DONE}\"", "quit -noprompt"]
@@ -421,3 +423,8 @@ def test_garbled_ext_file_fails(tmp_path, old, new, says):
 def test_missing_ext_file_fails(tmp_path):
     with pytest.raises(ExtractError, match="noext.ext: no .ext file"):
         extract.read_ext(tmp_path / "noext.ext")
+
+
+def test_unknown_extraction_variant_fails(tmp_path):
+    with pytest.raises(ExtractError, match="no extraction variant 'typical'"):
+        extract.extract_cell(config.load(), BUF_8, tmp_path, variant="typical")

@@ -343,3 +343,13 @@ def test_model_resistance_switched_off_on_every_device():
     changed = study.without_model_resistance(found)
     assert [device.params for device in changed.devices] == ["w=0.65 l=0.15 nrd=0 nrs=0", "nrd=0 nrs=0"]
     assert [device.params for device in found.devices] == ["w=0.65 l=0.15", ""]
+
+
+def test_variant_is_measured_against_the_full_netlist():
+    key = ("A_X_positive", (0.1, 0.01), "cell_rise")
+    kit = {key: 2.0}
+    values = {"kit": {key: 2.0}, "plain": {key: 2.0}, "c_only": {key: 2.0}, "supplies_shorted": {key: 2.0},
+              "full": {key: 2.2}, "variant_hrhc": {key: 2.3}, "variant_lrlc": {key: 2.1}}
+    found = study.changes(kit, values)
+    assert found["alternative: extraction hrhc"][key] == pytest.approx(5, abs=1e-9)
+    assert found["alternative: extraction lrlc"][key] == pytest.approx(-5, abs=1e-9)

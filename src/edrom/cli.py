@@ -36,7 +36,7 @@ def extract(config, args):
     from .extract import extract_cell
 
     for cell in cell_list(config, args.cells):
-        summary = extract_cell(config, cell, args.build)
+        summary = extract_cell(config, cell, args.build, args.variant, args.tolerance)
         print(f"{cell}: {summary['nodes']} nodes, {summary['resistors']} R, {summary['capacitors']} C, "
               f"{summary['zero_caps']} zero C dropped, Magic {summary['extract_seconds']:.2f} s, "
               f"Netgen {summary['lvs_seconds']:.2f} s")
@@ -222,7 +222,7 @@ def study(config, args):
     cells = cell_list(config, args.cells, args.corner)
     studies = []
     for cell in cells:
-        found, shorted = prepare(config, args.corner, cell, args.build)
+        found, shorted = prepare(config, args.corner, cell, args.build, variants=dict(args.variant))
         print(f"{cell}: {found.transients} transients, {found.per_netlist} on each of {len(found.netlists)} "
               f"netlists; {shorted['c_only']} resistors shorted for c_only, {shorted['supplies_shorted']} "
               f"for supplies_shorted")
@@ -258,7 +258,9 @@ def main(argv=None):
         sub.set_defaults(function=function)
         return sub
 
-    stage("extract", extract, corner=False)
+    sub = stage("extract", extract, corner=False)
+    sub.add_argument("--variant", default="")
+    sub.add_argument("--tolerance", type=float, default=10)
     sub = stage("reduce", reduce)
     sub.add_argument("--order", type=int)
     sub.add_argument("--a", type=float)
@@ -281,6 +283,8 @@ def main(argv=None):
     sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"))
     sub = stage("study", study)
     sub.add_argument("kind", choices=["kit-offset"])
+    sub.add_argument("--variant", nargs=2, action="append", default=[], metavar=("NAME", "BUILD"),
+                     help="another extraction under BUILD/extracted, measured against the full netlist")
     sub.add_argument("--workers", type=int, default=os.cpu_count())
     sub = stages.add_parser("pending")
     sub.add_argument("file", type=Path, nargs="?", default=Path("signoff/pending"))

@@ -329,7 +329,13 @@ def run_tool(args, folder, log, env):
         raise ExtractError(f"{Path(args[0]).name} exited with {result.returncode}, see {log}")
 
 
-def extract_cell(config, cell, build_dir):
+# variants of the ngspice extraction style in the kit's tech file; the empty one is nominal
+VARIANTS = ("", "orig", "si", "hrhc", "lrhc", "hrlc", "lrlc")
+
+
+def extract_cell(config, cell, build_dir, variant="", tolerance=10):
+    if variant not in VARIANTS:
+        raise ExtractError(f"no extraction variant {variant!r} (the style has {', '.join(map(repr, VARIANTS))})")
     kit = config.kit
     build_dir = Path(build_dir)
     mag = kit.mag(cell)
@@ -359,7 +365,8 @@ def extract_cell(config, cell, build_dir):
 
     # magic
     script = folder / "extract.tcl"
-    script.write_text(Template(TEMPLATE.read_text()).substitute(cell=cell, mag_dir=mag.parent, done=DONE))
+    script.write_text(Template(TEMPLATE.read_text()).substitute(cell=cell, mag_dir=mag.parent, done=DONE, variant=variant,
+                                                             tolerance=f"{tolerance:g}"))
     magic_log = folder / "magic.log"
     start = time.perf_counter()
     run_tool([tools["magic"], "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name],

@@ -11,6 +11,7 @@ from .config import ConfigError
 
 NETLISTS = ("kit", "plain", "c_only", "supplies_shorted", "full")
 ALTERNATIVES = ("nrd_zero", "coupling_once")
+VARIANT = "variant_"
 TABLE = "table"
 STEPS = (
     ("kit netlist against the kit's table", TABLE, "kit"),
@@ -239,7 +240,7 @@ def setup(config, corner_name, cell, netlists):
     except (kitlib.KitError, arcs_module.ArcError, characterise.CharError) as error:
         raise StudyError(f"{cell}: {error}") from None
 
-    kinds = list(NETLISTS) + [kind for kind in ALTERNATIVES if kind in netlists]
+    kinds = list(NETLISTS) + [kind for kind in netlists if kind in ALTERNATIVES or kind.startswith(VARIANT)]
     for kind in kinds[len(NETLISTS):]:
         path = Path(netlists[kind])
         if not path.is_file():
@@ -256,7 +257,7 @@ def setup(config, corner_name, cell, netlists):
                  benches)
 
 
-def prepare(config, corner_name, cell, build_dir, kit_spice=None):
+def prepare(config, corner_name, cell, build_dir, kit_spice=None, variants=None):
     corner = corner_of(config, corner_name)
     try:
         kit_cell = kitlib.cell(corner.liberty, cell, values=True)
@@ -264,6 +265,8 @@ def prepare(config, corner_name, cell, build_dir, kit_spice=None):
         raise StudyError(f"{cell}: {error}") from None
     supplies = [pg.name for pg in kit_cell.pg_pins]
     paths, shorted = derive(cell, kit_spice or config.kit.spice, supplies, build_dir)
+    for name, folder in (variants or {}).items():
+        paths[VARIANT + name] = Path(folder) / "extracted" / f"{cell}.spice"
     return setup(config, corner_name, cell, paths), shorted
 
 
@@ -316,8 +319,10 @@ def changes(kit, values):
     """Signed change of every step at every entry, in percent of the kit's value, positive
     where the later netlist is slower."""
     columns = {TABLE: kit, **values}
+    steps = list(STEPS) + [(f"alternative: extraction {kind.removeprefix(VARIANT)}", "full", kind)
+                           for kind in values if kind.startswith(VARIANT)]
     return {step: {key: (columns[after][key] - columns[before][key]) / abs(kit[key]) * 100 for key in kit}
-            for step, before, after in STEPS if before in columns and after in columns}
+            for step, before, after in steps if before in columns and after in columns}
 
 
 def medians(kit, values):

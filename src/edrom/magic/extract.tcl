@@ -5,7 +5,8 @@ path search "@mag_dir ."
 load @cell
 select top cell
 
-# extraction with coupling capacitance
+# extraction with coupling capacitance, in the ngspice style of the kit's tech file
+extract style ngspice(@variant)
 extract path ext
 extract do capacitance
 extract do coupling
@@ -16,7 +17,7 @@ extract all
 # -p, and extresist reads them from there, so Magic runs in the run folder.
 ext2sim labels on
 ext2sim -p ext
-extresist tolerance 10
+extresist tolerance @tolerance
 extresist all
 
 # rc netlist
