@@ -428,3 +428,15 @@ def test_missing_ext_file_fails(tmp_path):
 def test_unknown_extraction_variant_fails(tmp_path):
     with pytest.raises(ExtractError, match="no extraction variant 'typical'"):
         extract.extract_cell(config.load(), BUF_8, tmp_path, variant="typical")
+
+
+def test_substrate_capacitance_does_not_hang_on_the_order_of_the_capacitors():
+    rc = netlist.Netlist("cell", ["Y", "VNB"], source="hand")
+    rc.resistors = [netlist.Resistor("R0", "Y", "Y.n1", 10.0), netlist.Resistor("R1", "Y.n1", "Y.n2", 10.0)]
+    rc.capacitors = [netlist.Capacitor(f"C{number}", node, "VNB", value) for number, (node, value)
+                     in enumerate((("Y", 0.1e-15), ("Y.n1", 0.2e-15), ("Y.n2", 0.3e-15), ("Y", 0.7e-15)))]
+    ext = ("VNB", {"Y": 0.6e-15}, {})
+    forward, _, _ = extract.count_once(rc, ext)
+    backward, _, _ = extract.count_once(dataclasses.replace(rc, capacitors=rc.capacitors[::-1]), ext)
+    assert sorted((item.name, item.value) for item in forward.capacitors) == sorted(
+        (item.name, item.value) for item in backward.capacitors)

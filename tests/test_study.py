@@ -208,6 +208,7 @@ def test_derived_netlists(tmp_path):
 
     c_only = netlist.read(paths["c_only"], "study_short")
     assert (len(c_only.resistors), len(c_only.capacitors)) == (0, 3)
+    assert c_only.devices[0].params == "ad=0.1 pd=1 as=0.1 ps=1 w=0.65 l=0.15"
     supplies_shorted = netlist.read(paths["supplies_shorted"], "study_short")
     assert (len(supplies_shorted.resistors), len(supplies_shorted.capacitors)) == (6, 5)
     once = {item.name: item.value for item in netlist.read(paths["coupling_once"], "study_short").capacitors}
@@ -353,3 +354,8 @@ def test_variant_is_measured_against_the_full_netlist():
     found = study.changes(kit, values)
     assert found["alternative: extraction hrhc"][key] == pytest.approx(5, abs=1e-9)
     assert found["alternative: extraction lrlc"][key] == pytest.approx(-5, abs=1e-9)
+
+
+def test_model_resistance_comes_back_when_every_resistor_is_shorted():
+    assert study.model_resistance_on("ad=0.1 w=0.65 l=0.15 nrd=0 nrs=0") == "ad=0.1 w=0.65 l=0.15"
+    assert study.model_resistance_on("w=0.65 l=0.15") == "w=0.65 l=0.15"

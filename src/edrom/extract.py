@@ -1,5 +1,6 @@
 import dataclasses
 import json
+import math
 import os
 import re
 import shutil
@@ -262,15 +263,16 @@ def read_ext(path):
                 raise ExtractError(f"{where}: {kind} before the scale line")
             elif kind == "node":
                 net = plain_name(found.group(1))
-                nodes[net] = nodes.get(net, 0.0) + float(found.group(2)) * scale
+                nodes.setdefault(net, []).append(float(found.group(2)) * scale)
             else:
                 pair = tuple(sorted((plain_name(found.group(1)), plain_name(found.group(2)))))
-                couplings[pair] = couplings.get(pair, 0.0) + float(found.group(3)) * scale
+                couplings.setdefault(pair, []).append(float(found.group(3)) * scale)
         except ValueError:
             raise ExtractError(f"{where}: cannot parse: {line[:60]}") from None
     if substrate is None or not nodes:
         raise ExtractError(f"{path}: no substrate or node lines")
-    return substrate, nodes, couplings
+    return (substrate, {net: math.fsum(values) for net, values in nodes.items()},
+            {pair: math.fsum(values) for pair, values in sorted(couplings.items())})
 
 
 def count_once(rc, ext):
@@ -283,28 +285,29 @@ def count_once(rc, ext):
     capacitors to the substrate in their proportions."""
     substrate, nodes, couplings = ext
     names = {node: plain_name(net) for node, net in netlist.net_of(rc).items()}
-    grounded, written, count = {}, {}, {}
+    # sums in exact rounding, because Magic lists the capacitors in another order on every run
+    grounded, written = {}, {}
     for item in rc.capacitors:
         a, b = sorted((names[item.a], names[item.b]))
         if a == b:
             continue
         if substrate in (a, b):
-            other = b if a == substrate else a
-            grounded[other] = grounded.get(other, 0.0) + item.value
+            grounded.setdefault(b if a == substrate else a, []).append(item.value)
         else:
-            written[(a, b)] = written.get((a, b), 0.0) + item.value
-            count[(a, b)] = count.get((a, b), 0) + 1
+            written.setdefault((a, b), []).append(item.value)
+    grounded = {net: math.fsum(values) for net, values in grounded.items()}
 
     problems = []
-    for pair, value in written.items():
-        wanted = couplings.get(pair, 0.0)
-        if abs(value - wanted) > EXT_ROUNDING * max(abs(wanted), abs(value)) + SPICE_ROUNDING * count[pair]:
+    for pair, values in written.items():
+        value, wanted = math.fsum(values), couplings.get(pair, 0.0)
+        if abs(value - wanted) > EXT_ROUNDING * max(abs(wanted), abs(value)) + SPICE_ROUNDING * len(values):
             problems.append(f"{' to '.join(pair)} is {value:.6g} F, not {wanted:.6g} F as in the .ext file")
-    target = {net: value for net, value in nodes.items() if net != substrate}
+    parts = {net: [value] for net, value in nodes.items() if net != substrate}
     for pair, value in couplings.items():
         if pair not in written and substrate not in pair:
             for net in pair:
-                target[net] = target.get(net, 0.0) + value
+                parts.setdefault(net, []).append(value)
+    target = {net: math.fsum(values) for net, values in parts.items()}
     for net, value in target.items():
         if value > 0 and grounded.get(net, 0.0) <= 0:
             problems.append(f"net {net} has {value:.6g} F to {substrate} and no capacitor to put it on")
@@ -318,7 +321,7 @@ def count_once(rc, ext):
         if a != b and substrate in (a, b):
             item = netlist.Capacitor(item.name, item.a, item.b, item.value * scale[b if a == substrate else a])
         capacitors.append(item)
-    return dataclasses.replace(rc, capacitors=capacitors), sum(grounded.values()), sum(target.values())
+    return dataclasses.replace(rc, capacitors=capacitors), math.fsum(grounded.values()), math.fsum(target.values())
 
 
 def run_tool(args, folder, log, env):

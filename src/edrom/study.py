@@ -1,6 +1,7 @@
 import csv
 import statistics
 import time
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -133,6 +134,10 @@ def supply_resistors(found, supplies):
     return chosen
 
 
+def model_resistance_on(params):
+    return " ".join(word for word in params.split() if word not in extract.MODEL_RESISTANCE_OFF.split())
+
+
 def without_model_resistance(found):
     """found with the device model's own source and drain resistance switched off."""
     changed = netlist.Netlist(found.name, list(found.ports), source=found.source)
@@ -162,7 +167,12 @@ def derive(cell, kit_spice, supplies, build_dir):
     except netlist.NetlistError as error:
         raise StudyError(str(error)) from None
     chosen = supply_resistors(extracted, supplies)
-    netlist.write(short(extracted, extracted.resistors), paths["c_only"],
+    # with every extracted resistor shorted, the device model holds the source and drain
+    # resistance again, so that this netlist differs from the plain one by capacitance alone
+    c_only = short(extracted, extracted.resistors)
+    c_only.devices = [dataclasses.replace(device, params=model_resistance_on(device.params))
+                      for device in c_only.devices]
+    netlist.write(c_only, paths["c_only"],
                   f"{cell}: {full.name} with all {len(extracted.resistors)} resistors shorted")
     netlist.write(short(extracted, chosen), paths["supplies_shorted"],
                   f"{cell}: {full.name} with the {len(chosen)} resistors of {', '.join(supplies)} shorted")
