@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, and rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, and rows 31 to 33 by the kit offset study. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Yosys cannot map with the six brief cells alone. Measured on subsets of the kit's cells, ABC maps the adder-select design only with a buffer, an inverter and a two-input gate, refuses a library of two cell classes, and crashes (signal 11) when the library has no buffer.
      - high
      - The library grows by inv_1 and nand2_1, which join buf_8 and are extracted, reduced, compared and characterised by the same method. The mapping check of ``edrom map`` maps onto the written library alone, requires every mapped cell to be a library cell, proves the mapped netlist equal to the RTL with a SAT miter, and requires an OpenSTA path report with no warning or error.
-     - test_adder_select_maps_onto_the_library_alone, test_cell_outside_the_library_fails, test_library_that_yosys_cannot_read_fails, test_netlist_unequal_to_the_rtl_is_not_proved and the path report cases. inv_1 and nand2_1 are left out for their kit medians, so mapping onto the written library fails and stands in ``signoff/pending``.
+     - test_adder_select_maps_onto_the_library_alone, test_cell_outside_the_library_fails, test_library_that_yosys_cannot_read_fails, test_netlist_unequal_to_the_rtl_is_not_proved and the path report cases. ``edrom map`` in ``make check`` maps the design onto buf_8, inv_1 and nand2_1 (18 inv_1 and 35 nand2_1).
    * - S1
      - The kit's index grids differ between corners.
      - medium
@@ -108,10 +108,10 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The common mode of a group of states tied by capacitors to each other and to no boundary node or VNB holds no charge, and is eliminated like a capacitance-free node. A net that still has a singular Ccc stops with an error naming the file, the cell, the net and the nodes.
      - test_common_mode_without_charge_is_eliminated, test_common_mode_on_islands_moves_the_island_vectors and test_written_network_matches_numpy on reduce_common (orders 0, 1, 2 and full), test_pair_tied_by_a_capacitor_is_valid, test_cancelled_capacitance_is_named and test_group_that_floats_as_a_whole_fails.
    * - 18
-     - Most extracted cells will miss the kit median (two combinational cells at 14% and 22%, mux4_1 at 15 to 20%).
+     - Most extracted cells will miss the kit median (two combinational cells at 14% and 22%, mux4_1 at 15 to 20%). At commit beb424b a2111oi_2 measured 17.01%, fa_1 14.70%, inv_1 15.17%, nand2_1 18.52% and mux4_1 20.01%, every entry or nearly every entry slower than the kit.
      - high
-     - None in the design. Such cells are left out and listed with their medians, and the extraction is studied step by step.
-     - Measured by ``signoff run signoff/edrom.toml --only reference,arcs,logic,liberty`` at commit beb424b: a2111oi_2 17.01%, fa_1 14.70%, inv_1 15.17% and nand2_1 18.52%, each left out by name in ``signoff/pending``, with buf_8 at 4.08%. The kit offset study is not built yet (pending).
+     - The kit offset study (``edrom study kit-offset``) splits the offset into steps and measures alternatives of the extraction. It found two faults that hold for every cell, rows 31 and 32, and both were fixed in the extractor. No bound was changed. A cell that still misses is left out by name.
+     - The kit offset report, from the study before and after the change. ``signoff run signoff/edrom.toml --only reference,arcs,logic,liberty`` at commit b6ed92b: buf_8 2.41%, a2111oi_2 5.33%, fa_1 7.05%, inv_1 9.17%, nand2_1 7.55% (written) and mux4_1 13.60% (left out, in ``signoff/pending``).
    * - 19
      - One transient limit of 400 per cell refuses ordinary cells (1,432 and 1,816 counted).
      - low
@@ -166,9 +166,24 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Yosys keeps the libraries that ``abc -liberty`` merges in a cache under the temp folder, and a library rewritten at the same path was mapped from the stale entry (a library without nor2_1 gave a netlist of nor2_1 cells).
      - high
      - The mapping script turns the cache off, so every run reads the library file.
-     - test_library_rewritten_at_the_same_path_is_read_again, and the planted fault library_cache.
+     - test_library_rewritten_at_the_same_path_is_read_again, and the planted fault library_cache. The cache served the stale entry only when the rewritten file kept its time stamp (a rewrite within one tick of the file system clock), so a run under load let the fault through once, and the test now gives the rewritten file the first one's time stamp.
    * - 30
      - A release written from per-cell Liberty and comparisons of netlists that were built again since would judge one netlist and ship another.
      - high
      - Characterisation and comparison record the SHA-256 of the netlists they read. ``edrom write --release`` refuses a cell without a ``written = true`` decision, whose records name other netlists, whose comparison left out the port AC or the arcs, or that has an item out of bound.
      - tests/test_release.py.
+   * - 31
+     - extresist gives every node a share of its net's coupling, and ext2spice writes that share to VNB beside the coupling capacitors, so each coupling is counted twice on nets with labels (in the extraction of commit beb424b, Y of inv_1 has 96.10 aF to the substrate in the .ext file and 388.90 aF to VNB in the netlist, the difference being its four couplings). Nets with generated names lose their substrate capacitance instead (a_27_47 of buf_8, 560.45 aF).
+     - high
+     - The extractor sets each net's capacitance to VNB to its substrate capacitance in the .ext file plus its coupling to nets that hold no coupling capacitor in the netlist, spread over the net's capacitors to VNB in their proportions. Written couplings must agree with the .ext file.
+     - test_substrate_capacitance_counted_once, test_coupling_missing_from_the_netlist_goes_to_the_substrate_on_both_sides, test_coupling_that_differs_from_the_ext_file_fails and the garbled .ext cases. Its median change on each cell is in the kit offset report.
+   * - 32
+     - The extracted netlist holds the diffusion and contact resistance from each source and drain to its contact, and the device model adds its own, rsh times nrd and nrs, which default to 0.14 / w and are not passed by the netlist (at the drain of the nfet of inv_1, 152.9 ohm in the extraction of commit beb424b, through the diffusion and two contact cuts, against 125.0 ohm in the model, rsh = 89.1 / w + 443.5 ohm per square times nrd = 0.14 / w at w = 0.65).
+     - high
+     - Devices of the RC netlist carry nrd=0 nrs=0, so the resistance is held once, by the extraction, which follows each layout's diffusions and contact cuts. The plain LVS netlist is left as Magic writes it.
+     - test_model_resistance_switched_off_on_every_device, test_derived_netlists, and the study's alternative on every cell (kit offset report).
+   * - 33
+     - The substrate capacitance of row 31 was summed in the order in which Magic lists the capacitors, which changes from run to run, so the last digits of the extracted netlist and every hash of it changed between extractions of buf_8.
+     - low
+     - Every sum of capacitance is taken in exact rounding (math.fsum), so it does not depend on the order.
+     - test_substrate_capacitance_does_not_hang_on_the_order_of_the_capacitors, and five extractions of buf_8 and mux4_1 with one hash each.

@@ -76,17 +76,13 @@ def mapping_args(tmp_path, design, top, rows):
             str(CASES / design), "--top", top, "--pending", str(listed)]
 
 
-def test_mapping_failure_listed_in_pending_is_a_listed_miss(tmp_path, capsys):
-    rows = "brief:mapping:outside  the design uses a cell outside the library\n"
-    assert cli.main(mapping_args(tmp_path, "map_outside_cell.v", "outside", rows)) == 0
-    assert "a listed miss" in capsys.readouterr().out
-    assert cli.main(mapping_args(tmp_path, "map_outside_cell.v", "outside", "")) == 1
-    assert "cells outside the library: outside_xor2" in capsys.readouterr().err
-
-
-def test_mapping_that_passes_under_a_pending_row_fails(tmp_path, capsys):
-    rows = "brief:mapping:adder_select  the library cannot map the design\n"
-    assert cli.main(mapping_args(tmp_path, "map_adder_select.v", "adder_select", rows)) == 1
-    assert "must leave" in capsys.readouterr().err
-    assert cli.main(mapping_args(tmp_path, "map_adder_select.v", "adder_select", "")) == 0
-    assert "proved equal" in capsys.readouterr().out
+# a failure under its row is a listed miss, and a pass under a row fails because the row must go
+@pytest.mark.parametrize("design, top, listed, unlisted", [
+    ("map_outside_cell.v", "outside", (0, "out", "a listed miss"), (1, "err", "cells outside the library: outside_xor2")),
+    ("map_adder_select.v", "adder_select", (1, "err", "must leave"), (0, "out", "proved equal")),
+])
+def test_mapping_check_under_a_pending_row(tmp_path, capsys, design, top, listed, unlisted):
+    for rows, (status, stream, says) in ((f"brief:mapping:{top}  the design does not map yet\n", listed),
+                                         ("", unlisted)):
+        assert cli.main(mapping_args(tmp_path, design, top, rows)) == status
+        assert says in getattr(capsys.readouterr(), stream)

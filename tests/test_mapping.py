@@ -1,4 +1,5 @@
 import json
+import os
 import shutil
 from pathlib import Path
 
@@ -104,7 +105,11 @@ def test_library_rewritten_at_the_same_path_is_read_again(tmp_path):
     text = SMALL.read_text()
     library.write_text(text)
     assert "small_nor2" in mapping.map_design(library, DESIGN, "adder_select", tmp_path / "first")
+    stamp = library.stat()
+
+    # the same time stamp as a rewrite within one tick of the file system clock
     start = text.index('    cell ("small_nor2")')
     library.write_text(text[:start] + "}\n")
+    os.utime(library, ns=(stamp.st_atime_ns, stamp.st_mtime_ns))
     assert set(mapping.map_design(library, DESIGN, "adder_select", tmp_path / "second")) == {"small_inv",
                                                                                              "small_nand2"}

@@ -117,7 +117,7 @@ def revision():
 def compare(config, args):
     from . import release
     from .compare import compare as run
-    from .compare import count, report, write_csv
+    from .compare import AC_BOUND, count, report, write_csv
     from .kitlib import fmax
 
     a = configuration.check_a(config.a)
@@ -151,8 +151,10 @@ def compare(config, args):
         page.parent.mkdir(parents=True, exist_ok=True)
         page.write_text(report(result, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}, "
                                        f"{result.transients} transients run and {result.cached} decks from the cache"))
-        worst = max([miss.ratio for miss in result.misses], default=0.0)
-        print(f"{cell}: {len(result.misses)} items out of bound (worst {worst:.2f} of its bound), "
+        shares = [entry["worst"]["ratio"] for entry in result.arcs.values() if entry["worst"]]
+        shares += [entry["worst"] / AC_BOUND for entry in result.ac.values()]
+        worst = max(shares, default=0.0)
+        print(f"{cell}: {len(result.misses)} items out of bound (worst {worst:.3g} of its bound), "
               f"{result.transients} transients, {result.cached} cached decks, {result.seconds:.1f} s, report {page}")
         failed += [f"{cell}: {miss.text}" for miss in result.misses]
     if failed:

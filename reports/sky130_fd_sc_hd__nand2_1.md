@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__nand2_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__nand2_1 --corner tt` at commit 60da040+changes on 2026-12-22, 0 transients run and 4 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__nand2_1 --corner tt` at commit 53d6147 on 2026-12-22, 56 transients run and 0 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
@@ -15,22 +15,22 @@ Each entry's error is divided by the larger of the entry and the geometric mean 
 
 | net | ports | worst to f_max | at (Hz) | entry | worst to a f_max | ngspice against numpy |
 |---|---|---|---|---|---|---|
-| A | 3 | 1.2e-06 | 3.715e+10 | A, A | 3.07e-05 | 1.5e-09 |
-| B | 3 | 1.35e-06 | 3.715e+10 | B.t0, B.t0 | 3.45e-05 | 1.5e-09 |
-| VPWR | 3 | 9.09e-08 | 3.715e+10 | VPWR, VPWR | 2.31e-06 | 9.1e-10 |
-| Y | 4 | 1.99e-07 | 3.715e+10 | Y, Y | 5.08e-06 | 4.4e-09 |
+| A | 3 | 1.24e-07 | 3.715e+10 | A, A | 3.18e-06 | 1.5e-09 |
+| B | 3 | 1.35e-07 | 3.715e+10 | B, B.t0 | 3.44e-06 | 1.5e-09 |
+| VPWR | 3 | 1.28e-08 | 3.715e+10 | VPWR, VPWR | 3.28e-07 | 9.1e-10 |
+| Y | 4 | 9.06e-09 | 3.715e+10 | Y, Y | 7.25e-08 | 4.4e-09 |
 
-Worst 1.35e-06, median 7.02e-07 over the nets.
+Worst 1.35e-07, median 6.83e-08 over the nets.
 The nets VGND, VNB, VPB, a_113_47 have no internal node, are copied unchanged and are not compared.
 
 ## Total capacitance
 
 | net | full (fF) | reduced (fF) | relative difference |
 |---|---|---|---|
-| A | 0.341830 | 0.341830 | 0 |
-| B | 0.356650 | 0.356650 | 1.4e-16 |
-| VPWR | 0.639380 | 0.639380 | 0 |
-| Y | 0.555290 | 0.555290 | 3.6e-16 |
+| A | 0.109954 | 0.109954 | 1.1e-16 |
+| B | 0.112665 | 0.112665 | 0 |
+| VPWR | 0.240391 | 0.240391 | 0 |
+| Y | 0.065036 | 0.065036 | 0 |
 
 ## Arcs
 
@@ -38,10 +38,10 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 
 | arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
 |---|---|---|---|---|---|---|---|
-| A_Y_negative | 1 of 1 | 0.0129 | 7.95e-05 | B1, 1.5, 0.166636 | cell_rise | 2032.50 | 2031.19 |
-| B_Y_negative | 1 of 1 | 0.0129 | 0.000125 | A1, 1.5, 0.166636 | rise_transition | 1907.58 | 1906.35 |
+| A_Y_negative | 1 of 1 | 0.015 | 7.32e-05 | B1, 0.122474, 0.00912787 | rise_transition | 115.51 | 115.42 |
+| B_Y_negative | 1 of 1 | 0.00842 | 0.000154 | A1, 1.5, 0.166636 | fall_transition | 1210.87 | 1211.38 |
 
-Worst 0.0129, median 0.000111 of the bound over 56 entries.
+Worst 0.015, median 0.000113 of the bound over 56 entries.
 
 ## Verdict
 
