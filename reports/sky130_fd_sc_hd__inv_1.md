@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__inv_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__inv_1 --corner tt` at commit 60da040+changes on 2026-12-22, 0 transients run and 2 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__inv_1 --corner tt` at commit 87fe425 on 2026-12-22, 0 transients run and 2 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
@@ -15,18 +15,18 @@ Each entry's error is divided by the larger of the entry and the geometric mean 
 
 | net | ports | worst to f_max | at (Hz) | entry | worst to a f_max | ngspice against numpy |
 |---|---|---|---|---|---|---|
-| A | 3 | 7.87e-07 | 3.715e+10 | A, A.t0 | 2.01e-05 | 1.5e-09 |
-| Y | 3 | 3.71e-08 | 3.715e+10 | Y, Y | 9.47e-07 | 4.4e-09 |
+| A | 3 | 1.36e-07 | 3.715e+10 | A, A | 3.49e-06 | 1.5e-09 |
+| Y | 3 | 0 | 1e+06 | Y, Y | 5.57e-08 | 4.3e-09 |
 
-Worst 7.87e-07, median 4.12e-07 over the nets.
+Worst 1.36e-07, median 6.82e-08 over the nets.
 The nets VGND, VNB, VPB, VPWR have no internal node, are copied unchanged and are not compared.
 
 ## Total capacitance
 
 | net | full (fF) | reduced (fF) | relative difference |
 |---|---|---|---|
-| A | 0.319070 | 0.319070 | 1.5e-16 |
-| Y | 0.388900 | 0.388900 | 0 |
+| A | 0.133005 | 0.133005 | 0 |
+| Y | 0.096099 | 0.096099 | 0 |
 
 ## Arcs
 
@@ -34,9 +34,9 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 
 | arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
 |---|---|---|---|---|---|---|---|
-| A_Y_negative | 1 of 1 | 0.0067 | 0.000492 | none, 0.122474, 0.00952062 | cell_rise | 152.27 | 152.22 |
+| A_Y_negative | 1 of 1 | 0.0176 | 1.49e-05 | none, 0.122474, 0.00952062 | cell_rise | 144.62 | 144.49 |
 
-Worst 0.0067, median 0.000492 of the bound over 28 entries.
+Worst 0.0176, median 1.49e-05 of the bound over 28 entries.
 
 ## Verdict
 
