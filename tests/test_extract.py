@@ -396,6 +396,13 @@ def test_capacitance_with_no_substrate_capacitor_to_hold_it_fails(tmp_path):
         extract.count_once(rc, extract.read_ext(path))
 
 
+def test_net_missing_from_the_ext_file_fails(tmp_path):
+    rc = netlist.read(SHORT, "study_short", negative=False)
+    path = ext_variant(tmp_path, 'node "a_5#" 0 6000 0 0 li\n', "")
+    with pytest.raises(ExtractError, match="net a_5 is not in the .ext file"):
+        extract.count_once(rc, extract.read_ext(path))
+
+
 @pytest.mark.parametrize("value, fails", [("2000.02", False), ("2000.03", True), ("1999.97", True)])
 def test_coupling_that_differs_from_the_ext_file_fails(tmp_path, value, fails):
     # one capacitor of 2 fF: the limit is 1e-5 relative (0.02 aF) and 0.005 aF of spice rounding

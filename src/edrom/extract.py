@@ -308,6 +308,7 @@ def count_once(rc, ext):
             for net in pair:
                 parts.setdefault(net, []).append(value)
     target = {net: math.fsum(values) for net, values in parts.items()}
+    problems += [f"net {net} is not in the .ext file" for net in grounded if net not in nodes]
     for net, value in target.items():
         if value > 0 and grounded.get(net, 0.0) <= 0:
             problems.append(f"net {net} has {value:.6g} F to {substrate} and no capacitor to put it on")
@@ -368,8 +369,8 @@ def extract_cell(config, cell, build_dir, variant="", tolerance=10):
 
     # magic
     script = folder / "extract.tcl"
-    script.write_text(Template(TEMPLATE.read_text()).substitute(cell=cell, mag_dir=mag.parent, done=DONE, variant=variant,
-                                                             tolerance=f"{tolerance:g}"))
+    script.write_text(Template(TEMPLATE.read_text()).substitute(cell=cell, mag_dir=mag.parent, done=DONE,
+                                                                variant=variant, tolerance=f"{tolerance:g}"))
     magic_log = folder / "magic.log"
     start = time.perf_counter()
     run_tool([tools["magic"], "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), script.name],
