@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from edrom import cli, config, kitlib, netlist, sim, study
+from edrom import cli, config, extract, kitlib, netlist, sim, study
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "study_small.lib"
@@ -341,9 +341,11 @@ def test_model_resistance_switched_off_on_every_device():
     found = capacitors()
     found.devices = [netlist.Device("X0", ["Y", "A", "VGND", "VNB"], "sky130_fd_pr__nfet_01v8", "w=0.65 l=0.15"),
                      netlist.Device("X1", ["Y", "A", "VPWR", "VPB"], "sky130_fd_pr__pfet_01v8_hvt", "")]
-    changed = study.without_model_resistance(found)
+    changed = study.with_devices(found, extract.model_resistance_off)
     assert [device.params for device in changed.devices] == ["w=0.65 l=0.15 nrd=0 nrs=0", "nrd=0 nrs=0"]
     assert [device.params for device in found.devices] == ["w=0.65 l=0.15", ""]
+    again = study.with_devices(changed, extract.model_resistance_off)
+    assert [device.params for device in again.devices] == ["w=0.65 l=0.15 nrd=0 nrs=0", "nrd=0 nrs=0"]
 
 
 def test_variant_is_measured_against_the_full_netlist():
@@ -357,5 +359,5 @@ def test_variant_is_measured_against_the_full_netlist():
 
 
 def test_model_resistance_comes_back_when_every_resistor_is_shorted():
-    assert study.model_resistance_on("ad=0.1 w=0.65 l=0.15 nrd=0 nrs=0") == "ad=0.1 w=0.65 l=0.15"
-    assert study.model_resistance_on("w=0.65 l=0.15") == "w=0.65 l=0.15"
+    assert extract.model_resistance_on("ad=0.1 w=0.65 l=0.15 nrd=0 nrs=0") == "ad=0.1 w=0.65 l=0.15"
+    assert extract.model_resistance_on("w=0.65 l=0.15") == "w=0.65 l=0.15"

@@ -237,6 +237,15 @@ def check_extraction(cell, mag_dir, rc_path, plain_path, kit_spice, magic_log, l
     return rc, plain, summary
 
 
+def model_resistance_off(params):
+    words = [word for word in params.split() if word not in MODEL_RESISTANCE_OFF.split()]
+    return " ".join(words + MODEL_RESISTANCE_OFF.split())
+
+
+def model_resistance_on(params):
+    return " ".join(word for word in params.split() if word not in MODEL_RESISTANCE_OFF.split())
+
+
 def read_ext(path):
     """Substrate and coupling capacitance in farads of a flat .ext file, by net."""
     path = Path(path)
@@ -397,8 +406,7 @@ def extract_cell(config, cell, build_dir, variant="", tolerance=10):
     # substrate capacitance counted once, and source and drain resistance held by the extraction alone
     rc, before, after = count_once(rc, read_ext(folder / "ext" / f"{cell}.ext"))
     summary["substrate_capacitance"] = {"magic": before, "written": after}
-    rc.devices = [dataclasses.replace(device, params=f"{device.params} {MODEL_RESISTANCE_OFF}".strip())
-                  for device in rc.devices]
+    rc.devices = [dataclasses.replace(device, params=model_resistance_off(device.params)) for device in rc.devices]
 
     # Magic lists the coupling capacitors in another order on every run, so they are
     # put in one order and renamed, to make the netlist and every hash of it repeatable

@@ -134,29 +134,21 @@ def supply_resistors(found, supplies):
     return chosen
 
 
-def model_resistance_on(params):
-    return " ".join(word for word in params.split() if word not in extract.MODEL_RESISTANCE_OFF.split())
-
-
-def without_model_resistance(found):
-    """found with the device model's own source and drain resistance switched off."""
-    changed = netlist.Netlist(found.name, list(found.ports), source=found.source)
-    changed.devices = [netlist.Device(device.name, list(device.nodes), device.model,
-                                      f"{device.params} nrd=0 nrs=0".strip()) for device in found.devices]
-    changed.resistors = list(found.resistors)
-    changed.capacitors = list(found.capacitors)
-    return changed
+def with_devices(found, change):
+    """found with change applied to the parameters of every device."""
+    return dataclasses.replace(found, devices=[dataclasses.replace(device, params=change(device.params))
+                                               for device in found.devices])
 
 
 def derive(cell, kit_spice, supplies, build_dir):
-    """The five netlists of a cell, writing the kit's subckt and the two shorted extractions."""
+    """The netlists of a cell and its two alternatives, writing all but the plain and full ones."""
     build_dir = Path(build_dir)
     plain = build_dir / "extracted" / f"{cell}.plain.spice"
     full = build_dir / "extracted" / f"{cell}.spice"
     ext = build_dir / "run" / "extract" / cell / "ext" / f"{cell}.ext"
     for path in (Path(kit_spice), plain, full, ext):
         if not path.is_file():
-            raise StudyError(f"{path}: no such netlist")
+            raise StudyError(f"{path}: no such {'.ext file' if path == ext else 'netlist'}")
     folder = build_dir / "study" / "netlists"
     paths = {"kit": folder / f"{cell}.kit.spice", "plain": plain, "c_only": folder / f"{cell}.c_only.spice",
              "supplies_shorted": folder / f"{cell}.supplies_shorted.spice", "full": full}
@@ -169,16 +161,14 @@ def derive(cell, kit_spice, supplies, build_dir):
     chosen = supply_resistors(extracted, supplies)
     # with every extracted resistor shorted, the device model holds the source and drain
     # resistance again, so that this netlist differs from the plain one by capacitance alone
-    c_only = short(extracted, extracted.resistors)
-    c_only.devices = [dataclasses.replace(device, params=model_resistance_on(device.params))
-                      for device in c_only.devices]
+    c_only = with_devices(short(extracted, extracted.resistors), extract.model_resistance_on)
     netlist.write(c_only, paths["c_only"],
                   f"{cell}: {full.name} with all {len(extracted.resistors)} resistors shorted")
     netlist.write(short(extracted, chosen), paths["supplies_shorted"],
                   f"{cell}: {full.name} with the {len(chosen)} resistors of {', '.join(supplies)} shorted")
 
     paths["nrd_zero"] = folder / f"{cell}.nrd_zero.spice"
-    netlist.write(without_model_resistance(extracted), paths["nrd_zero"],
+    netlist.write(with_devices(extracted, extract.model_resistance_off), paths["nrd_zero"],
                   f"{cell}: {full.name} with nrd=0 nrs=0 on every device")
     paths["coupling_once"] = folder / f"{cell}.coupling_once.spice"
     try:
