@@ -4,7 +4,7 @@ EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all sample cells compare map liberty release release-liberty check test signoff pending bench clean
+.PHONY: all sample cells compare map liberty release release-liberty check test signoff pending bench bench-reduction clean
 
 all: sample
 
@@ -61,6 +61,9 @@ pending: $(VENV)/installed
 
 bench: $(VENV)/installed
 	$(VENV)/bin/python benchmarks/transient.py
+
+bench-reduction: $(VENV)/installed
+	$(VENV)/bin/python benchmarks/reduction.py
 
 check: test cells sample compare map signoff pending
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, and rows 31 to 33 by the kit offset study. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, and rows 34 to 36 by the runs of the sparse reduction on generated grids. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Every net of mux4_1 has so few internal nodes that the Lanczos run spans the whole space, so skipping refinement cannot move an arc (order 0 lies within 0.01 to 0.024 ps of the full netlist).
      - high
      - The unrefined-spectrum fault is kept and its measured shift reported. A second fault skips refinement on a case net with more internal nodes than Lanczos steps and clustered modes, judged by its order-2 port AC response against numpy. ``--order N`` keeps exactly min(N, n - z) poles (row 14).
-     - ``--order``: test_order_is_capped_at_the_pole_count. The fault unrefined_spectrum_case is caught by test_refinement_fixes_clustered_ritz_pairs on reduce_cluster and by test_written_network_matches_numpy on net A of reduce_ladder at order 1. The order-2 response of reduce_cluster itself no longer catches it, because the inertia count of row 15 repeats the Lanczos run until the unrefined pairs are exact. The fault unrefined_spectrum on mux4_1 at order 2 moves no arc by more than 0.022 ps and stands in ``signoff/pending`` (``make check`` at the commit of the comparison).
+     - ``--order``: test_order_is_capped_at_the_pole_count. The fault unrefined_spectrum_case is caught by test_refinement_fixes_clustered_ritz_pairs on reduce_cluster, where a Ritz bound of 1e-3 stops Lanczos after 16 steps and refinement makes the pairs exact without a rerun. The written networks no longer catch it, because Lanczos now stops on a Ritz residual bound of 1e-8 and the inertia count of row 15 repeats a run whose unrefined pairs miss a mode. The fault unrefined_spectrum on mux4_1 at order 2 moves no arc by more than 0.022 ps and stands in ``signoff/pending`` (``make check`` at the commit of the comparison).
    * - 2
      - At order 0 buf_8 grows from 216 resistors and 192 capacitors to about 466 and 536, and its transient runs 1.65 times slower than the full netlist.
      - high
@@ -96,12 +96,12 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Refinement stopped valid nets with "converged onto a mode already found" when the Krylov space had missed a mode.
      - high
      - A refined vector that lands on a found mode, or an inertia count that shows a mode under the last one found, repeats the Lanczos run with twice the steps. Only a run of n - z steps that still misses a mode, or a mode that does not converge, stops the net.
-     - test_rerun_finds_the_mode_that_the_first_run_missed on reduce_missed (net K by the inertia count, net D by a duplicate), the fault no_lanczos_rerun of signoff/edrom.toml, which removes the rerun in a patched copy, and test_mode_still_missing_at_full_steps_fails.
+     - test_rerun_finds_the_mode_that_the_first_run_missed on reduce_missed (nets K and D, each stopped early by a loose Ritz bound and found again by the inertia count), test_mode_found_twice_fails for a duplicate, the fault no_lanczos_rerun of signoff/edrom.toml, which removes the rerun in a patched copy, and test_mode_still_missing_at_full_steps_fails.
    * - 16
      - Dense steps made the reduction cubic in the net size (69.5 s at 5,000 nodes, no result at 10,000).
      - high
-     - Sparse factorisations throughout, with a benchmark of time against size.
-     - Not built yet (pending).
+     - Sparse factorisations throughout, with a benchmark of time against size. Nodes without capacitance are eliminated group by group, Ccc has one L D L' factor from SuperLU in symmetric mode with no row exchange, Lanczos applies one sparse LU of Gcc + k Ccc, refinement factors the shifted network at each step, and each inertia count reads the pivots of Gcc - sigma Ccc.
+     - ``make bench-reduction`` (benchmarks/reduction.md): grids of 1,000, 5,000 and 10,000 nodes at orders 0, 10 and 20, 10,000 nodes at order 20 in 1.05 s, fitted exponents 1.03, 0.94 and 0.86, every model's Go, C0 and port AC checked against a sparse solve of the full net. test_sparse_path_matches_numpy (rates, Go, C0 and the written Y(s) within 1e-9 of eigh of the dense network at orders 0, 2 and 10, on every case net and on the two nets of reduce_grid), tests/test_sparse.py for the factors, and benchmarks/cells.md for the six brief cells against the dense reduction.
    * - 17
      - A node without a capacitor to VNB whose only capacitor goes to an island made Ccc singular, and a valid net was rejected.
      - medium
@@ -126,7 +126,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - A shift far above the wanted rates and repeated zero modes drove a 10,000-node grid to 384 and 512 Lanczos steps where 12 and 32 were planned.
      - high
      - The zero modes are taken from the island vectors and Lanczos stays C-orthogonal to them. The shift comes from the wanted band, and Lanczos stops on the Ritz residual bound.
-     - Zero modes: test_repeated_zero_modes_stay_orthonormal (three steps for five states with two islands). The shift and the stopping rule come with the sparse reduction (pending).
+     - Zero modes: test_repeated_zero_modes_stay_orthonormal (three steps for five states with two islands). Shift: test_shift_is_the_slowest_elmore_rate_by_hand and test_shift_of_f_max_mode_is_the_cut. Stop: test_lanczos_stops_on_the_residual_bound. Counts: test_inertia_around_two_close_rates (both orders), test_inertia_just_below_and_just_above_a_rate, test_shift_on_a_rate_is_undecided and test_f_max_cut_on_a_rate_moves_up. The 10,000-node grid takes 10 Lanczos steps per net at order 0 and 55 and 57 at order 20 (benchmarks/reduction.md).
    * - 22
      - The plan asked for a reduced netlist no slower than the full one, and its own figures (1.24 and 1.09 times the full netlist) miss that.
      - medium
@@ -187,3 +187,18 @@ The design review of the architecture looked for faults in ordinary operation, i
      - low
      - Every sum of capacitance is taken in exact rounding (math.fsum), so it does not depend on the order.
      - test_substrate_capacitance_does_not_hang_on_the_order_of_the_capacitors, and five extractions of buf_8 and mux4_1 with one hash each.
+   * - 34
+     - Lanczos took the island directions out of each new vector before the basis, not with it, so their rounding grew under the shifted operator, which magnifies them most, and turned into spurious Ritz pairs. Net P of reduce_grid stopped at order 30 with a mode converged onto one already found after 124 steps on 124 modes, and at order 60 after the shift moved to the wanted band.
+     - high
+     - The island vectors lead the Lanczos basis, so each new vector is orthogonalised against both at once.
+     - test_island_modes_stay_out_of_a_long_lanczos_run (nets P and Q of reduce_grid at order 60 against eigh, and the Lanczos vectors C-orthogonal to the zero modes within 1e-9).
+   * - 35
+     - A net whose kept modes take up its whole capacitance leaves a remainder C of rounding only (net VNB of reduce_ladder at order 1 with unrefined pairs: one eigenvalue, -1.2e-32 F), and the passivity check, relative to the remainder's own largest eigenvalue, stopped the net.
+     - medium
+     - A remainder eigenvalue fails when it is below -1e-9 of the remainder's largest and also below minus eight ulps of the model's largest entry, which is the rounding of the model itself.
+     - test_rounding_remainder_is_not_a_passivity_failure (0.99 and 1.01 of the rounding limit, and each of the two limits the larger one), with the passivity cases of row 20 unchanged.
+   * - 36
+     - The Lanczos basis was allocated for every step up to the pole count, an n by n array (161 MB on a 4,492-state net of the 10,000-node grid), so memory grew with the square of the net size.
+     - medium
+     - The basis starts at 2q + 4 columns and doubles when it is full.
+     - test_lanczos_basis_grows_with_the_steps_not_the_states (traced peak under a quarter of n by n on a 2,000-node grid), and the growth column of benchmarks/reduction.md.

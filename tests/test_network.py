@@ -41,8 +41,9 @@ def test_capacitance_free_node_is_eliminated():
 
     # A.n9 carried 9.8 and 57.1 ohm in series between A.n8 and A.t1
     nodes = port.boundary + port.states
-    assert port.G[nodes.index("A.n8"), nodes.index("A.t1")] == pytest.approx(-1 / (9.8 + 57.1), rel=1e-12)
-    assert np.allclose(port.G.sum(axis=1), 0, atol=1e-15)
+    G = port.G.toarray()
+    assert G[nodes.index("A.n8"), nodes.index("A.t1")] == pytest.approx(-1 / (9.8 + 57.1), rel=1e-12)
+    assert np.allclose(G.sum(axis=1), 0, atol=1e-15)
 
 
 def test_matrices_and_admittance_of_one_pole():
@@ -64,7 +65,7 @@ def test_substrate_net_is_grounded():
     nets, _ = network.partition(load("ladder"))
     port = network.multiport(nets["VNB"])
     assert port.grounded
-    assert port.G[0, 0] == pytest.approx(1 / 300, rel=1e-12)
+    assert port.G.toarray()[0, 0] == pytest.approx(1 / 300, rel=1e-12)
 
 
 def test_islands_by_resistor_search():
@@ -92,10 +93,11 @@ def test_common_mode_without_charge_is_eliminated():
     port = network.multiport(nets["M"])
     assert port.states == ["M.n1", "M.n3", "M.n4"]
     assert port.zeros.tolist() == [[0], [1], [1]]
-    assert np.allclose(port.C[2:, 2:], np.diag([1e-15, 0.5e-15, 0.7e-15]), rtol=1e-12, atol=0)
+    assert np.allclose(port.C.toarray()[2:, 2:], np.diag([1e-15, 0.5e-15, 0.7e-15]), rtol=1e-12, atol=0)
 
     # the island vector stays a null vector of G after the elimination
-    assert np.abs(port.G @ np.concatenate([[0, 0], port.zeros[:, 0]])).max() <= 1e-15 * np.abs(port.G).max()
+    G = port.G.toarray()
+    assert np.abs(G @ np.concatenate([[0, 0], port.zeros[:, 0]])).max() <= 1e-15 * np.abs(G).max()
 
 
 def test_common_mode_on_islands_moves_the_island_vectors():
@@ -106,7 +108,8 @@ def test_common_mode_on_islands_moves_the_island_vectors():
     assert port.states == ["Q.n1", "Q.n3", "Q.n4"]
     assert port.zeros.tolist() == [[0, 0], [1, 0], [-1, 1]]
     full = np.vstack([np.zeros((2, 2)), port.zeros])
-    assert np.abs(port.G @ full).max() <= 1e-15 * np.abs(port.G).max()
+    G = port.G.toarray()
+    assert np.abs(G @ full).max() <= 1e-15 * np.abs(G).max()
 
 
 def test_pair_tied_by_a_capacitor_is_valid():
@@ -114,7 +117,7 @@ def test_pair_tied_by_a_capacitor_is_valid():
     port = network.multiport(nets["F"])
     assert port.states == ["F.n2"]
     assert port.islands == 0
-    assert port.C[1, 1] == pytest.approx(1e-15, rel=1e-12, abs=0)
+    assert port.C.toarray()[1, 1] == pytest.approx(1e-15, rel=1e-12, abs=0)
 
 
 def test_cancelled_capacitance_is_named():

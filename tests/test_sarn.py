@@ -20,7 +20,8 @@ def parts(case, name):
 
 def blocks(port):
     p = port.ports
-    return (port.G[:p, p:], port.G[p:, p:]), (port.C[:p, p:], port.C[p:, p:])
+    G, C = port.G.toarray(), port.C.toarray()
+    return (G[:p, p:], G[p:, p:]), (C[:p, p:], C[p:, p:])
 
 
 def dense(port):
@@ -66,36 +67,103 @@ def test_rates_and_residues_match_dense_eigh(case, name):
                                         ("islands", "I")])
 def test_shift_is_undone_with_the_right_sign(case, name):
     _, port = parts(case, name)
-    (_, Gcc), (_, Ccc) = blocks(port)
-    k = sarn.shift(port)
-    ratios = np.diag(Gcc) / np.diag(Ccc)
-    assert k == pytest.approx(sarn.SHIFT * np.median(ratios[ratios > 0]))
+    k = sarn.elmore(port)
 
-    # the whole space outside the zero modes in n - z steps, so the Ritz values
-    # are exact before refinement
-    rates, _ = sarn.lanczos(port, len(port.states) - port.islands, k)
+    # the whole space outside the zero modes, so the Ritz values are exact before refinement
+    rates, _, steps = sarn.lanczos(port, k, 1, steps=len(port.states) - port.islands)
     values, _, _ = dense(port)
     nonzero = values > 1e-9 * values.max()
+    assert steps == len(port.states) - port.islands
     assert np.allclose(np.sort(rates), values[nonzero], rtol=1e-9, atol=0)
 
 
-def test_refinement_fixes_clustered_ritz_pairs():
+def chain(name, resistors, capacitors):
+    from edrom.netlist import Capacitor, Resistor
+
+    names = [name] + [f"{name}.n{number}" for number in range(1, len(capacitors) + 1)]
+    net = network.Net(name, boundary=[name], internal=names[1:])
+    net.resistors = [Resistor(f"R{number}", names[number], names[number + 1], value)
+                     for number, value in enumerate(resistors)]
+    net.capacitors = [Capacitor(f"C{number}", node, REFERENCE, value)
+                      for number, (node, value) in enumerate(zip(names[1:], capacitors))]
+    return net
+
+
+def test_shift_is_the_slowest_elmore_rate_by_hand():
+    # 100 ohm, 2 fF, then 300 ohm, 1 fF: the far node sees 100 * 3 fF + 300 * 1 fF = 0.6 ps
+    port = network.multiport(chain("W", [100.0, 300.0], [2e-15, 1e-15]))
+    assert sarn.elmore(port) == pytest.approx(1 / 0.6e-12, rel=1e-12)
+
+    # 1 kohm and 1 fF: the Elmore rate is the pole itself
+    _, pole = parts("pole", "P")
+    assert sarn.elmore(pole) == pytest.approx(1e12, rel=1e-12)
+
+
+def test_shift_of_f_max_mode_is_the_cut():
+    _, port = parts("cluster", "K")
+    model = sarn.reduce(port, 5.0, f_max=1e10)
+    assert model.shift == pytest.approx(2 * np.pi * 5.0 * 1e10, rel=1e-15)
+    assert sarn.reduce(port, 5.0, order=2).shift == sarn.elmore(port)
+
+
+def test_refinement_fixes_clustered_ritz_pairs(monkeypatch):
     _, port = parts("cluster", "K")
     (_, Gcc), (_, Ccc) = blocks(port)
-    k = sarn.shift(port)
+    k = sarn.elmore(port)
     values, _, _ = dense(port)
 
     # 8 steps against 25 states leave the second Ritz pair far from any mode
-    rates, vectors = sarn.lanczos(port, 8, k)
+    rates, vectors, _ = sarn.lanczos(port, k, 2, steps=8)
     vector = vectors[:, 1]
     rate = vector @ Gcc @ vector / (vector @ Ccc @ vector)
-    error = scipy.linalg.solve_triangular(port.cholesky, Gcc @ vector - rate * (Ccc @ vector), lower=True)
+    lower = np.linalg.cholesky(Ccc)
+    error = scipy.linalg.solve_triangular(lower, Gcc @ vector - rate * (Ccc @ vector), lower=True)
     assert np.linalg.norm(error) / np.sqrt(vector @ Ccc @ vector) / (rate + k) > 1e-2
     assert abs(rates[1] / values[1] - 1) > 1e-3
 
+    refined, _ = sarn.refine(port, vectors[:, :2], k)
+    assert np.allclose(refined, values[:2], rtol=1e-9, atol=0)
+
+    # a loose Ritz bound stops Lanczos with pairs that only refinement makes exact
+    monkeypatch.setattr(sarn, "RITZ", 1e-3)
+    rates, vectors, steps = sarn.lanczos(port, k, 2)
+    assert np.abs(rates[:2] / values[:2] - 1).max() > 1e-8
     model = sarn.reduce(port, 5.0, order=2)
-    assert model.steps == 8
     assert np.allclose(model.rates, values[:2], rtol=1e-9, atol=0)
+    assert model.steps == steps
+    _, found, _ = sarn.spectrum(port, 2, k)
+    for rate, vector in zip(model.rates, found.T):
+        error = scipy.linalg.solve_triangular(lower, Gcc @ vector - rate * (Ccc @ vector), lower=True)
+        assert np.linalg.norm(error) / (rate + k) <= sarn.TOLERANCE
+
+
+def ritz_residuals(port, k, vectors):
+    """Residual over value of each Ritz pair of the shifted operator, by dense algebra."""
+    (_, Gcc), (_, Ccc) = blocks(port)
+    lower = np.linalg.cholesky(Ccc)
+    operator = lower.T @ np.linalg.solve(Gcc + k * Ccc, lower)
+    result = []
+    for vector in vectors.T:
+        vector = lower.T @ vector
+        vector /= np.linalg.norm(vector)
+        value = vector @ operator @ vector
+        result.append(np.linalg.norm(operator @ vector - value * vector) / value)
+    return np.array(result)
+
+
+def test_lanczos_stops_on_the_residual_bound():
+    _, port = parts("cluster", "K")
+    k = sarn.elmore(port)
+    values, _, _ = dense(port)
+    rates, vectors, steps = sarn.lanczos(port, k, 2)
+    assert steps < len(port.states)
+    assert np.all(ritz_residuals(port, k, vectors[:, :2]) <= sarn.RITZ)
+    assert np.allclose(rates[:2], values[:2], rtol=1e-12, atol=0)
+
+    # one step fewer leaves a wanted pair outside the bound
+    _, vectors, short = sarn.lanczos(port, k, 2, steps=steps - 1)
+    assert short == steps - 1
+    assert ritz_residuals(port, k, vectors[:, :2]).max() > sarn.RITZ
 
 
 def test_slowest_modes_found_inside_a_cluster():
@@ -106,40 +174,46 @@ def test_slowest_modes_found_inside_a_cluster():
         assert np.allclose(model.rates, values[:order], rtol=1e-9, atol=0)
 
 
-@pytest.mark.parametrize("name, wanted, steps", [("K", 1, 6), ("D", 3, 10)])
-def test_rerun_finds_the_mode_that_the_first_run_missed(name, wanted, steps):
+@pytest.mark.parametrize("name, wanted, steps, first, rerun", [("K", 1, 5, 2, 8), ("D", 3, 10, 6, 12)])
+def test_rerun_finds_the_mode_that_the_first_run_missed(monkeypatch, name, wanted, steps, first, rerun):
     _, port = parts("missed", name)
     values, _, _ = dense(port)
-    k = sarn.shift(port)
-    poles = len(port.states)
+    k = sarn.elmore(port)
 
-    # the first run of 2q + 4 steps misses a mode
-    _, vectors = sarn.lanczos(port, steps, k)
+    # a short run misses a mode
+    _, vectors, _ = sarn.lanczos(port, k, wanted, steps=steps)
     if name == "K":
         rates, _ = sarn.refine(port, vectors[:, :wanted], k)
         assert rates[0] == pytest.approx(values[1], rel=1e-9)
         assert sarn.below(port, rates[0] * (1 - 1e-6)) == 1
     else:
-        with pytest.raises(sarn.MissedMode, match="converged onto a mode already found"):
-            sarn.refine(port, vectors[:, :wanted], k)
+        rates, _ = sarn.refine(port, vectors[:, :wanted], k)
+        assert rates[1] == pytest.approx(values[2], rel=1e-9)
+        assert sarn.below(port, rates[-1] * (1 - 1e-6)) == wanted
 
-    rates, _, used = sarn.spectrum(port, wanted)
-    assert used == min(poles, 2 * steps)
+    # a loose Ritz bound stops the first run early, and the reruns go on to at
+    # least twice its steps until the inertia count agrees
+    monkeypatch.setattr(sarn, "RITZ", 0.1)
+    assert sarn.lanczos(port, k, wanted)[2] == first
+    rates, _, used = sarn.spectrum(port, wanted, k)
+    assert used == rerun
     assert np.allclose(rates, values[:wanted], rtol=1e-9, atol=0)
 
 
 def test_refinement_that_cannot_converge_fails():
     _, port = parts("cluster", "K")
+    k = sarn.elmore(port)
+    _, vectors, _ = sarn.lanczos(port, k, 2, steps=8)
     with pytest.raises(ReductionError, match="net K: mode 2 did not converge in 1 refinement steps"):
-        sarn.reduce(port, 5.0, order=2, count=1)
-    assert sarn.reduce(port, 5.0, order=2).kept == 2
+        sarn.refine(port, vectors[:, :2], k, count=1)
+    assert len(sarn.refine(port, vectors[:, :2], k)[0]) == 2
 
 
 def test_mode_found_twice_fails():
     _, port = parts("cluster", "K")
     n = len(port.states)
-    k = sarn.shift(port)
-    _, vectors = sarn.lanczos(port, n, k)
+    k = sarn.elmore(port)
+    _, vectors, _ = sarn.lanczos(port, k, 1, steps=n)
     nearby = vectors[:, 0] + 1e-6 * np.random.default_rng(3).standard_normal(n) * np.abs(vectors[:, 0]).max()
     with pytest.raises(ReductionError, match="net K: mode 2 converged onto a mode already found"):
         sarn.refine(port, np.column_stack([vectors[:, 0], nearby]), k)
@@ -148,7 +222,7 @@ def test_mode_found_twice_fails():
 def test_repeated_zero_modes_stay_orthonormal():
     _, port = parts("cutset", "B")
     (_, Gcc), (_, Ccc) = blocks(port)
-    rates, vectors, steps = sarn.spectrum(port, len(port.states))
+    rates, vectors, steps = sarn.spectrum(port, len(port.states), sarn.elmore(port))
 
     # two islands among five states leave three poles, and only they take steps
     assert steps == 3
@@ -187,7 +261,7 @@ def test_island_term_by_hand():
 def test_island_term_from_the_zero_modes(case, name):
     net, port = parts(case, name)
     p, n = port.ports, len(port.states)
-    rates, vectors, _ = sarn.spectrum(port, n)
+    rates, vectors, _ = sarn.spectrum(port, n, sarn.elmore(port))
     zero = vectors[:, rates == 0]
     assert zero.shape[1] == port.islands
 
@@ -198,8 +272,9 @@ def test_island_term_from_the_zero_modes(case, name):
     transfer = np.zeros((p + n, p))
     transfer[:p] = np.eye(p)
     rows = [p + node for node in connected]
-    transfer[rows] = -np.linalg.solve(port.G[np.ix_(rows, rows)], port.G[rows, :p])
-    transfer[p:] -= zero @ (zero.T @ (port.C[p:] @ transfer))
+    G, C = port.G.toarray(), port.C.toarray()
+    transfer[rows] = -np.linalg.solve(G[np.ix_(rows, rows)], G[rows, :p])
+    transfer[p:] -= zero @ (zero.T @ (C[p:] @ transfer))
 
     nodes = port.boundary + port.states
     island_nodes = {port.states[node] for node in floating}
@@ -209,7 +284,7 @@ def test_island_term_from_the_zero_modes(case, name):
 
     _, capacitance, island = sarn.dc(port)
     assert np.abs(island - expected).max() <= 1e-12 * np.abs(expected).max()
-    assert np.allclose(capacitance, transfer.T @ port.C @ transfer, rtol=1e-12, atol=1e-30)
+    assert np.allclose(capacitance, transfer.T @ C @ transfer, rtol=1e-12, atol=1e-30)
 
 
 @pytest.mark.parametrize("a", [5.0, 10.0])
@@ -267,7 +342,7 @@ def test_mode_still_missing_at_full_steps_fails(monkeypatch):
     monkeypatch.setattr(sarn, "below", lambda port, sigma: counted(port, sigma) + (sigma > 0))
     with pytest.raises(ReductionError, match=r"net K: the inertia count gives 1 modes under \S+ where 0 were found, "
                                              "with 12 Lanczos steps on 12 modes"):
-        sarn.spectrum(port, 1)
+        sarn.spectrum(port, 1, sarn.elmore(port))
 
 
 def garbled(resistors, capacitors):
@@ -300,3 +375,42 @@ def test_conductance_singular_outside_the_islands_fails():
     with pytest.raises(ReductionError, match="net N: the conductance matrix of the internal nodes is "
                                              "singular outside the islands"):
         sarn.reduce(port, 5.0, order=1)
+
+
+@pytest.mark.parametrize("name", ["P", "Q"])
+def test_island_modes_stay_out_of_a_long_lanczos_run(name):
+    # rounding left in the island directions grows under the shifted operator, and at
+    # order 60 it once turned into spurious Ritz pairs on this grid
+    _, port = parts("grid", name)
+    values, _, _ = dense(port)
+    nonzero = values[values > 1e-9 * values.max()]
+    model = sarn.reduce(port, 5.0, order=60)
+    assert model.steps < len(nonzero)
+    assert np.allclose(model.rates, nonzero[:60], rtol=1e-9, atol=0)
+
+    (_, _), (_, Ccc) = blocks(port)
+    rates, vectors, _ = sarn.lanczos(port, sarn.elmore(port), 60)
+    zero = sarn.zero_modes(port)
+    assert np.abs(zero.T @ Ccc @ vectors[:, :60]).max() <= 1e-9
+
+
+def test_lanczos_basis_grows_with_the_steps_not_the_states(tmp_path):
+    import importlib.util
+    import tracemalloc
+
+    spec = importlib.util.spec_from_file_location("make_rc_grid", CASES / "make_rc_grid.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    path = tmp_path / "grid.spice"
+    path.write_text(generator.grid(2000))
+    nets, _ = network.partition(netlist.read(path))
+    port = network.multiport(nets["P"])
+    k = sarn.elmore(port)
+    n = len(port.states)
+
+    tracemalloc.start()
+    _, _, steps = sarn.lanczos(port, k, 1)
+    _, peak = tracemalloc.get_traced_memory()
+    tracemalloc.stop()
+    assert steps < n // 20
+    assert peak < 8 * n * n // 4

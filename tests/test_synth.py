@@ -24,6 +24,8 @@ BOUNDARY = {
     ("islands", "I"): ["I", "I.t1", "I.t2"],
     ("common", "M"): ["M", "M.t1"],
     ("common", "Q"): ["Q", "Q.t1"],
+    ("grid", "P"): ["P", "P.t1", "P.t2", "P.t3", "P.t4", "P.t5", "P.t6"],
+    ("grid", "Q"): ["Q", "Q.t1", "Q.t2", "Q.t3", "Q.t4"],
 }
 FULL = 100
 
@@ -163,9 +165,34 @@ def test_written_network_matches_numpy(case, name, order, tmp_path):
     scale = np.abs(expected).max(axis=(1, 2))
     assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-7 * scale)
 
-    if order == FULL:
+    # FULL keeps every pole of the small cases, not of the grid
+    _, _, values, zero, _ = modal(G, C, ports)
+    if order >= np.count_nonzero(~zero):
         extracted = admittance(G, C, ports, frequencies)
         assert np.all(np.abs(found - extracted).max(axis=(1, 2)) <= 1e-7 * scale)
+
+
+@pytest.mark.parametrize("case, name", list(BOUNDARY))
+@pytest.mark.parametrize("order", [0, 2, 10])
+def test_sparse_path_matches_numpy(case, name, order, tmp_path):
+    (G, C), ports = full_network(case, name)
+    conductance, capacitance, values, zero, _ = modal(G, C, ports)
+    poles = values[~zero][:order]
+
+    # rates, Go and C0 of the sparse reduction against eigh of the dense network
+    nets, _ = network.partition(load(case))
+    model = sarn.reduce(network.multiport(nets[name]), 5.0, order=order)
+    assert np.allclose(model.rates, poles, rtol=1e-9, atol=0)
+    assert np.abs(model.conductance - conductance).max() <= 1e-9 * np.abs(conductance).max()
+    assert np.abs(model.capacitance - capacitance).max() <= 1e-9 * np.abs(capacitance).max()
+
+    # the written network, read back
+    (Gr, Cr), _, _ = reduced_network(case, name, order, tmp_path)
+    frequencies = sweep(G, C, ports)
+    expected = truncated(G, C, ports, order, frequencies)
+    found = admittance(Gr, Cr, ports, frequencies)
+    scale = np.abs(expected).max(axis=(1, 2))
+    assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-9 * scale)
 
 
 @pytest.mark.parametrize("case, name", list(BOUNDARY))
@@ -387,6 +414,20 @@ def test_remainder_just_past_the_passivity_limit(name, kind):
     with pytest.raises(ReductionError, match=rf"net {name}: the {kind} outside the poles has the "
                                              r"eigenvalue -\S+, -1.01e-09 of its largest"):
         synthesised("passive", name)
+
+
+def test_rounding_remainder_is_not_a_passivity_failure():
+    # a remainder that the poles take up whole is zero to rounding of the model's C0
+    scale = 1e-15
+    noise = synth.ULPS * np.finfo(float).eps * scale
+    synth.passive("N", "capacitance", np.array([[-0.99 * noise]]), scale)
+    with pytest.raises(ReductionError, match="net N: the capacitance outside the poles"):
+        synth.passive("N", "capacitance", np.array([[-1.01 * noise]]), scale)
+
+    # the larger of the two limits holds, whichever it is
+    synth.passive("N", "capacitance", np.diag([1e-22, -0.99 * noise]), scale)
+    with pytest.raises(ReductionError, match="-1.01e-09 of its largest"):
+        synth.passive("N", "capacitance", np.diag([1e-15, -1.01e-24]), scale)
 
 
 def test_passivity_error_names_the_file_and_cell():

@@ -2,13 +2,23 @@ from dataclasses import dataclass, field
 
 import numpy as np
 import scipy.linalg
+import scipy.sparse
+import scipy.sparse.csgraph
+import scipy.sparse.linalg
 
 from .netlist import connected, net_of
 
 REFERENCE = "VNB"
 
+# groups of capacitance-free nodes up to this size are eliminated with a dense Cholesky
+DENSE = 64
+
 
 class ReductionError(Exception):
+    pass
+
+
+class Pivoted(ReductionError):
     pass
 
 
@@ -30,16 +40,77 @@ class Net:
                 "resistors": len(self.resistors), "capacitors": len(self.capacitors)}
 
 
+class Symmetric:
+    """P A P' = L D L' from SuperLU in symmetric mode with diagonal pivots only.
+
+    scipy has no sparse Cholesky or LDL', so the LU of a symmetric matrix with a
+    fill-reducing symmetric order and no row exchange stands in, with U = D L'.
+    A row exchange or an exactly zero pivot means that A has no such factor.
+    """
+
+    def __init__(self, matrix):
+        matrix = scipy.sparse.csc_matrix(matrix)
+        try:
+            lu = scipy.sparse.linalg.splu(matrix, permc_spec="MMD_AT_PLUS_A", diag_pivot_thresh=0.0,
+                                          options={"SymmetricMode": True})
+        except RuntimeError as error:
+            raise Pivoted(f"zero pivot ({error})") from None
+        if not np.array_equal(lu.perm_r, lu.perm_c):
+            raise Pivoted("a zero pivot needed a row exchange")
+        self.order = lu.perm_c
+        self.lower = lu.L.tocsr()
+        self.pivots = lu.U.diagonal()
+
+    def negative(self):
+        return int(np.count_nonzero(self.pivots < 0))
+
+
+class Cholesky(Symmetric):
+    """F F' = A for a positive definite A, with F = P' L D^1/2."""
+
+    def __init__(self, matrix):
+        super().__init__(matrix)
+        if np.any(self.pivots <= 0):
+            raise Pivoted("a pivot is not positive")
+        self.root = np.sqrt(self.pivots)
+        self.upper = self.lower.T.tocsr()
+
+    def scale(self, vector, power):
+        return vector * self.root.reshape((-1,) + (1,) * (np.ndim(vector) - 1)) ** power
+
+    def multiply(self, vector):
+        return (self.lower @ self.scale(vector, 1))[self.order]
+
+    def multiply_transposed(self, vector):
+        permuted = np.empty_like(vector)
+        permuted[self.order] = vector
+        return self.scale(self.upper @ permuted, 1)
+
+    def solve(self, vector):
+        """F^-1 vector, by a sparse triangular solve."""
+        permuted = np.empty_like(vector, dtype=float)
+        permuted[self.order] = vector
+        result = scipy.sparse.linalg.spsolve_triangular(self.lower, permuted, lower=True, unit_diagonal=True)
+        return self.scale(result, -1)
+
+    def solve_transposed(self, vector):
+        """F'^-1 vector, by a sparse triangular solve."""
+        result = scipy.sparse.linalg.spsolve_triangular(self.upper, self.scale(vector, -1), lower=False,
+                                                        unit_diagonal=True)
+        return result[self.order]
+
+
 @dataclass
 class Multiport:
     name: str
     boundary: list
     states: list
-    G: np.ndarray
-    C: np.ndarray
-    cholesky: np.ndarray
+    G: scipy.sparse.csc_matrix
+    C: scipy.sparse.csc_matrix
+    factor: Cholesky
     zeros: np.ndarray
     grounded: bool
+    parts: dict = field(default_factory=dict, repr=False)
 
     @property
     def ports(self):
@@ -50,8 +121,13 @@ class Multiport:
         return self.zeros.shape[1]
 
     def blocks(self, matrix):
-        p = self.ports
-        return matrix[:p, :p], matrix[:p, p:], matrix[p:, p:]
+        """The blocks pp, pc and cc, sliced once per matrix."""
+        key = id(matrix)
+        if key not in self.parts:
+            p = self.ports
+            matrix = scipy.sparse.csc_matrix(matrix)
+            self.parts[key] = (matrix[:p, :p], matrix[:p, p:], matrix[p:, p:])
+        return self.parts[key]
 
 
 def partition(netlist):
@@ -87,13 +163,12 @@ def partition(netlist):
     return nets, coupling
 
 
-def matrices(nodes, resistors, capacitors):
+def matrices(nodes, resistors, capacitors, sparse=False):
     index = {node: number for number, node in enumerate(nodes)}
     size = len(nodes)
-    G = np.zeros((size, size))
-    C = np.zeros((size, size))
-    for matrix, elements, admittance in ((G, resistors, lambda value: 1.0 / value),
-                                         (C, capacitors, lambda value: value)):
+    result = []
+    for elements, admittance in ((resistors, lambda value: 1.0 / value), (capacitors, lambda value: value)):
+        rows, columns, values = [], [], []
         for element in elements:
             value = admittance(element.value)
             ends = [index.get(node) for node in (element.a, element.b)]
@@ -102,35 +177,49 @@ def matrices(nodes, resistors, capacitors):
                     raise ReductionError(f"{element.name}: node {node} is outside the net")
             for end in ends:
                 if end is not None:
-                    matrix[end, end] += value
+                    rows.append(end)
+                    columns.append(end)
+                    values.append(value)
             if None not in ends:
-                matrix[ends[0], ends[1]] -= value
-                matrix[ends[1], ends[0]] -= value
-    return G, C
+                rows += ends
+                columns += ends[::-1]
+                values += [-value, -value]
+        matrix = scipy.sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
+        result.append(matrix if sparse else matrix.toarray())
+    return tuple(result)
 
 
-def net_matrices(net):
-    return matrices(net.nodes, net.resistors, net.capacitors)
+def net_matrices(net, sparse=False):
+    return matrices(net.nodes, net.resistors, net.capacitors, sparse)
 
 
 def admittance(G, C, ports, frequencies):
+    """Y(s) at the first `ports` nodes, with a sparse LU per frequency when G is sparse."""
     frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
     result = np.empty((frequencies.size, ports, ports), dtype=complex)
+    sparse = scipy.sparse.issparse(G)
     for number, frequency in enumerate(frequencies):
         matrix = G + 2j * np.pi * frequency * C
+        if sparse:
+            matrix = scipy.sparse.csc_matrix(matrix)
         inner = matrix[ports:, ports:]
-        if inner.size:
-            correction = matrix[:ports, ports:] @ np.linalg.solve(inner, matrix[ports:, :ports])
-        else:
+        if not inner.shape[0]:
             correction = 0.0
-        result[number] = matrix[:ports, :ports] - correction
+        elif sparse:
+            right = matrix[ports:, :ports].toarray()
+            correction = matrix[:ports, ports:] @ scipy.sparse.linalg.splu(inner).solve(right)
+        else:
+            correction = matrix[:ports, ports:] @ np.linalg.solve(inner, matrix[ports:, :ports])
+        top = matrix[:ports, :ports]
+        result[number] = (top.toarray() if sparse else top) - correction
     return result
 
 
 def islands(net):
     anchors = set(net.boundary) | {REFERENCE}
+    place = {node: number for number, node in enumerate(net.internal)}
     pieces = connected(net.nodes + [REFERENCE], ((resistor.a, resistor.b) for resistor in net.resistors))
-    return [sorted(group, key=net.internal.index) for group in pieces if not anchors.intersection(group)]
+    return [sorted(group, key=place.get) for group in pieces if not anchors.intersection(group)]
 
 
 def capacitor_groups(net, states):
@@ -144,10 +233,48 @@ def capacitor_groups(net, states):
 
 
 def eliminate(G, drop):
-    keep = np.setdiff1d(np.arange(G.shape[0]), drop)
-    factor = scipy.linalg.cho_factor(G[np.ix_(drop, drop)])
-    G = G[np.ix_(keep, keep)] - G[np.ix_(keep, drop)] @ scipy.linalg.cho_solve(factor, G[np.ix_(drop, keep)])
-    return 0.5 * (G + G.T), keep
+    """Schur complement of G on the nodes in drop, one resistively joined group at a time.
+
+    The groups do not touch each other, so each adds its own update to its own
+    neighbours and the fill-in stays local. A group that is not positive definite
+    raises LinAlgError.
+    """
+    G = scipy.sparse.csr_matrix(G)
+    size = G.shape[0]
+    drop = np.asarray(drop, dtype=int)
+    keep = np.setdiff1d(np.arange(size), drop)
+    place = np.full(size, -1)
+    place[keep] = np.arange(keep.size)
+    inner = G[drop][:, drop]
+    border = G[drop][:, keep].tocsr()
+    count, labels = scipy.sparse.csgraph.connected_components(inner, directed=False)
+
+    rows, columns, values = [], [], []
+    for group in range(count):
+        members = np.flatnonzero(labels == group)
+        edge = border[members]
+        neighbours = np.unique(edge.indices)
+        right = edge[:, neighbours].toarray()
+        block = inner[members][:, members]
+        if members.size <= DENSE:
+            solved = scipy.linalg.cho_solve(scipy.linalg.cho_factor(block.toarray()), right)
+        else:
+            try:
+                factor = Cholesky(block)
+            except Pivoted:
+                raise np.linalg.LinAlgError("not positive definite") from None
+            solved = factor.solve_transposed(factor.solve(right))
+        update = right.T @ solved
+        rows.append(np.repeat(neighbours, neighbours.size))
+        columns.append(np.tile(neighbours, neighbours.size))
+        values.append(update.ravel())
+
+    reduced = G[keep][:, keep].tocsc()
+    if rows:
+        update = scipy.sparse.csc_matrix((np.concatenate(values), (np.concatenate(rows), np.concatenate(columns))),
+                                         shape=reduced.shape)
+        reduced = reduced - update
+    return scipy.sparse.csc_matrix(0.5 * (reduced + reduced.T)), keep
 
 
 def multiport(net):
@@ -162,12 +289,13 @@ def multiport(net):
             raise ReductionError(f"net {net.name}: nodes {', '.join(group)} float with no "
                                  "resistor to a boundary node and no capacitance")
 
-    G, C = net_matrices(net)
+    G, C = net_matrices(net, sparse=True)
     ports = len(net.boundary)
     nodes = net.boundary + net.internal
+    place = {node: number for number, node in enumerate(nodes)}
     zeros = np.zeros((len(nodes), len(floating)))
     for column, group in enumerate(floating):
-        zeros[[nodes.index(node) for node in group], column] = 1.0
+        zeros[[place[node] for node in group], column] = 1.0
 
     # capacitance-free nodes carry no state
     drop = [ports + number for number, node in enumerate(net.internal) if node not in capacitive]
@@ -177,7 +305,7 @@ def multiport(net):
         except np.linalg.LinAlgError:
             raise ReductionError(f"net {net.name}: the nodes without capacitance "
                                  "cannot be eliminated") from None
-        C = C[np.ix_(keep, keep)]
+        C = C[keep][:, keep]
         zeros = zeros[keep]
         nodes = [nodes[index] for index in keep]
 
@@ -185,46 +313,66 @@ def multiport(net):
     # without capacitance. Its first node outside an island is made the common
     # mode (v = a on that node, a + x on the others), so the island vectors keep
     # their entries, and the common mode is eliminated like a capacitance-free node.
-    drop = []
+    # The groups are disjoint, so one transform serves them all.
+    place = {node: number for number, node in enumerate(nodes)}
+    groups = []
+    transform = scipy.sparse.lil_matrix(scipy.sparse.identity(len(nodes)))
     for group in capacitor_groups(net, nodes[ports:]):
-        where = [nodes.index(node) for node in group]
+        where = [place[node] for node in group]
         plain = [index for index in where if not zeros[index].any()]
         common = (plain or where)[0]
-        transform = np.eye(len(nodes))
-        transform[where, common] = 1.0
-        G = transform.T @ G @ transform
-        C = transform.T @ C @ transform
+        for index in where:
+            transform[index, common] = 1.0
         zeros[where] -= zeros[common]
         zeros[common] = 0.0
-        C[common] = C[:, common] = 0.0
-        if G[common, common] <= len(nodes) * np.finfo(float).eps * np.abs(G).max():
-            raise ReductionError(f"net {net.name}: nodes {', '.join(group)} float with no resistor "
-                                 "to a boundary node and no capacitor to the rest of the net")
-        drop.append(common)
-    if drop:
-        G, keep = eliminate(G, np.array(drop))
-        C = C[np.ix_(keep, keep)]
+        groups.append((group, common))
+    if groups:
+        transform = scipy.sparse.csc_matrix(transform)
+        G = scipy.sparse.csc_matrix(transform.T @ G @ transform)
+        C = scipy.sparse.csc_matrix(transform.T @ C @ transform)
+        largest = np.abs(G).max()
+        diagonal = G.diagonal()
+        for group, common in groups:
+            if diagonal[common] <= len(nodes) * np.finfo(float).eps * largest:
+                raise ReductionError(f"net {net.name}: nodes {', '.join(group)} float with no resistor "
+                                     "to a boundary node and no capacitor to the rest of the net")
+        drop = np.array([common for _, common in groups])
+        try:
+            G, keep = eliminate(G, drop)
+        except np.linalg.LinAlgError:
+            raise ReductionError(f"net {net.name}: the common modes without capacitance "
+                                 "cannot be eliminated") from None
+        C = C[keep][:, keep]
         zeros = zeros[keep]
         nodes = [nodes[index] for index in keep]
     states = nodes[ports:]
     zeros = zeros[ports:]
 
     # a pivot at rounding level counts as singular
+    C = scipy.sparse.csc_matrix(C)
     Ccc = C[ports:, ports:]
-    cholesky = np.zeros((0, 0))
+    factor = None
     if states:
+        floor = len(states) * np.finfo(float).eps * np.abs(Ccc.diagonal()).max()
         try:
-            cholesky = scipy.linalg.cholesky(Ccc, lower=True)
-        except np.linalg.LinAlgError:
-            cholesky = None
-        floor = len(states) * np.finfo(float).eps * np.abs(np.diag(Ccc)).max()
-        if cholesky is None or np.diag(cholesky).min() ** 2 <= floor:
-            values, vectors = np.linalg.eigh(Ccc)
-            weight = np.abs(vectors[:, 0])
-            named = [node for node, share in zip(states, weight) if share >= 0.1 * weight.max()]
+            factor = Cholesky(Ccc)
+        except Pivoted:
+            factor = None
+        if factor is None or factor.pivots.min() <= floor:
+            value, named = least(Ccc, states)
             raise ReductionError(f"net {net.name}: the capacitance matrix of the internal nodes "
-                                 f"is not positive definite (least eigenvalue {values[0]:.3g} F "
+                                 f"is not positive definite (least eigenvalue {value:.3g} F "
                                  f"on {', '.join(named)})")
 
     grounded = any(REFERENCE in (resistor.a, resistor.b) for resistor in net.resistors)
-    return Multiport(net.name, list(net.boundary), states, G, C, cholesky, zeros, grounded)
+    return Multiport(net.name, list(net.boundary), states, scipy.sparse.csc_matrix(G), C, factor, zeros, grounded)
+
+
+def least(matrix, states):
+    """The least eigenvalue of a matrix that failed its factorisation, and the nodes it sits on."""
+    if len(states) <= 2000:
+        values, vectors = np.linalg.eigh(matrix.toarray())
+    else:
+        values, vectors = scipy.sparse.linalg.eigsh(matrix, k=1, which="SA")
+    weight = np.abs(vectors[:, 0])
+    return values[0], [node for node, share in zip(states, weight) if share >= 0.1 * weight.max()]

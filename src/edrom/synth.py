@@ -114,19 +114,23 @@ def synthesise(model):
 
     # The stars' own DC admittance cancels in the sum, so the conductance that must
     # stay semidefinite is Go, not what is left of it for the resistors between ports.
-    passive(model.name, "conductance", model.conductance)
-    passive(model.name, "capacitance", capacitance)
+    passive(model.name, "conductance", model.conductance, np.abs(model.conductance).max())
+    passive(model.name, "capacitance", capacitance, np.abs(model.capacitance).max())
     remainder_resistors(elements, conductance, names)
     remainder_capacitors(elements, capacitance, names)
     return elements.resistors, elements.capacitors, stars
 
 
-def passive(net, kind, matrix):
-    """An indefinite remainder C makes the reduced net active, and its transient can diverge."""
+def passive(net, kind, matrix, scale):
+    """An indefinite remainder C makes the reduced net active, and its transient can diverge.
+
+    A remainder that the poles take up whole is zero to within rounding of the
+    model's own matrix (scale, its largest entry), and rounding is not a sign.
+    """
     if not matrix.size:
         return
     values = np.linalg.eigvalsh(matrix)
-    if values[0] < -PASSIVE * values[-1]:
+    if values[0] < -max(PASSIVE * values[-1], ULPS * np.finfo(float).eps * scale):
         raise ReductionError(f"net {net}: the {kind} outside the poles has the eigenvalue {values[0]:.6g}, "
                              f"{values[0] / values[-1]:.3g} of its largest, so the reduced net is not passive")
 
