@@ -101,7 +101,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Dense steps made the reduction cubic in the net size (69.5 s at 5,000 nodes, no result at 10,000).
      - high
      - Sparse factorisations throughout, with a benchmark of time against size. Nodes without capacitance are eliminated group by group, Ccc has one L D L' factor from SuperLU in symmetric mode with no row exchange, Lanczos applies one sparse LU of Gcc + k Ccc, refinement factors the shifted network at each step, and each inertia count reads the pivots of Gcc - sigma Ccc.
-     - ``make bench-reduction`` (benchmarks/reduction.md): grids of 1,000, 5,000 and 10,000 nodes at orders 0, 10 and 20, 10,000 nodes at order 20 in 1.05 s, fitted exponents 1.03, 0.94 and 0.86, every model's Go, C0 and port AC checked against a sparse solve of the full net. test_sparse_path_matches_numpy (rates, Go, C0 and the written Y(s) within 1e-9 of eigh of the dense network at orders 0, 2 and 10, on every case net and on the two nets of reduce_grid), tests/test_sparse.py for the factors, and benchmarks/cells.md for the six brief cells against the dense reduction.
+     - ``make bench-reduction`` at commit 28b3850 (benchmarks/reduction.md): grids of 1,000, 5,000 and 10,000 nodes at orders 0, 10 and 20, 10,000 nodes at order 20 in 1.12 s with 20 MB of growth, fitted exponents 0.91, 0.85 and 0.94, every model's Go, C0 and port AC checked against a sparse solve of the full net. test_sparse_path_matches_numpy (rates, Go, C0 and the written Y(s) within 1e-9 of eigh of the dense network at orders 0, 2 and 10, on every case net and on the two nets of reduce_grid), tests/test_sparse.py for the factors, and benchmarks/cells.md for the six brief cells against the dense reduction.
    * - 17
      - A node without a capacitor to VNB whose only capacitor goes to an island made Ccc singular, and a valid net was rejected.
      - medium
