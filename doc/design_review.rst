@@ -16,7 +16,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Every net of mux4_1 has so few internal nodes that the Lanczos run spans the whole space, so skipping refinement cannot move an arc (order 0 lies within 0.01 to 0.024 ps of the full netlist).
      - high
      - The unrefined-spectrum fault is kept and its measured shift reported. A second fault skips refinement on a case net with more internal nodes than Lanczos steps and clustered modes, judged by its order-2 port AC response against numpy. ``--order N`` keeps exactly min(N, n - z) poles (row 14).
-     - ``--order``: test_order_is_capped_at_the_pole_count. The fault unrefined_spectrum_case is caught by test_refinement_fixes_clustered_ritz_pairs on reduce_cluster, where a Ritz bound of 1e-3 stops Lanczos after 16 steps and refinement makes the pairs exact without a rerun. The written networks no longer catch it, because Lanczos now stops on a Ritz residual bound of 1e-8 and the inertia count of row 15 repeats a run whose unrefined pairs miss a mode. The fault unrefined_spectrum on mux4_1 at order 2 moves no arc by more than 0.022 ps and stands in ``signoff/pending`` (``make check`` at the commit of the comparison).
+     - ``--order``: test_order_is_capped_at_the_pole_count. The fault unrefined_spectrum_case is caught by test_refinement_fixes_clustered_ritz_pairs on reduce_cluster, where a Ritz bound of 1e-3 stops Lanczos after 16 steps and refinement makes the pairs exact without a rerun. The written networks no longer catch it, because Lanczos now stops on a Ritz residual bound of 1e-8 and the inertia count of row 15 repeats a run whose unrefined pairs miss a mode. The fault unrefined_spectrum on mux4_1 at order 2 moves no arc by more than 0.026 ps and stands in ``signoff/pending`` (``edrom compare --order 2 --only arcs`` at commit 0053305 with and without the fault's patch).
    * - 2
      - At order 0 buf_8 grows from 216 resistors and 192 capacitors to about 466 and 536, and its transient runs 1.65 times slower than the full netlist.
      - high
@@ -121,7 +121,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Without refinement, rail nets of mux4_1's shape left an indefinite remainder C in one case of ten, and nothing stopped the active reduced net.
      - high
      - Synthesis stops a net whose capacitance outside the poles (the remainder C) or whose Go has an eigenvalue below -1e-9 of its largest, naming the file, the cell, the net and the eigenvalue. The conductance left for the resistors between ports after the stars' own DC admittance is not checked, because it is indefinite for exact modes on ordinary nets (net A of reduce_ladder at order 1, and net A2 of a2111oi_2 with a least eigenvalue of -1.6 mS in ``edrom reduce --cells a2111oi_2 --order 1``) while the written net is exactly the truncated model. Whether the unrefined-spectrum fault moves an arc of mux4_1 is measured with the comparison.
-     - test_remainder_just_inside_the_passivity_limit and test_remainder_just_past_the_passivity_limit on reduce_passive (-0.99e-9 and -1.01e-9, worked by hand), test_passivity_error_names_the_file_and_cell, test_indefinite_branches_between_ports_are_not_a_passivity_failure. Skipping refinement on mux4_1 at order 2 left every remainder semidefinite and moved no arc by more than 0.022 ps, so the fault unrefined_spectrum is not caught and stands in ``signoff/pending``.
+     - test_remainder_just_inside_the_passivity_limit and test_remainder_just_past_the_passivity_limit on reduce_passive (-0.99e-9 and -1.01e-9, worked by hand), test_passivity_error_names_the_file_and_cell, test_indefinite_branches_between_ports_are_not_a_passivity_failure. Skipping refinement on mux4_1 at order 2 left every remainder semidefinite and moved no arc by more than 0.026 ps (at commit 0053305), so the fault unrefined_spectrum is not caught and stands in ``signoff/pending``.
    * - 21
      - A shift far above the wanted rates and repeated zero modes drove a 10,000-node grid to 384 and 512 Lanczos steps where 12 and 32 were planned.
      - high
