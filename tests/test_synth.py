@@ -24,6 +24,9 @@ BOUNDARY = {
     ("islands", "I"): ["I", "I.t1", "I.t2"],
     ("common", "M"): ["M", "M.t1"],
     ("common", "Q"): ["Q", "Q.t1"],
+    ("pole", "P"): ["P"],
+    ("missed", "K"): ["K", "K.t1", "K.t2"],
+    ("missed", "D"): ["D", "D.t1", "D.t2", "D.t3", "D.t4"],
     ("grid", "P"): ["P", "P.t1", "P.t2", "P.t3", "P.t4", "P.t5", "P.t6"],
     ("grid", "Q"): ["Q", "Q.t1", "Q.t2", "Q.t3", "Q.t4"],
 }
