@@ -2,6 +2,7 @@ import argparse
 import datetime
 import json
 import os
+import re
 import subprocess
 import sys
 import time
@@ -56,11 +57,25 @@ def child(tree, out):
 def piece(reduced, name, boundary):
     from edrom import network
 
-    resistors = [item for item in reduced.resistors if item.name.startswith(f"R{name}__")]
-    capacitors = [item for item in reduced.capacitors if item.name.startswith(f"C{name}__")]
-    stars = sorted({node for item in resistors + capacitors for node in (item.a, item.b)
-                    if node.startswith(f"{name}__s")})
+    label = re.compile(rf"[RC]{re.escape(name)}__\d+")
+    star = re.compile(rf"{re.escape(name)}__s\d+")
+    resistors = [item for item in reduced.resistors if label.fullmatch(item.name)]
+    capacitors = [item for item in reduced.capacitors if label.fullmatch(item.name)]
+    stars = sorted({node for item in resistors + capacitors for node in (item.a, item.b) if star.fullmatch(node)})
     return network.Net(name, boundary=list(boundary), internal=stars, resistors=resistors, capacitors=capacitors)
+
+
+def needed(path):
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    return path
+
+
+def read_report(path):
+    try:
+        return json.loads(needed(path).read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"{path}: {error}") from None
 
 
 def difference(before, after):
@@ -69,14 +84,18 @@ def difference(before, after):
     from edrom import netlist, network
 
     result = {}
-    for mode in MODES:
-        for cell in CELLS:
+    for cell in CELLS:
+        for mode in MODES:
             name = f"sky130_fd_sc_hd__{cell}"
-            report = json.loads((before / str(mode) / f"{name}.json").read_text())
-            full, _ = network.partition(netlist.read(ROOT / "build" / "extracted" / f"{name}.spice"))
-            one = netlist.read(before / str(mode) / f"{name}.spice")
-            two = netlist.read(after / str(mode) / f"{name}.spice")
-            worst = 0.0
+            path = before / str(mode) / f"{name}.json"
+            report, later = (read_report(side / str(mode) / f"{name}.json") for side in (before, after))
+            reduced = sorted(net for net, entry in report["nets"].items() if entry["reduced"])
+            if reduced != sorted(net for net, entry in later["nets"].items() if entry["reduced"]):
+                raise BenchError(f"{after / str(mode) / f'{name}.json'}: other nets reduced than in {path}")
+            full, _ = network.partition(netlist.read(needed(ROOT / "build" / "extracted" / f"{name}.spice")))
+            one = netlist.read(needed(before / str(mode) / f"{name}.spice"))
+            two = netlist.read(needed(after / str(mode) / f"{name}.spice"))
+            errors = []
             for net, entry in report["nets"].items():
                 if not entry["reduced"]:
                     continue
@@ -86,9 +105,18 @@ def difference(before, after):
                 values = [network.admittance(*network.net_matrices(item), len(item.boundary), frequencies)
                           for item in pieces]
                 scale = np.abs(values[0]).max(axis=(1, 2))
-                worst = max(worst, float((np.abs(values[1] - values[0]).max(axis=(1, 2)) / scale).max()))
-            result[f"{cell} {mode}"] = worst
+                with np.errstate(divide="ignore", invalid="ignore"):
+                    errors.append(float((np.abs(values[1] - values[0]).max(axis=(1, 2)) / scale).max()))
+            if not errors:
+                raise BenchError(f"{path}: no reduced net to compare")
+
+            # take the worst with np.max, since the builtin max drops a NaN that comes second
+            result[f"{cell} {mode}"] = float(np.max(errors))
     return result
+
+
+def misses(worst):
+    return [key for key, value in worst.items() if not value <= LIMIT]
 
 
 def main(argv):
@@ -114,7 +142,11 @@ def main(argv):
         subprocess.run([sys.executable, __file__, "--before", args.before, "--child", str(source), str(outputs[key])],
                        check=True, env=environment)
     times = {key: json.loads((path / "times.json").read_text()) for key, path in outputs.items()}
-    worst = difference(outputs["before"], outputs["after"])
+    try:
+        worst = difference(outputs["before"], outputs["after"])
+    except BenchError as error:
+        print(f"benchmarks/cells.py: {error}")
+        return 1
 
     lines = ["# Brief cells before and after", "",
              f"Run: `.venv/bin/python benchmarks/cells.py --before {revision}` at commit {head} on "
@@ -128,18 +160,17 @@ def main(argv):
              f"within {LIMIT:g}.", "",
              "| cell | order | before (ms) | after (ms) | ratio | Y(s) difference |",
              "|---|---|---|---|---|---|"]
-    failed = []
     for cell in CELLS:
         for mode in MODES:
             key = f"{cell} {mode}"
             before, after = times["before"][key], times["after"][key]
             lines.append(f"| {cell} | {mode} | {1e3 * before:.1f} | {1e3 * after:.1f} | {after / before:.2f} | "
                          f"{worst[key]:.2e} |")
-            if not worst[key] <= LIMIT:
-                failed.append(f"{key} ({worst[key]:.3g})")
     REPORT.write_text("\n".join(lines) + "\n")
+    failed = misses(worst)
     if failed:
-        print("benchmarks/cells.py: Y(s) moved by more than the limit: " + ", ".join(failed))
+        print("benchmarks/cells.py: Y(s) moved by more than the limit: "
+              + ", ".join(f"{key} ({worst[key]:.3g})" for key in failed))
         return 1
     print(f"benchmarks/cells.py: wrote {REPORT.relative_to(ROOT)}")
     return 0
