@@ -296,6 +296,15 @@ def test_net_that_grows_is_still_replaced(tmp_path):
     assert report["nets"]["A"]["after"]["nodes"] == 3
 
 
+def test_report_gives_the_shift_and_the_steps_of_each_net():
+    # the Elmore rate of 1 kohm and 1 fF in order mode, the cut 2 pi a f_max in f_max mode
+    _, report = synth.reduce_netlist(load("pole"), order=1)
+    assert report["nets"]["P"]["shift"] == pytest.approx(1e12, rel=1e-12)
+    assert report["nets"]["P"]["steps"] == 1
+    _, report = synth.reduce_netlist(load("pole"), f_max=1e10)
+    assert report["nets"]["P"]["shift"] == pytest.approx(2 * np.pi * 5.0 * 1e10, rel=1e-15)
+
+
 def test_negative_elements_are_counted():
     reduced, report = synth.reduce_netlist(load("ladder"), order=FULL)
     resistors = sum(1 for item in reduced.resistors if item.value < 0)

@@ -240,7 +240,7 @@ def reduce_netlist(netlist, a=5.0, f_max=None, order=None):
             "boundary": len(reduction.net.boundary), "internal": len(reduction.net.internal),
             "states": len(reduction.port.states) if model else 0,
             "islands": reduction.port.islands if model else 0,
-            "steps": model.steps if model else 0,
+            "steps": model.steps if model else 0, "shift": float(model.shift) if model else 0.0,
             "spectrum": [float(rate) for rate in model.spectrum] if model else [],
             "kept": model.kept if model else 0, "stars": reduction.stars,
             "reduced": model is not None,

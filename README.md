@@ -53,7 +53,7 @@ The extracted netlist holds each net's capacitance to the substrate as the .ext 
 
 Cells are given by full name or by the part after `sky130_fd_sc_hd__`. With no `--cells` a stage works on the CI sample, and `--cells all` takes every cell of `config/cells.toml`, which holds the cells, corners, the sample, the transient limit of each stage and the cells left out with their measured error. `edrom median` prints each cell's median error against the kit's tables from signoff's reference report, and `edrom pending` prints the pending list and fails on a row under an accuracy check.
 
-The order of a net follows from f_max. With a from 5 to 10 (default 5), every pole with a decay rate up to 2 pi a f_max is kept, where f_max is 0.5 / t10-90 of the fastest input edge on the kit's grid. `--order N` keeps exactly min(N, n - z) poles on every net instead, where n counts the net's states and z its resistive islands, whose zero modes are already in the net's total capacitance and take no slot. Every net with internal nodes is replaced by its reduction, even where the reduction has more elements than the extracted net. The JSON beside each reduced netlist gives per net the sizes before and after, the negative resistors and capacitors, and whether the net grew, and `edrom reduce` prints the totals and the nets that grew.
+The order of a net follows from f_max. With a from 5 to 10 (default 5), every pole with a decay rate up to 2 pi a f_max is kept, where f_max is 0.5 / t10-90 of the fastest input edge on the kit's grid. `--order N` keeps exactly min(N, n - z) poles on every net instead, where n counts the net's states and z its resistive islands, whose zero modes are already in the net's total capacitance and take no slot. Every net with internal nodes is replaced by its reduction, even where the reduction has more elements than the extracted net. The JSON beside each reduced netlist gives per net the sizes before and after, the negative resistors and capacitors, whether the net grew, and the shift and Lanczos steps of its reduction, and `edrom reduce` prints the totals and the nets that grew.
 
 The reduction works on sparse matrices from the netlist on. Nodes without capacitance are eliminated group by group, Ccc is factored once by SuperLU in symmetric mode with a fill-reducing order and no row exchange (L D L', scaled to a Cholesky factor), Lanczos applies the shifted network through one sparse LU, each refinement step factors the shifted network again, and each inertia count is the number of negative pivots of Gcc - sigma Ccc, taken on both sides of sigma so that a shift within 1e-10 of a mode is refused as undecided. The shift is 2 pi a f_max in f_max mode and the slowest Elmore rate of the net with `--order`. Lanczos stops once every wanted Ritz pair has a residual bound under 1e-8 of its value, and the f_max count comes from the inertia count at the cut.
 
