@@ -16,7 +16,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Every net of mux4_1 has so few internal nodes that the Lanczos run spans the whole space, so skipping refinement cannot move an arc (order 0 lies within 0.01 to 0.024 ps of the full netlist).
      - high
      - The unrefined-spectrum fault is kept and its measured shift reported. A second fault skips refinement on a case net with more internal nodes than Lanczos steps and clustered modes, judged by its order-2 port AC response against numpy. ``--order N`` keeps exactly min(N, n - z) poles (row 14).
-     - ``--order``: test_order_is_capped_at_the_pole_count. The fault unrefined_spectrum_case is caught by test_refinement_fixes_clustered_ritz_pairs on reduce_cluster, where a Ritz bound of 1e-3 stops Lanczos after 16 steps and refinement makes the pairs exact without a rerun. The written networks no longer catch it, because Lanczos now stops on a Ritz residual bound of 1e-8 and the inertia count of row 15 repeats a run whose unrefined pairs miss a mode. The fault unrefined_spectrum on mux4_1 at order 2 moves no arc by more than 0.026 ps and stands in ``signoff/pending`` (``edrom compare --order 2 --only arcs`` at commit 0053305 with and without the fault's patch).
+     - ``--order``: test_order_is_capped_at_the_pole_count. The fault unrefined_spectrum_case is caught by test_refinement_fixes_clustered_ritz_pairs on reduce_cluster, where a Ritz bound of 1e-3 stops Lanczos after 16 steps and refinement makes the pairs exact without a rerun, and by test_written_network_matches_numpy at 1e-9 (nets K of reduce_cluster, D of reduce_missed and both nets of reduce_grid), because Lanczos stops on a Ritz residual bound of 1e-8 and only refinement takes the pairs further. The fault unrefined_spectrum on mux4_1 at order 2 moves no arc by more than 0.026 ps and stands in ``signoff/pending`` (``edrom compare --order 2 --only arcs`` at commit 0053305 with and without the fault's patch).
    * - 2
      - At order 0 buf_8 grows from 216 resistors and 192 capacitors to about 466 and 536, and its transient runs 1.65 times slower than the full netlist.
      - high
@@ -101,7 +101,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Dense steps made the reduction cubic in the net size (69.5 s at 5,000 nodes, no result at 10,000).
      - high
      - Sparse factorisations throughout, with a benchmark of time against size. Nodes without capacitance are eliminated group by group, Ccc has one L D L' factor from SuperLU in symmetric mode with no row exchange, Lanczos applies one sparse LU of Gcc + k Ccc, refinement factors the shifted network at each step, and each inertia count reads the pivots of Gcc - sigma Ccc.
-     - ``make bench-reduction`` at commit 28b3850 (benchmarks/reduction.md): grids of 1,000, 5,000 and 10,000 nodes at orders 0, 10 and 20, 10,000 nodes at order 20 in 1.12 s with 20 MB of growth, fitted exponents 0.91, 0.85 and 0.94, every model's Go, C0 and port AC checked against a sparse solve of the full net. test_sparse_path_matches_numpy (rates, Go, C0 and the written Y(s) within 1e-9 of eigh of the dense network at orders 0, 2 and 10, on every case net and on the two nets of reduce_grid), tests/test_sparse.py for the factors, and benchmarks/cells.md for the six brief cells against the dense reduction.
+     - ``make bench-reduction`` at commit 28b3850 (benchmarks/reduction.md): grids of 1,000, 5,000 and 10,000 nodes at orders 0, 10 and 20, 10,000 nodes at order 20 in 1.12 s with 20 MB of growth, fitted exponents 0.91, 0.85 and 0.94, every model's Go, C0 and port AC checked against a sparse solve of the full net. test_sparse_path_matches_numpy (rates, Go and C0 at orders 0, 2 and 10) and test_written_network_matches_numpy (the written Y(s) at orders 0, 1, 2, 10 and 100), each within 1e-9 of eigh of the dense network on every case net and on the two nets of reduce_grid, tests/test_sparse.py for the factors, and benchmarks/cells.md for the six brief cells against the dense reduction.
    * - 17
      - A node without a capacitor to VNB whose only capacitor goes to an island made Ccc singular, and a valid net was rejected.
      - medium

@@ -157,7 +157,7 @@ def first_moment(G, C, ports):
 
 
 @pytest.mark.parametrize("case, name", list(BOUNDARY))
-@pytest.mark.parametrize("order", [0, 1, 2, FULL])
+@pytest.mark.parametrize("order", [0, 1, 2, 10, FULL])
 def test_written_network_matches_numpy(case, name, order, tmp_path):
     (G, C), ports = full_network(case, name)
     (Gr, Cr), _, _ = reduced_network(case, name, order, tmp_path)
@@ -166,7 +166,7 @@ def test_written_network_matches_numpy(case, name, order, tmp_path):
     expected = truncated(G, C, ports, order, frequencies)
     found = admittance(Gr, Cr, ports, frequencies)
     scale = np.abs(expected).max(axis=(1, 2))
-    assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-7 * scale)
+    assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-9 * scale)
 
     # FULL keeps every pole of the small cases, not of the grid
     _, _, values, zero, _ = modal(G, C, ports)
@@ -177,25 +177,17 @@ def test_written_network_matches_numpy(case, name, order, tmp_path):
 
 @pytest.mark.parametrize("case, name", list(BOUNDARY))
 @pytest.mark.parametrize("order", [0, 2, 10])
-def test_sparse_path_matches_numpy(case, name, order, tmp_path):
+def test_sparse_path_matches_numpy(case, name, order):
     (G, C), ports = full_network(case, name)
     conductance, capacitance, values, zero, _ = modal(G, C, ports)
     poles = values[~zero][:order]
 
-    # rates, Go and C0 of the sparse reduction against eigh of the dense network
+    # the written network is held to the same numpy model by test_written_network_matches_numpy
     nets, _ = network.partition(load(case))
     model = sarn.reduce(network.multiport(nets[name]), 5.0, order=order)
     assert np.allclose(model.rates, poles, rtol=1e-9, atol=0)
     assert np.abs(model.conductance - conductance).max() <= 1e-9 * np.abs(conductance).max()
     assert np.abs(model.capacitance - capacitance).max() <= 1e-9 * np.abs(capacitance).max()
-
-    # the written network, read back
-    (Gr, Cr), _, _ = reduced_network(case, name, order, tmp_path)
-    frequencies = sweep(G, C, ports)
-    expected = truncated(G, C, ports, order, frequencies)
-    found = admittance(Gr, Cr, ports, frequencies)
-    scale = np.abs(expected).max(axis=(1, 2))
-    assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-9 * scale)
 
 
 @pytest.mark.parametrize("case, name", list(BOUNDARY))
