@@ -145,3 +145,31 @@ def test_f_max_cut_on_a_rate_moves_up():
     assert sarn.wanted_at(port, rate) == 1
     assert sarn.wanted_at(port, rate * (1 - 1e-7)) == 0
     assert sarn.reduce(port, 5.0, f_max=rate / (2 * np.pi * 5.0)).spectrum[0] == pytest.approx(rate, rel=1e-12)
+
+
+def test_exactly_singular_shift_is_moved_off():
+    # 1 - 1 * 1 is exactly zero, and a few ulps off it the solve is large and finite
+    one = scipy.sparse.csc_matrix(np.array([[1.0]]))
+    solved = sarn.shifted_solve(one, one, 1.0, np.array([1.0]))
+    assert np.isfinite(solved).all() and abs(solved[0]) > 1e12
+
+
+def test_shift_that_stays_singular_fails():
+    zero = scipy.sparse.csc_matrix((2, 2))
+    with pytest.raises(ReductionError, match="stays singular"):
+        sarn.shifted_solve(zero, zero, 1e12, np.ones(2))
+
+
+def test_elmore_without_charge_outside_the_islands():
+    # N.n1 holds only a capacitor to the island N.n2, so its row of Ccc sums to zero,
+    # and the shift falls back to the least ratio of the diagonals, 1/100 ohm over 1 fF
+    net = network.Net("N", boundary=["N"], internal=["N.n1", "N.n2"])
+    net.resistors = [Resistor("R0", "N", "N.n1", 100.0)]
+    net.capacitors = [Capacitor("C0", "N.n1", "N.n2", 1e-15), Capacitor("C1", "N.n2", "VNB", 2e-15)]
+    port = network.multiport(net)
+    assert port.islands == 1
+    assert sarn.elmore(port) == pytest.approx(1e13, rel=1e-12)
+
+    # one pole, 1/(100 ohm) over 1 fF in series with 2 fF
+    model = sarn.reduce(port, 5.0, order=1)
+    assert model.rates == pytest.approx([1e13 * 1.5], rel=1e-9)
