@@ -110,8 +110,9 @@ def dc(port):
     return conductance, capacitance, symmetrise(transfer.T @ (touching @ transfer))
 
 
-# Spectral Approximation for Reducing Networks, section Implicit Computations: the shift
-# sits at the wanted band, because a shift far above the wanted rates crowds them together
+# Spectral Approximation for Reducing Networks, section Implicit Computations, shifts the
+# network by a conductance k C across every capacitor. k sits at the wanted band here,
+# because a shift far above the wanted rates crowds them together.
 def elmore(port):
     """The slowest Elmore rate of the net with its ports held, islands left out."""
     _, _, Gcc = port.blocks(port.G)
@@ -130,6 +131,8 @@ def elmore(port):
     # no capacitance to a port or VNB outside the islands
     ratios = Gcc.diagonal() / Ccc.diagonal()
     positive = ratios[ratios > 0]
+
+    # every internal node is its own island, so any positive shift will do
     return float(positive.min()) if positive.size else 1.0
 
 
@@ -249,7 +252,10 @@ def refine(port, vectors, k, count=ITERATIONS, zero=None):
             if iteration == count:
                 raise ReductionError(f"net {port.name}: mode {number} did not converge in {count} "
                                      f"refinement steps (relative residual {residual:.3g})")
-            vector = shifted_solve(Gcc, Ccc, rate, Ccc @ vector)
+            try:
+                vector = shifted_solve(Gcc, Ccc, rate, Ccc @ vector)
+            except ReductionError as error:
+                raise ReductionError(f"net {port.name}: mode {number}: {error}") from None
             vector = vector - zero @ (zero.T @ (Ccc @ vector))
             vector = vector / np.sqrt(vector @ (Ccc @ vector))
 
