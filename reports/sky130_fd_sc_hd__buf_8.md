@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__buf_8 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__buf_8 --corner tt` at commit 53d6147 on 2026-12-22, 28 transients run and 0 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__buf_8 --corner tt` at commit 3ba3489 on 2026-12-23, 14 transients run and 1 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__fa_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__fa_1 --corner tt` at commit 53d6147 on 2026-12-22, 504 transients run and 0 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__fa_1 --corner tt` at commit 3ba3489 on 2026-12-23, 252 transients run and 18 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
@@ -39,8 +39,8 @@ The nets VNB, VPB, a_208_47, a_1091_47, a_1163_47, a_208_413, a_1163_413, a_1091
 | A | 1.370254 | 1.370254 | 0 |
 | B | 0.628050 | 0.628050 | 0 |
 | CIN | 0.738428 | 0.738428 | 1.3e-16 |
-| VGND | 1.721465 | 1.721465 | 1.1e-16 |
-| VPWR | 1.357059 | 1.357059 | 0 |
+| VGND | 1.721465 | 1.721465 | 0 |
+| VPWR | 1.357059 | 1.357059 | 1.5e-16 |
 | COUT | 0.225314 | 0.225314 | 0 |
 | SUM | 0.244820 | 0.244820 | 2e-16 |
 | a_76_199 | 2.349492 | 2.349492 | 0 |
@@ -56,17 +56,17 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 
 | arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
 |---|---|---|---|---|---|---|---|
-| A_COUT_positive | 2 of 2 | 0.0432 | 0.000621 | B1CIN0, 0.987985, 0.000807137 | rise_transition | 50.34 | 50.45 |
+| A_COUT_positive | 2 of 2 | 0.0432 | 0.000613 | B1CIN0, 0.987985, 0.000807137 | rise_transition | 50.34 | 50.45 |
 | B_COUT_positive | 2 of 2 | 0.0166 | 0.000642 | A0CIN1, 1.5, 0.156565 | rise_transition | 1807.28 | 1808.78 |
 | CIN_COUT_positive | 2 of 2 | 0.0283 | 0.000974 | A0B1, 1.5, 0.0005 | rise_transition | 68.57 | 68.48 |
-| A_SUM_positive | 2 of 2 | 0.0235 | 0.000755 | B1CIN1, 0.987985, 0.000806744 | rise_transition | 50.62 | 50.68 |
-| A_SUM_negative | 2 of 2 | 0.023 | 0.000926 | B0CIN1, 0.987985, 0.000806744 | rise_transition | 43.79 | 43.84 |
+| A_SUM_positive | 2 of 2 | 0.0235 | 0.000727 | B1CIN1, 0.987985, 0.000806744 | rise_transition | 50.62 | 50.68 |
+| A_SUM_negative | 2 of 2 | 0.023 | 0.000952 | B0CIN1, 0.987985, 0.000806744 | rise_transition | 43.79 | 43.84 |
 | B_SUM_positive | 2 of 2 | 0.0311 | 0.000494 | A0CIN0, 1.5, 0.0005 | rise_transition | 54.05 | 54.13 |
 | B_SUM_negative | 2 of 2 | 0.0167 | 0.000751 | A1CIN0, 0.987985, 0.000806744 | rise_transition | 39.97 | 40.01 |
 | CIN_SUM_positive | 2 of 2 | 0.0214 | 0.000556 | A1B1, 0.987985, 0.000806744 | rise_transition | 53.45 | 53.39 |
-| CIN_SUM_negative | 2 of 2 | 0.0136 | 0.00093 | A1B0, 1.5, 0.15565 | rise_transition | 1794.06 | 1792.84 |
+| CIN_SUM_negative | 2 of 2 | 0.0145 | 0.000932 | A1B0, 0.122474, 0.00882184 | fall_transition | 89.41 | 89.35 |
 
-Worst 0.0432, median 0.000695 of the bound over 504 entries.
+Worst 0.0432, median 0.000688 of the bound over 504 entries.
 
 ## Verdict
 
