@@ -173,3 +173,12 @@ def test_elmore_without_charge_outside_the_islands():
     # one pole, 1/(100 ohm) over 1 fF in series with 2 fF
     model = sarn.reduce(port, 5.0, order=1)
     assert model.rates == pytest.approx([1e13 * 1.5], rel=1e-9)
+
+
+def test_blocks_of_another_matrix_are_its_own():
+    nets, _ = network.partition(netlist.read(CASES / "reduce_pole.spice"))
+    port = network.multiport(nets["P"])
+    assert port.blocks(port.G) is port.blocks(port.G)
+    for scale in (2.0, 3.0):
+        _, _, inner = port.blocks(port.G * scale)
+        assert inner.toarray() == pytest.approx(scale * port.blocks(port.G)[2].toarray(), rel=1e-15)

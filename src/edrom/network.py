@@ -121,13 +121,16 @@ class Multiport:
         return self.zeros.shape[1]
 
     def blocks(self, matrix):
-        """The blocks pp, pc and cc, sliced once per matrix."""
-        key = id(matrix)
-        if key not in self.parts:
-            p = self.ports
-            matrix = scipy.sparse.csc_matrix(matrix)
-            self.parts[key] = (matrix[:p, :p], matrix[:p, p:], matrix[p:, p:])
-        return self.parts[key]
+        """The blocks pp, pc and cc; those of G and C are sliced once."""
+        key = "G" if matrix is self.G else "C" if matrix is self.C else None
+        if key in self.parts:
+            return self.parts[key]
+        p = self.ports
+        matrix = scipy.sparse.csc_matrix(matrix)
+        parts = (matrix[:p, :p], matrix[:p, p:], matrix[p:, p:])
+        if key:
+            self.parts[key] = parts
+        return parts
 
 
 def partition(netlist):
@@ -243,8 +246,6 @@ def eliminate(G, drop):
     size = G.shape[0]
     drop = np.asarray(drop, dtype=int)
     keep = np.setdiff1d(np.arange(size), drop)
-    place = np.full(size, -1)
-    place[keep] = np.arange(keep.size)
     inner = G[drop][:, drop]
     border = G[drop][:, keep].tocsr()
     count, labels = scipy.sparse.csgraph.connected_components(inner, directed=False)
