@@ -138,6 +138,11 @@ def test_floating_piece_without_capacitance_fails():
         network.multiport(nets["H"])
 
 
+def test_partition_of_an_extraction_refuses_a_resistor_between_nets():
+    with pytest.raises(netlist.NetlistError, match=r"netlist_short\.spice: resistors join the nets A, Y"):
+        network.partition(netlist.read(CASES / "netlist_short.spice"))
+
+
 def test_missing_reference_port_fails():
     with pytest.raises(ReductionError, match="reduce_no_vnb.spice: subckt reduce_no_vnb has no port VNB"):
         network.partition(load("no_vnb"))

@@ -29,6 +29,8 @@ BOUNDARY = {
     ("missed", "D"): ["D", "D.t1", "D.t2", "D.t3", "D.t4"],
     ("grid", "P"): ["P", "P.t1", "P.t2", "P.t3", "P.t4", "P.t5", "P.t6"],
     ("grid", "Q"): ["Q", "Q.t1", "Q.t2", "Q.t3", "Q.t4"],
+    ("star_gate", "A"): ["A", "A.t2", "A.t0", "A.t1", "A.t3"],
+    ("star_gate", "Y"): ["Y", "Y.t0", "Y.t1"],
 }
 FULL = 100
 
@@ -456,6 +458,107 @@ def test_indefinite_branches_between_ports_are_not_a_passivity_failure():
     assert values[0] < -0.1 * values[-1]
     assert np.linalg.eigvalsh(model.conductance)[0] >= -1e-12 * np.abs(model.conductance).max()
     assert reductions["A"].stars == 1
+
+
+# read back by the reduction's own net map
+
+def star_gate(directory):
+    spice, report = directory / "star_gate.spice", directory / "star_gate.json"
+    synth.reduce_file(CASES / "reduce_star_gate.spice", spice, report, order=2)
+    return spice, report
+
+
+@pytest.mark.parametrize("flipped", [False, True])
+def test_star_to_vnb_reads_back_by_the_net_map(flipped, tmp_path):
+    spice, report = star_gate(tmp_path)
+    if flipped:
+        spice.write_text(spice.read_text().replace("RA__11 A__s2 VNB", "RA__11 VNB A__s2"))
+    back = netlist.read_reduced(spice, report)
+    nets, coupling = network.partition(back)
+    net = nets["A"]
+    assert net.boundary == BOUNDARY[("star_gate", "A")]
+    assert net.internal == ["A__s1", "A__s2"]
+    assert [sorted((item.a, item.b)) for item in net.resistors if item.name == "RA__11"] == [["A__s2", "VNB"]]
+    assert nets["Y"].internal == ["Y__s1"]
+    assert nets["VGND"].boundary == ["VGND"] and not nets["VGND"].resistors
+    assert [item.name for item in coupling] == ["C0", "C1"]
+
+    (G, C), ports = full_network("star_gate", "A")
+    frequencies = sweep(G, C, ports)
+    expected = truncated(G, C, ports, 2, frequencies)
+    found = admittance(*network.net_matrices(net), ports, frequencies)
+    scale = np.abs(expected).max(axis=(1, 2))
+    assert np.all(np.abs(found - expected).max(axis=(1, 2)) <= 1e-9 * scale)
+
+
+def test_reduced_netlist_read_as_an_extraction_is_refused(tmp_path):
+    spice, _ = star_gate(tmp_path)
+    with pytest.raises(netlist.NetlistError, match=r"star_gate\.spice: resistors join the nets A, VNB"):
+        network.partition(netlist.read(spice))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("RA__2 ", "RZ__2 ", r"RZ__2 names the net Z, which \S+star_gate\.json does not list"),
+    ("RA__2 ", "RVGND__2 ", r"RVGND__2 names the net VGND, which \S+star_gate\.json gives as not reduced"),
+    ("A__s2", "A__s3", r"RA__6 ends on the star node A__s3, but \S+star_gate\.json gives net A 2 stars"),
+    ("Y__s1", "VGND__s1", r"RY__1 ends on the star node VGND__s1, but \S+star_gate\.json gives net VGND 0 stars"),
+    ("RA__2 A__s1 A.t2", "RA__2 A__s1 Y.t0", "RA__2 of net A ends on Y.t0 of net Y"),
+    ("RA__11 A__s2 VNB", "RA__11 A__s2 Y__s1", "RA__11 of net A ends on Y__s1 of net Y"),
+    ("C0 A Y", "C0 A__s1 Y", "C0 ends on the star node A__s1 but is not an element of net A"),
+    ("C0 A Y", "R0 A Y", "resistors join the nets A, Y"),
+])
+def test_element_that_the_net_map_cannot_place_fails(old, new, message, tmp_path):
+    spice, report = star_gate(tmp_path)
+    text = spice.read_text()
+    assert old in text
+    spice.write_text(text.replace(old, new))
+    with pytest.raises(netlist.NetlistError, match=r"star_gate\.spice: " + message):
+        netlist.read_reduced(spice, report)
+
+
+@pytest.mark.parametrize("net, key, value, message", [
+    (None, "cell", "reduce_star_other", "a reduction of 'reduce_star_other', not of reduce_star_gate"),
+    (None, "nets", {}, "no nets"),
+    (None, "nets", [], "no nets"),
+    ("A", "stars", "2", "net A: no valid reduced and stars entries"),
+    ("A", "reduced", "true", "net A: no valid reduced and stars entries"),
+    ("A", "reduced", False, "net A: no valid reduced and stars entries"),
+    ("Y", "stars", -1, "net Y: no valid reduced and stars entries"),
+])
+def test_garbled_reduction_report_fails(net, key, value, message, tmp_path):
+    spice, report = star_gate(tmp_path)
+    content = json.loads(report.read_text())
+    (content if net is None else content["nets"][net])[key] = value
+    report.write_text(json.dumps(content))
+    with pytest.raises(netlist.NetlistError, match=r"star_gate\.json: " + message):
+        netlist.read_reduced(spice, report)
+
+
+def test_net_missing_from_the_report_fails(tmp_path):
+    spice, report = star_gate(tmp_path)
+    content = json.loads(report.read_text())
+    del content["nets"]["VPB"]
+    report.write_text(json.dumps(content))
+    with pytest.raises(netlist.NetlistError, match=r"star_gate\.spice: node VPB is on the net VPB, "
+                                                  r"which \S+star_gate\.json does not list"):
+        netlist.read_reduced(spice, report)
+
+
+def test_truncated_reduction_report_fails(tmp_path):
+    spice, report = star_gate(tmp_path)
+    text = report.read_text()
+    cut = text[:text.index('"nets"')]
+    report.write_text(cut)
+    line = cut.count("\n") + 1
+    with pytest.raises(netlist.NetlistError, match=rf"star_gate\.json:{line}: not JSON"):
+        netlist.read_reduced(spice, report)
+
+
+def test_missing_reduction_report_fails(tmp_path):
+    spice, report = star_gate(tmp_path)
+    report.unlink()
+    with pytest.raises(netlist.NetlistError, match=r"star_gate\.json: no such reduction report"):
+        netlist.read_reduced(spice, report)
 
 
 # buf_8 from the kit layout

@@ -373,7 +373,7 @@ def compare(config, corner_name, cell, full_path, reduced_path, build_dir, f_max
     result = Result(cell, corner_name)
     try:
         full = netlist.read(full_path, cell, negative=False)
-        reduced = netlist.read(reduced_path, cell)
+        reduced = netlist.read_reduced(reduced_path, Path(reduced_path).with_suffix(".json"), cell)
         result.sizes = {"full": sizes(full_path, False), "reduced": sizes(reduced_path, True)}
         root = build_dir / "run" / "compare" / corner_name / cell
         if "ac" in parts:

@@ -1,3 +1,4 @@
+import json
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -12,6 +13,9 @@ SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?)(meg|[tgkmunpfa])?(?:ohm|hz|v|s)?$",
                     re.IGNORECASE)
 NODE_SUFFIX = re.compile(r"(\.[tn]\d+|__s\d+)$")
+REDUCED_ELEMENT = re.compile(r"^[RC](.+)__\d+$")
+STAR = re.compile(r"^(.+)__s(\d+)$")
+REFERENCE = "VNB"
 
 
 def value(text):
@@ -55,6 +59,7 @@ class Netlist:
     capacitors: list = field(default_factory=list)
     zero_caps: int = 0
     source: str = ""
+    owner: dict = field(default=None, repr=False)
 
     def nodes(self):
         seen = dict.fromkeys(self.ports)
@@ -198,16 +203,97 @@ def connected(nodes, pairs):
     return list(found.values())
 
 
-def groups(netlist):
-    return connected(netlist.nodes(), ((resistor.a, resistor.b) for resistor in netlist.resistors))
+def groups(netlist, resistors=None):
+    resistors = netlist.resistors if resistors is None else resistors
+    return connected(netlist.nodes(), ((resistor.a, resistor.b) for resistor in resistors))
 
 
-def net_of(netlist):
+def net_of(netlist, resistors=None):
     names = {}
-    for members in groups(netlist):
+    for members in groups(netlist, resistors):
         plain = sorted({NODE_SUFFIX.sub("", node) for node in members})
         if len(plain) != 1:
             raise NetlistError(f"{netlist.source}: resistors join the nets {', '.join(plain)}")
         for node in members:
             names[node] = plain[0]
     return names
+
+
+def reduction_nets(path, cell):
+    """Star count of every reduced net in a reduction report, and None for a net kept as extracted."""
+    path = Path(path)
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such reduction report")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise NetlistError(f"{path}:{error.lineno}: not JSON ({error.msg})") from None
+    except UnicodeDecodeError:
+        raise NetlistError(f"{path}: not JSON (not UTF-8 text)") from None
+    nets = report.get("nets") if isinstance(report, dict) else None
+    if not isinstance(nets, dict) or not nets:
+        raise NetlistError(f"{path}: no nets")
+    if report.get("cell") != cell:
+        raise NetlistError(f"{path}: a reduction of {report.get('cell')!r}, not of {cell}")
+    found = {}
+    for name, entry in nets.items():
+        entry = entry if isinstance(entry, dict) else {}
+        reduced, stars = entry.get("reduced"), entry.get("stars")
+        if (not isinstance(reduced, bool) or isinstance(stars, bool) or not isinstance(stars, int)
+                or stars < 0 or (stars and not reduced)):
+            raise NetlistError(f"{path}: net {name}: no valid reduced and stars entries")
+        found[name] = stars if reduced else None
+    return found
+
+
+def read_reduced(path, report_path, cell=None):
+    """A reduced netlist with the owner map of its report.
+
+    A star may hold a resistor to VNB, so resistive connectivity cannot tell the
+    nets apart. Every element named for a reduced net belongs to that net, and
+    the rest of the netlist is placed as an extraction is.
+    """
+    found = read(path, cell)
+    nets = reduction_nets(report_path, found.name)
+    where = found.source
+
+    # elements of the reduced nets, by name
+    named = []
+    for element in found.resistors + found.capacitors:
+        match = REDUCED_ELEMENT.match(element.name)
+        if not match:
+            continue
+        net = match.group(1)
+        if net not in nets:
+            raise NetlistError(f"{where}: {element.name} names the net {net}, which {report_path} does not list")
+        if nets[net] is None:
+            raise NetlistError(f"{where}: {element.name} names the net {net}, which {report_path} "
+                               "gives as not reduced")
+        named.append((element, net))
+    ours = {id(element) for element, _ in named}
+
+    owner = net_of(found, [resistor for resistor in found.resistors if id(resistor) not in ours])
+    for node, net in owner.items():
+        if net not in nets:
+            raise NetlistError(f"{where}: node {node} is on the net {net}, which {report_path} does not list")
+
+    for element in found.resistors + found.capacitors:
+        for end in (element.a, element.b):
+            star = STAR.match(end)
+            if not star:
+                continue
+            count = nets[owner[end]] or 0
+            if not 1 <= int(star.group(2)) <= count:
+                raise NetlistError(f"{where}: {element.name} ends on the star node {end}, but {report_path} "
+                                   f"gives net {owner[end]} {count} stars")
+            if id(element) not in ours:
+                raise NetlistError(f"{where}: {element.name} ends on the star node {end} "
+                                   f"but is not an element of net {owner[end]}")
+
+    for element, net in named:
+        for end in (element.a, element.b):
+            if end != REFERENCE and owner[end] != net:
+                raise NetlistError(f"{where}: {element.name} of net {net} ends on {end} of net {owner[end]}")
+
+    found.owner = owner
+    return found

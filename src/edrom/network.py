@@ -6,9 +6,7 @@ import scipy.sparse
 import scipy.sparse.csgraph
 import scipy.sparse.linalg
 
-from .netlist import connected, net_of
-
-REFERENCE = "VNB"
+from .netlist import REFERENCE, connected, net_of
 
 # groups of capacitance-free nodes up to this size are eliminated with a dense Cholesky
 DENSE = 64
@@ -134,9 +132,11 @@ class Multiport:
 
 
 def partition(netlist):
+    """Nets by the netlist's own owner map when it has one (a reduced netlist read with
+    its report), else by resistive connectivity."""
     if REFERENCE not in netlist.ports:
         raise ReductionError(f"{netlist.source}: subckt {netlist.name} has no port {REFERENCE}")
-    owner = net_of(netlist)
+    owner = net_of(netlist) if netlist.owner is None else netlist.owner
     nets = {}
     for node in netlist.nodes():
         nets.setdefault(owner[node], Net(owner[node]))
@@ -156,7 +156,8 @@ def partition(netlist):
             coupling.append(capacitor)
             touched.update(ends)
     for resistor in netlist.resistors:
-        nets[owner[resistor.a]].resistors.append(resistor)
+        node = resistor.b if resistor.a == REFERENCE else resistor.a
+        nets[owner[node]].resistors.append(resistor)
 
     for node in netlist.nodes():
         if node == REFERENCE:
