@@ -356,6 +356,24 @@ def test_output_slews_are_divided_by_the_derate(cfg, tmp_path):
     assert values["cell_fall"] == pytest.approx(reach(tau, fall, 0.5) - fall / 2, rel=1e-4, abs=0)
 
 
+def test_pin_capacitance_deck_loads_the_centre_of_index_2(cfg):
+    header = kitlib.header(GRIDS)
+    kit_cell = kitlib.cell(GRIDS, "grid_buffer")
+    (arc,) = arcs.cell_arcs(kit_cell)
+    netlist_path = CASES / "char_grids.spice"
+    bench = char.make_bench(cfg, grid_corner(cfg), kit_cell, header, netlist_path)
+    index_1 = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64]
+    index_2 = [0.001, 0.003, 0.007, 0.015, 0.031, 0.063, 0.127]
+    plan = char.Plan(arc, index_1, index_2, arc.states, kit_cell.name, netlist_path, kept=list(arc.states))
+    time_scale = header.units["time"].scale
+    cap_scale = header.units["capacitance"].scale
+
+    (deck,), settings = char.pincap_decks([plan], kit_cell, bench, time_scale, cap_scale)
+    assert settings == [("A", 0.08)]
+    loads = [line for line in deck.text.splitlines() if line.startswith("cload")]
+    assert loads == [f"cload0 Y 0 {sim.number(0.015 * cap_scale)}"]
+
+
 def test_limit_just_over_stops_before_any_run(cfg, tmp_path, monkeypatch):
     def forbidden(*args, **kwargs):
         raise AssertionError("a deck was run")

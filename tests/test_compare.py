@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from edrom import compare, config, network, sim
-from edrom.netlist import Capacitor, Resistor
+from edrom.netlist import Capacitor, Device, Netlist, Resistor
 
 CASES = Path(__file__).parent / "cases"
 BUF = "sky130_fd_sc_hd__buf_8"
@@ -128,6 +128,44 @@ def test_ngspice_failure_in_the_ac_deck_fails(tmp_path):
     deck = compare.ac_run("rc_ac", net, ["P"], 1e10)
     with pytest.raises(sim.SimError):
         sim.run(deck, tmp_path)
+
+
+def two_nets(scales):
+    """Nets A and B, each a two-port T of 1 kohm, 1 pF, 1 kohm with its resistors scaled."""
+    found = Netlist("two_nets", ["A", "B", "VNB"], source="two_nets")
+    found.devices = [Device("M0", ["A.t1", "B.t1", "VNB", "VNB"], "nfet", "")]
+    for name, scale in zip("AB", scales):
+        found.resistors += [Resistor(f"R{name}0", name, f"{name}.n1", 1e3 * scale),
+                            Resistor(f"R{name}1", f"{name}.n1", f"{name}.t1", 1e3 * scale)]
+        found.capacitors.append(Capacitor(f"C{name}0", f"{name}.n1", "VNB", 1e-12))
+    return found
+
+
+def worst_by_numpy(full, reduced, name, frequencies):
+    admittances = []
+    for found in (full, reduced):
+        net = network.partition(found)[0][name]
+        G, C = network.net_matrices(net)
+        admittances.append(network.admittance(G, C, len(net.boundary), frequencies))
+    return float(compare.entry_errors(admittances[1], admittances[0]).max())
+
+
+@pytest.mark.parametrize("scales", [(1.3, 1.01), (1.01, 1.3)])
+def test_port_ac_of_two_nets_is_kept_apart(tmp_path, scales):
+    full = two_nets((1.0, 1.0))
+    reduced = two_nets(scales)
+    result = compare.Result("two_nets", "tt")
+    compare.compare_ac(result, "two_nets", full, reduced, 1e9, 1, 1, tmp_path)
+
+    over = "A" if scales[0] > scales[1] else "B"
+    assert [(miss.kind, miss.where) for miss in result.misses] == [("ac", over)]
+    frequencies = np.logspace(6, 9, 3 * compare.PER_DECADE + 1)
+    for name in "AB":
+        worst = worst_by_numpy(full, reduced, name, frequencies)
+        assert (worst > compare.AC_BOUND) == (name == over)
+        assert result.ac[name]["worst"] == pytest.approx(worst, rel=1e-5, abs=0)
+    rows = [(row[1], row[-1]) for row in result.rows if row[0] == "ac"]
+    assert rows == [(name, result.ac[name]["worst"]) for name in "AB"]
 
 
 # arcs, budget and cache

@@ -444,6 +444,15 @@ def test_timing_garbled(tmp_path, key, text, error):
     fails(path, line + text.count("\n"), error, kitlib.cell, "header_latch")
 
 
+def test_cell_without_pins(tmp_path):
+    # a pg_pin is no pin
+    empty = "\n".join(['cell ("header_empty") {', "    area : 1.0;", '    pg_pin ("VGND") {',
+                       '        pg_type : "primary_ground";', "    }", "}", 'cell ("header_latch") {'])
+    path, (line,) = variant(tmp_path, HEADER, {'cell ("header_latch")': empty})
+    fails(path, line, "cell header_empty has no pins$", kitlib.cell, "header_empty")
+    assert kitlib.cell(path, "header_latch").pins
+
+
 # least edge and least slew
 
 def test_edge_hand_figure():

@@ -219,6 +219,19 @@ def test_library_that_does_not_read_back(cfg, tmp_path):
     assert not out.exists() and (tmp_path / "out.lib.part").is_file()
 
 
+@pytest.mark.parametrize("garbled", [BUF, BUF4])
+def test_library_that_does_not_read_back_on_a_cell_line(cfg, tmp_path, garbled):
+    def garble(group):
+        return group.replace(" {\n", " { x\n", 1)
+
+    for cell in (BUF, BUF4):
+        place_group(cfg, tmp_path, dict(synthetic(), cell=cell), garble if cell == garbled else None)
+    with pytest.raises(liberty.LibertyError,
+                       match=rf"written library does not read back: \S*out\.lib\.part:\d+: cannot parse: "
+                             rf'cell \("{garbled}"\) {{ x \(from \S*/{garbled}\.lib:1\)$'):
+        liberty.write_library(cfg, "tt", [BUF, BUF4], tmp_path, tmp_path / "out.lib")
+
+
 def test_cell_group_that_closes_the_library(cfg, tmp_path):
     _, group = place_group(cfg, tmp_path, synthetic(), lambda group: group + "}\n")
     line = len(group.splitlines())

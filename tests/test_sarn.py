@@ -200,6 +200,25 @@ def test_rerun_finds_the_mode_that_the_first_run_missed(monkeypatch, name, wante
     assert np.allclose(rates, values[:wanted], rtol=1e-9, atol=0)
 
 
+def test_rerun_finds_the_slower_of_a_close_pair():
+    nets, _ = network.partition(netlist.read(CASES / "probe_close_pair.spice"))
+    port = network.multiport(nets["P"])
+    values, _, _ = dense(port)
+    k = sarn.elmore(port)
+    assert (values[1] - values[0]) / (values[1] + k) == pytest.approx(2e-8, rel=1e-3)
+
+    # one step meets the Ritz bound and refines onto the faster mode
+    _, vectors, steps = sarn.lanczos(port, k, 1)
+    rates, _ = sarn.refine(port, vectors[:, :1], k)
+    assert steps == 1
+    assert rates[0] == pytest.approx(values[1], rel=1e-9)
+    assert sarn.below(port, 0.5 * (values[0] + values[1])) == 1
+
+    rates, _, used = sarn.spectrum(port, 1, k)
+    assert rates[0] == pytest.approx(values[0], rel=1e-9)
+    assert used == 2
+
+
 def test_refinement_that_cannot_converge_fails():
     _, port = parts("cluster", "K")
     k = sarn.elmore(port)
