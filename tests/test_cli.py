@@ -86,3 +86,19 @@ def test_mapping_check_under_a_pending_row(tmp_path, capsys, design, top, listed
                                          ("", unlisted)):
         assert cli.main(mapping_args(tmp_path, design, top, rows)) == status
         assert says in getattr(capsys.readouterr(), stream)
+
+
+# buf_8 is the one cell left out by this configuration
+@pytest.mark.parametrize("asked, says", [(["mux4_1"], False), (["mux4_1", "buf_8"], True), (["buf_8", "mux4_1"], True)])
+def test_write_speaks_only_of_the_cells_asked_for(tmp_path, capsys, monkeypatch, asked, says):
+    from edrom import liberty
+
+    taken = []
+    monkeypatch.setattr(liberty, "write_library", lambda config, corner, cells, build, out: taken.append(cells))
+    assert cli.main(["--config", str(CASES / "config_left_out.toml"), "--build", str(tmp_path), "write",
+                     "--cells", *asked]) == 0
+    left = [line for line in capsys.readouterr().out.splitlines() if ": left out (" in line]
+    assert taken == [["sky130_fd_sc_hd__mux4_1"]]
+    assert left == (["sky130_fd_sc_hd__buf_8: left out (kit median 12.5% against the 10% limit, every arcs item "
+                     "within bound, signoff run signoff/edrom.toml after make at commit 83ed555, 2026-12-22)"]
+                    if says else [])

@@ -491,13 +491,29 @@ def summary(cell, corner_name, plans, capacitance, header, area, counted, ran, s
             "added_index_1": plan.added_1, "added_index_2": plan.added_2,
             "tables": tables, "misses": plan.misses,
         })
+
+    # pin limits in the kit's units
     max_capacitance = {}
+    max_transition = {}
     for entry in arcs_out:
-        max_capacitance[entry["output"]] = max(max_capacitance.get(entry["output"], 0.0), entry["index_2"][-1])
+        output, related = entry["output"], entry["related"]
+        max_capacitance[output] = max(max_capacitance.get(output, 0.0), entry["index_2"][-1])
+        max_transition[related] = max(max_transition.get(related, 0.0), entry["index_1"][-1])
+        largest = max(value for quantity in ("rise_transition", "fall_transition")
+                      for row in entry["tables"][quantity] for value in row)
+        max_transition[output] = max(max_transition.get(output, 0.0), largest / header.units["time"].scale)
+
+    # OpenSTA applies default_max_transition to outputs only, so an input without an arc
+    # is given the default itself, as the kit does for its untimed inputs
+    for pin in capacitance:
+        if pin not in max_transition and header.default_max_transition is not None:
+            max_transition[pin] = header.default_max_transition
+
     return {
         "cell": cell, "corner": corner_name, "area": area,
         "units": {"time": header.units["time"].scale, "capacitance": header.units["capacitance"].scale},
         "arcs": arcs_out, "pins": capacitance, "max_capacitance": max_capacitance,
+        "max_transition": max_transition,
         "transients": ran, "transients_counted": counted, "transients_run": ran, "seconds": seconds,
         "misses": [miss for entry in arcs_out for miss in entry["misses"]],
     }

@@ -166,14 +166,16 @@ def write(config, args):
     from .liberty import write_library
 
     left = config.left_out(args.corner)
-    cells = [cell for cell in cell_list(config, args.cells, args.corner) if cell not in left]
+    asked = cell_list(config, args.cells, args.corner)
+    cells = [cell for cell in asked if cell not in left]
     out = args.build / "lib" / args.corner / f"edrom_{args.corner}.lib"
     if args.release:
         release.check(config, args.corner, cells, args.build)
         out = args.build / "lib" / args.corner / "release" / f"edrom_{args.corner}.lib"
     write_library(config, args.corner, cells, args.build, out)
-    for cell, entry in left.items():
-        print(f"{cell}: left out ({entry.error}, {entry.run})")
+    for cell in asked:
+        if cell in left:
+            print(f"{cell}: left out ({left[cell].error}, {left[cell].run})")
     print(f"{out}: {len(cells)} cells")
 
 

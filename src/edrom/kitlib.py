@@ -70,6 +70,8 @@ class Header:
     voltage_map: dict
     delay_model: str
     driver_waveform: str
+    default_max_transition: float = None
+    line: int = 0
 
     def slew_fraction(self, edge):
         return (self.thresholds[f"slew_upper_{edge}"] - self.thresholds[f"slew_lower_{edge}"])
@@ -402,6 +404,13 @@ def header(path):
             raise KitError(f"{path}:{number}: voltage_map for {supply} given again")
         voltage_map[supply] = volts
 
+    # A missing default_max_transition is refused by the Liberty writer, its only user, so
+    # the other stages can still read a library without one.
+    max_transition = None
+    if "default_max_transition" in root.attrs:
+        limit, number = root.attrs["default_max_transition"]
+        max_transition = positive(limit, "default_max_transition", f"{path}:{number}")
+
     # driver waveform
     # A library without a normalized driver waveform is driven by a straight ramp. An unnamed
     # one replaces the ramp for every cell, and its shape is in its table values, which are
@@ -423,7 +432,8 @@ def header(path):
                   attribute(root, "nom_voltage", path, float),
                   attribute(root, "nom_temperature", path, float),
                   attribute(root, "nom_process", path, float),
-                  conditions, default, voltage_map, attribute(root, "delay_model", path), driver)
+                  conditions, default, voltage_map, attribute(root, "delay_model", path), driver,
+                  max_transition, root.line)
 
 
 def indices(group, path):

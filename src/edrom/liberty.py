@@ -56,6 +56,8 @@ def cell_group(result, kit_cell, header):
             lines.append(f"            function : {quoted(pin.function)};")
         if pin.name in result["max_capacitance"]:
             lines.append(f"            max_capacitance : {text(result['max_capacitance'][pin.name])};")
+        if pin.name in result.get("max_transition", {}):
+            lines.append(f"            max_transition : {text(result['max_transition'][pin.name])};")
         for key in ("related_power_pin", "related_ground_pin"):
             if getattr(pin, key):
                 lines.append(f"            {key} : {quoted(getattr(pin, key))};")
@@ -147,6 +149,8 @@ def write_library(config, corner_name, cells, build_dir, out_path):
     except kitlib.KitError as error:
         raise LibertyError(str(error)) from None
     check_conditions(corner, corner_name, header)
+    if header.default_max_transition is None:
+        raise LibertyError(f"{header.path}:{header.line}: library has no default_max_transition")
 
     groups = []
     templates = {}
@@ -181,6 +185,7 @@ def write_library(config, corner_name, cells, build_dir, out_path):
                                ("slew_upper", "slew_upper_threshold_pct")):
             lines.append(f"    {attribute}_{edge} : {text(thresholds[f'{key}_{edge}'] * 100)};")
     lines += [f"    slew_derate_from_library : {text(header.slew_derate)};",
+              f"    default_max_transition : {text(header.default_max_transition)};",
               f"    nom_voltage : {text(header.nom_voltage)};",
               f"    nom_temperature : {text(header.nom_temperature)};",
               f"    nom_process : {text(header.nom_process)};",
