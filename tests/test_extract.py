@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from edrom import config, extract, netlist
+from edrom import config, extract, netlist, network
 from edrom.extract import ExtractError
 from edrom.netlist import NetlistError
 
@@ -325,8 +325,14 @@ def test_extract_buf_8(kit_config, tmp_path):
     assert summary["extresist"] == {"total": 7, "extracted": 7, "output": 7}
     assert summary["lvs"] == extract.UNIQUE
     assert {key: summary[key] for key in ("nets", "devices", "resistors", "capacitors", "zero_caps")} == \
-        {"nets": 7, "devices": 22, "resistors": 216, "capacitors": 192, "zero_caps": 0}
+        {"nets": 7, "devices": 22, "resistors": 216, "capacitors": 197, "zero_caps": 0}
     assert all(stats["resistors"] > 0 for stats in summary["per_net"].values())
+
+    # a_27_47 couples to five nets, written node to node, and every net that had internal
+    # nodes before these couplings were written still has them
+    assert summary["couplings_added"]["pairs"] == 5
+    nets, _ = network.partition(netlist.read(folder / f"{BUF_8}.spice"))
+    assert all(nets[name].internal for name in ("A", "VGND", "VPWR", "X", "a_27_47"))
 
     kit = netlist.read(kit_config.kit.spice, BUF_8)
     rc = netlist.read(folder / f"{BUF_8}.spice")
@@ -372,21 +378,115 @@ def ext_variant(tmp_path, old, new):
 
 def test_substrate_capacitance_counted_once():
     rc = netlist.read(SHORT, "study_short", negative=False)
-    once, before, after = extract.count_once(rc, extract.read_ext(SHORT_EXT))
+    once, before, after, _ = extract.count_once(rc, extract.read_ext(SHORT_EXT))
     assert {item.name: item.value for item in once.capacitors} == pytest.approx(
         {"C0": 1e-15, "C1": 2e-15, "C2": 3e-15, "C3": 2e-15, "C4": 5e-15, "C5": 6e-15}, abs=1e-24)
     assert (before, after) == pytest.approx((10e-15, 8e-15), abs=1e-24)
-    again, before, after = extract.count_once(once, extract.read_ext(SHORT_EXT))
+    again, before, after, _ = extract.count_once(once, extract.read_ext(SHORT_EXT))
     assert before == pytest.approx(after, abs=1e-24)
 
 
-def test_coupling_missing_from_the_netlist_goes_to_the_substrate_on_both_sides(tmp_path):
-    rc = netlist.read(SHORT, "study_short", negative=False)
-    path = ext_variant(tmp_path, 'cap "Y" "VGND" 2000', 'cap "Y" "VGND" 2000\ncap "a_5#" "Y" 500')
-    once, _, after = extract.count_once(rc, extract.read_ext(path))
-    values = {item.name: item.value for item in once.capacitors}
-    assert values["C3"] == pytest.approx(2.5e-15, abs=1e-24) and values["C5"] == pytest.approx(6.5e-15, abs=1e-24)
-    assert after == pytest.approx(9e-15, abs=1e-24)
+COUPLED = CASES / "extract_coupled.spice"
+COUPLED_EXT = CASES / "extract_coupled.ext"
+
+
+def coupled(placement="centre", rc=None):
+    rc = rc or netlist.read(COUPLED, "extract_coupled", negative=False)
+    return extract.count_once(rc, extract.read_ext(COUPLED_EXT), placement)
+
+
+def test_coupling_of_a_generated_net_is_written_between_the_centres():
+    # a_7: 100 and 300 ohm from a_7.t0 over a_7.n0 to a_7.t1, with 1, 2 and 1 fF to VNB, so
+    # a_7.t0 scores 0.5 * 100 + 0.25 * 400 = 150 against 250 for a_7.t1, and the internal
+    # a_7.n0 (100) is no candidate. Y: 50 and 50 ohm from Y over Y.t0 to Y.t1, with 1, 1 and
+    # 3 fF, so Y scores 70, Y.t0 40 and Y.t1 30.
+    once, before, after, added = coupled()
+    values = {(item.a, item.b): item.value for item in once.capacitors}
+    assert values[("Y.t1", "a_7.t0")] == pytest.approx(0.5e-15, abs=1e-24)
+    assert added == {"pairs": 1, "capacitance": pytest.approx(0.5e-15, abs=1e-24),
+                     "ends": {"a_7": ["a_7.t0"], "Y": ["Y.t1"]}}
+
+    # substrate: Y from 5 to 2 fF in its proportions, a_7 keeps its 4 fF, Y to VGND unchanged
+    assert values[("Y", "VNB")] == pytest.approx(0.4e-15, abs=1e-24)
+    assert values[("Y.t0", "VNB")] == pytest.approx(0.4e-15, abs=1e-24)
+    assert values[("Y.t1", "VNB")] == pytest.approx(1.2e-15, abs=1e-24)
+    assert [values[(node, "VNB")] for node in ("a_7.t0", "a_7.n0", "a_7.t1")] == pytest.approx(
+        [1e-15, 2e-15, 1e-15], abs=1e-24)
+    assert values[("Y", "VGND")] == pytest.approx(2e-15, abs=1e-24)
+    assert (before, after) == pytest.approx((9e-15, 6e-15), abs=1e-24)
+
+
+def test_placed_coupling_makes_no_new_boundary_node():
+    rc = netlist.read(COUPLED, "extract_coupled", negative=False)
+    nets, _ = network.partition(rc)
+    once, _, _, _ = coupled()
+    again, _ = network.partition(once)
+    assert {name: (net.boundary, net.internal) for name, net in again.items()} == {
+        name: (net.boundary, net.internal) for name, net in nets.items()}
+    assert again["a_7"].internal == ["a_7.n0"]
+
+
+def test_centre_moves_with_the_resistance_in_both_orders():
+    rc = netlist.read(COUPLED, "extract_coupled", negative=False)
+    swapped = [dataclasses.replace(item, value={100: 300, 300: 100}.get(item.value, item.value))
+               if item.a.startswith("a_7") else item for item in rc.resistors]
+    _, _, _, added = coupled(rc=dataclasses.replace(rc, resistors=swapped))
+    assert added["ends"]["a_7"] == ["a_7.t1"]
+    _, _, _, added = coupled(rc=dataclasses.replace(rc, resistors=rc.resistors[::-1],
+                                                    capacitors=rc.capacitors[::-1]))
+    assert added["ends"]["a_7"] == ["a_7.t0"]
+
+
+def test_equal_centres_are_told_apart_by_name():
+    chain = [netlist.Resistor("R0", "N.t1", "N.n0", 10.0), netlist.Resistor("R1", "N.n0", "N.t0", 10.0)]
+    weight = {"N.t0": 1e-15, "N.n0": 1e-15, "N.t1": 1e-15}
+    for members in (["N.t0", "N.n0", "N.t1"], ["N.t1", "N.n0", "N.t0"]):
+        assert extract.centre(members, chain, weight, ["N.t1", "N.t0"]) == "N.t0"
+
+
+def test_coupling_split_over_every_node():
+    # 0.5 fF over a_7 in 1:2:1 and Y in 1:1:3
+    once, _, _, added = coupled("split")
+    split = {(item.a, item.b): item.value for item in once.capacitors if item.name == "CY_a_7"}
+    assert len(split) == 9 and added["ends"] == {}
+    assert split[("Y.t1", "a_7.n0")] == pytest.approx(0.5e-15 * 0.6 * 0.5, abs=1e-27)
+    assert split[("Y", "a_7.t1")] == pytest.approx(0.5e-15 * 0.2 * 0.25, abs=1e-27)
+    assert sum(split.values()) == pytest.approx(0.5e-15, abs=1e-27)
+
+
+def test_unknown_placement_fails():
+    with pytest.raises(ExtractError, match="no coupling placement 'spread'"):
+        coupled("spread")
+
+
+def test_net_of_the_ext_file_missing_from_the_netlist_fails(tmp_path):
+    rc = netlist.read(COUPLED, "extract_coupled", negative=False)
+    path = tmp_path / "coupled.ext"
+    path.write_text(COUPLED_EXT.read_text().replace('cap "a_7#" "Y" 500', 'cap "a_9#" "Y" 500'))
+    with pytest.raises(ExtractError, match="net a_9 of the .ext file is not in the netlist"):
+        extract.count_once(rc, extract.read_ext(path))
+
+
+@pytest.mark.parametrize("change, fails", [(0.0099e-18, False), (0.0101e-18, True), (-0.0101e-18, True)])
+def test_written_couplings_are_checked_on_every_net(change, fails):
+    # one capacitor of 0.5 fF: the limit is 1e-5 relative (0.005 aF) and 0.005 aF of spice rounding
+    once, _, _, _ = coupled()
+    names = {node: extract.plain_name(net) for node, net in netlist.net_of(once).items()}
+    changed = [dataclasses.replace(item, value=item.value + change) if item.name == "CY_a_7" else item
+               for item in once.capacitors]
+    problems = extract.check_against_ext(dataclasses.replace(once, capacitors=changed), names,
+                                         extract.read_ext(COUPLED_EXT))
+    assert [problem.split(" is ")[0] for problem in problems] == (["Y to a_7"] if fails else [])
+
+
+def test_coupling_and_substrate_missing_after_placement_are_named():
+    once, _, _, _ = coupled()
+    names = {node: extract.plain_name(net) for node, net in netlist.net_of(once).items()}
+    kept = [item for item in once.capacitors if item.name != "CY_a_7" and item.a != "a_7.n0"]
+    problems = extract.check_against_ext(dataclasses.replace(once, capacitors=kept), names,
+                                         extract.read_ext(COUPLED_EXT))
+    assert problems == ["Y to a_7 is 0 F, not 5e-16 F as in the .ext file",
+                        "net a_7 has 2e-15 F to VNB, not 4e-15 F as in the .ext file"]
 
 
 def test_capacitance_with_no_substrate_capacitor_to_hold_it_fails(tmp_path):
@@ -443,7 +543,7 @@ def test_substrate_capacitance_does_not_hang_on_the_order_of_the_capacitors():
     rc.capacitors = [netlist.Capacitor(f"C{number}", node, "VNB", value) for number, (node, value)
                      in enumerate((("Y", 0.1e-15), ("Y.n1", 0.2e-15), ("Y.n2", 0.3e-15), ("Y", 0.7e-15)))]
     ext = ("VNB", {"Y": 0.6e-15}, {})
-    forward, _, _ = extract.count_once(rc, ext)
-    backward, _, _ = extract.count_once(dataclasses.replace(rc, capacitors=rc.capacitors[::-1]), ext)
+    forward, _, _, _ = extract.count_once(rc, ext)
+    backward, _, _, _ = extract.count_once(dataclasses.replace(rc, capacitors=rc.capacitors[::-1]), ext)
     assert sorted((item.name, item.value) for item in forward.capacitors) == sorted(
         (item.name, item.value) for item in backward.capacitors)

@@ -36,7 +36,7 @@ def extract(config, args):
     from .extract import extract_cell
 
     for cell in cell_list(config, args.cells):
-        summary = extract_cell(config, cell, args.build, args.variant, args.tolerance)
+        summary = extract_cell(config, cell, args.build, args.variant, args.tolerance, args.placement)
         print(f"{cell}: {summary['nodes']} nodes, {summary['resistors']} R, {summary['capacitors']} C, "
               f"{summary['zero_caps']} zero C dropped, Magic {summary['extract_seconds']:.2f} s, "
               f"Netgen {summary['lvs_seconds']:.2f} s")
@@ -265,6 +265,7 @@ def main(argv=None):
     sub = stage("extract", extract, corner=False)
     sub.add_argument("--variant", default="")
     sub.add_argument("--tolerance", type=float, default=10)
+    sub.add_argument("--placement", default="centre", help="where a coupling of a net with a generated name goes")
     sub = stage("reduce", reduce)
     sub.add_argument("--order", type=int)
     sub.add_argument("--a", type=float)

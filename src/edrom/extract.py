@@ -9,7 +9,12 @@ import subprocess
 import time
 from pathlib import Path
 
+import numpy as np
+import scipy.sparse
+import scipy.sparse.linalg
+
 from . import netlist
+from .network import REFERENCE
 
 TEMPLATE = Path(__file__).parent / "magic" / "extract.tcl"
 DONE = "edrom extraction script finished"
@@ -28,6 +33,7 @@ SPICE_ROUNDING = 0.005e-18
 # the device models hold a source and drain resistance of their own (rsh times nrd and nrs,
 # nrd = nrs = 0.14 / w by default), which the extracted diffusion and contact resistors repeat
 MODEL_RESISTANCE_OFF = "nrd=0 nrs=0"
+PLACEMENTS = ("centre", "split")
 
 
 class ExtractError(Exception):
@@ -284,54 +290,172 @@ def read_ext(path):
             {pair: math.fsum(values) for pair, values in sorted(couplings.items())})
 
 
-def count_once(rc, ext):
-    """rc with the capacitance of each net to the substrate taken from the .ext file.
-
-    extresist gives every node a share of its net's coupling, which ext2spice writes to
-    the substrate beside the coupling capacitors themselves, and drops the substrate
-    capacitance of nets with generated names. Each net gets its substrate capacitance
-    and its coupling to nets without a coupling capacitor in rc, spread over its
-    capacitors to the substrate in their proportions."""
-    substrate, nodes, couplings = ext
-    names = {node: plain_name(net) for node, net in netlist.net_of(rc).items()}
-    # sums in exact rounding, because Magic lists the capacitors in another order on every run
-    grounded, written = {}, {}
+def boundary_nodes(rc, names):
+    """Nodes that touch a device, a port or a capacitor to another net, as the reduction partitions them."""
+    touched = set(rc.ports)
+    for device in rc.devices:
+        touched.update(device.nodes)
     for item in rc.capacitors:
+        if names[item.a] != names[item.b] and REFERENCE not in (item.a, item.b):
+            touched.update((item.a, item.b))
+    return touched
+
+
+def centre(members, resistors, weight, candidates):
+    """The candidate node with the least weighted sum of effective resistance to every node of its net.
+
+    Effective resistance R(i, j) = Z_ii + Z_jj - 2 Z_ij with Z the inverse of the net's
+    conductance matrix grounded at its first node, so the sum over j of w_j R(i, j)
+    is W Z_ii - 2 (Z w)_i plus a term that is the same for every i."""
+    if len(members) == 1:
+        return members[0]
+    index = {node: number for number, node in enumerate(members)}
+    size = len(members)
+    rows, columns, values = [], [], []
+    for item in resistors:
+        a, b = index[item.a], index[item.b]
+        conductance = 1.0 / item.value
+        rows += [a, b, a, b]
+        columns += [a, b, b, a]
+        values += [conductance, conductance, -conductance, -conductance]
+    laplacian = scipy.sparse.csc_matrix((values, (rows, columns)), shape=(size, size))
+    factor = scipy.sparse.linalg.splu(laplacian[1:, 1:].tocsc())
+
+    weights = np.array([weight.get(node, 0.0) for node in members])
+    if weights.sum() <= 0:
+        weights = np.ones(size)
+    weights = weights / weights.sum()
+    through = np.zeros(size)
+    through[1:] = factor.solve(weights[1:])
+    scores = {}
+    for node in candidates:
+        number = index[node]
+        diagonal = 0.0
+        if number:
+            unit = np.zeros(size - 1)
+            unit[number - 1] = 1.0
+            diagonal = factor.solve(unit)[number - 1]
+        scores[node] = diagonal - 2.0 * through[number]
+
+    # equal scores of a symmetric layout are told apart by name, not by rounding
+    spread = max(scores.values()) - min(scores.values())
+    least = min(scores.values())
+    return min(node for node, score in scores.items() if score <= least + 1e-9 * max(spread, abs(least)))
+
+
+def differs(value, wanted, count):
+    return abs(value - wanted) > EXT_ROUNDING * max(abs(wanted), abs(value)) + SPICE_ROUNDING * count
+
+
+def sums(capacitors, names, substrate):
+    """Capacitance to the substrate by net and coupling by pair of nets, in exact rounding,
+    because Magic lists the capacitors in another order on every run."""
+    grounded, coupled = {}, {}
+    for item in capacitors:
         a, b = sorted((names[item.a], names[item.b]))
         if a == b:
             continue
         if substrate in (a, b):
             grounded.setdefault(b if a == substrate else a, []).append(item.value)
         else:
-            written.setdefault((a, b), []).append(item.value)
-    grounded = {net: math.fsum(values) for net, values in grounded.items()}
+            coupled.setdefault((a, b), []).append(item.value)
+    return ({net: (math.fsum(values), len(values)) for net, values in grounded.items()},
+            {pair: (math.fsum(values), len(values)) for pair, values in coupled.items()})
+
+
+def check_against_ext(rc, names, ext):
+    """Every net's capacitance to the substrate and every coupling of rc against the .ext file."""
+    substrate, nodes, couplings = ext
+    grounded, coupled = sums(rc.capacitors, names, substrate)
+    problems = []
+    for pair in sorted(set(coupled) | {pair for pair in couplings if substrate not in pair}):
+        value, count = coupled.get(pair, (0.0, 0))
+        wanted = couplings.get(pair, 0.0)
+        if differs(value, wanted, count):
+            problems.append(f"{' to '.join(pair)} is {value:.6g} F, not {wanted:.6g} F as in the .ext file")
+    for net in sorted(set(grounded) | set(nodes) - {substrate}):
+        value, count = grounded.get(net, (0.0, 0))
+        wanted = nodes.get(net, 0.0)
+        if differs(value, wanted, count):
+            problems.append(f"net {net} has {value:.6g} F to {substrate}, not {wanted:.6g} F as in the .ext file")
+    return problems
+
+
+def count_once(rc, ext, placement="centre"):
+    """rc with the substrate capacitance of each net and every coupling taken from the .ext file.
+
+    extresist gives every node a share of its net's coupling, which ext2spice writes to
+    the substrate beside the coupling capacitors themselves, drops the substrate
+    capacitance of nets with generated names, and writes no coupling of such a net.
+    Each net gets its substrate capacitance, spread over its capacitors to the substrate
+    in their proportions. A coupling missing from rc is written between the two nets,
+    each end on the boundary node at the centre of its net (placement "centre"), or
+    split over every node of both nets in proportion to their capacitance to the
+    substrate (placement "split", which the study measures as the bound on the
+    placement's effect)."""
+    if placement not in PLACEMENTS:
+        raise ExtractError(f"no coupling placement {placement!r} (there are {', '.join(map(repr, PLACEMENTS))})")
+    substrate, nodes, couplings = ext
+    names = {node: plain_name(net) for node, net in netlist.net_of(rc).items()}
+    grounded, written = sums(rc.capacitors, names, substrate)
 
     problems = []
-    for pair, values in written.items():
-        value, wanted = math.fsum(values), couplings.get(pair, 0.0)
-        if abs(value - wanted) > EXT_ROUNDING * max(abs(wanted), abs(value)) + SPICE_ROUNDING * len(values):
+    for pair, (value, count) in sorted(written.items()):
+        wanted = couplings.get(pair, 0.0)
+        if differs(value, wanted, count):
             problems.append(f"{' to '.join(pair)} is {value:.6g} F, not {wanted:.6g} F as in the .ext file")
-    parts = {net: [value] for net, value in nodes.items() if net != substrate}
-    for pair, value in couplings.items():
-        if pair not in written and substrate not in pair:
-            for net in pair:
-                parts.setdefault(net, []).append(value)
-    target = {net: math.fsum(values) for net, values in parts.items()}
-    problems += [f"net {net} is not in the .ext file" for net in grounded if net not in nodes]
-    for net, value in target.items():
-        if value > 0 and grounded.get(net, 0.0) <= 0:
+    problems += [f"net {net} is not in the .ext file" for net in sorted(grounded) if net not in nodes]
+    missing = {pair: value for pair, value in couplings.items() if pair not in written and substrate not in pair}
+    known = set(names.values())
+    problems += [f"net {net} of the .ext file is not in the netlist"
+                 for net in sorted({net for pair in missing for net in pair} - known)]
+    for net, value in nodes.items():
+        if net != substrate and value > 0 and grounded.get(net, (0.0, 0))[0] <= 0:
             problems.append(f"net {net} has {value:.6g} F to {substrate} and no capacitor to put it on")
     if problems:
         raise ExtractError(f"{rc.source}: {'; '.join(problems[:10])}")
 
-    scale = {net: target.get(net, 0.0) / value for net, value in grounded.items()}
-    capacitors = []
+    # substrate capacitance
+    scale = {net: nodes.get(net, 0.0) / value for net, (value, _) in grounded.items()}
+    capacitors, weight = [], {}
     for item in rc.capacitors:
         a, b = names[item.a], names[item.b]
         if a != b and substrate in (a, b):
-            item = netlist.Capacitor(item.name, item.a, item.b, item.value * scale[b if a == substrate else a])
+            node, net = (item.b, b) if a == substrate else (item.a, a)
+            weight[node] = weight.get(node, 0.0) + item.value
+            item = netlist.Capacitor(item.name, item.a, item.b, item.value * scale[net])
         capacitors.append(item)
-    return dataclasses.replace(rc, capacitors=capacitors), math.fsum(grounded.values()), math.fsum(target.values())
+
+    # couplings that Magic did not write
+    members, resistors = {}, {}
+    for node, net in names.items():
+        members.setdefault(net, []).append(node)
+    for item in rc.resistors:
+        resistors.setdefault(names[item.a], []).append(item)
+    touched = boundary_nodes(rc, names)
+    ends = {}
+    for net in sorted({net for pair in missing for net in pair}):
+        if placement == "centre":
+            candidates = sorted(node for node in members[net] if node in touched)
+            ends[net] = [(centre(members[net], resistors.get(net, []), weight, candidates), 1.0)]
+        else:
+            shares = [weight.get(node, 0.0) for node in members[net]]
+            total = math.fsum(shares)
+            ends[net] = ([(node, share / total) for node, share in zip(members[net], shares) if share > 0]
+                         if total > 0 else [(node, 1.0 / len(members[net])) for node in members[net]])
+    for (a, b), value in sorted(missing.items()):
+        for node_a, share_a in ends[a]:
+            for node_b, share_b in ends[b]:
+                capacitors.append(netlist.Capacitor(f"C{a}_{b}", node_a, node_b, value * share_a * share_b))
+
+    placed = dataclasses.replace(rc, capacitors=capacitors)
+    problems = check_against_ext(placed, names, ext)
+    if problems:
+        raise ExtractError(f"{rc.source}: after the placement of the couplings {'; '.join(problems[:10])}")
+    added = {"pairs": len(missing), "capacitance": math.fsum(missing.values()),
+             "ends": {net: [node for node, _ in ends[net]] for net in ends} if placement == "centre" else {}}
+    return (placed, math.fsum(value for value, _ in grounded.values()),
+            math.fsum(value for net, value in nodes.items() if net != substrate), added)
 
 
 def run_tool(args, folder, log, env):
@@ -346,7 +470,9 @@ def run_tool(args, folder, log, env):
 VARIANTS = ("", "orig", "si", "hrhc", "lrhc", "hrlc", "lrlc")
 
 
-def extract_cell(config, cell, build_dir, variant="", tolerance=10):
+def extract_cell(config, cell, build_dir, variant="", tolerance=10, placement="centre"):
+    if placement not in PLACEMENTS:
+        raise ExtractError(f"no coupling placement {placement!r} (there are {', '.join(map(repr, PLACEMENTS))})")
     if variant not in VARIANTS:
         raise ExtractError(f"no extraction variant {variant!r} (the style has {', '.join(map(repr, VARIANTS))})")
     kit = config.kit
@@ -403,9 +529,12 @@ def extract_cell(config, cell, build_dir, variant="", tolerance=10):
     summary["extract_seconds"] = round(extract_seconds, 3)
     summary["lvs_seconds"] = round(lvs_seconds, 3)
 
-    # substrate capacitance counted once, and source and drain resistance held by the extraction alone
-    rc, before, after = count_once(rc, read_ext(folder / "ext" / f"{cell}.ext"))
+    # substrate capacitance and couplings from the .ext file, and source and drain resistance
+    # held by the extraction alone
+    rc, before, after, added = count_once(rc, read_ext(folder / "ext" / f"{cell}.ext"), placement)
     summary["substrate_capacitance"] = {"magic": before, "written": after}
+    summary["couplings_added"] = {"placement": placement, **added}
+    summary.update(rc.counts())
     rc.devices = [dataclasses.replace(device, params=model_resistance_off(device.params)) for device in rc.devices]
 
     # Magic lists the coupling capacitors in another order on every run, so they are

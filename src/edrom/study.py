@@ -172,7 +172,7 @@ def derive(cell, kit_spice, supplies, build_dir):
                   f"{cell}: {full.name} with nrd=0 nrs=0 on every device")
     paths["coupling_once"] = folder / f"{cell}.coupling_once.spice"
     try:
-        once, _, _ = extract.count_once(extracted, extract.read_ext(ext))
+        once, _, _, _ = extract.count_once(extracted, extract.read_ext(ext))
     except extract.ExtractError as error:
         raise StudyError(str(error)) from None
     netlist.write(once, paths["coupling_once"], f"{cell}: {full.name} with its capacitance to the substrate "
