@@ -1,4 +1,4 @@
-/* edrom sample library, written by make liberty at commit 87fe425 on 2026-12-22 */
+/* edrom sample library, written by make liberty at commit 00be4ae on 2026-12-23 */
 library ("edrom_tt") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -17,6 +17,7 @@ library ("edrom_tt") {
     slew_lower_threshold_pct_fall : 20;
     slew_upper_threshold_pct_fall : 80;
     slew_derate_from_library : 1;
+    default_max_transition : 1.5;
     nom_voltage : 1.8;
     nom_temperature : 25;
     nom_process : 1;
@@ -78,9 +79,10 @@ library ("edrom_tt") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.006641578;
-            rise_capacitance : 0.006925944;
-            fall_capacitance : 0.006357211;
+            capacitance : 0.006936381;
+            rise_capacitance : 0.007282111;
+            fall_capacitance : 0.00659065;
+            max_transition : 5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -88,6 +90,7 @@ library ("edrom_tt") {
             direction : "output";
             function : "(A)";
             max_capacitance : 5;
+            max_transition : 7.341981;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -97,58 +100,58 @@ library ("edrom_tt") {
                 cell_rise ("edrom_10x10_53d71e6f") {
                     index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.3753181, 0.629961, 1.057372, 1.77477, 2.978901, 5");
                     index_2("0.0005, 0.00232079, 0.0107722, 0.02320797, 0.05, 0.1077216, 0.232079, 0.5000001, 1.07722, 5");
-                    values("0.05999666, 0.06292485, 0.07448105, 0.08907855, 0.1177278, 0.1766933, 0.301986, 0.5710508, 1.15034, 5.086514", \
-                        "0.06663442, 0.06956305, 0.08110444, 0.09567428, 0.1243183, 0.1833079, 0.3086237, 0.5776952, 1.156983, 5.093154", \
-                        "0.08577561, 0.08866447, 0.1000629, 0.1144891, 0.143051, 0.2021647, 0.3276327, 0.5967864, 1.176122, 5.112321", \
-                        "0.1229452, 0.1260909, 0.1381326, 0.1529412, 0.1817624, 0.2409483, 0.3665738, 0.6358734, 1.215355, 5.151593", \
-                        "0.1457288, 0.1492555, 0.1622367, 0.1775697, 0.2066571, 0.2659802, 0.3917345, 0.6611958, 1.240709, 5.176896", \
-                        "0.1682615, 0.1724161, 0.1872749, 0.2037523, 0.2335455, 0.2928719, 0.4186117, 0.6882755, 1.267824, 5.204046", \
-                        "0.1852826, 0.1902249, 0.2079226, 0.2267367, 0.2582698, 0.318017, 0.4434704, 0.7131249, 1.29343, 5.229134", \
-                        "0.1870686, 0.1928943, 0.2140994, 0.2366237, 0.2720819, 0.3334556, 0.4586543, 0.7280323, 1.307811, 5.24419", \
-                        "0.1560569, 0.1628304, 0.188124, 0.2154328, 0.2576713, 0.323972, 0.4497104, 0.7184577, 1.298073, 5.235639", \
-                        "0.06126783, 0.06882295, 0.09863067, 0.1317594, 0.1833981, 0.2606742, 0.3901432, 0.6589732, 1.238908, 5.17712");
+                    values("0.06142044, 0.0644155, 0.07619934, 0.09101766, 0.1199251, 0.1790854, 0.3044802, 0.5735922, 1.152902, 5.089091", \
+                        "0.0680165, 0.07101226, 0.08278736, 0.09756842, 0.1264682, 0.1856574, 0.311081, 0.580198, 1.159506, 5.095691", \
+                        "0.08711497, 0.09006597, 0.1016639, 0.1162804, 0.1450855, 0.2043979, 0.3299876, 0.5992217, 1.178593, 5.114813", \
+                        "0.1245105, 0.127681, 0.1398325, 0.1547818, 0.1838151, 0.2432104, 0.3689582, 0.6384833, 1.217903, 5.154192", \
+                        "0.1475664, 0.1511072, 0.1641056, 0.1795016, 0.2087335, 0.2682676, 0.3942188, 0.6638402, 1.243328, 5.179546", \
+                        "0.1705126, 0.1746706, 0.1895034, 0.2059482, 0.2357739, 0.2952324, 0.4211001, 0.6909473, 1.270716, 5.206761", \
+                        "0.1881316, 0.193054, 0.2106865, 0.2294461, 0.2608693, 0.3205668, 0.4460855, 0.715884, 1.296129, 5.231812", \
+                        "0.1908494, 0.1965663, 0.2176558, 0.2400736, 0.2753611, 0.3364808, 0.4615377, 0.7307373, 1.310703, 5.247263", \
+                        "0.1612409, 0.167776, 0.1927826, 0.2199803, 0.262037, 0.3279042, 0.4531369, 0.7216452, 1.301139, 5.23906", \
+                        "0.06867148, 0.07595445, 0.1050083, 0.1378977, 0.1892386, 0.2660959, 0.3946738, 0.6627437, 1.242531, 5.178767");
                 }
                 cell_fall ("edrom_10x10_53d71e6f") {
                     index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.3753181, 0.629961, 1.057372, 1.77477, 2.978901, 5");
                     index_2("0.0005, 0.00232079, 0.0107722, 0.02320797, 0.05, 0.1077216, 0.232079, 0.5000001, 1.07722, 5");
-                    values("0.08953055, 0.09208664, 0.1014606, 0.1118449, 0.1293593, 0.160147, 0.2189863, 0.3408234, 0.6018819, 2.374761", \
-                        "0.09715576, 0.09969899, 0.1090441, 0.1194265, 0.1369519, 0.1677561, 0.2265957, 0.3484303, 0.6094841, 2.382363", \
-                        "0.1201324, 0.1226718, 0.1319801, 0.1423214, 0.1598335, 0.1906615, 0.2495231, 0.3713845, 0.6324354, 2.405313", \
-                        "0.1860311, 0.1886543, 0.1981014, 0.2085136, 0.2261165, 0.2570724, 0.3160517, 0.4379779, 0.6991254, 2.471973", \
-                        "0.2431693, 0.2461986, 0.2570547, 0.2686767, 0.2875685, 0.3196406, 0.3790581, 0.5009645, 0.7621128, 2.534892", \
-                        "0.320143, 0.3236214, 0.3363818, 0.3499141, 0.3712051, 0.4053584, 0.4663799, 0.5889483, 0.849861, 2.622543", \
-                        "0.4238208, 0.4278963, 0.4429053, 0.459002, 0.4839861, 0.5219539, 0.5854658, 0.708704, 0.9700836, 2.742524", \
-                        "0.565503, 0.5701886, 0.587769, 0.6069005, 0.6365373, 0.6806817, 0.7489836, 0.8738021, 1.134841, 2.907766", \
-                        "0.7641696, 0.7696518, 0.7900908, 0.812549, 0.8478354, 0.8998961, 0.9767667, 1.105523, 1.366303, 3.138973", \
-                        "1.051982, 1.058222, 1.081896, 1.108289, 1.150029, 1.212064, 1.301686, 1.439373, 1.70127, 3.472445");
+                    values("0.09203797, 0.0946045, 0.1040344, 0.1144885, 0.1321039, 0.1630145, 0.2219845, 0.3439211, 0.6050301, 2.377943", \
+                        "0.09951245, 0.1020618, 0.1114528, 0.1218975, 0.139524, 0.1704513, 0.2294243, 0.3513571, 0.6124627, 2.385375", \
+                        "0.1223047, 0.1248413, 0.1341912, 0.1445863, 0.1621924, 0.1931382, 0.2521332, 0.3740972, 0.6351951, 2.408109", \
+                        "0.1883024, 0.1908967, 0.2003051, 0.2107241, 0.228386, 0.2594587, 0.3185625, 0.4405875, 0.7018152, 2.474688", \
+                        "0.2459012, 0.2488558, 0.2596346, 0.2712265, 0.2900996, 0.3222161, 0.3817094, 0.5037103, 0.7648228, 2.537723", \
+                        "0.3235504, 0.3269668, 0.3395291, 0.353004, 0.3741916, 0.4082624, 0.4693013, 0.5919223, 0.8528234, 2.62552", \
+                        "0.4282342, 0.4322069, 0.4469318, 0.4628619, 0.4876402, 0.5254636, 0.588789, 0.7119786, 0.9733345, 2.745435", \
+                        "0.571284, 0.5758238, 0.5930187, 0.6118346, 0.6412091, 0.6850717, 0.7530262, 0.8775478, 1.13851, 2.911021", \
+                        "0.7718549, 0.7770308, 0.7968832, 0.8189859, 0.8537953, 0.9054694, 0.9819456, 1.110082, 1.370396, 3.142854", \
+                        "1.06226, 1.068129, 1.09093, 1.116824, 1.157903, 1.219385, 1.308268, 1.445222, 1.706184, 3.477043");
                 }
                 rise_transition ("edrom_10x10_53d71e6f") {
                     index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.3753181, 0.629961, 1.057372, 1.77477, 2.978901, 5");
                     index_2("0.0005, 0.00232079, 0.0107722, 0.02320797, 0.05, 0.1077216, 0.232079, 0.5000001, 1.07722, 5");
-                    values("0.01861195, 0.02122142, 0.03315423, 0.0506459, 0.08895535, 0.1728174, 0.3546402, 0.7467319, 1.591512, 7.332552", \
-                        "0.0186092, 0.02123826, 0.03317155, 0.05067752, 0.08900825, 0.1728257, 0.3546508, 0.7467359, 1.591514, 7.332553", \
-                        "0.01865688, 0.0212771, 0.03323529, 0.05073807, 0.08901082, 0.1729857, 0.354726, 0.7467577, 1.591535, 7.332557", \
-                        "0.02260541, 0.02500129, 0.03615177, 0.0529189, 0.09027399, 0.1734827, 0.3550718, 0.7471578, 1.591575, 7.332592", \
-                        "0.02699082, 0.02919024, 0.03954433, 0.05544777, 0.09177412, 0.1742882, 0.3552207, 0.7473293, 1.591734, 7.332611", \
-                        "0.03336893, 0.03570381, 0.0455438, 0.06021342, 0.09460961, 0.1752901, 0.3559023, 0.7477236, 1.593079, 7.332818", \
-                        "0.04178152, 0.0444659, 0.05491005, 0.06862321, 0.100215, 0.177753, 0.3565669, 0.7481943, 1.594011, 7.333498", \
-                        "0.05255314, 0.05582163, 0.06801196, 0.08213159, 0.1111007, 0.1831741, 0.358244, 0.749074, 1.594056, 7.333338", \
-                        "0.06651507, 0.07037548, 0.08516235, 0.1014992, 0.1301327, 0.1953617, 0.3624246, 0.74979, 1.595013, 7.33888", \
-                        "0.08527666, 0.08977487, 0.1077335, 0.12753, 0.1594404, 0.2199223, 0.3741106, 0.7536797, 1.597159, 7.342456");
+                    values("0.01928025, 0.02191073, 0.03384666, 0.05135626, 0.08968589, 0.1735414, 0.3553447, 0.7474255, 1.5922, 7.333236", \
+                        "0.01927982, 0.02191466, 0.0338399, 0.05139207, 0.08973757, 0.173554, 0.3553574, 0.7474303, 1.592201, 7.333237", \
+                        "0.01929985, 0.02193423, 0.03391182, 0.05143807, 0.08977424, 0.1737114, 0.3554454, 0.7474728, 1.592211, 7.333241", \
+                        "0.023397, 0.02574926, 0.03690553, 0.05372334, 0.09112651, 0.1742662, 0.3556047, 0.7476482, 1.592349, 7.333276", \
+                        "0.02805391, 0.0302077, 0.0404381, 0.05632708, 0.09274815, 0.1751203, 0.3561724, 0.7476798, 1.592393, 7.333257", \
+                        "0.03495886, 0.03719052, 0.04676889, 0.06127002, 0.09564147, 0.1764352, 0.3569775, 0.7484846, 1.59253, 7.333471", \
+                        "0.04411597, 0.04666451, 0.05677572, 0.07019302, 0.1015583, 0.1788834, 0.357659, 0.7490363, 1.594733, 7.333547", \
+                        "0.05598155, 0.0590698, 0.07082715, 0.08459553, 0.1130609, 0.1846292, 0.3595157, 0.7501164, 1.59546, 7.333938", \
+                        "0.07160592, 0.07520032, 0.08942349, 0.1052694, 0.1332003, 0.1975111, 0.3640618, 0.7512861, 1.596158, 7.337931", \
+                        "0.09296208, 0.09699344, 0.1140672, 0.1332281, 0.1645018, 0.2237512, 0.3763141, 0.7554076, 1.596965, 7.341981");
                 }
                 fall_transition ("edrom_10x10_53d71e6f") {
                     index_1("0.01, 0.0281727, 0.0793701, 0.223607, 0.3753181, 0.629961, 1.057372, 1.77477, 2.978901, 5");
                     index_2("0.0005, 0.00232079, 0.0107722, 0.02320797, 0.05, 0.1077216, 0.232079, 0.5000001, 1.07722, 5");
-                    values("0.02015136, 0.02159233, 0.02745839, 0.03524968, 0.05126885, 0.08526325, 0.1599865, 0.3258708, 0.6879558, 3.152607", \
-                        "0.02014947, 0.02159821, 0.02747887, 0.03525963, 0.05129447, 0.08533562, 0.1600215, 0.3258777, 0.6879613, 3.152609", \
-                        "0.02012176, 0.02157268, 0.02747047, 0.03528696, 0.05132795, 0.08532161, 0.1600325, 0.3260011, 0.6879994, 3.152614", \
-                        "0.0218784, 0.02322502, 0.02873673, 0.03620888, 0.05187773, 0.08561857, 0.16021, 0.3262185, 0.6883438, 3.152715", \
-                        "0.02724006, 0.02870606, 0.03436334, 0.0415145, 0.05624784, 0.08852539, 0.1614516, 0.3262184, 0.6885263, 3.152684", \
-                        "0.03459259, 0.03626456, 0.04257094, 0.04992947, 0.06395729, 0.09455161, 0.1654834, 0.3281352, 0.6886535, 3.153059", \
-                        "0.04430324, 0.04621831, 0.05358628, 0.0617848, 0.07603832, 0.1046985, 0.1718201, 0.3309813, 0.6899151, 3.154385", \
-                        "0.05669349, 0.05892536, 0.06751567, 0.07708224, 0.09277558, 0.1209355, 0.1833277, 0.3361265, 0.6916749, 3.155975", \
-                        "0.07235583, 0.07486172, 0.08481757, 0.09604089, 0.1141118, 0.1439225, 0.2027475, 0.3458548, 0.69461, 3.154924", \
-                        "0.09260747, 0.09540497, 0.1068505, 0.120015, 0.1411682, 0.1744111, 0.2327777, 0.3655058, 0.701023, 3.158601");
+                    values("0.02156238, 0.02295559, 0.02869828, 0.03638915, 0.05239178, 0.08641974, 0.1611918, 0.327074, 0.6891279, 3.153755", \
+                        "0.02155532, 0.02294644, 0.02870402, 0.03640729, 0.05241985, 0.08648886, 0.1612252, 0.3270796, 0.6891305, 3.153755", \
+                        "0.02153631, 0.02293588, 0.0286993, 0.03643785, 0.05243741, 0.0864939, 0.1612932, 0.3271714, 0.6891739, 3.153763", \
+                        "0.02324995, 0.02454156, 0.02991624, 0.03731654, 0.05300942, 0.08677215, 0.1613219, 0.3274141, 0.6893553, 3.153868", \
+                        "0.02917444, 0.03053933, 0.03597403, 0.04294349, 0.05756669, 0.0897529, 0.1626062, 0.3273723, 0.6897775, 3.154072", \
+                        "0.0373328, 0.03888149, 0.04486567, 0.05193767, 0.06566904, 0.09604289, 0.1670011, 0.3292435, 0.6898638, 3.154077", \
+                        "0.04826021, 0.05000649, 0.05685857, 0.06473572, 0.07855309, 0.1067784, 0.1735784, 0.3326438, 0.6916064, 3.154511", \
+                        "0.06236296, 0.06434493, 0.07223989, 0.08132852, 0.09650855, 0.1239969, 0.1856207, 0.3379979, 0.693386, 3.15695", \
+                        "0.08036562, 0.08256486, 0.09153928, 0.1021174, 0.1195251, 0.1484678, 0.2062161, 0.348558, 0.6967366, 3.156412", \
+                        "0.1039265, 0.1062719, 0.1162989, 0.128585, 0.1487636, 0.1810665, 0.2381986, 0.3691968, 0.7034301, 3.159225");
                 }
             }
         }
@@ -181,6 +184,7 @@ library ("edrom_tt") {
             capacitance : 0.002170758;
             rise_capacitance : 0.002257094;
             fall_capacitance : 0.002084422;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -188,6 +192,7 @@ library ("edrom_tt") {
             direction : "output";
             function : "(!A)";
             max_capacitance : 0.181284;
+            max_transition : 1.919068;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -278,17 +283,19 @@ library ("edrom_tt") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00213185;
-            rise_capacitance : 0.002147922;
-            fall_capacitance : 0.002115777;
+            capacitance : 0.00213189;
+            rise_capacitance : 0.002147989;
+            fall_capacitance : 0.002115791;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.002196503;
-            rise_capacitance : 0.002279461;
-            fall_capacitance : 0.002113544;
+            capacitance : 0.00219663;
+            rise_capacitance : 0.002279617;
+            fall_capacitance : 0.002113644;
+            max_transition : 1.5;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -296,6 +303,7 @@ library ("edrom_tt") {
             direction : "output";
             function : "(!A) | (!B)";
             max_capacitance : 0.166636;
+            max_transition : 1.779575;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -305,58 +313,58 @@ library ("edrom_tt") {
                 cell_rise ("edrom_10x10_ef085918") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.005625174, 0.00912787, 0.01481161, 0.0240345, 0.03900036, 0.0632852, 0.166636");
-                    values("0.02917179, 0.03588539, 0.05264637, 0.06895625, 0.09507149, 0.1371401, 0.2051657, 0.3153769, 0.4940982, 1.254446", \
-                        "0.03421994, 0.04089847, 0.05778763, 0.07427944, 0.1005957, 0.142852, 0.2110261, 0.3213454, 0.5001404, 1.260569", \
-                        "0.04760587, 0.05399635, 0.07068126, 0.08722681, 0.1136368, 0.1561278, 0.2245178, 0.3350188, 0.5139618, 1.27455", \
-                        "0.07363572, 0.08299645, 0.1024813, 0.1186843, 0.144972, 0.1874681, 0.2559915, 0.3667426, 0.545866, 1.306761", \
-                        "0.09220792, 0.1040131, 0.1284505, 0.1478371, 0.1743653, 0.2168254, 0.2853235, 0.395997, 0.5752234, 1.336256", \
-                        "0.115868, 0.1309222, 0.1617834, 0.1861057, 0.2183568, 0.2616016, 0.3301679, 0.4405874, 0.6199077, 1.381118", \
-                        "0.1463026, 0.1652879, 0.2044847, 0.2353348, 0.2758394, 0.3284932, 0.3983953, 0.509213, 0.6881135, 1.44931", \
-                        "0.1858486, 0.2095996, 0.2589633, 0.2981147, 0.3495187, 0.41578, 0.5005312, 0.6130607, 0.7923208, 1.553191", \
-                        "0.2383172, 0.2675964, 0.3292699, 0.3786874, 0.4439032, 0.527901, 0.6343962, 0.7693843, 0.9503299, 1.711452", \
-                        "0.3091345, 0.3447145, 0.4210198, 0.4824614, 0.5644182, 0.6709636, 0.8061396, 0.9762981, 1.189699, 1.952788");
+                    values("0.0291683, 0.03588556, 0.05264669, 0.06895662, 0.0950719, 0.1371405, 0.2051658, 0.315377, 0.4940981, 1.254446", \
+                        "0.03421995, 0.04087739, 0.05779502, 0.07428014, 0.1005958, 0.1428505, 0.2110259, 0.3213451, 0.5001402, 1.260569", \
+                        "0.04760299, 0.05399657, 0.07067609, 0.08718517, 0.1136651, 0.1561174, 0.2245065, 0.3350241, 0.5139614, 1.27455", \
+                        "0.07363608, 0.08299291, 0.1024768, 0.1186778, 0.1450942, 0.1874976, 0.2560322, 0.3667454, 0.5458594, 1.30676", \
+                        "0.0922036, 0.1040119, 0.1284511, 0.14783, 0.1743722, 0.2168506, 0.285323, 0.3959233, 0.5752199, 1.336252", \
+                        "0.1158642, 0.1309264, 0.1617836, 0.1861039, 0.2183602, 0.2616059, 0.3301841, 0.4406054, 0.6198205, 1.381112", \
+                        "0.1462797, 0.1652831, 0.2044802, 0.2353469, 0.2758354, 0.3284925, 0.3983936, 0.5091732, 0.6881553, 1.449217", \
+                        "0.1858473, 0.2095519, 0.2589655, 0.2981015, 0.3495154, 0.4157786, 0.5005257, 0.6130358, 0.7924274, 1.553166", \
+                        "0.2383036, 0.26761, 0.3292654, 0.3786837, 0.4439045, 0.5279025, 0.6343976, 0.7693838, 0.9505155, 1.711459", \
+                        "0.3091117, 0.3446998, 0.4210237, 0.4824576, 0.5644066, 0.6709629, 0.8062652, 0.9762943, 1.189694, 1.952802");
                 }
                 cell_fall ("edrom_10x10_ef085918") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.005625174, 0.00912787, 0.01481161, 0.0240345, 0.03900036, 0.0632852, 0.166636");
-                    values("0.02185409, 0.02641436, 0.03796851, 0.04933938, 0.06764666, 0.09723448, 0.145155, 0.2228519, 0.3488873, 0.8851752", \
-                        "0.02583579, 0.03046073, 0.04217486, 0.05364203, 0.07202983, 0.1016875, 0.1496548, 0.227385, 0.3534426, 0.8897526", \
-                        "0.034676, 0.04025046, 0.05225535, 0.06379316, 0.08229061, 0.1120483, 0.1600952, 0.237881, 0.3639766, 0.9003325", \
-                        "0.04559735, 0.05412184, 0.07216901, 0.08677286, 0.1065027, 0.1362483, 0.1843464, 0.2621908, 0.3883355, 0.9247525", \
-                        "0.05098349, 0.06164471, 0.08404072, 0.1021071, 0.1264202, 0.1587607, 0.2067581, 0.2845939, 0.4107234, 0.9471336", \
-                        "0.05539659, 0.06861982, 0.09663202, 0.1190533, 0.1491325, 0.1889205, 0.2411343, 0.3187785, 0.4448088, 0.9811638", \
-                        "0.05722128, 0.07381119, 0.1085623, 0.1364302, 0.1739673, 0.2233087, 0.2874224, 0.3711311, 0.496888, 1.033003", \
-                        "0.05424384, 0.07473256, 0.1181568, 0.1531608, 0.199543, 0.2611002, 0.3405237, 0.4430448, 0.5765173, 1.111882", \
-                        "0.04269337, 0.0681433, 0.1221126, 0.1656642, 0.2235777, 0.300069, 0.3986682, 0.5256824, 0.6883363, 1.232085", \
-                        "0.01706133, 0.04846115, 0.1150293, 0.1687153, 0.2410615, 0.3359678, 0.4596973, 0.6168663, 0.8182613, 1.415851");
+                    values("0.02184207, 0.02640569, 0.03795915, 0.04932924, 0.06763685, 0.09722513, 0.1451458, 0.2228429, 0.3488782, 0.8851662", \
+                        "0.02582778, 0.03044888, 0.04216577, 0.05363261, 0.07202148, 0.1016785, 0.1496455, 0.2273755, 0.3534336, 0.8897437", \
+                        "0.03467202, 0.04023899, 0.05224954, 0.06377949, 0.08228212, 0.1120413, 0.1600802, 0.2378716, 0.3639676, 0.9003236", \
+                        "0.04556869, 0.05411742, 0.07215738, 0.08674821, 0.1064975, 0.1362414, 0.1843368, 0.2622057, 0.3883255, 0.924744", \
+                        "0.05102035, 0.06162673, 0.08403348, 0.1020908, 0.126413, 0.1587557, 0.2067549, 0.2845871, 0.4107148, 0.9471248", \
+                        "0.05535193, 0.06859285, 0.09659133, 0.1189959, 0.1491474, 0.188917, 0.2411294, 0.3187721, 0.4448386, 0.9811647", \
+                        "0.05718223, 0.07374836, 0.1085345, 0.1364088, 0.1739503, 0.2232963, 0.2874146, 0.3711273, 0.4968822, 1.032999", \
+                        "0.05420406, 0.07468735, 0.1181251, 0.1530799, 0.1995043, 0.2610782, 0.3404752, 0.4430371, 0.5765093, 1.111879", \
+                        "0.04263733, 0.06809366, 0.1220729, 0.1656126, 0.2235283, 0.3000861, 0.3986511, 0.5257985, 0.688329, 1.232073", \
+                        "0.01699469, 0.04840281, 0.1150148, 0.1686737, 0.2410137, 0.3359367, 0.4596991, 0.6168523, 0.8182597, 1.415846");
                 }
                 rise_transition ("edrom_10x10_ef085918") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.005625174, 0.00912787, 0.01481161, 0.0240345, 0.03900036, 0.0632852, 0.166636");
-                    values("0.02408777, 0.03261582, 0.05513018, 0.07775531, 0.1144846, 0.1740846, 0.2707993, 0.4277399, 0.6824061, 1.766209", \
-                        "0.02407783, 0.0326386, 0.05514563, 0.07777869, 0.1145063, 0.1740946, 0.2707993, 0.4277468, 0.6824107, 1.766211", \
-                        "0.02633426, 0.03367063, 0.05520378, 0.07789817, 0.1146318, 0.1741813, 0.2708272, 0.4277783, 0.6824149, 1.766217", \
-                        "0.04059717, 0.04672566, 0.06272838, 0.08175623, 0.1154242, 0.1744838, 0.2711526, 0.4278799, 0.6825143, 1.766227", \
-                        "0.05182195, 0.05931201, 0.07556369, 0.09152506, 0.1216775, 0.1759745, 0.2716147, 0.4279362, 0.6825089, 1.766253", \
-                        "0.06681198, 0.07619205, 0.09581399, 0.1120106, 0.1377602, 0.1857107, 0.2735489, 0.4284197, 0.6825391, 1.76637", \
-                        "0.08619424, 0.09815445, 0.1224653, 0.1420526, 0.168556, 0.2099251, 0.2882837, 0.4322935, 0.6836828, 1.76679", \
-                        "0.1107697, 0.1261629, 0.1570246, 0.1811246, 0.2133294, 0.2566049, 0.3242469, 0.4528837, 0.6880576, 1.767615", \
-                        "0.1420098, 0.1617527, 0.2019421, 0.2330422, 0.2733109, 0.3264008, 0.3962488, 0.5059887, 0.7169437, 1.769739", \
-                        "0.1824811, 0.2069997, 0.2585864, 0.2984185, 0.3501271, 0.4158344, 0.5022484, 0.6129739, 0.7951756, 1.774306");
+                    values("0.0240809, 0.03260549, 0.05513208, 0.0777575, 0.1144854, 0.1740848, 0.2707997, 0.4277403, 0.6824069, 1.76621", \
+                        "0.02407023, 0.03264477, 0.05516801, 0.07776829, 0.1145075, 0.1741007, 0.270801, 0.4277475, 0.6824112, 1.766211", \
+                        "0.02633244, 0.03367022, 0.05518616, 0.07786977, 0.114548, 0.1741127, 0.2708542, 0.4277543, 0.6824149, 1.766217", \
+                        "0.04059459, 0.0467364, 0.06272257, 0.08186012, 0.1155248, 0.1745466, 0.2710725, 0.4279048, 0.6824993, 1.766227", \
+                        "0.05181014, 0.05931413, 0.07557184, 0.09156853, 0.1216846, 0.1760564, 0.271629, 0.4280643, 0.6825097, 1.766241", \
+                        "0.06679244, 0.07623966, 0.09582277, 0.1119715, 0.1376416, 0.1857497, 0.2736893, 0.4281833, 0.6828092, 1.766336", \
+                        "0.08623786, 0.0981508, 0.1224651, 0.1420502, 0.168524, 0.2098589, 0.2885237, 0.4323304, 0.6836527, 1.766417", \
+                        "0.1107939, 0.1261972, 0.1570391, 0.1811718, 0.2132897, 0.2566354, 0.3245252, 0.4528935, 0.687607, 1.767652", \
+                        "0.1420072, 0.1617517, 0.2019455, 0.2330428, 0.2733061, 0.326404, 0.3962571, 0.5060667, 0.7168648, 1.769734", \
+                        "0.1824864, 0.2069998, 0.2585844, 0.2984176, 0.3499895, 0.4158296, 0.5020993, 0.6129546, 0.7952752, 1.773908");
                 }
                 fall_transition ("edrom_10x10_ef085918") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.005625174, 0.00912787, 0.01481161, 0.0240345, 0.03900036, 0.0632852, 0.166636");
-                    values("0.01681748, 0.02250609, 0.03745163, 0.05240722, 0.07667324, 0.1160147, 0.1798369, 0.2833896, 0.4514143, 1.166472", \
-                        "0.0167247, 0.02240337, 0.03743838, 0.05242914, 0.07670081, 0.1160254, 0.1798545, 0.2833989, 0.4514176, 1.166474", \
-                        "0.02208292, 0.02623205, 0.03885683, 0.05275674, 0.07669752, 0.1160355, 0.1798898, 0.2834386, 0.4514516, 1.166481", \
-                        "0.03401516, 0.03982647, 0.05283298, 0.06387395, 0.08328987, 0.1183001, 0.1799804, 0.2836754, 0.4515672, 1.166563", \
-                        "0.04348016, 0.05044018, 0.06541997, 0.07814719, 0.09617569, 0.1270249, 0.1836092, 0.2834927, 0.4518944, 1.16667", \
-                        "0.05622018, 0.06463553, 0.08251084, 0.09721101, 0.1178906, 0.1470126, 0.196861, 0.2888488, 0.4517913, 1.166947", \
-                        "0.07288503, 0.08331739, 0.1050594, 0.1227808, 0.1470629, 0.1804486, 0.227417, 0.3088487, 0.4586538, 1.16693", \
-                        "0.09476341, 0.1078473, 0.1348979, 0.156641, 0.1857909, 0.2246596, 0.2784629, 0.3542947, 0.4876089, 1.167466", \
-                        "0.1240989, 0.14035, 0.1739572, 0.2010091, 0.236514, 0.2843743, 0.3476486, 0.4326481, 0.5548012, 1.177531", \
-                        "0.1630731, 0.1834013, 0.2251364, 0.2587341, 0.3031199, 0.3617161, 0.4385102, 0.539375, 0.6749141, 1.234164");
+                    values("0.016776, 0.02246383, 0.03740222, 0.05237731, 0.07663199, 0.1159747, 0.1797972, 0.28335, 0.4513747, 1.166432", \
+                        "0.01667162, 0.02236213, 0.03739735, 0.05239518, 0.07665465, 0.1159803, 0.1798149, 0.2833526, 0.4513779, 1.166434", \
+                        "0.02205668, 0.02621377, 0.03881104, 0.05270053, 0.07665723, 0.1160415, 0.1798937, 0.2834038, 0.451413, 1.166443", \
+                        "0.03398749, 0.03980883, 0.05280797, 0.06385829, 0.083262, 0.1182809, 0.1799427, 0.2834367, 0.4515129, 1.166524", \
+                        "0.04348219, 0.05040701, 0.0653488, 0.07810926, 0.0961456, 0.1270115, 0.1835147, 0.2834642, 0.4518535, 1.166633", \
+                        "0.05615931, 0.06460283, 0.08243338, 0.09705234, 0.1178329, 0.1469628, 0.1968383, 0.2888976, 0.4515018, 1.166859", \
+                        "0.07285429, 0.08327912, 0.105023, 0.1227527, 0.1470382, 0.1804221, 0.227388, 0.3088311, 0.4585968, 1.167031", \
+                        "0.09469067, 0.1078022, 0.1348634, 0.1565589, 0.1856292, 0.224634, 0.2782906, 0.3542679, 0.4876078, 1.167485", \
+                        "0.124044, 0.1402982, 0.1739161, 0.2009719, 0.2364344, 0.2843848, 0.3476209, 0.4328268, 0.5547718, 1.177476", \
+                        "0.1630068, 0.1833434, 0.2250056, 0.2587, 0.3030115, 0.3616476, 0.4385043, 0.5393519, 0.6748992, 1.234123");
                 }
             }
             timing () {
@@ -366,58 +374,58 @@ library ("edrom_tt") {
                 cell_rise ("edrom_10x10_ef085918") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.005625174, 0.00912787, 0.01481161, 0.0240345, 0.03900036, 0.0632852, 0.166636");
-                    values("0.03825552, 0.04468705, 0.06111821, 0.07731391, 0.1033612, 0.1453971, 0.2134035, 0.3235881, 0.5022527, 1.262281", \
-                        "0.04356588, 0.05005188, 0.06661693, 0.08290555, 0.1090503, 0.1511746, 0.21925, 0.3294864, 0.5081843, 1.268248", \
-                        "0.05691463, 0.06336477, 0.07993843, 0.09628715, 0.122532, 0.1647777, 0.2329631, 0.3432922, 0.5220626, 1.282206", \
-                        "0.08741707, 0.09500305, 0.1119282, 0.1281619, 0.1543528, 0.1966224, 0.2649062, 0.3753661, 0.5542195, 1.314502", \
-                        "0.1100919, 0.1195514, 0.14045, 0.1578736, 0.1839364, 0.2261038, 0.2943446, 0.4048281, 0.5837346, 1.344096", \
-                        "0.1391174, 0.1510531, 0.1773174, 0.1991184, 0.2289554, 0.2712341, 0.3393291, 0.4497529, 0.6287057, 1.3891", \
-                        "0.1762402, 0.1913459, 0.2245642, 0.2520585, 0.289471, 0.3392907, 0.4080086, 0.5182063, 0.6970753, 1.457497", \
-                        "0.2239619, 0.2429766, 0.2850038, 0.3198423, 0.3671579, 0.429759, 0.5113574, 0.6226941, 0.8012463, 1.561616", \
-                        "0.2860143, 0.3097062, 0.3625627, 0.4066219, 0.4665869, 0.5458301, 0.6484294, 0.7800989, 0.9600187, 1.719605", \
-                        "0.3681277, 0.3973197, 0.4629428, 0.5182251, 0.5939186, 0.6943803, 0.8242878, 0.989854, 1.200207, 1.960082");
+                    values("0.03812933, 0.0445613, 0.06099166, 0.07718613, 0.1032321, 0.1452664, 0.2132712, 0.3234547, 0.5021179, 1.262144", \
+                        "0.04344017, 0.04992571, 0.0664895, 0.08277745, 0.1089214, 0.1510444, 0.2191187, 0.3293527, 0.5080492, 1.268112", \
+                        "0.05679133, 0.06323914, 0.07981074, 0.09615918, 0.1224025, 0.1646469, 0.2328302, 0.3431565, 0.5219275, 1.28207", \
+                        "0.0872611, 0.09485292, 0.1118024, 0.1280357, 0.1542234, 0.1964946, 0.2647748, 0.3751968, 0.5540946, 1.314365", \
+                        "0.1098917, 0.1193727, 0.1403037, 0.1577476, 0.1838087, 0.2259733, 0.2942116, 0.4046981, 0.5836159, 1.343976", \
+                        "0.1388613, 0.1508271, 0.1771314, 0.1989579, 0.2288198, 0.2711041, 0.3392043, 0.4496185, 0.6285397, 1.388977", \
+                        "0.1759114, 0.1910513, 0.2243322, 0.2518544, 0.2893003, 0.3391505, 0.4078758, 0.5180739, 0.6969473, 1.457371", \
+                        "0.2235385, 0.2425911, 0.2846982, 0.3195765, 0.3669406, 0.4295816, 0.5112144, 0.6225596, 0.8010672, 1.561472", \
+                        "0.2854869, 0.3092276, 0.3621655, 0.4062871, 0.4663086, 0.5456031, 0.6482498, 0.779956, 0.9598845, 1.719469", \
+                        "0.3674667, 0.3967221, 0.4624521, 0.5178006, 0.5935644, 0.6940909, 0.8240596, 0.9896742, 1.200062, 1.959973");
                 }
                 cell_fall ("edrom_10x10_ef085918") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.005625174, 0.00912787, 0.01481161, 0.0240345, 0.03900036, 0.0632852, 0.166636");
-                    values("0.02652975, 0.03100963, 0.04245491, 0.0537788, 0.07205009, 0.101612, 0.1495152, 0.2272009, 0.3532289, 0.8895094", \
-                        "0.03065014, 0.0352193, 0.04681022, 0.05820935, 0.07654596, 0.1061629, 0.1541025, 0.2318133, 0.3578575, 0.8941551", \
-                        "0.03895596, 0.04406489, 0.05595643, 0.06747582, 0.08593721, 0.115655, 0.1636627, 0.2414303, 0.3675125, 0.9038475", \
-                        "0.05139203, 0.05845538, 0.07398262, 0.08738789, 0.1069909, 0.13696, 0.1851891, 0.2631183, 0.3892969, 0.925739", \
-                        "0.05840574, 0.0672245, 0.08619673, 0.1019529, 0.1241942, 0.1562332, 0.2047225, 0.2828316, 0.4091789, 0.945723", \
-                        "0.06485696, 0.07604096, 0.0998393, 0.1192125, 0.1457051, 0.1821697, 0.2340619, 0.3125702, 0.439186, 0.9760347", \
-                        "0.06921597, 0.08351799, 0.1137402, 0.1380932, 0.1708361, 0.2145026, 0.2736705, 0.3573228, 0.4844366, 1.021985", \
-                        "0.06898012, 0.08733723, 0.1259345, 0.1568297, 0.1980557, 0.2521832, 0.3230195, 0.4183784, 0.5525876, 1.091427", \
-                        "0.0603292, 0.08383772, 0.1331575, 0.1724988, 0.224759, 0.2928747, 0.3807299, 0.4945898, 0.647015, 1.196257", \
-                        "0.0377165, 0.06756694, 0.1302345, 0.1802379, 0.2466087, 0.3327889, 0.4432374, 0.584069, 0.7654597, 1.353972");
+                    values("0.02645165, 0.03093236, 0.04237453, 0.05369822, 0.07196935, 0.1015308, 0.1494338, 0.2271193, 0.3531471, 0.8894276", \
+                        "0.03057098, 0.03513926, 0.04673136, 0.05812538, 0.07646601, 0.1060809, 0.15402, 0.2317304, 0.3577757, 0.894073", \
+                        "0.03885143, 0.04396513, 0.05586834, 0.06738754, 0.08585011, 0.1155736, 0.1635848, 0.2413445, 0.3674303, 0.9037668", \
+                        "0.0512402, 0.05830459, 0.07385591, 0.08728079, 0.1068905, 0.1368676, 0.1850978, 0.2630236, 0.3892095, 0.9256581", \
+                        "0.05822315, 0.06705569, 0.0860548, 0.1018282, 0.1240839, 0.1561298, 0.2046305, 0.2827609, 0.4090889, 0.9456304", \
+                        "0.06463558, 0.07583848, 0.09966948, 0.1190601, 0.1455391, 0.1820457, 0.233967, 0.3124721, 0.4390906, 0.9759349", \
+                        "0.06894839, 0.08327477, 0.1135378, 0.1379095, 0.1706862, 0.2143985, 0.2735626, 0.3572308, 0.4843456, 1.021886", \
+                        "0.06866621, 0.08705061, 0.1256962, 0.1566152, 0.197872, 0.2520172, 0.3230066, 0.4182229, 0.5524946, 1.091356", \
+                        "0.05995545, 0.08350045, 0.132876, 0.1722547, 0.2245543, 0.2926974, 0.3805925, 0.4944163, 0.6468505, 1.196198", \
+                        "0.03728327, 0.06717641, 0.129906, 0.1799537, 0.2463599, 0.3325939, 0.4430658, 0.5839116, 0.7652922, 1.353911");
                 }
                 rise_transition ("edrom_10x10_ef085918") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.005625174, 0.00912787, 0.01481161, 0.0240345, 0.03900036, 0.0632852, 0.166636");
-                    values("0.0322494, 0.04077124, 0.06327108, 0.08589465, 0.1226329, 0.1822619, 0.2790146, 0.4359815, 0.690641, 1.774177", \
-                        "0.03226337, 0.04076996, 0.0632886, 0.08592679, 0.1226561, 0.1822635, 0.2790225, 0.4359831, 0.6906438, 1.774178", \
-                        "0.03271869, 0.04079672, 0.06330932, 0.08590455, 0.1227176, 0.1822983, 0.2790756, 0.4360175, 0.6906483, 1.77418", \
-                        "0.04371304, 0.04984261, 0.06816968, 0.08830997, 0.1230968, 0.1823842, 0.2791355, 0.4360968, 0.6907491, 1.774189", \
-                        "0.0551978, 0.06258284, 0.07870928, 0.09650631, 0.1278548, 0.1834812, 0.2792677, 0.4363336, 0.6909552, 1.774226", \
-                        "0.07057933, 0.07940162, 0.09862026, 0.1146445, 0.1419125, 0.19183, 0.2812224, 0.4363334, 0.6912466, 1.774283", \
-                        "0.09090211, 0.1020588, 0.1253642, 0.1446699, 0.1710792, 0.2138959, 0.2941883, 0.4393737, 0.6912798, 1.774726", \
-                        "0.117106, 0.1312688, 0.1609631, 0.1842984, 0.2163495, 0.2595929, 0.3283088, 0.4584082, 0.6951353, 1.774963", \
-                        "0.1502759, 0.1683479, 0.2066932, 0.2364851, 0.2762977, 0.3288067, 0.3981205, 0.5094465, 0.7235933, 1.775135", \
-                        "0.1918122, 0.2154848, 0.2647838, 0.3034283, 0.3544886, 0.4199322, 0.5038718, 0.6155433, 0.7990088, 1.779373");
+                    values("0.0321255, 0.04064275, 0.06314264, 0.08575941, 0.1225, 0.18213, 0.2788801, 0.4358462, 0.6905035, 1.774035", \
+                        "0.03213426, 0.0406577, 0.06316806, 0.08579477, 0.1225182, 0.1821383, 0.2788841, 0.4358467, 0.6905066, 1.774035", \
+                        "0.03260013, 0.04067556, 0.0631787, 0.08578234, 0.1225454, 0.182171, 0.2789428, 0.4358844, 0.690511, 1.774036", \
+                        "0.0436497, 0.04988791, 0.06800083, 0.08816571, 0.1228955, 0.1822153, 0.2790289, 0.436016, 0.6906179, 1.774052", \
+                        "0.0551323, 0.06249916, 0.07864028, 0.09640327, 0.1277172, 0.1833636, 0.2791256, 0.4361781, 0.690664, 1.774123", \
+                        "0.0704867, 0.07937728, 0.09855429, 0.1145781, 0.1417593, 0.1914782, 0.2810924, 0.4362254, 0.6908635, 1.774263", \
+                        "0.09081742, 0.1019983, 0.1253947, 0.1446046, 0.171017, 0.2138508, 0.2940758, 0.4392474, 0.6911196, 1.774606", \
+                        "0.1169223, 0.1310801, 0.1608686, 0.1839829, 0.2162778, 0.2595316, 0.328304, 0.4583424, 0.6950051, 1.774788", \
+                        "0.1500554, 0.1681657, 0.2065153, 0.2363802, 0.2761817, 0.3287321, 0.3980538, 0.5093673, 0.7235258, 1.774975", \
+                        "0.1915104, 0.2152415, 0.264632, 0.3032803, 0.3543792, 0.4198275, 0.5037934, 0.6154719, 0.7990047, 1.779575");
                 }
                 fall_transition ("edrom_10x10_ef085918") {
                     index_1("0.01, 0.0230506, 0.0531329, 0.122474, 0.1859456, 0.282311, 0.4286163, 0.650743, 0.9879851, 1.5");
                     index_2("0.0005, 0.00131655, 0.00346659, 0.005625174, 0.00912787, 0.01481161, 0.0240345, 0.03900036, 0.0632852, 0.166636");
-                    values("0.01687744, 0.022534, 0.03745743, 0.05241096, 0.07667347, 0.1160145, 0.1798353, 0.2833896, 0.4514138, 1.166472", \
-                        "0.01692157, 0.02255763, 0.03747089, 0.05243284, 0.07670957, 0.1160325, 0.1798517, 0.2834004, 0.4514216, 1.166474", \
-                        "0.01940821, 0.02435141, 0.03820339, 0.052646, 0.07672982, 0.1160658, 0.1799211, 0.2834459, 0.4514435, 1.166489", \
-                        "0.02858397, 0.03381642, 0.04672306, 0.05909138, 0.0805552, 0.117528, 0.1800493, 0.283678, 0.4516182, 1.166554", \
-                        "0.03660248, 0.04235203, 0.05590864, 0.06871509, 0.08857954, 0.1227802, 0.1823591, 0.2837637, 0.4518407, 1.166654", \
-                        "0.04776145, 0.05442214, 0.06957292, 0.08315763, 0.1038099, 0.1357333, 0.1905358, 0.2872945, 0.4518423, 1.166801", \
-                        "0.06314411, 0.07108209, 0.08858144, 0.1038171, 0.1257818, 0.1591972, 0.2104663, 0.2995062, 0.4568804, 1.167502", \
-                        "0.08429756, 0.09374198, 0.1145962, 0.1324342, 0.1575334, 0.1935809, 0.2464954, 0.3300262, 0.4748336, 1.166802", \
-                        "0.1133018, 0.1246216, 0.1498006, 0.1709467, 0.2001317, 0.241557, 0.2987559, 0.3858468, 0.5194041, 1.175353", \
-                        "0.1531711, 0.1665578, 0.1970854, 0.2226503, 0.2580556, 0.3063212, 0.3728406, 0.4649415, 0.6034102, 1.211378");
+                    values("0.01683812, 0.02250839, 0.03741985, 0.05237791, 0.07663348, 0.1159748, 0.1797959, 0.28335, 0.4513739, 1.166432", \
+                        "0.01688942, 0.02251346, 0.03742274, 0.05237546, 0.07667279, 0.1159947, 0.1798149, 0.2833536, 0.4513819, 1.166435", \
+                        "0.01938119, 0.02434127, 0.03816044, 0.05259952, 0.07667583, 0.1159947, 0.1799071, 0.2834145, 0.4513943, 1.166439", \
+                        "0.02856489, 0.03381219, 0.04667698, 0.05903276, 0.08053965, 0.1174639, 0.1800084, 0.28363, 0.4515329, 1.166525", \
+                        "0.03653065, 0.04235688, 0.05591318, 0.06867338, 0.08854949, 0.122703, 0.1823213, 0.2837143, 0.4516084, 1.166652", \
+                        "0.04770349, 0.05437227, 0.06949808, 0.08298813, 0.1037732, 0.1355841, 0.1905177, 0.2871843, 0.4519409, 1.166845", \
+                        "0.06306076, 0.07094863, 0.08851266, 0.1038064, 0.12584, 0.1593293, 0.2105893, 0.2997103, 0.4566991, 1.167511", \
+                        "0.08413879, 0.09365115, 0.1146463, 0.1323819, 0.1575537, 0.193098, 0.2470572, 0.3300172, 0.4749953, 1.166783", \
+                        "0.1131858, 0.1244452, 0.1496788, 0.1707959, 0.200345, 0.2413969, 0.2994742, 0.3853293, 0.5198749, 1.175264", \
+                        "0.152907, 0.1664219, 0.1969521, 0.2225946, 0.2579099, 0.3066996, 0.3729334, 0.4648208, 0.604276, 1.210976");
                 }
             }
         }

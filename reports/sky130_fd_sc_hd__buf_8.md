@@ -1,11 +1,11 @@
 # sky130_fd_sc_hd__buf_8 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__buf_8 --corner tt` at commit 3ba3489 on 2026-12-23, 14 transients run and 1 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__buf_8 --corner tt` at commit 00be4ae on 2026-12-23, 0 transients run and 2 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
-| full | 194 | 216 | 192 | 0 |
-| reduced | 94 | 466 | 536 | 444 |
+| full | 194 | 216 | 197 | 0 |
+| reduced | 94 | 466 | 541 | 444 |
 
 The transient times of both netlists on one deck are measured by the benchmark in benchmarks/transient.md.
 
@@ -15,24 +15,24 @@ Each entry's error is divided by the larger of the entry and the geometric mean 
 
 | net | ports | worst to f_max | at (Hz) | entry | worst to a f_max | ngspice against numpy |
 |---|---|---|---|---|---|---|
-| A | 7 | 4.9e-07 | 3.715e+10 | A, A | 1.23e-05 | 4.5e-09 |
-| VGND | 12 | 2.71e-07 | 3.715e+10 | VGND, VGND | 6.91e-06 | 2.3e-09 |
-| VPWR | 12 | 5.72e-07 | 3.715e+10 | VPWR, VPWR | 1.45e-05 | 2.5e-09 |
-| X | 17 | 1.09e-06 | 3.715e+10 | X, X | 2.77e-05 | 2.5e-09 |
-| a_27_47 | 22 | 8.48e-06 | 3.715e+10 | a_27_47.t3, a_27_47.t3 | 0.000215 | 2.5e-09 |
+| A | 7 | 7.26e-08 | 3.715e+10 | A, A | 1.72e-06 | 4.5e-09 |
+| VGND | 12 | 1.08e-07 | 3.715e+10 | VGND, VGND | 2.78e-06 | 2.4e-09 |
+| VPWR | 12 | 1.55e-07 | 3.715e+10 | VPWR, VPWR | 3.91e-06 | 2.6e-09 |
+| X | 17 | 5.14e-10 | 1.473e+10 | X, X.t2 | 5.67e-08 | 2.6e-09 |
+| a_27_47 | 22 | 3.55e-07 | 3.715e+10 | a_27_47.t3, a_27_47.t3 | 9.09e-06 | 2.5e-09 |
 
-Worst 8.48e-06, median 5.72e-07 over the nets.
+Worst 3.55e-07, median 1.08e-07 over the nets.
 The nets VNB, VPB have no internal node, are copied unchanged and are not compared.
 
 ## Total capacitance
 
 | net | full (fF) | reduced (fF) | relative difference |
 |---|---|---|---|
-| A | 0.592521 | 0.592521 | 1.7e-16 |
-| VGND | 1.017107 | 1.017107 | 0 |
-| VPWR | 1.012812 | 1.012812 | 1.9e-16 |
-| X | 0.702267 | 0.702267 | 0 |
-| a_27_47 | 2.732404 | 2.732404 | 0 |
+| A | 0.221370 | 0.221370 | 0 |
+| VGND | 0.644412 | 0.644412 | 0 |
+| VPWR | 0.525842 | 0.525842 | 1.9e-16 |
+| X | 0.031498 | 0.031498 | 0 |
+| a_27_47 | 0.560452 | 0.560452 | 0 |
 
 ## Arcs
 
@@ -40,9 +40,9 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 
 | arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
 |---|---|---|---|---|---|---|---|
-| A_X_positive | 1 of 1 | 0.00949 | 0.00035 | none, 0.01, 0.0005 | rise_transition | 18.59 | 18.61 |
+| A_X_positive | 1 of 1 | 0.0113 | 8.06e-05 | none, 0.223607, 0.05 | fall_transition | 52.98 | 53.01 |
 
-Worst 0.00949, median 0.00035 of the bound over 28 entries.
+Worst 0.0113, median 8.06e-05 of the bound over 28 entries.
 
 ## Verdict
 

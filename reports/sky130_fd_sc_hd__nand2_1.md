@@ -1,11 +1,11 @@
 # sky130_fd_sc_hd__nand2_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__nand2_1 --corner tt` at commit 3ba3489 on 2026-12-23, 0 transients run and 4 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__nand2_1 --corner tt` at commit 00be4ae on 2026-12-23, 0 transients run and 4 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
-| full | 28 | 22 | 40 | 0 |
-| reduced | 23 | 19 | 48 | 13 |
+| full | 28 | 22 | 41 | 0 |
+| reduced | 23 | 19 | 49 | 13 |
 
 The transient times of both netlists on one deck are measured by the benchmark in benchmarks/transient.md.
 
@@ -17,8 +17,8 @@ Each entry's error is divided by the larger of the entry and the geometric mean 
 |---|---|---|---|---|---|---|
 | A | 3 | 1.24e-07 | 3.715e+10 | A, A | 3.18e-06 | 1.5e-09 |
 | B | 3 | 1.35e-07 | 3.715e+10 | B, B.t0 | 3.44e-06 | 1.5e-09 |
-| VPWR | 3 | 1.28e-08 | 3.715e+10 | VPWR, VPWR | 3.28e-07 | 9.1e-10 |
-| Y | 4 | 9.06e-09 | 3.715e+10 | Y, Y | 7.25e-08 | 4.4e-09 |
+| VPWR | 3 | 1.28e-08 | 3.715e+10 | VPWR, VPWR | 3.27e-07 | 9.1e-10 |
+| Y | 4 | 5.05e-14 | 3.715e+10 | Y.t0, Y.t0 | 5.44e-08 | 4.4e-09 |
 
 Worst 1.35e-07, median 6.83e-08 over the nets.
 The nets VGND, VNB, VPB, a_113_47 have no internal node, are copied unchanged and are not compared.
@@ -29,8 +29,8 @@ The nets VGND, VNB, VPB, a_113_47 have no internal node, are copied unchanged an
 |---|---|---|---|
 | A | 0.109954 | 0.109954 | 1.1e-16 |
 | B | 0.112665 | 0.112665 | 0 |
-| VPWR | 0.240391 | 0.240391 | 0 |
-| Y | 0.065036 | 0.065036 | 0 |
+| VPWR | 0.240213 | 0.240213 | 2.1e-16 |
+| Y | 0.055661 | 0.055661 | 0 |
 
 ## Arcs
 
@@ -38,10 +38,10 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 
 | arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
 |---|---|---|---|---|---|---|---|
-| A_Y_negative | 1 of 1 | 0.015 | 7.32e-05 | B1, 0.122474, 0.00912787 | rise_transition | 115.51 | 115.42 |
-| B_Y_negative | 1 of 1 | 0.00842 | 0.000154 | A1, 1.5, 0.166636 | fall_transition | 1210.87 | 1211.38 |
+| A_Y_negative | 1 of 1 | 0.00675 | 4.41e-05 | B1, 1.5, 0.166636 | rise_transition | 1774.51 | 1773.91 |
+| B_Y_negative | 1 of 1 | 0.012 | 9.59e-05 | A1, 0.987985, 0.000811341 | fall_transition | 117.57 | 117.64 |
 
-Worst 0.015, median 0.000113 of the bound over 56 entries.
+Worst 0.012, median 7.94e-05 of the bound over 56 entries.
 
 ## Verdict
 
