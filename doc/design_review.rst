@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, and rows 34 to 36 by the runs of the sparse reduction on generated grids. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, and rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,38 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - The basis starts at 2q + 4 columns and doubles when it is full.
      - test_lanczos_basis_grows_with_the_steps_not_the_states (traced peak under a quarter of n by n on a 2,000-node grid), and the growth column of benchmarks/reduction.md.
+   * - 37
+     - Magic's RC netlist holds no coupling capacitor on a net with a generated name, and the extractor added those couplings to the substrate capacitance of both nets, so their Miller effect was lost. In mux4_1 86 couplings between a generated and a named net (4.97 fF) and 40 between two generated nets (2.50 fF) were grounded, among them S0 to a_247_21 (400 aF).
+     - high
+     - Every coupling of the .ext file is written once between the two nets it joins. Magic's own couplings of named nets stay as written, and each coupling that Magic does not write is one capacitor between one boundary node of each net (row 39). Every net's capacitance to VNB is its substrate capacitance, and every coupling and every net's capacitance to VNB of the written netlist are checked against the .ext file.
+     - test_coupling_of_a_generated_net_is_written_between_the_centres on extract_coupled (coupling, placement and substrate capacitance worked by hand), test_centre_moves_with_the_resistance_in_both_orders, test_written_couplings_are_checked_on_every_net (0.99 and 1.01 of the limit), test_coupling_and_substrate_missing_after_placement_are_named and test_net_of_the_ext_file_missing_from_the_netlist_fails. The change of every cell against the grounded couplings and the kit medians after it: the kit offset report, section Couplings of nets with generated names.
+   * - 38
+     - From order 2 on a star can hold a resistor to VNB, and the reduced netlist, read back by resistive connectivity, joined its net to VNB and was refused (``edrom compare --cells a2111oi_2 --order 2 --only ac`` stopped on RA2__11 A2__s2 VNB). Such resistors appear from order 2 in a2111oi_2, 3 in ebufn_4 and sdfxtp_1, 4 in fa_1 and 12 in buf_8.
+     - high
+     - A reduced netlist is read back by its own net map, the JSON beside it and the NET__ prefix of every element and star node. An element that the map cannot place, or a missing or garbled JSON, stops the stage, and an extracted netlist is still refused when a resistor joins two nets.
+     - test_star_to_vnb_reads_back_by_the_net_map on reduce_star_gate (order 2, RA__11 A__s2 VNB, against the numpy model at 1e-9, with the resistor in both orders), test_element_that_the_net_map_cannot_place_fails, test_garbled_reduction_report_fails, test_reduced_netlist_read_as_an_extraction_is_refused and test_partition_of_an_extraction_refuses_a_resistor_between_nets. ``edrom compare --order N --only ac`` on the six brief cells at orders 0, 1, 2, 3, 4, 6, 8, 12 and 16 read back all 54 netlists with no item out of bound.
+   * - 39
+     - Splitting a coupling over every node of both nets makes every node that touches it a boundary node. a_27_47 of buf_8 couples to five nets, so buf_8 would keep none of its 100 internal nodes, every order would write the extracted netlist back, and the port AC error would be exactly zero.
+     - high
+     - Each end of a written coupling is placed on the boundary node of its net with the least sum of effective resistance to the net's nodes, each weighted by its capacitance to VNB. That node is already a port of the net's multiport, so the reduction keeps every internal node. The split is written only by ``edrom extract --placement split``, to bound the placement's effect.
+     - test_extract_buf_8 (Magic on the kit layout: five couplings written and internal nodes kept on A, VGND, VPWR, X and a_27_47), test_placed_coupling_makes_no_new_boundary_node, test_equal_centres_are_told_apart_by_name and test_coupling_split_over_every_node. The split against the placement: the kit offset report, section Couplings of nets with generated names.
+   * - 40
+     - The kit indexes every Z table of ebufn_4 by the whole net capacitance, its own pin capacitance (0.0052039 pF) included, and a deck that loads Z with the index value runs 31% slow in cell_rise and 90% in rise_transition at the first point.
+     - high
+     - The Z deck loads the index value less the Z capacitance that the library writes, and an index value below it stops the cell.
+     - Comes with ebufn_4 (pending).
+   * - 41
+     - One resistive pull cannot serve the enable and the disable arc of a three-state output (an enabled Z crosses 80% only with a pull above 19 kOhm, and such a pull makes a 10% disable swing take 0.57 to 12 ns against the kit's 41 to 48 ps).
+     - high
+     - The enable deck presets Z through a pull that a switch opens at the TE_B edge. The disable deck holds Z at mid-rail and measures the driver's current falling to 10%, with zero scalar transitions.
+     - Comes with ebufn_4 (pending).
+   * - 42
+     - At CLK slews of 0.5 and 1.5 ns no full-swing pulse is narrower than the ramp time, which the cell passes, so min_pulse_width cannot fail and a check 30% short still switches Q.
+     - high
+     - Both bracket ends are run first. Where the shortest full-swing pulse passes, the entry is the ramp time, marked ramp-limited, and the second computation runs at the fastest clock slew.
+     - Comes with sdfxtp_1 (pending).
+   * - 43
+     - 51 of the kit's 54 hold entries of sdfxtp_1 are negative and some are a few ps, where 30% of the found time lies inside one 0.5 ps bisection step.
+     - medium
+     - The check moves the data edge toward violation by the larger of 30% of the magnitude and 10 ps, judged by the same 10% push-out, where the constraint is largest.
+     - Comes with sdfxtp_1 (pending).

@@ -35,17 +35,17 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 
 `edrom characterise` checks the tables between grid points after adding at most three points per axis. A cell whose tables still miss a checked midpoint by more than the bound (the larger of 5% and 2 ps) gets no Liberty, and the stage fails naming every such miss, so the cell has to be left out in `config/cells.toml` with its error.
 
-`edrom compare` judges the reduced netlist against the full one with the same decks. Every net with internal nodes gets an AC deck of its RC network alone (no model library, one source per port, 1 MHz to a f_max), whose full side must agree with the numpy admittance of the same network. Each entry error is divided by the larger of the entry and the geometric mean of its diagonal terms and is held to 5% up to f_max. The total capacitance of every net must agree to 1e-9. Every arc and every side state that the screen keeps is simulated at the grid corners, the centre and two points off the grid, and delay and slew are held to the larger of 5% and 2 ps. Results of the full netlist are cached under build/cache by the hash of the netlist and the deck. The stage writes a CSV and a short report and exits non-zero naming every item out of bound.
+`edrom compare` judges the reduced netlist against the full one with the same decks. Every net with internal nodes gets an AC deck of its RC network alone (no model library, one source per port, 1 MHz to a f_max), whose full side must agree with the numpy admittance of the same network. Each entry error is divided by the larger of the entry and the geometric mean of its diagonal terms and is held to 5% up to f_max. The total capacitance of every net must agree to 1e-9. Every arc and every side state that the screen keeps is simulated at the grid corners, the centre and two points off the grid, and delay and slew are held to the larger of 5% and 2 ps. The reduced netlist is read back by its own net map, the JSON beside it and the NET__ prefix of every element and star node, because from order 2 on a star can hold a resistor to VNB and resistive connectivity would then join the net to VNB. An element that the map cannot place stops the stage. Results of the full netlist are cached under build/cache by the hash of the netlist and the deck. The stage writes a CSV and a short report and exits non-zero naming every item out of bound.
 
 The CI sample is buf_8 and mux4_1, with inv_1 and nand2_1 for the mapping check. mux4_1 is left out of the library for its median against the kit's tables (see `config/cells.toml`), but it is extracted, reduced and compared like the others, and the planted faults run on buf_8 and mux4_1. A multi-output cell (fa_1) is driven on one output at a time, and its other outputs stay open.
 
 `edrom map` reads a small design (tests/cases/map_adder_select.v, a 4-bit adder whose sum bits feed a 4-to-1 select), synthesises it with Yosys and maps it with `abc -liberty` onto the written library alone. It fails unless every cell of the mapped netlist is a cell of that library, a SAT proof of a miter shows the mapped netlist equal to the RTL (the library cells read with their functions), and OpenSTA reads the library and the netlist and reports a max and a min path with no warning or error. ABC maps only with a buffer, an inverter and a two-input gate in the library, and it crashes without a buffer, so inv_1 and nand2_1 join buf_8 for mapping. `make check` runs the check with `--pending signoff/pending`, where a row brief:mapping:TOP would turn a failure into a listed miss, and a passing check under such a row fails, because the row has to go.
 
-The extracted netlist holds each net's capacitance to the substrate as the .ext file gives it, and every coupling capacitor once. extresist gives every node a share of its net's coupling, which ext2spice writes to VNB beside the coupling capacitors themselves, and it drops the substrate capacitance of nets with generated names, so the extractor sets each net's capacitance to VNB to its substrate capacitance plus its coupling to nets that hold no coupling capacitor in the netlist. The written couplings must agree with the .ext file to its six digits and the 0.01 aF of ext2spice. Every device carries `nrd=0 nrs=0`, because the extracted diffusion and contact resistors already hold the source and drain resistance that the device model adds by default (rsh times nrd = nrs = 0.14 / w). The plain LVS netlist is left as Magic writes it.
+The extracted netlist holds each net's capacitance to the substrate as the .ext file gives it, and every coupling of the .ext file once, between the two nets it joins. extresist gives every node a share of its net's coupling, which ext2spice writes to VNB beside the coupling capacitors themselves, so the extractor scales each net's capacitors to VNB, in their proportions, to the net's substrate capacitance. Magic's RC netlist holds no coupling of a net with a generated name (a_27_47), and ext2spice would ground it. The extractor writes each such coupling from the .ext file as one capacitor between one boundary node of each net, as Magic places the couplings of named nets. That node is the boundary node (a device terminal, a port or a node that already holds a coupling) with the least sum of effective resistance to the nodes of its net, each weighted by its capacitance to VNB. A coupling runs along the same wires that hold the net's capacitance to the substrate, so its charge is best stood in for at the node that lies nearest, in resistance, to where that capacitance lies. The node is already a port of the net's multiport, so the reduction keeps every internal node. On the named nets of the eight cells it is the labelled node, where Magic writes their own couplings, and equal scores are told apart by node name. A split of each coupling over every node of both nets in proportion to their capacitance to VNB would make every node a boundary node and leave buf_8 none of its 100 internal nodes. `edrom extract --placement split` writes that split only to bound the placement's effect, which the kit offset report gives per cell. The written couplings and every net's capacitance to VNB must agree with the .ext file to its six digits and the 0.01 aF of ext2spice. Every device carries `nrd=0 nrs=0`, because the extracted diffusion and contact resistors already hold the source and drain resistance that the device model adds by default (rsh times nrd = nrs = 0.14 / w). The plain LVS netlist is left as Magic writes it.
 
 `edrom study kit-offset` runs the kit's transistor netlist, the plain netlist, the RC netlist with every resistor shorted, the RC netlist with the supply and well nets shorted, and the full RC netlist at the grid corners and centre of every arc, every side state and both edges, and reports the median signed change of each step in percent of the kit's table value (positive is slower), per cell and for delay, slew, rise and fall. Two alternatives of the extraction are measured against the full netlist on the same points (the model's source and drain resistance switched off, and the substrate capacitance from the .ext file), and `--variant NAME BUILD` adds an extraction made with `edrom --build BUILD extract --variant V` (a variant of the kit's ngspice extraction style) or `--tolerance T` (extresist). The committed report is reports/kit_offset.md.
 
-`make release` extracts and reduces every cell, characterises and compares every cell that the method covers so far (the combinational ones), writes build/lib/tt/release/edrom_tt.lib, maps the design onto it and runs `signoff run signoff/edrom_release.toml`. The write refuses a cell without a `written = true` decision, and a cell whose characterisation or comparison was made from other netlists than the ones built (by SHA-256 of the netlists), left out a part of the comparison, or has an item out of bound. `make release-liberty` copies the library to liberty/edrom_tt_release.lib with the commit and date of the run. signoff/edrom_release.toml lists exactly the cells written, and both sign-off configurations include the one list of planted faults in signoff/faults.toml.
+`make release` extracts and reduces every cell, characterises and compares every cell that the method covers so far (the combinational ones), writes build/lib/tt/release/edrom_tt.lib, maps the design onto it and runs `signoff run signoff/edrom_release.toml`. The write refuses a cell without a `written = true` decision, and a cell whose characterisation or comparison was made from other netlists than the ones built (by SHA-256 of the netlists), left out a part of the comparison, or has an item out of bound. Every pin of the written library carries max_transition, so that OpenSTA flags a slew that the tables would have to extrapolate (`report_check_types -max_slew`). An input's limit is the largest slew of the index its arcs were characterised on, and an output's the largest rise_transition or fall_transition of its own tables. An input with no arc takes the kit's default_max_transition, because OpenSTA applies that header field to outputs only. default_max_transition is read from the kit's header and written in the library's. `make release-liberty` copies the library to liberty/edrom_tt_release.lib with the commit and date of the run. signoff/edrom_release.toml lists exactly the cells written, and both sign-off configurations include the one list of planted faults in signoff/faults.toml.
 
 `make bench` times one transient deck on the full, reduced and plain netlists of buf_8 and mux4_1 (CPU time of ngspice, seven repeats, medians and ratios to the full netlist) and writes benchmarks/transient.md, with its logs under build/bench.
 

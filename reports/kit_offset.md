@@ -101,3 +101,43 @@ Y of inv_1 against VGND and VPWR, from the locali rules of the nominal ngspice s
 | Y to VPWR | 0.97 um at 0.17 um (source locali), 0.33 um at 0.17 um (rail) | 79.79 + 27.15 = 106.94 aF | 127.59 aF |
 
 The rest of each .ext value, 19.65 and 20.65 aF, is the coupling through the metal1 rail over 0.33 um of Y's locali and the fringe of Y onto the other net's diffusion, and the full metal1 rules bound the rail's part by 0.33 x (59.50 + 34.70) = 31.1 aF. The sidewall terms alone and the sidewall terms with that bound bracket the .ext values. In the extraction of commit beb424b the netlist put 388.90 aF from Y to VNB against Y's 96.10 aF of substrate capacitance in the .ext file, the difference being exactly Y's four couplings (47.60 + 99.86 + 17.74 + 127.59 aF), which is the double count taken out above.
+
+## Couplings of nets with generated names
+
+Magic's RC netlist holds no coupling capacitor on a net with a generated name (a_27_47), and the extraction up to commit ce73f3f added those couplings to the substrate capacitance of both nets. From commit 5dbef11 every coupling of the .ext file is written between the two nets it joins, each end on the boundary node of its net with the least sum of effective resistance to the net's nodes, weighted by their capacitance to VNB. Couplings written by the change:
+
+| cell | generated to named net | between generated nets | named nets that Magic left out |
+|---|---|---|---|
+| buf_8 | 5, 2.172 fF | none | none |
+| mux4_1 | 86, 4.966 fF | 40, 2.502 fF | 2, 0.35 aF |
+| a2111oi_2 | 34, 1.348 fF | 6, 0.105 fF | none |
+| fa_1 | 52, 3.938 fF | 21, 0.299 fF | 1, 0.60 aF |
+| inv_1 | none | none | none |
+| nand2_1 | 3, 11.56 aF | none | none |
+| ebufn_4 | 22, 3.642 fF | 5, 0.648 fF | none |
+| sdfxtp_1 | 55, 5.246 fF | 44, 3.002 fF | none |
+
+Run: `edrom study kit-offset --cells sky130_fd_sc_hd__buf_8 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__a2111oi_2 sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__mux4_1 --variant split BUILD_SPLIT --variant grounded BUILD_GROUNDED` on 2026-12-23, with the study and the extraction of commit 5dbef11. BUILD_SPLIT holds the extraction of `edrom extract --placement split` at the same commit, and BUILD_GROUNDED the extraction of commit ce73f3f. Each row is the variant against the full netlist of this run, as a median in percent of the kit's table value, and the largest change at one point in percent of the full netlist's value, read from the study's kit_offset.csv.
+
+| variant against the written couplings | buf_8 | mux4_1 | a2111oi_2 | fa_1 | inv_1 | nand2_1 |
+|---|---|---|---|---|---|---|
+| split over every node, median | +0.01 | -0.00 | -0.00 | +0.00 | +0.00 | +0.00 |
+| split over every node, largest at one point | -0.31 | -0.55 | -0.10 | +0.48 | 0.00 | -0.05 |
+| grounded, median of delays | -0.99 | +0.88 | +0.45 | -1.51 | +0.00 | +0.01 |
+| grounded, median of slews | -1.53 | -1.00 | +0.82 | -1.17 | +0.00 | +0.01 |
+| grounded, largest at one point | -10.88 | -10.03 | +3.50 | -11.76 | 0.00 | +1.21 |
+
+The split bounds the effect of the one-node placement: 0.55% at most (0.55 ps, S1 to X cell_rise of mux4_1 at 10 ps and 0.5 fF), against the comparison's bound of the larger of 5% and 2 ps. Grounding the couplings changed single entries by up to 11.8% (fa_1, A to COUT cell_fall at 10 ps and 0.5 fF, 45 ps of 384 ps), so the change is taken and the placement stays on one node per net, which keeps every internal node of every net.
+
+Kit medians, read from signoff's reference report (`signoff run --only reference,arcs,logic,liberty` with the limits of signoff/edrom.limits.toml, each cell characterised from its reduced netlist):
+
+| cell | grounded, at commit b6ed92b | grounded, extraction of commit ce73f3f reduced and characterised at commit 5dbef11 | written, at commit 5dbef11 | decision |
+|---|---|---|---|---|
+| buf_8 | 2.41 | 2.41 | 3.46 | written |
+| mux4_1 | 13.60 | not run | 13.89 | left out |
+| a2111oi_2 | 5.33 | 5.33 | 4.58 | written |
+| fa_1 | 7.05 | 7.05 | 10.42 | left out |
+| inv_1 | 9.17 | 9.17 | 9.17 | written |
+| nand2_1 | 7.55 | 7.55 | 7.50 | written |
+
+Every arcs item of the six cells stayed within bound (226 of 226). fa_1 now misses the 10% limit with 1914 of 1932 entries slower than the kit, and is left out and listed in signoff/pending. No bound was changed.
