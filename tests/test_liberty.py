@@ -38,7 +38,7 @@ def synthetic(area=15.0):
     table = [[(10 + 3 * i + j) * 1e-12 for j in range(2)] for i in range(3)]
     return {"cell": BUF, "area": area, "pins": {"A": {"capacitance": 2e-15, "rise_capacitance": 2.5e-15,
                                                       "fall_capacitance": 1.5e-15}},
-            "max_capacitance": {"X": 0.01},
+            "max_capacitance": {"X": 0.01}, "max_transition": {"A": 1.0, "X": 0.9},
             "arcs": [{"related": "A", "output": "X", "sense": "positive_unate", "timing_type": "combinational",
                       "index_1": index_1, "index_2": index_2,
                       "tables": {quantity: table for quantity in liberty.QUANTITIES}}]}

@@ -14,7 +14,7 @@ import scipy.sparse
 import scipy.sparse.linalg
 
 from . import netlist
-from .network import REFERENCE
+from . import network
 
 TEMPLATE = Path(__file__).parent / "magic" / "extract.tcl"
 DONE = "edrom extraction script finished"
@@ -290,17 +290,6 @@ def read_ext(path):
             {pair: math.fsum(values) for pair, values in sorted(couplings.items())})
 
 
-def boundary_nodes(rc, names):
-    """Nodes that touch a device, a port or a capacitor to another net, as the reduction partitions them."""
-    touched = set(rc.ports)
-    for device in rc.devices:
-        touched.update(device.nodes)
-    for item in rc.capacitors:
-        if names[item.a] != names[item.b] and REFERENCE not in (item.a, item.b):
-            touched.update((item.a, item.b))
-    return touched
-
-
 def centre(members, resistors, weight, candidates):
     """The candidate node with the least weighted sum of effective resistance to every node of its net.
 
@@ -381,6 +370,11 @@ def check_against_ext(rc, names, ext):
     return problems
 
 
+def check_placement(placement):
+    if placement not in PLACEMENTS:
+        raise ExtractError(f"no coupling placement {placement!r} (there are {', '.join(map(repr, PLACEMENTS))})")
+
+
 def count_once(rc, ext, placement="centre"):
     """rc with the substrate capacitance of each net and every coupling taken from the .ext file.
 
@@ -393,18 +387,13 @@ def count_once(rc, ext, placement="centre"):
     split over every node of both nets in proportion to their capacitance to the
     substrate (placement "split", which the study measures as the bound on the
     placement's effect)."""
-    if placement not in PLACEMENTS:
-        raise ExtractError(f"no coupling placement {placement!r} (there are {', '.join(map(repr, PLACEMENTS))})")
+    check_placement(placement)
     substrate, nodes, couplings = ext
     names = {node: plain_name(net) for node, net in netlist.net_of(rc).items()}
     grounded, written = sums(rc.capacitors, names, substrate)
 
-    problems = []
-    for pair, (value, count) in sorted(written.items()):
-        wanted = couplings.get(pair, 0.0)
-        if differs(value, wanted, count):
-            problems.append(f"{' to '.join(pair)} is {value:.6g} F, not {wanted:.6g} F as in the .ext file")
-    problems += [f"net {net} is not in the .ext file" for net in sorted(grounded) if net not in nodes]
+    # Magic's own couplings are checked with the placed ones at the end
+    problems = [f"net {net} is not in the .ext file" for net in sorted(grounded) if net not in nodes]
     missing = {pair: value for pair, value in couplings.items() if pair not in written and substrate not in pair}
     known = set(names.values())
     problems += [f"net {net} of the .ext file is not in the netlist"
@@ -426,23 +415,18 @@ def count_once(rc, ext, placement="centre"):
             item = netlist.Capacitor(item.name, item.a, item.b, item.value * scale[net])
         capacitors.append(item)
 
-    # couplings that Magic did not write
-    members, resistors = {}, {}
-    for node, net in names.items():
-        members.setdefault(net, []).append(node)
-    for item in rc.resistors:
-        resistors.setdefault(names[item.a], []).append(item)
-    touched = boundary_nodes(rc, names)
+    # couplings that Magic did not write, on the nets as the reduction partitions them
+    nets = {plain_name(name): net for name, net in network.partition(rc)[0].items()}
     ends = {}
-    for net in sorted({net for pair in missing for net in pair}):
+    for name in sorted({net for pair in missing for net in pair}):
+        net = nets[name]
         if placement == "centre":
-            candidates = sorted(node for node in members[net] if node in touched)
-            ends[net] = [(centre(members[net], resistors.get(net, []), weight, candidates), 1.0)]
+            ends[name] = [(centre(net.nodes, net.resistors, weight, sorted(net.boundary)), 1.0)]
         else:
-            shares = [weight.get(node, 0.0) for node in members[net]]
+            shares = [weight.get(node, 0.0) for node in net.nodes]
             total = math.fsum(shares)
-            ends[net] = ([(node, share / total) for node, share in zip(members[net], shares) if share > 0]
-                         if total > 0 else [(node, 1.0 / len(members[net])) for node in members[net]])
+            ends[name] = ([(node, share / total) for node, share in zip(net.nodes, shares) if share > 0]
+                          if total > 0 else [(node, 1.0 / len(net.nodes)) for node in net.nodes])
     for (a, b), value in sorted(missing.items()):
         for node_a, share_a in ends[a]:
             for node_b, share_b in ends[b]:
@@ -451,7 +435,7 @@ def count_once(rc, ext, placement="centre"):
     placed = dataclasses.replace(rc, capacitors=capacitors)
     problems = check_against_ext(placed, names, ext)
     if problems:
-        raise ExtractError(f"{rc.source}: after the placement of the couplings {'; '.join(problems[:10])}")
+        raise ExtractError(f"{rc.source}: {'; '.join(problems[:10])}")
     added = {"pairs": len(missing), "capacitance": math.fsum(missing.values()),
              "ends": {net: [node for node, _ in ends[net]] for net in ends} if placement == "centre" else {}}
     return (placed, math.fsum(value for value, _ in grounded.values()),
@@ -471,8 +455,7 @@ VARIANTS = ("", "orig", "si", "hrhc", "lrhc", "hrlc", "lrlc")
 
 
 def extract_cell(config, cell, build_dir, variant="", tolerance=10, placement="centre"):
-    if placement not in PLACEMENTS:
-        raise ExtractError(f"no coupling placement {placement!r} (there are {', '.join(map(repr, PLACEMENTS))})")
+    check_placement(placement)
     if variant not in VARIANTS:
         raise ExtractError(f"no extraction variant {variant!r} (the style has {', '.join(map(repr, VARIANTS))})")
     kit = config.kit

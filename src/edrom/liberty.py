@@ -56,7 +56,7 @@ def cell_group(result, kit_cell, header):
             lines.append(f"            function : {quoted(pin.function)};")
         if pin.name in result["max_capacitance"]:
             lines.append(f"            max_capacitance : {text(result['max_capacitance'][pin.name])};")
-        if pin.name in result.get("max_transition", {}):
+        if pin.name in result["max_transition"]:
             lines.append(f"            max_transition : {text(result['max_transition'][pin.name])};")
         for key in ("related_power_pin", "related_ground_pin"):
             if getattr(pin, key):
