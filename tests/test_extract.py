@@ -479,6 +479,20 @@ def test_written_couplings_are_checked_on_every_net(change, fails):
     assert [problem.split(" is ")[0] for problem in problems] == (["Y to a_7"] if fails else [])
 
 
+@pytest.mark.parametrize("share, fails", [(0.99, False), (1.01, True), (-1.01, True)])
+def test_substrate_capacitance_is_checked_on_every_net(share, fails):
+    # a_7 has 4 fF to VNB on three capacitors: the limit is 1e-5 relative (0.04 aF) and
+    # 0.005 aF of spice rounding for each of them, 0.055 aF in all, moved onto a_7.n0
+    once, _, _, _ = coupled()
+    names = {node: extract.plain_name(net) for node, net in netlist.net_of(once).items()}
+    limit = 1e-5 * 4e-15 + 3 * 0.005e-18
+    changed = [dataclasses.replace(item, value=item.value + share * limit) if item.a == "a_7.n0" else item
+               for item in once.capacitors]
+    problems = extract.check_against_ext(dataclasses.replace(once, capacitors=changed), names,
+                                         extract.read_ext(COUPLED_EXT))
+    assert [problem.split(" has ")[0] for problem in problems] == (["net a_7"] if fails else [])
+
+
 def test_coupling_and_substrate_missing_after_placement_are_named():
     once, _, _, _ = coupled()
     names = {node: extract.plain_name(net) for node, net in netlist.net_of(once).items()}
