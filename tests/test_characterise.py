@@ -368,7 +368,7 @@ def test_pin_capacitance_deck_loads_the_centre_of_index_2(cfg):
     time_scale = header.units["time"].scale
     cap_scale = header.units["capacitance"].scale
 
-    (deck,), settings = char.pincap_decks([plan], kit_cell, bench, time_scale, cap_scale)
+    (deck,), settings = char.pincap_decks([plan], kit_cell, bench, time_scale, cap_scale, {})
     assert settings == [("A", 0.08)]
     loads = [line for line in deck.text.splitlines() if line.startswith("cload")]
     assert loads == [f"cload0 Y 0 {sim.number(0.015 * cap_scale)}"]

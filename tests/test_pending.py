@@ -22,6 +22,17 @@ def test_row_under_accuracy_check_is_refused(name):
     assert len(errors) == 1 and name in errors[0]
 
 
+def test_tool_row_under_signoff_simulation_passes():
+    _, errors = check(CASES / "pending_arcs_tool.txt")
+    assert errors == []
+
+
+@pytest.mark.parametrize("name, check_name", [("reference_tool", "reference"), ("arcs_tool_late", "arcs")])
+def test_tool_row_elsewhere_is_refused(name, check_name):
+    _, errors = check(CASES / f"pending_{name}.txt")
+    assert len(errors) == 1 and f"accuracy check {check_name}" in errors[0]
+
+
 @pytest.mark.parametrize("name", ["no_reason", "short_reason", "bad_key"])
 def test_garbled_row_fails_with_line(name):
     with pytest.raises(PendingError, match=r"pending_.*\.txt:1:"):

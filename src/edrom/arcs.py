@@ -21,8 +21,9 @@ class Function:
     """Boolean function of a Liberty pin, with ! and ' for not, & * and space for and,
     | and + for or, ^ for xor."""
 
-    def __init__(self, text):
+    def __init__(self, text, what="function"):
         self.text = text
+        self.what = what
         self.tokens = []
         for match in TOKEN.finditer(text):
             name, constant, symbol = match.groups()
@@ -32,14 +33,14 @@ class Function:
                 self.tokens.append(("const", int(constant)))
             elif symbol and not symbol.isspace():
                 if symbol not in "!'&*|+^()":
-                    raise ArcError(f"function {text!r}: unexpected {symbol!r}")
+                    raise ArcError(f"{what} {text!r}: unexpected {symbol!r}")
                 self.tokens.append(("op", symbol))
         if not self.tokens:
-            raise ArcError(f"function {text!r} is empty")
+            raise ArcError(f"{what} {text!r} is empty")
         self.position = 0
         self.tree = self.either()
         if self.position != len(self.tokens):
-            raise ArcError(f"function {text!r}: unexpected {self.tokens[self.position][1]!r}")
+            raise ArcError(f"{what} {text!r}: unexpected {self.tokens[self.position][1]!r}")
         self.names = list(dict.fromkeys(value for kind, value in self.tokens if kind == "name"))
 
     def peek(self):
@@ -82,7 +83,7 @@ class Function:
     def atom(self):
         kind, value = self.peek()
         if kind is None:
-            raise ArcError(f"function {self.text!r} ends early")
+            raise ArcError(f"{self.what} {self.text!r} ends early")
         self.position += 1
         if kind == "name":
             return ("name", value)
@@ -91,10 +92,10 @@ class Function:
         if value == "(":
             node = self.either()
             if self.peek() != ("op", ")"):
-                raise ArcError(f"function {self.text!r}: missing ')'")
+                raise ArcError(f"{self.what} {self.text!r}: missing ')'")
             self.position += 1
             return node
-        raise ArcError(f"function {self.text!r}: unexpected {value!r}")
+        raise ArcError(f"{self.what} {self.text!r}: unexpected {value!r}")
 
     def __call__(self, values):
         return self.evaluate(self.tree, values)
@@ -103,7 +104,7 @@ class Function:
         kind = node[0]
         if kind == "name":
             if node[1] not in values:
-                raise ArcError(f"function {self.text!r}: no value for {node[1]}")
+                raise ArcError(f"{self.what} {self.text!r}: no value for {node[1]}")
             return 1 if values[node[1]] else 0
         if kind == "const":
             return node[1]
@@ -117,22 +118,66 @@ class Function:
         return left ^ right
 
 
+THREE_STATE = ("three_state_enable", "three_state_disable")
+TRANSITIONS = ("rise_transition", "fall_transition")
+
+
 @dataclass
 class Arc:
+    """A timing arc and its side states.
+
+    A three-state arc is run for one edge of its related pin, and levels gives the
+    output's driven level in each state: the new level of an enable, the level left
+    by a disable."""
+
     output: str
     related: str
     sense: str
     timing_type: str = "combinational"
     states: list = field(default_factory=list)
+    levels: dict = field(default_factory=dict)
 
     @property
     def name(self):
+        if self.timing_type in THREE_STATE:
+            return f"{self.related}_{self.output}_{self.timing_type.split('_')[-1]}"
         return f"{self.related}_{self.output}_{self.sense.split('_')[0]}"
+
+    @property
+    def edge(self):
+        """Edge of the related pin that a three-state arc is run for."""
+        return "rise" if self.sense == "positive_unate" else "fall"
 
     def output_edge(self, input_edge):
         if self.sense == "positive_unate":
             return input_edge
         return "fall" if input_edge == "rise" else "rise"
+
+    def table_edge(self, state):
+        """Edge of the tables a three-state state fills. A disable from a low output
+        fills cell_rise (0 to Z), from a high output cell_fall (1 to Z)."""
+        level = self.levels[state_name(state)]
+        if self.timing_type == "three_state_disable":
+            level = 1 - level
+        return "rise" if level else "fall"
+
+    def quantities(self, state=None):
+        """Tables that a state fills, or all of the arc's tables. A disable has no
+        transition tables, its transitions are written as zero."""
+        if self.timing_type not in THREE_STATE:
+            return ("cell_rise", "cell_fall") + TRANSITIONS
+        edges = ("rise", "fall") if state is None else (self.table_edge(state),)
+        found = tuple(f"cell_{edge}" for edge in edges)
+        if self.timing_type == "three_state_enable":
+            found += tuple(f"{edge}_transition" for edge in edges)
+        return found
+
+    def groups(self):
+        """States that fill the same tables, which the screen compares among themselves."""
+        found = {}
+        for state in self.states:
+            found.setdefault(self.quantities(state), []).append(state)
+        return list(found.values())
 
 
 def state_name(state):
@@ -165,6 +210,49 @@ def combinational(function_text, output, inputs):
     return found
 
 
+def three_state(function_text, enable_text, output, inputs):
+    """Arcs of a three-state output, which is off while the three_state expression is
+    true: combinational arcs in the states that keep it on, and an enable and a disable
+    arc from each pin of the expression, in every state where that pin alone turns the
+    output on and off."""
+    function = Function(function_text)
+    off = Function(enable_text, "three_state")
+    names = list(dict.fromkeys(function.names + off.names))
+    unknown = [name for name in names if name not in inputs]
+    if unknown:
+        raise ArcError(f"{output}: function {function_text!r} and three_state {enable_text!r} use "
+                       f"{', '.join(unknown)}, which are not inputs (sequential or internal)")
+    found = []
+    for related in names:
+        others = [name for name in names if name != related]
+        idle = {name: 0 for name in inputs if name not in names and name != related}
+        kinds = {}
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            state = dict(zip(others, levels))
+            low, high = {**state, related: 0}, {**state, related: 1}
+            if not off(low) and not off(high):
+                if function(low) != function(high):
+                    sense = "positive_unate" if function(high) else "negative_unate"
+                    kinds.setdefault(("combinational", sense), []).append(({**state, **idle}, None))
+                continue
+            if off(low) == off(high):
+                continue
+
+            # the edge of related that turns the output on is the enable, the other the disable
+            on = low if off(high) else high
+            level = function(on)
+            enable = "negative_unate" if off(high) else "positive_unate"
+            disable = "positive_unate" if off(high) else "negative_unate"
+            kinds.setdefault(("three_state_enable", enable), []).append(({**state, **idle}, level))
+            kinds.setdefault(("three_state_disable", disable), []).append(({**state, **idle}, level))
+        for (kind, sense), entries in kinds.items():
+            states = [state for state, _ in entries]
+            levels = {state_name(state): level for state, level in entries if level is not None}
+            found.append(Arc(output, related, sense, kind, states, levels))
+    order = ("combinational",) + THREE_STATE
+    return sorted(found, key=lambda arc: (order.index(arc.timing_type), names.index(arc.related), arc.sense))
+
+
 def cell_arcs(kit_cell):
     inputs = kit_cell.inputs()
     found = []
@@ -172,7 +260,12 @@ def cell_arcs(kit_cell):
         if pin.direction != "output" or not pin.function:
             continue
         if pin.three_state:
-            raise ArcError(f"{kit_cell.name}: three-state output {pin.name} is not handled yet")
+            try:
+                found += three_state(pin.function, pin.three_state, pin.name, inputs)
+            except ArcError as error:
+                raise ArcError(f"{kit_cell.path}:{pin.three_state_line}: {kit_cell.name} pin {pin.name}: "
+                               f"{error}") from None
+            continue
         found += combinational(pin.function, pin.name, inputs)
     if not found:
         raise ArcError(f"{kit_cell.name}: no combinational arcs")

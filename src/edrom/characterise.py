@@ -1,5 +1,6 @@
 import bisect
 import csv
+import itertools
 import math
 import time
 from dataclasses import dataclass, field
@@ -73,23 +74,42 @@ class Plan:
     values: dict = field(default_factory=dict)
     roles: dict = field(default_factory=dict)
 
+    @property
+    def load_free(self):
+        """A disable holds its output with an ideal source, so its tables are run at the
+        first load only and are the same along the load axis."""
+        return self.arc.timing_type == "three_state_disable"
+
+    @property
+    def quantities(self):
+        return self.arc.quantities()
+
+    def loads(self):
+        return self.index_2[:1] if self.load_free else self.index_2
+
     def screen_points(self):
-        corners = [(self.index_1[i], self.index_2[j]) for i in (0, -1) for j in (0, -1)]
-        centre = (self.index_1[len(self.index_1) // 2], self.index_2[len(self.index_2) // 2])
+        loads = self.loads()
+        corners = [(self.index_1[i], loads[j]) for i in (0, -1) for j in (0, -1)]
+        centre = (self.index_1[len(self.index_1) // 2], loads[len(loads) // 2])
         return list(dict.fromkeys(corners + [centre]))
 
     def grid_points(self):
-        return [(x, y) for x in self.index_1 for y in self.index_2]
+        return [(x, y) for x in self.index_1 for y in self.loads()]
 
     def slew_checks(self):
-        return {a: [(log_mid(self.index_1[a], self.index_1[a + 1]), y) for y in self.index_2]
+        return {a: [(log_mid(self.index_1[a], self.index_1[a + 1]), y) for y in self.loads()]
                 for a in range(len(self.index_1) - 1)}
 
     def load_checks(self):
+        if self.load_free:
+            return {}
         return {b: [(x, log_mid(self.index_2[b], self.index_2[b + 1])) for x in self.index_1]
                 for b in range(len(self.index_2) - 1)}
 
     def centres(self):
+        if self.load_free:
+            return {(a, 0): (linear_mid(self.index_1[a], self.index_1[a + 1]), self.index_2[0])
+                    for a in range(len(self.index_1) - 1)}
         return {(a, b): (linear_mid(self.index_1[a], self.index_1[a + 1]),
                          linear_mid(self.index_2[b], self.index_2[b + 1]))
                 for a in range(len(self.index_1) - 1) for b in range(len(self.index_2) - 1)}
@@ -106,7 +126,7 @@ class Plan:
         return list(self.roles)
 
 
-def transient_bound(grids, inputs):
+def transient_bound(grids, pins):
     """Upper bound on the transients of one cell, before any run: screen, grid,
     checks and the corner points of added rows and columns, for every state,
     and the pin capacitance runs."""
@@ -116,10 +136,12 @@ def transient_bound(grids, inputs):
         points += min(ADDED_PER_AXIS, n1 - 1) * min(ADDED_PER_AXIS, n2 - 1)
         screen = min(5, n1 * n2) if states > 1 else 0
         total += 2 * states * (points + screen)
-    return total + 2 * inputs
+    return total + 2 * pins
 
 
 def simulated(plan, point, quantity):
+    if plan.load_free:
+        point = (point[0], plan.index_2[0])
     try:
         return plan.values[point][quantity]
     except KeyError:
@@ -137,7 +159,7 @@ def table_of(plan, quantity):
 def error_ratio(plan, point):
     """Worst |table - simulated| / bound over the four tables at one point."""
     worst = (0.0, None, 0.0)
-    for quantity in QUANTITIES:
+    for quantity in plan.quantities:
         x_axis, y_axis, values = table_of(plan, quantity)
         simulated_value = simulated(plan, point, quantity)
         error = interpolate(x_axis, y_axis, values, *point) - simulated_value
@@ -239,12 +261,13 @@ def kit_grid(kit_cell, arc, path):
                         f"the first is on line {matching[0].line}")
     timing = matching[0]
 
-    # one two-dimensional grid for the four tables
-    missing = [kind for kind in QUANTITIES if kind not in timing.tables]
+    # one two-dimensional grid for the tables of the arc
+    kinds = arc.quantities()
+    missing = [kind for kind in kinds if kind not in timing.tables]
     if missing:
         raise CharError(f"{path}:{timing.line}: {where} has no {', '.join(missing)}")
     grid = timing.tables["cell_rise"]
-    for kind in QUANTITIES[1:]:
+    for kind in kinds[1:]:
         table = timing.tables[kind]
         if (table.index_1, table.index_2) != (grid.index_1, grid.index_2):
             raise CharError(f"{path}:{table.line}: {where}: {kind} has another grid than cell_rise "
@@ -252,7 +275,23 @@ def kit_grid(kit_cell, arc, path):
     if len(grid.index_1) < 2 or len(grid.index_2) < 2:
         raise CharError(f"{path}:{grid.line}: {where}: the grid is not two-dimensional "
                         f"({len(grid.index_1)} by {len(grid.index_2)} index values)")
+
+    # The kit's timing index of a three-state output is its own pin capacitance on top of
+    # the loads that it ran, which are the index of the output's power tables. The loads
+    # are taken here, and the capacitance that this library writes is added once it is
+    # measured (whole_net).
+    if pin.three_state:
+        if len(pin.load_index) < 2:
+            raise CharError(f"{path}:{pin.line}: {where}: three-state output {arc.output} has no internal power "
+                            f"table whose index_2 gives the loads that the kit ran")
+        return list(grid.index_1), list(pin.load_index)
     return list(grid.index_1), list(grid.index_2)
+
+
+def whole_net(loads, capacitance):
+    """Index values of a three-state output's tables, the whole net capacitance as OpenSTA
+    counts it: the loads and the output's own capacitance, in the library's units."""
+    return [rounded(load + capacitance) for load in loads]
 
 
 def subckt_line(path, name):
@@ -293,6 +332,71 @@ def make_bench(config, corner, kit_cell, header, netlist_path):
                      kit_cell.outputs())
 
 
+def arc_deck(name, bench, arc, state, points):
+    """The deck of one arc and side state at points of (slew, external load) in seconds
+    and farads."""
+    if arc.timing_type == "three_state_enable":
+        return sim.enable_deck(name, bench, arc.related, arc.output, dict(state), arc.edge,
+                               arc.levels[arcs_module.state_name(state)], points)
+    if arc.timing_type == "three_state_disable":
+        return sim.disable_deck(name, bench, arc.related, arc.output, dict(state), arc.edge,
+                                arc.levels[arcs_module.state_name(state)], [slew for slew, _ in points])
+    return sim.tran_deck(name, bench, arc.related, arc.output, dict(state), arc.sense, points)
+
+
+def arc_values(arc, state, result, number, derate):
+    values = {quantity: result[f"{quantity}_{number}"] for quantity in arc.quantities(state)}
+    for quantity in arcs_module.TRANSITIONS:
+        if quantity in values:
+            values[quantity] /= derate
+    return values
+
+
+def external_load(cell, arc, load, offsets):
+    """The load a deck puts on the output for an index value in farads. A three-state
+    output's index is the whole net capacitance, which holds its own pin capacitance."""
+    offset = offsets.get(arc.output, 0.0)
+    if load < offset:
+        raise CharError(f"{cell}: {arc.name} index value {load * 1e12:.7g} pF is below the capacitance "
+                        f"{offset * 1e12:.7g} pF that the library writes for {arc.output}, which the "
+                        f"index includes")
+    return load - offset
+
+
+def off_state(kit_cell, output):
+    """Inputs that turn a three-state output off, the first such assignment with every
+    other input low."""
+    off = arcs_module.Function(kit_cell.pins[output].three_state)
+    for levels in itertools.product((0, 1), repeat=len(off.names)):
+        state = dict(zip(off.names, levels))
+        if off(state):
+            return {**{name: 0 for name in kit_cell.inputs()}, **state}
+    raise CharError(f"{kit_cell.path}:{kit_cell.pins[output].three_state_line}: three_state "
+                    f"{kit_cell.pins[output].three_state!r} of {kit_cell.name} pin {output} is never true")
+
+
+def three_state_outputs(kit_cell):
+    return [pin.name for pin in kit_cell.pins.values() if pin.direction == "output" and pin.three_state]
+
+
+def output_pincap_decks(plans, kit_cell, bench, time_scale):
+    """Charge over swing at each three-state output with its driver off, at the centre
+    slew of its first arc."""
+    decks, settings = [], []
+    for output in three_state_outputs(kit_cell):
+        plan = [plan for plan in plans if plan.arc.output == output][0]
+        slew = plan.index_1[len(plan.index_1) // 2]
+        decks.append(sim.pincap_deck(f"{bench.cell}_{output}_pincap", bench, output, off_state(kit_cell, output),
+                                     slew * time_scale, {}))
+        settings.append((output, slew))
+    return decks, settings
+
+
+def written(value, scale):
+    """A capacitance in farads as the library writes it."""
+    return float(liberty.text(value / scale)) * scale
+
+
 def merge(plan, gathered):
     """Table entries are the slowest kept state at each point."""
     for state, point, values in gathered:
@@ -315,6 +419,7 @@ class Runner:
         self.root = root
         self.rows = []
         self.ran = 0
+        self.offsets = {}
 
     def cost(self, point):
         slew, load = point
@@ -333,17 +438,15 @@ class Runner:
         for plan, state, points in jobs:
             for part, chunk in enumerate(balance(points, self.workers, self.cost)):
                 name = f"{self.cell}_{plan.arc.name}_{arcs_module.state_name(state)}_{role}{part}"
-                decks.append(sim.tran_deck(name, self.bench, plan.arc.related, plan.arc.output, dict(state),
-                                           plan.arc.sense, [(x * self.time_scale, y * self.cap_scale)
-                                                            for x, y in chunk]))
+                scaled = [(x * self.time_scale, external_load(self.cell, plan.arc, y * self.cap_scale, self.offsets))
+                          for x, y in chunk]
+                decks.append(arc_deck(name, self.bench, plan.arc, state, scaled))
                 owners.append((plan, state, chunk))
         results = self.run(decks + list(extra))
         gathered = {}
         for (plan, state, chunk), result in zip(owners, results):
             for number, point in enumerate(chunk):
-                values = {quantity: result[f"{quantity}_{number}"] for quantity in QUANTITIES}
-                for quantity in ("rise_transition", "fall_transition"):
-                    values[quantity] /= self.header.slew_derate
+                values = arc_values(plan.arc, state, result, number, self.header.slew_derate)
                 gathered.setdefault(id(plan), []).append((state, point, values))
                 self.rows.extend((plan.arc.name, arcs_module.state_name(state), plan.roles.get(point, role),
                                   point[0] * self.time_scale, point[1] * self.cap_scale, quantity, value)
@@ -351,7 +454,7 @@ class Runner:
         return gathered, results[len(decks):]
 
 
-def pincap_decks(plans, kit_cell, bench, time_scale, cap_scale):
+def pincap_decks(plans, kit_cell, bench, time_scale, cap_scale, offsets):
     """One deck per input at the centre of its first arc's grid, side inputs in a kept state."""
     decks, settings = [], []
     for pin in kit_cell.inputs():
@@ -361,16 +464,17 @@ def pincap_decks(plans, kit_cell, bench, time_scale, cap_scale):
         slew = source.index_1[len(source.index_1) // 2]
         loads = {}
         for plan in plans:
-            loads.setdefault(plan.arc.output, plan.index_2[len(plan.index_2) // 2])
-        decks.append(sim.pincap_deck(f"{bench.cell}_{pin}_pincap", bench, pin, side, slew * time_scale,
-                                     {port: value * cap_scale for port, value in loads.items()}))
+            if plan.arc.output not in loads:
+                loads[plan.arc.output] = external_load(bench.cell, plan.arc, plan.index_2[len(plan.index_2) // 2]
+                                                       * cap_scale, offsets)
+        decks.append(sim.pincap_deck(f"{bench.cell}_{pin}_pincap", bench, pin, side, slew * time_scale, loads))
         settings.append((pin, slew))
     return decks, settings
 
 
 def bound_of(plans, kit_cell):
-    return transient_bound([(len(plan.states), len(plan.index_1), len(plan.index_2)) for plan in plans],
-                           len(kit_cell.inputs()))
+    return transient_bound([(len(plan.states), len(plan.index_1), len(plan.loads())) for plan in plans],
+                           len(kit_cell.inputs()) + len(three_state_outputs(kit_cell)))
 
 
 def plans_of(corner, kit_cell, netlist_path):
@@ -422,28 +526,42 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
 
     runner = Runner(cell, corner_name, bench, header, workers, build_dir / "run" / corner_name / cell)
 
-    # side state screen
-    screen_jobs = [(plan, state, plan.screen_points()) for plan in plans if len(plan.states) > 1
-                   for state in plan.states]
+    # three-state outputs first, because their capacitance is part of every index value
+    capacitance = {}
+    decks, settings = output_pincap_decks(plans, kit_cell, bench, runner.time_scale)
+    for (output, slew), result in zip(settings, runner.run(decks)):
+        capacitance[output] = sim.capacitances(bench, result)
+        runner.offsets[output] = written(capacitance[output]["capacitance"], runner.cap_scale)
+        runner.rows.extend((output, "", "pincap", slew * runner.time_scale, "", quantity, value)
+                           for quantity, value in capacitance[output].items())
+    for plan in plans:
+        if plan.arc.output in runner.offsets:
+            plan.index_2 = whole_net(plan.index_2, runner.offsets[plan.arc.output] / runner.cap_scale)
+
+    # side state screen, among the states that fill the same tables
+    screen_jobs = [(plan, state, plan.screen_points()) for plan in plans for group in plan.arc.groups()
+                   if len(group) > 1 for state in group]
     screened, _ = runner.arcs(screen_jobs, "screen") if screen_jobs else ({}, [])
     for plan in plans:
-        if len(plan.states) == 1:
-            plan.kept = list(plan.states)
-            continue
-        table = {}
-        for state, point, values in screened[id(plan)]:
-            table.setdefault(arcs_module.state_name(state), {}).update(
-                {(point, quantity): value for quantity, value in values.items()})
-        names = arcs_module.keep_states(table)
+        names = set()
+        for group in plan.arc.groups():
+            if len(group) == 1:
+                names.add(arcs_module.state_name(group[0]))
+                continue
+            table = {}
+            for state, point, values in screened[id(plan)]:
+                if state in group:
+                    table.setdefault(arcs_module.state_name(state), {}).update(
+                        {(point, quantity): value for quantity, value in values.items()})
+            names.update(arcs_module.keep_states(table))
         plan.kept = [state for state in plan.states if arcs_module.state_name(state) in names]
 
     # grid, checks and pin capacitance
-    decks, settings = pincap_decks(plans, kit_cell, bench, runner.time_scale, runner.cap_scale)
+    decks, settings = pincap_decks(plans, kit_cell, bench, runner.time_scale, runner.cap_scale, runner.offsets)
     gathered, charges = runner.arcs([(plan, state, plan.first_points()) for plan in plans
                                      for state in plan.kept], "grid", decks)
     for plan in plans:
         merge(plan, gathered[id(plan)])
-    capacitance = {}
     for (pin, slew), result in zip(settings, charges):
         capacitance[pin] = sim.capacitances(bench, result)
         runner.rows.extend((pin, "", "pincap", slew * runner.time_scale, "", quantity, value)
@@ -480,7 +598,7 @@ def summary(cell, corner_name, plans, capacitance, header, area, counted, ran, s
     arcs_out = []
     for plan in plans:
         tables = {}
-        for quantity in QUANTITIES:
+        for quantity in plan.quantities:
             x_axis, y_axis, tables[quantity] = table_of(plan, quantity)
         arcs_out.append({
             "name": plan.arc.name, "related": plan.arc.related, "output": plan.arc.output,
@@ -499,9 +617,10 @@ def summary(cell, corner_name, plans, capacitance, header, area, counted, ran, s
         output, related = entry["output"], entry["related"]
         max_capacitance[output] = max(max_capacitance.get(output, 0.0), entry["index_2"][-1])
         max_transition[related] = max(max_transition.get(related, 0.0), entry["index_1"][-1])
-        largest = max(value for quantity in ("rise_transition", "fall_transition")
-                      for row in entry["tables"][quantity] for value in row)
-        max_transition[output] = max(max_transition.get(output, 0.0), largest / header.units["time"].scale)
+        largest = max((value for quantity in arcs_module.TRANSITIONS if quantity in entry["tables"]
+                       for row in entry["tables"][quantity] for value in row), default=None)
+        if largest is not None:
+            max_transition[output] = max(max_transition.get(output, 0.0), largest / header.units["time"].scale)
 
     # OpenSTA applies default_max_transition to outputs only, so an input without an arc
     # is given the default itself, as the kit does for its untimed inputs

@@ -44,6 +44,7 @@ class Result:
     unchanged: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)
     arcs: dict = field(default_factory=dict)
+    pins: dict = field(default_factory=dict)
     sizes: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
     misses: list = field(default_factory=list)
@@ -260,16 +261,18 @@ def plans_of(kit_cell, found, corner):
     return plans
 
 
-def bound_of(plans):
-    """Transients of every state on both netlists, two edges a point."""
-    return sum(2 * 2 * len(points) * len(arc.states) for arc, points, _, _ in plans)
+def bound_of(plans, outputs=0):
+    """Transients of every state on both netlists, two edges a point, and the
+    capacitance of each three-state output on both."""
+    return sum(2 * 2 * len(points) * len(arc.states) for arc, points, _, _ in plans) + 2 * 2 * outputs
 
 
 def count(config, corner_name, cell):
     corner = config.corner(corner_name)
     try:
         kit_cell = kitlib.cell(corner.liberty, cell)
-        return bound_of(plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner))
+        return bound_of(plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner),
+                        len(characterise.three_state_outputs(kit_cell)))
     except (kitlib.KitError, arcs_module.ArcError, characterise.CharError) as error:
         raise CompareError(f"{cell}: {error}") from None
 
@@ -284,27 +287,43 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
                for kind, path in (("full", full_path), ("reduced", reduced_path))}
 
     plans = plans_of(kit_cell, found, corner)
+    outputs = characterise.three_state_outputs(kit_cell)
 
     # budget
-    counted = bound_of(plans)
+    counted = bound_of(plans, len(outputs))
     limit = config.limit("compare", cell)
     if counted > limit:
         raise CompareError(f"{cell} at {corner.name}: {counted} transients counted, over the limit of {limit}")
 
+    # A three-state output's index holds its own capacitance. Both netlists take the full
+    # netlist's, so that they run the same decks.
+    offsets = {}
+    if outputs:
+        char_plans = [characterise.Plan(arc, index_1, index_2, arc.states, cell, Path(full_path))
+                      for arc, _, index_1, index_2 in plans]
+        for kind, path in (("full", full_path), ("reduced", reduced_path)):
+            decks, settings = characterise.output_pincap_decks(char_plans, kit_cell, benches[kind], time_scale)
+            charges, hits, ran = run_cached(decks, path, cache, workers, root / kind)
+            result.cached += hits
+            result.transients += ran
+            for (output, _), charge in zip(settings, charges):
+                result.pins.setdefault(output, {})[kind] = sim.capacitances(benches[kind], charge)
+        offsets = {output: characterise.written(result.pins[output]["full"]["capacitance"], cap_scale)
+                   for output in outputs}
+        for number, (arc, points, index_1, index_2) in enumerate(plans):
+            if arc.output in offsets:
+                index_2 = characterise.whole_net(index_2, offsets[arc.output] / cap_scale)
+                plans[number] = (arc, arc_points(index_1, index_2), index_1, index_2)
+
     def decks_of(kind, jobs):
-        return [sim.tran_deck(f"{cell}_{arc.name}_{arcs_module.state_name(state)}_compare", benches[kind],
-                              arc.related, arc.output, dict(state), arc.sense,
-                              [(x * time_scale, y * cap_scale) for x, y in points])
+        return [characterise.arc_deck(f"{cell}_{arc.name}_{arcs_module.state_name(state)}_compare", benches[kind],
+                                      arc, state, [(x * time_scale, characterise.external_load(
+                                          cell, arc, y * cap_scale, offsets)) for x, y in points])
                 for arc, state, points in jobs]
 
-    def values_of(output, points):
-        values = {}
-        for number, point in enumerate(points):
-            entry = {quantity: output[f"{quantity}_{number}"] for quantity in QUANTITIES}
-            for quantity in ("rise_transition", "fall_transition"):
-                entry[quantity] /= header.slew_derate
-            values[point] = entry
-        return values
+    def values_of(arc, state, output, points):
+        return {point: characterise.arc_values(arc, state, output, number, header.slew_derate)
+                for number, point in enumerate(points)}
 
     # every state of the full netlist, then the screen keeps the states as characterise does
     jobs = [(arc, state, points) for arc, points, _, _ in plans for state in arc.states]
@@ -313,20 +332,21 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
     result.transients += ran
     full_values = {}
     for (arc, state, points), output in zip(jobs, outputs):
-        full_values[(arc.name, arcs_module.state_name(state))] = values_of(output, points)
+        full_values[(arc.name, arcs_module.state_name(state))] = values_of(arc, state, output, points)
 
     kept_jobs = []
     for arc, points, index_1, index_2 in plans:
-        if len(arc.states) == 1:
-            kept = list(arc.states)
-        else:
+        names = set()
+        for group in arc.groups():
+            if len(group) == 1:
+                names.add(arcs_module.state_name(group[0]))
+                continue
             screen_points = points[:5]
             table = {arcs_module.state_name(state): {
                 (point, quantity): full_values[(arc.name, arcs_module.state_name(state))][point][quantity]
-                for point in screen_points for quantity in QUANTITIES} for state in arc.states}
-            names = arcs_module.keep_states(table)
-            kept = [state for state in arc.states if arcs_module.state_name(state) in names]
-        kept_jobs += [(arc, state, points) for state in kept]
+                for point in screen_points for quantity in arc.quantities(state)} for state in group}
+            names.update(arcs_module.keep_states(table))
+        kept_jobs += [(arc, state, points) for state in arc.states if arcs_module.state_name(state) in names]
 
     outputs, hits, ran = run_cached(decks_of("reduced", kept_jobs), reduced_path, cache, workers,
                                     root / "reduced")
@@ -335,12 +355,12 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
 
     for (arc, state, points), output in zip(kept_jobs, outputs):
         name = arcs_module.state_name(state)
-        reduced_values = values_of(output, points)
+        reduced_values = values_of(arc, state, output, points)
         entry = result.arcs.setdefault(arc.name, {"states": len(arc.states), "kept": 0, "ratios": [],
                                                   "worst": None})
         entry["kept"] += 1
         for point in points:
-            for quantity in QUANTITIES:
+            for quantity in arc.quantities(state):
                 full = full_values[(arc.name, name)][point][quantity]
                 reduced = reduced_values[point][quantity]
                 error, ratio = arc_error(full, reduced)
@@ -434,6 +454,18 @@ def report(result, run):
         for name, entry in result.capacitance.items():
             lines.append(f"| {name} | {entry['full'] * 1e15:.6f} | {entry['reduced'] * 1e15:.6f} | "
                          f"{entry['relative']:.2g} |")
+        lines.append("")
+    if result.pins:
+        lines += ["## Three-state outputs", "",
+                  "Capacitance at the output with its driver off, charge over swing. The full netlist's value is "
+                  "taken off every index value of the output's tables in the decks of both netlists.", "",
+                  "| pin | full rise (fF) | full fall (fF) | reduced rise (fF) | reduced fall (fF) |",
+                  "|---|---|---|---|---|"]
+        for name, entry in result.pins.items():
+            lines.append(f"| {name} | {entry['full']['rise_capacitance'] * 1e15:.4f} | "
+                         f"{entry['full']['fall_capacitance'] * 1e15:.4f} | "
+                         f"{entry['reduced']['rise_capacitance'] * 1e15:.4f} | "
+                         f"{entry['reduced']['fall_capacitance'] * 1e15:.4f} |")
         lines.append("")
     if result.arcs:
         lines += ["## Arcs", "",

@@ -110,6 +110,9 @@ class Pin:
     related_ground_pin: str = ""
     timing: list = field(default_factory=list)
     line: int = 0
+    three_state_line: int = 0
+    load_index: list = field(default_factory=list)
+    load_index_line: int = 0
 
 
 @dataclass
@@ -125,6 +128,7 @@ class Cell:
     pins: dict
     pg_pins: list
     line: int
+    path: Path = None
 
     def inputs(self):
         return [pin.name for pin in self.pins.values() if pin.direction == "input"]
@@ -509,6 +513,7 @@ def cell(path, name, values=False):
         raise KitError(f"{path}:{root.end}: library ends with no cell {name}")
     group = found[0]
     known = templates(root, path)
+    power = power_templates(root, path)
 
     pins = {}
     for pin_group in group.find("pin"):
@@ -516,6 +521,9 @@ def cell(path, name, values=False):
         for key in ("function", "three_state", "related_power_pin", "related_ground_pin"):
             if key in pin_group.attrs:
                 setattr(pin, key, pin_group.attrs[key][0])
+        if "three_state" in pin_group.attrs:
+            pin.three_state_line = pin_group.attrs["three_state"][1]
+        pin.load_index, pin.load_index_line = power_loads(pin_group, power, path)
         for timing_group in pin_group.find("timing"):
             pin.timing.append(read_timing(timing_group, pin.name, known, path, values))
         pins[pin.name] = pin
@@ -524,7 +532,40 @@ def cell(path, name, values=False):
 
     pg_pins = [PgPin(pg.args[0], {key: value for key, (value, _) in pg.attrs.items()}, pg.line)
                for pg in group.find("pg_pin")]
-    return Cell(name, pins, pg_pins, group.line)
+    return Cell(name, pins, pg_pins, group.line, path)
+
+
+def power_templates(root, path):
+    found = {}
+    for group in root.find("power_lut_template"):
+        if len(group.args) != 1 or not group.args[0]:
+            raise KitError(f"{path}:{group.line}: power_lut_template needs one name")
+        found[group.args[0]] = indices(group, path)
+    return found
+
+
+def power_loads(pin_group, known, path):
+    """index_2 of an output's internal power tables, which are the loads that the kit ran
+    beside the pin itself, and its line. Every table of the pin must have the same."""
+    found = None
+    for power in pin_group.find("internal_power"):
+        for table_group in power.groups:
+            if table_group.kind not in ("rise_power", "fall_power", "power"):
+                continue
+            name = table_group.args[0] if table_group.args else ""
+            if name == "scalar":
+                continue
+            if name not in known:
+                raise KitError(f"{path}:{table_group.line}: {table_group.kind} uses no power_lut_template "
+                               f"of the library: {name!r}")
+            index = {**known[name], **indices(table_group, path)}
+            if "index_2" not in index:
+                continue
+            values, line = index["index_2"]
+            if found is not None and values != found[0]:
+                raise KitError(f"{path}:{line}: {table_group.kind} index_2 differs from the one on line {found[1]}")
+            found = found or (values, line)
+    return found if found else ([], 0)
 
 
 def read_timing(group, pin, known, path, values=False):

@@ -47,13 +47,16 @@ def cell_group(result, kit_cell, header):
 
     for pin in kit_cell.pins.values():
         lines += [f'        pin ("{pin.name}") {{', f"            direction : {quoted(pin.direction)};"]
-        if pin.direction == "input":
+        # Liberty gives an output a capacitance only where it can be off
+        if pin.direction == "input" or pin.three_state:
             if pin.name not in result["pins"]:
-                raise LibertyError(f"{result['cell']}: no capacitance for input {pin.name}")
+                raise LibertyError(f"{result['cell']}: no capacitance for {pin.direction} {pin.name}")
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 lines.append(f"            {key} : {text(result['pins'][pin.name][key] / cap_scale)};")
         if pin.function:
             lines.append(f"            function : {quoted(pin.function)};")
+        if pin.three_state:
+            lines.append(f"            three_state : {quoted(pin.three_state)};")
         if pin.name in result["max_capacitance"]:
             lines.append(f"            max_capacitance : {text(result['max_capacitance'][pin.name])};")
         if pin.name in result["max_transition"]:
@@ -70,6 +73,12 @@ def cell_group(result, kit_cell, header):
                       f"                timing_sense : {quoted(arc['sense'])};",
                       f"                timing_type : {quoted(arc['timing_type'])};"]
             for quantity in QUANTITIES:
+                if quantity not in arc["tables"]:
+                    if arc["timing_type"] != "three_state_disable":
+                        raise LibertyError(f"{result['cell']}: {arc['name']} has no {quantity} table")
+                    lines += [f'                {quantity} ("scalar") {{', '                    values("0");',
+                              "                }"]
+                    continue
                 rows = arc["tables"][quantity]
                 lines += [f'                {quantity} ("{name}") {{',
                           f'                    index_1("{index_text(arc["index_1"])}");',
@@ -92,6 +101,8 @@ def templates_of(path, group):
         if not match or match.group(1) not in kitlib.TABLE_KINDS:
             continue
         kind, name = match.groups()
+        if name == "scalar":
+            continue
         following = [INDEX.match(entry) for entry in lines[number:number + 2]]
         if [entry.group(1) if entry else None for entry in following] != ["index_1", "index_2"]:
             raise LibertyError(f"{path}:{number}: {kind} table is not followed by index_1 and index_2")

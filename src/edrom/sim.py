@@ -22,6 +22,15 @@ HORIZON = 100e-9
 MISSING = -1e30
 # a value below this is the placeholder of a failed measurement
 FAILED = MISSING / 10
+# a three-state driver is off once its current into the held output has fallen to this share
+DISABLED = 0.1
+# simulated time allowed after the ramp of a disable, where no stop condition ends the run
+DISABLE_HORIZON = 2e-9
+# A disable is read off a branch current, which the step control does not bound as it
+# bounds node voltages, so its step is a tenth of that of the other decks.
+DISABLE_STEPS_PER_RAMP = 100
+# the preset switch of an enable deck opens within this time from the start of the ramp
+SWITCH_TIME = 1e-13
 
 RESULT = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 FAILURE = re.compile(r"edrom stop|\berror\b|failed!|timestep too small|no such vector|singular matrix|fatal",
@@ -124,6 +133,39 @@ def measure(name, how, where):
             f"print {name}"]
 
 
+def edge_run(bench, related, output, edge, out, slew, load, point):
+    """Lines of one transient: the related pin's ramp at slew, the output's delay and
+    transition measured for its edge out."""
+    thresholds = bench.thresholds
+    duration = ramp(bench, slew, edge)
+    step = duration / STEPS_PER_RAMP
+    lower = thresholds[f"slew_lower_{out}"] * bench.vdd
+    upper = thresholds[f"slew_upper_{out}"] * bench.vdd
+    middle = thresholds[f"output_{out}"] * bench.vdd
+    if out == "rise":
+        far = max(thresholds[f"slew_upper_{out}"], thresholds[f"output_{out}"])
+        stop = f"stop when v({output}) > {number(bench.vdd * (1 + far) / 2)}"
+        slew_meas = f"trig v({output}) val={number(lower)} rise=1 targ v({output}) val={number(upper)} rise=1"
+    else:
+        far = min(thresholds[f"slew_lower_{out}"], thresholds[f"output_{out}"])
+        stop = f"stop when v({output}) < {number(bench.vdd * far / 2)}"
+        slew_meas = f"trig v({output}) val={number(upper)} fall=1 targ v({output}) val={number(lower)} fall=1"
+    delay, transition = f"cell_{out}_{point}", f"{out}_transition_{point}"
+    lines = [
+        f"* point {point} input {edge}",
+        f"alter cload = {number(load)}",
+        ramp_source("vrel", bench, edge, duration),
+        stop,
+        f"tran {number(step)} {number(START + duration + HORIZON)} 0 {number(step)}",
+        *measure(delay, f"trig v({related}) val={number(thresholds[f'input_{edge}'] * bench.vdd)} "
+                 f"{edge}=1 targ v({output}) val={number(middle)} {out}=1", f"point {point} input {edge}"),
+        *measure(transition, slew_meas, f"point {point} input {edge}"),
+        "delete all",
+        "destroy all",
+    ]
+    return lines, [delay, transition]
+
+
 def tran_deck(name, bench, related, output, side, sense, points):
     """One deck for an arc and side state, both input edges at every (slew, load) point."""
     if sense not in ("positive_unate", "negative_unate"):
@@ -136,40 +178,74 @@ def tran_deck(name, bench, related, output, side, sense, points):
 
     lines = []
     results = []
-    thresholds = bench.thresholds
     for point, (slew, load) in enumerate(points):
         for edge in ("rise", "fall"):
             out = edge if sense == "positive_unate" else ("fall" if edge == "rise" else "rise")
-            duration = ramp(bench, slew, edge)
-            step = duration / STEPS_PER_RAMP
-            lower = thresholds[f"slew_lower_{out}"] * bench.vdd
-            upper = thresholds[f"slew_upper_{out}"] * bench.vdd
-            middle = thresholds[f"output_{out}"] * bench.vdd
-            if out == "rise":
-                far = max(thresholds[f"slew_upper_{out}"], thresholds[f"output_{out}"])
-                stop = f"stop when v({output}) > {number(bench.vdd * (1 + far) / 2)}"
-                slew_meas = f"trig v({output}) val={number(lower)} rise=1 targ v({output}) val={number(upper)} rise=1"
-            else:
-                far = min(thresholds[f"slew_lower_{out}"], thresholds[f"output_{out}"])
-                stop = f"stop when v({output}) < {number(bench.vdd * far / 2)}"
-                slew_meas = f"trig v({output}) val={number(upper)} fall=1 targ v({output}) val={number(lower)} fall=1"
-            delay, transition = f"cell_{out}_{point}", f"{out}_transition_{point}"
-            lines += [
-                f"* point {point} input {edge}",
-                f"alter cload = {number(load)}",
-                ramp_source("vrel", bench, edge, duration),
-                stop,
-                f"tran {number(step)} {number(START + duration + HORIZON)} 0 {number(step)}",
-                *measure(delay, f"trig v({related}) val={number(thresholds[f'input_{edge}'] * bench.vdd)} "
-                         f"{edge}=1 targ v({output}) val={number(middle)} {out}=1", f"point {point} input {edge}"),
-                *measure(transition, slew_meas, f"point {point} input {edge}"),
-                "delete all",
-                "destroy all",
-            ]
-            results += [delay, transition]
+            found, names = edge_run(bench, related, output, edge, out, slew, load, point)
+            lines += found
+            results += names
     values.update(inputs="\n".join(sources), output=output, load=number(points[0][1]),
                   runs="\n".join(lines))
     return Deck(name, fill(template("tran"), values), results, 2 * len(points))
+
+
+def enable_deck(name, bench, related, output, side, edge, level, points):
+    """One deck for a three-state enable arc and side state: the related pin's edge turns
+    the output on towards level at every (slew, load) point. A pull holds the output at
+    the other rail while the driver is off and a switch opens it at the start of the ramp."""
+    if not points:
+        raise SimError(f"{name}: no points to simulate")
+    values = common(name, bench, {related, output, *side})
+    sources = side_sources(bench, side)
+    start, _ = edge_levels(bench, edge)
+    sources.append(f"vrel {related} 0 pwl(0 {number(start)} 1e-9 {number(start)})")
+    out = "rise" if level else "fall"
+
+    lines = []
+    results = []
+    for point, (slew, load) in enumerate(points):
+        found, names = edge_run(bench, related, output, edge, out, slew, load, point)
+        lines += found
+        results += names
+    values.update(inputs="\n".join(sources), output=output, load=number(points[0][1]),
+                  preset=number(0.0 if level else bench.vdd), start=number(START),
+                  opened=number(START + SWITCH_TIME), runs="\n".join(lines))
+    return Deck(name, fill(template("enable"), values), results, len(points))
+
+
+def disable_deck(name, bench, related, output, side, edge, level, slews):
+    """One deck for a three-state disable arc and side state: the output is held at
+    mid-rail by an ideal source, and the delay runs from the related pin at
+    input_threshold until the driver's current into the source has fallen to
+    DISABLED of its value while enabled. A driver left at level fills cell_fall
+    when it was high (1 to Z) and cell_rise when it was low (0 to Z)."""
+    if not slews:
+        raise SimError(f"{name}: no slews to simulate")
+    values = common(name, bench, {related, output, *side})
+    sources = side_sources(bench, side)
+    start, _ = edge_levels(bench, edge)
+    sources.append(f"vrel {related} 0 pwl(0 {number(start)} 1e-9 {number(start)})")
+    table = "fall" if level else "rise"
+
+    lines = []
+    results = []
+    for point, slew in enumerate(slews):
+        duration = ramp(bench, slew, edge)
+        step = duration / DISABLE_STEPS_PER_RAMP
+        delay = f"cell_{table}_{point}"
+        lines += [
+            f"* point {point} input {edge}",
+            ramp_source("vrel", bench, edge, duration),
+            f"tran {number(step)} {number(START + duration + DISABLE_HORIZON)} 0 {number(step)}",
+            "let current = abs(i(vhold))",
+            f"let limit = {DISABLED:g} * current[0]",
+            *measure(delay, f"trig v({related}) val={number(bench.thresholds[f'input_{edge}'] * bench.vdd)} "
+                     f"{edge}=1 targ current val=limit fall=1", f"point {point} input {edge}"),
+            "destroy all",
+        ]
+        results.append(delay)
+    values.update(inputs="\n".join(sources), output=output, hold=number(bench.vdd / 2), runs="\n".join(lines))
+    return Deck(name, fill(template("disable"), values), results, len(slews))
 
 
 def pincap_deck(name, bench, pin, side, slew, loads):

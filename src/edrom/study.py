@@ -224,6 +224,9 @@ def setup(config, corner_name, cell, netlists):
     try:
         header = kitlib.header(corner.liberty)
         kit_cell = kitlib.cell(corner.liberty, cell, values=True)
+        if characterise.three_state_outputs(kit_cell):
+            raise StudyError(f"{cell}: the kit offset study runs combinational arcs only, and the cell has "
+                             f"three-state outputs")
         plans = [(arc, grid_points(index_1, index_2))
                  for arc, _, index_1, index_2 in compare.plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner)]
         kit = kit_values(kit_cell, plans, corner.liberty, header.units["time"].scale)
