@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, and rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, and rows 44 to 46 by the runs that took ebufn_4 through the method. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -80,8 +80,8 @@ The design review of the architecture looked for faults in ordinary operation, i
    * - S2
      - signoff does not state its three-state disable definition, and the kit's disable tables are load-independent and negative at 1.5 ns.
      - medium
-     - The project's disable definition is compared with signoff's report.
-     - Comes with ebufn_4 (pending).
+     - signoff simulates no three_state_disable entry (its arcs check notes them as not simulated), so the project's definition is compared with the kit's disable tables, and reduced against full covers it like every arc.
+     - The ebufn_4 run of the leave-out decision in config/cells.toml: cell_rise (0 to Z) is 54.6 ps against the kit's 47.6 to 47.8 ps at 0.01 ns and 134.7 against 152.0 ps at 1.5 ns, cell_fall (1 to Z) 35.8 against 41.4 to 42.1 ps at 0.01 ns and -78.4 against -94.4 to -70.5 ps at 1.5 ns, a median of 9.6% and 10.8% over the kit's 49 entries of each. reports/sky130_fd_sc_hd__ebufn_4.md for reduced against full.
    * - 13
      - The size rule kept every net of buf_8 unreduced at the f_max order and at orders 1 to 8, and every net of mux4_1 from order 4 on, so the Liberty, sign-off and the comparison measured the extracted netlist against itself.
      - high
@@ -220,13 +220,13 @@ The design review of the architecture looked for faults in ordinary operation, i
    * - 40
      - The kit indexes every Z table of ebufn_4 by the whole net capacitance, its own pin capacitance (0.0052039 pF) included, and a deck that loads Z with the index value runs 31% slow in cell_rise and 90% in rise_transition at the first point.
      - high
-     - The Z deck loads the index value less the Z capacitance that the library writes, and an index value below it stops the cell.
-     - Comes with ebufn_4 (pending).
+     - The Z deck loads the index value less the Z capacitance that the library writes, and an index value below it stops the cell. OpenSTA adds the written capacitance to an unloaded Z (``report_net``). signoff's convention differs (row 45).
+     - test_enable_through_an_rc_behind_an_ideal_switch, which the fault z_load_whole_index (Z loaded with the whole index value) makes fail, test_index_just_below_the_output_capacitance_stops_the_cell, test_opensta_adds_the_written_capacitance_of_z and test_opensta_reads_the_ebufn_4_of_the_sample_library.
    * - 41
      - One resistive pull cannot serve the enable and the disable arc of a three-state output (an enabled Z crosses 80% only with a pull above 19 kOhm, and such a pull makes a 10% disable swing take 0.57 to 12 ns against the kit's 41 to 48 ps).
      - high
      - The enable deck presets Z through a pull that a switch opens at the TE_B edge. The disable deck holds Z at mid-rail and measures the driver's current falling to 10%, with zero scalar transitions.
-     - Comes with ebufn_4 (pending).
+     - test_enable_deck_opens_the_pull_at_the_start_of_the_ramp, test_enable_through_an_rc_behind_an_ideal_switch, test_disable_through_a_driver_that_fades_with_te_b (worked by hand) and test_disable_whose_current_never_falls_names_the_arc. The disable tables against the kit's: row S2.
    * - 42
      - At CLK slews of 0.5 and 1.5 ns no full-swing pulse is narrower than the ramp time, which the cell passes, so min_pulse_width cannot fail and a check 30% short still switches Q.
      - high
@@ -237,3 +237,18 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - The check moves the data edge toward violation by the larger of 30% of the magnitude and 10 ps, judged by the same 10% push-out, where the constraint is largest.
      - Comes with sdfxtp_1 (pending).
+   * - 44
+     - The extracted ebufn_4 has 7.62 fF at Z with the driver off (charge over swing at the centre slew, 4.67 fF at 0.01 ns and 8.44 fF at 1.5 ns on the full netlist), more than the kit's first Z index value of 5.7039 fF, so loading the kit's index less the written capacitance would put -1.92 fF on Z at the first load.
+     - high
+     - Z's index is the index_2 of the kit's power tables of Z, the loads that the kit ran, plus the written capacitance, as the kit builds its own (0.0005 plus 0.0052039 pF). The decks load exactly the kit's loads, and signoff's reference check compares the tables with the kit's at the same whole net capacitance.
+     - test_loads_are_the_index_of_the_power_tables, test_output_without_power_tables, test_power_tables_with_two_load_indices and test_enable_through_an_rc_behind_an_ideal_switch. The ebufn_4 run of the leave-out decision in config/cells.toml (index from 0.008124033 pF).
+   * - 45
+     - signoff's arcs check loads Z with the whole index value on top of Z's own capacitance. At A to Z rise, 0.01 ns and 18.11 fF its ngspice gives 181.3 ps against the table's 143.1 ps. The project's deck on the full netlist gives 181.2 ps with 18.11 fF on Z and 143.1 ps with 18.11 less 7.62 fF, so the load alone accounts for the difference.
+     - medium
+     - The project keeps its definition. ebufn_4's delay and slew items of signoff's arcs check stand in signoff/pending under a reason that starts with 'tool:', and the comparison of reduced against full on the project's decks stands in for them. ``edrom pending`` accepts a row under signoff's arcs check only with such a reason.
+     - test_tool_row_under_signoff_simulation_passes and test_tool_row_elsewhere_is_refused. The second simulation: the project's A to Z and enable decks at signoff's points with the whole index value as the load, in the ebufn_4 run.
+   * - 46
+     - A disable delay is read off a branch current, which the step control does not bound. With the step of the other decks (a tenth of the ramp) it read 338.7 ps against 333.3 ps worked by hand at 1 ns on a stand-in whose driver fades linearly with TE_B.
+     - medium
+     - The disable deck steps at a hundredth of the ramp.
+     - test_disable_through_a_driver_that_fades_with_te_b (within 0.1% at 0.1 and 1 ns).
