@@ -253,6 +253,8 @@ def test_three_state_output_without_capacitance_is_refused(buffer):
 
 # OpenSTA
 
+# report_net prints seven decimals of the library's unit
+PRINTED = 5.1e-8
 STA_SCRIPT = """read_liberty {liberty}
 read_verilog {netlist}
 link_design top
@@ -290,7 +292,7 @@ def test_opensta_adds_the_written_capacitance_of_z(cfg, buffer, tmp_path):
     path = liberty.write_library(cfg, "tt", ["ts_buffer"], tmp_path, tmp_path / "three_state.lib")
     messages, capacitance = opensta_net(tmp_path, path, "ts_buffer")
     assert messages == []
-    assert capacitance == pytest.approx(written_capacitance(path, "ts_buffer", "Z"), rel=1e-6)
+    assert capacitance == pytest.approx(written_capacitance(path, "ts_buffer", "Z"), rel=0, abs=PRINTED)
     assert len(capacitance) == 2
 
 
@@ -298,4 +300,5 @@ def test_opensta_reads_the_ebufn_4_of_the_sample_library(tmp_path):
     path = Path(__file__).parents[1] / "liberty" / "edrom_tt.lib"
     messages, capacitance = opensta_net(tmp_path, path, "sky130_fd_sc_hd__ebufn_4")
     assert messages == []
-    assert capacitance == pytest.approx(written_capacitance(path, "sky130_fd_sc_hd__ebufn_4", "Z"), rel=1e-6)
+    assert capacitance == pytest.approx(written_capacitance(path, "sky130_fd_sc_hd__ebufn_4", "Z"), rel=0,
+                                        abs=PRINTED)
