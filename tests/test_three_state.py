@@ -92,6 +92,13 @@ def test_loads_are_the_index_of_the_power_tables():
     assert char.whole_net([0.5, 2.0], 1.000003) == [1.500003, 3.000003]
 
 
+def test_power_table_of_an_unknown_template():
+    line = cell_line("ts_unknown_power", 'rise_power ("power_9_9")')
+    with pytest.raises(kitlib.KitError, match=rf"^{re.escape(str(LIB))}:{line}: rise_power uses no "
+                                              r"power_lut_template of the library: 'power_9_9'$"):
+        kitlib.cell(LIB, "ts_unknown_power")
+
+
 def test_output_without_power_tables():
     kit_cell = kitlib.cell(LIB, "ts_no_power")
     line = cell_line("ts_no_power", 'pin ("Z")')
@@ -125,9 +132,8 @@ def test_index_just_below_the_output_capacitance_stops_the_cell():
 
 def test_output_capacitance_behind_an_off_switch(cfg, tmp_path):
     kit_cell, bench = bench_of(cfg, "ts_buffer")
-    plans = [char.Plan(arc, [0.1, 1.0], [0.5, 2.0], arc.states, kit_cell.name, NETLIST)
-             for arc in arcs.cell_arcs(kit_cell)]
-    decks, settings = char.output_pincap_decks(plans, kit_cell, bench, 1e-9)
+    grids = [(arc, [0.1, 1.0]) for arc in arcs.cell_arcs(kit_cell)]
+    decks, settings = char.output_pincap_decks(grids, kit_cell, bench, 1e-9)
     assert settings == [("Z", 1.0)]
     assert "vte_b TE_B 0 1.800000e+00" in decks[0].text
     found = sim.capacitances(bench, sim.run(decks[0], tmp_path))

@@ -379,13 +379,13 @@ def three_state_outputs(kit_cell):
     return [pin.name for pin in kit_cell.pins.values() if pin.direction == "output" and pin.three_state]
 
 
-def output_pincap_decks(plans, kit_cell, bench, time_scale):
+def output_pincap_decks(grids, kit_cell, bench, time_scale):
     """Charge over swing at each three-state output with its driver off, at the centre
-    slew of its first arc."""
+    slew of its first arc, from grids of (arc, index_1)."""
     decks, settings = [], []
     for output in three_state_outputs(kit_cell):
-        plan = [plan for plan in plans if plan.arc.output == output][0]
-        slew = plan.index_1[len(plan.index_1) // 2]
+        index_1 = [index for arc, index in grids if arc.output == output][0]
+        slew = index_1[len(index_1) // 2]
         decks.append(sim.pincap_deck(f"{bench.cell}_{output}_pincap", bench, output, off_state(kit_cell, output),
                                      slew * time_scale, {}))
         settings.append((output, slew))
@@ -528,7 +528,8 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
 
     # three-state outputs first, because their capacitance is part of every index value
     capacitance = {}
-    decks, settings = output_pincap_decks(plans, kit_cell, bench, runner.time_scale)
+    decks, settings = output_pincap_decks([(plan.arc, plan.index_1) for plan in plans], kit_cell, bench,
+                                          runner.time_scale)
     for (output, slew), result in zip(settings, runner.run(decks)):
         capacitance[output] = sim.capacitances(bench, result)
         runner.offsets[output] = written(capacitance[output]["capacitance"], runner.cap_scale)

@@ -299,10 +299,9 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
     # netlist's, so that they run the same decks.
     offsets = {}
     if outputs:
-        char_plans = [characterise.Plan(arc, index_1, index_2, arc.states, cell, Path(full_path))
-                      for arc, _, index_1, index_2 in plans]
+        grids = [(arc, index_1) for arc, _, index_1, _ in plans]
         for kind, path in (("full", full_path), ("reduced", reduced_path)):
-            decks, settings = characterise.output_pincap_decks(char_plans, kit_cell, benches[kind], time_scale)
+            decks, settings = characterise.output_pincap_decks(grids, kit_cell, benches[kind], time_scale)
             charges, hits, ran = run_cached(decks, path, cache, workers, root / kind)
             result.cached += hits
             result.transients += ran

@@ -216,9 +216,10 @@ def enable_deck(name, bench, related, output, side, edge, level, points):
 def disable_deck(name, bench, related, output, side, edge, level, slews):
     """One deck for a three-state disable arc and side state: the output is held at
     mid-rail by an ideal source, and the delay runs from the related pin at
-    input_threshold until the driver's current into the source has fallen to
-    DISABLED of its value while enabled. A driver left at level fills cell_fall
-    when it was high (1 to Z) and cell_rise when it was low (0 to Z)."""
+    input_threshold until the driver's current into the source has fallen to a
+    tenth of its value at the operating point, where the driver is on. A driver left
+    at level fills cell_fall when it was high (1 to Z) and cell_rise when it was low
+    (0 to Z)."""
     if not slews:
         raise SimError(f"{name}: no slews to simulate")
     values = common(name, bench, {related, output, *side})
