@@ -58,8 +58,8 @@ def test_left_out_cell():
 def test_limits_per_cell_and_over_the_sample():
     loaded = config.load()
     assert loaded.limit("characterise", "sky130_fd_sc_hd__buf_8") == 400
-    with pytest.raises(ConfigError, match="no transient limit for characterise of sky130_fd_sc_hd__sdfxtp_1"):
-        loaded.limit("characterise", "sky130_fd_sc_hd__sdfxtp_1")
+    with pytest.raises(ConfigError, match="no transient limit for characterise of sky130_fd_sc_hd__nocell"):
+        loaded.limit("characterise", "sky130_fd_sc_hd__nocell")
     with pytest.raises(ConfigError, match="no transient limit for nostage of sky130_fd_sc_hd__buf_8"):
         loaded.limit("nostage", "sky130_fd_sc_hd__buf_8")
     assert loaded.sample_limit("characterise") == 2900

@@ -94,4 +94,5 @@ def test_covered_cells_are_the_combinational_and_three_state_ones(settings):
     taken, reasons = release.covered(settings, "tt")
     assert taken == ["sky130_fd_sc_hd__a2111oi_2", "sky130_fd_sc_hd__mux4_1", "sky130_fd_sc_hd__fa_1",
                      "sky130_fd_sc_hd__ebufn_4", BUF, "sky130_fd_sc_hd__inv_1"]
-    assert set(reasons) == {"sky130_fd_sc_hd__sdfxtp_1"}
+    assert reasons == {"sky130_fd_sc_hd__sdfxtp_1": "its hold_rising, min_pulse_width, setup_rising arcs are not "
+                                                 "built yet"}

@@ -119,6 +119,11 @@ class Function:
 
 
 THREE_STATE = ("three_state_enable", "three_state_disable")
+# arcs run for one edge of the related pin, each state filling the tables of one output edge
+ONE_EDGE = THREE_STATE + ("rising_edge",)
+SUFFIX = {"three_state_enable": "enable", "three_state_disable": "disable", "rising_edge": "rising"}
+# the order in which a write cycle looks for the pin to flip, by the pins' nextstate_type
+FLIP_ORDER = ("data", "scan_in")
 TRANSITIONS = ("rise_transition", "fall_transition")
 
 
@@ -126,9 +131,10 @@ TRANSITIONS = ("rise_transition", "fall_transition")
 class Arc:
     """A timing arc and its side states.
 
-    A three-state arc is run for one edge of its related pin, and levels gives the
-    output's driven level in each state: the new level of an enable, the level left
-    by a disable."""
+    A three-state or clocked arc is run for one edge of its related pin, and levels
+    gives the output's driven level in each state: the new level of an enable or a
+    clock edge, the level left by a disable. writes gives, for a clocked arc, the
+    inputs of the cycle that stores the other level first."""
 
     output: str
     related: str
@@ -136,16 +142,19 @@ class Arc:
     timing_type: str = "combinational"
     states: list = field(default_factory=list)
     levels: dict = field(default_factory=dict)
+    writes: dict = field(default_factory=dict)
 
     @property
     def name(self):
-        if self.timing_type in THREE_STATE:
-            return f"{self.related}_{self.output}_{self.timing_type.split('_')[-1]}"
+        if self.timing_type in SUFFIX:
+            return f"{self.related}_{self.output}_{SUFFIX[self.timing_type]}"
         return f"{self.related}_{self.output}_{self.sense.split('_')[0]}"
 
     @property
     def edge(self):
-        """Edge of the related pin that a three-state arc is run for."""
+        """Edge of the related pin that a three-state or clocked arc is run for."""
+        if self.timing_type == "rising_edge":
+            return "rise"
         return "rise" if self.sense == "positive_unate" else "fall"
 
     def output_edge(self, input_edge):
@@ -164,11 +173,11 @@ class Arc:
     def quantities(self, state=None):
         """Tables that a state fills, or all of the arc's tables. A disable has no
         transition tables, its transitions are written as zero."""
-        if self.timing_type not in THREE_STATE:
+        if self.timing_type not in ONE_EDGE:
             return ("cell_rise", "cell_fall") + TRANSITIONS
         edges = ("rise", "fall") if state is None else (self.table_edge(state),)
         found = tuple(f"cell_{edge}" for edge in edges)
-        if self.timing_type == "three_state_enable":
+        if self.timing_type != "three_state_disable":
             found += tuple(f"{edge}_transition" for edge in edges)
         return found
 
@@ -253,11 +262,89 @@ def three_state(function_text, enable_text, output, inputs):
     return sorted(found, key=lambda arc: (order.index(arc.timing_type), names.index(arc.related), arc.sense))
 
 
+def flip_order(kit_cell, names):
+    """Pins of next_state in the order a write cycle tries them, data pins first."""
+    def rank(name):
+        kind = kit_cell.pins[name].nextstate_type if name in kit_cell.pins else ""
+        return FLIP_ORDER.index(kind) if kind in FLIP_ORDER else len(FLIP_ORDER)
+    return sorted(names, key=lambda name: (rank(name), names.index(name)))
+
+
+def flip_flop(kit_cell, pin):
+    """The one ff group of a cell as (state names, clock pin, next_state), refusing what
+    the decks do not build."""
+    where = f"{kit_cell.path}:{pin.function_line}: {kit_cell.name} pin {pin.name}"
+    groups = kit_cell.state
+    if len(groups) != 1 or groups[0].kind != "ff":
+        kinds = ", ".join(group.kind for group in groups) or "no state group"
+        raise ArcError(f"{where}: {kinds} is not supported, only one ff group clocked on a rising edge")
+    group = groups[0]
+    where = f"{kit_cell.path}:{group.line}: {kit_cell.name} pin {pin.name}"
+    extra = sorted(set(group.attrs) - {"clocked_on", "next_state"})
+    if extra:
+        raise ArcError(f"{where}: ff with {', '.join(extra)} is not supported")
+    missing = [key for key in ("clocked_on", "next_state") if key not in group.attrs]
+    if missing:
+        raise ArcError(f"{where}: ff has no {', '.join(missing)}")
+    clock, clock_line = group.attrs["clocked_on"]
+    if clock not in kit_cell.inputs():
+        raise ArcError(f"{kit_cell.path}:{clock_line}: {kit_cell.name} pin {pin.name}: ff clocked_on {clock!r} "
+                       "is not a rising edge of an input, which is the only clock that is supported")
+    text, line = group.attrs["next_state"]
+    try:
+        next_state = Function(text, "next_state")
+    except ArcError as error:
+        raise ArcError(f"{kit_cell.path}:{line}: {kit_cell.name} pin {pin.name}: {error}") from None
+    unknown = [name for name in next_state.names if name not in kit_cell.inputs() or name == clock]
+    if unknown:
+        raise ArcError(f"{kit_cell.path}:{line}: {kit_cell.name} pin {pin.name}: next_state {text!r} uses "
+                       f"{', '.join(unknown)}, which are not data inputs")
+    return group.names, clock, next_state
+
+
+def clocked(kit_cell, pin):
+    """CLK to Q of an output that is the ff's state: every assignment of next_state's
+    inputs is a side state, whose write cycle stores the other level by flipping the
+    first pin, data pins first, that changes the next state."""
+    names, clock, next_state = flip_flop(kit_cell, pin)
+    inverted = len(names) > 1 and pin.function.replace("(", "").replace(")", "").strip() == names[1]
+    if pin.function.replace("(", "").replace(")", "").strip() not in names:
+        raise ArcError(f"{kit_cell.path}:{pin.function_line}: {kit_cell.name} pin {pin.name}: function "
+                       f"{pin.function!r} is not the state {' or '.join(names)} of the ff, which is the only "
+                       "sequential output that is supported")
+    inputs = kit_cell.inputs()
+    data = next_state.names
+    idle = {name: 0 for name in inputs if name not in data and name != clock}
+    order = flip_order(kit_cell, data)
+    states, levels, writes = [], {}, {}
+    for values in itertools.product((0, 1), repeat=len(data)):
+        state = dict(zip(data, values))
+        level = next_state(state)
+        flipped = next((name for name in order if next_state({**state, name: 1 - state[name]}) != level), None)
+        if flipped is None:
+            continue
+        state = {**state, **idle}
+        states.append(state)
+        levels[state_name(state)] = 1 - level if inverted else level
+        writes[state_name(state)] = {**state, flipped: 1 - state[flipped]}
+    if not states:
+        raise ArcError(f"{kit_cell.path}:{pin.function_line}: {kit_cell.name} pin {pin.name}: next_state "
+                       f"{next_state.text!r} never changes, so there is no clock arc")
+    return [Arc(pin.name, clock, "non_unate", "rising_edge", states, levels, writes)]
+
+
 def cell_arcs(kit_cell):
     inputs = kit_cell.inputs()
     found = []
     for pin in kit_cell.pins.values():
         if pin.direction != "output" or not pin.function:
+            continue
+        state_names = {name for group in kit_cell.state for name in group.names}
+        if set(Function(pin.function).names) & state_names:
+            if pin.three_state:
+                raise ArcError(f"{kit_cell.path}:{pin.three_state_line}: {kit_cell.name} pin {pin.name}: a "
+                               "three-state output of internal state is not supported")
+            found += clocked(kit_cell, pin)
             continue
         if pin.three_state:
             try:

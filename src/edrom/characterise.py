@@ -341,6 +341,10 @@ def arc_deck(name, bench, arc, state, points):
     if arc.timing_type == "three_state_disable":
         return sim.disable_deck(name, bench, arc.related, arc.output, dict(state), arc.edge,
                                 arc.levels[arcs_module.state_name(state)], [slew for slew, _ in points])
+    if arc.timing_type == "rising_edge":
+        return sim.clocked_deck(name, bench, arc.related, arc.output, dict(state),
+                                arc.writes[arcs_module.state_name(state)], arc.levels[arcs_module.state_name(state)],
+                                points)
     return sim.tran_deck(name, bench, arc.related, arc.output, dict(state), arc.sense, points)
 
 

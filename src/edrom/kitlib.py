@@ -15,6 +15,7 @@ DELAY_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 SENSES = ("positive_unate", "negative_unate", "non_unate")
+STATE_KINDS = ("ff", "latch", "ff_bank", "latch_bank", "statetable")
 CONSTRAINT_TYPES = {f"{check}_{edge}" for check in ("setup", "hold", "recovery", "removal", "skew",
                                                     "non_seq_setup", "non_seq_hold")
                     for edge in ("rising", "falling")}
@@ -106,13 +107,35 @@ class Pin:
     direction: str
     function: str = ""
     three_state: str = ""
+    clock: str = ""
+    nextstate_type: str = ""
+    signal_type: str = ""
     related_power_pin: str = ""
     related_ground_pin: str = ""
     timing: list = field(default_factory=list)
     line: int = 0
     three_state_line: int = 0
+    function_line: int = 0
     load_index: list = field(default_factory=list)
     load_index_line: int = 0
+
+
+@dataclass
+class StateGroup:
+    """An ff, latch, bank or statetable group: its kind, its state names and its
+    attributes as (text, line)."""
+
+    kind: str
+    names: list
+    attrs: dict
+    line: int = 0
+
+
+@dataclass
+class TestCell:
+    state: list
+    pins: dict
+    line: int = 0
 
 
 @dataclass
@@ -129,6 +152,8 @@ class Cell:
     pg_pins: list
     line: int
     path: Path = None
+    state: list = field(default_factory=list)
+    test_cell: TestCell = None
 
     def inputs(self):
         return [pin.name for pin in self.pins.values() if pin.direction == "input"]
@@ -518,9 +543,12 @@ def cell(path, name, values=False):
     pins = {}
     for pin_group in group.find("pin"):
         pin = Pin(pin_group.args[0], attribute(pin_group, "direction", path), line=pin_group.line)
-        for key in ("function", "three_state", "related_power_pin", "related_ground_pin"):
+        for key in ("function", "three_state", "clock", "nextstate_type", "signal_type", "related_power_pin",
+                    "related_ground_pin"):
             if key in pin_group.attrs:
                 setattr(pin, key, pin_group.attrs[key][0])
+        if "function" in pin_group.attrs:
+            pin.function_line = pin_group.attrs["function"][1]
         if "three_state" in pin_group.attrs:
             pin.three_state_line = pin_group.attrs["three_state"][1]
         pin.load_index, pin.load_index_line = power_loads(pin_group, power, path)
@@ -532,7 +560,20 @@ def cell(path, name, values=False):
 
     pg_pins = [PgPin(pg.args[0], {key: value for key, (value, _) in pg.attrs.items()}, pg.line)
                for pg in group.find("pg_pin")]
-    return Cell(name, pins, pg_pins, group.line, path)
+    test_cells = group.find("test_cell")
+    if len(test_cells) > 1:
+        raise KitError(f"{path}:{test_cells[1].line}: cell {name} has a second test_cell group")
+    test_cell = None
+    if test_cells:
+        test_pins = {pin.args[0]: {key: value for key, (value, _) in pin.attrs.items()}
+                     for pin in test_cells[0].find("pin") if pin.args}
+        test_cell = TestCell(state_groups(test_cells[0]), test_pins, test_cells[0].line)
+    return Cell(name, pins, pg_pins, group.line, path, state_groups(group), test_cell)
+
+
+def state_groups(group):
+    return [StateGroup(found.kind, list(found.args), dict(found.attrs), found.line) for found in group.groups
+            if found.kind in STATE_KINDS]
 
 
 def power_templates(root, path):

@@ -35,11 +35,32 @@ def quoted(value):
     return f'"{value}"'
 
 
+def state_group(group, indent):
+    names = ", ".join(quoted(name) for name in group.names)
+    lines = [f"{indent}{group.kind} ({names}) {{"]
+    lines += [f"{indent}    {key} : {quoted(value)};" for key, (value, _) in group.attrs.items()]
+    return lines + [f"{indent}}}"]
+
+
+def test_cell_group(test_cell):
+    """The kit's test_cell group, which holds only functions and pin attributes."""
+    lines = ["        test_cell () {"]
+    for group in test_cell.state:
+        lines += state_group(group, "            ")
+    for name, attrs in test_cell.pins.items():
+        lines.append(f'            pin ("{name}") {{')
+        lines += [f"                {key} : {quoted(value)};" for key, value in attrs.items()]
+        lines.append("            }")
+    return lines + ["        }"]
+
+
 def cell_group(result, kit_cell, header):
     """The cell group of one characterised cell, in the kit's units."""
     time_scale = header.units["time"].scale
     cap_scale = header.units["capacitance"].scale
     lines = [f'    cell ("{result["cell"]}") {{', f"        area : {result['area']:.6f};"]
+    for group in kit_cell.state:
+        lines += state_group(group, "        ")
     for pg in kit_cell.pg_pins:
         lines.append(f'        pg_pin ("{pg.name}") {{')
         lines += [f"            {key} : {quoted(value)};" for key, value in sorted(pg.attrs.items())]
@@ -47,6 +68,10 @@ def cell_group(result, kit_cell, header):
 
     for pin in kit_cell.pins.values():
         lines += [f'        pin ("{pin.name}") {{', f"            direction : {quoted(pin.direction)};"]
+        if pin.clock == "true":
+            lines.append('            clock : "true";')
+        if pin.nextstate_type:
+            lines.append(f"            nextstate_type : {quoted(pin.nextstate_type)};")
         # Liberty gives an output a capacitance only where it can be off
         if pin.direction == "input" or pin.three_state:
             if pin.name not in result["pins"]:
@@ -88,6 +113,8 @@ def cell_group(result, kit_cell, header):
                 lines.append("                }")
             lines.append("            }")
         lines.append("        }")
+    if kit_cell.test_cell:
+        lines += test_cell_group(kit_cell.test_cell)
     lines.append("    }")
     return "\n".join(lines) + "\n"
 

@@ -35,12 +35,19 @@ def covered(config, corner_name):
     taken, reasons = [], {}
     for cell in config.cells:
         try:
-            arcs.cell_arcs(kitlib.cell(liberty, cell))
+            kit_cell = kitlib.cell(liberty, cell)
+            found = arcs.cell_arcs(kit_cell)
         except arcs.ArcError as error:
             reasons[cell] = str(error)
             continue
         except kitlib.KitError as error:
             raise ReleaseError(str(error)) from None
+        built = {(arc.output, arc.related, arc.timing_type) for arc in found}
+        missing = sorted({timing.timing_type for pin in kit_cell.pins.values() for timing in pin.timing
+                          if (pin.name, timing.related_pin, timing.timing_type) not in built})
+        if missing:
+            reasons[cell] = f"its {', '.join(missing)} arcs are not built yet"
+            continue
         taken.append(cell)
     return taken, reasons
 

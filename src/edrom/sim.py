@@ -31,6 +31,9 @@ DISABLE_HORIZON = 2e-9
 DISABLE_STEPS_PER_RAMP = 100
 # the preset switch of an enable deck opens within this time from the start of the ramp
 SWITCH_TIME = 1e-13
+# Time a clocked deck leaves after each ramp before the next change, so the flip-flop
+# settles: the kit's largest setup of sdfxtp_1 is 0.72 ns and its slowest CLK to Q 1.57 ns.
+SETTLE = 2e-9
 
 RESULT = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*(\S+)$")
 FAILURE = re.compile(r"edrom stop|\berror\b|failed!|timestep too small|no such vector|singular matrix|fatal",
@@ -247,6 +250,77 @@ def disable_deck(name, bench, related, output, side, edge, level, slews):
         results.append(delay)
     values.update(inputs="\n".join(sources), output=output, hold=number(bench.vdd / 2), runs="\n".join(lines))
     return Deck(name, fill(template("disable"), values), results, len(slews))
+
+
+def clocked_deck(name, bench, clock, output, side, write, level, points):
+    """One deck for a clock arc and side state at every (slew, load) point. A full clock
+    cycle with the inputs of write stores the other level first, the inputs then move to
+    side, and the next rising edge of the clock is measured. Q must start that edge
+    beyond its far slew threshold, so a run that did not store the level stops."""
+    if not points:
+        raise SimError(f"{name}: no points to simulate")
+    values = common(name, bench, {clock, output, *side})
+    moving = [pin for pin in side if side[pin] != write[pin]]
+    sources = [f"v{pin.lower()} {pin} 0 {number(bench.vdd * level_of)}" for pin, level_of in side.items()
+               if pin not in moving]
+    sources += [f"v{pin.lower()} {pin} 0 pwl(0 {number(bench.vdd * write[pin])} 1e-9 {number(bench.vdd * write[pin])})"
+                for pin in moving]
+    sources.append(f"vrel {clock} 0 pwl(0 0 1e-9 0)")
+    thresholds = bench.thresholds
+    out = "rise" if level else "fall"
+
+    lines = []
+    results = []
+    for point, (slew, load) in enumerate(points):
+        rise, fall = ramp(bench, slew, "rise"), ramp(bench, slew, "fall")
+        falls = START + rise + SETTLE
+        moves = falls + fall
+        measured = moves + rise + SETTLE
+        clock_wave = [0, 0, START, 0, START + rise, bench.vdd, falls, bench.vdd, moves, 0, measured, 0,
+                      measured + rise, bench.vdd]
+        lines += [f"* point {point}", f"alter cload = {number(load)}",
+                  f"alter @vrel[pwl] = [ {' '.join(number(value) for value in clock_wave)} ]"]
+        for pin in moving:
+            start, end = bench.vdd * write[pin], bench.vdd * side[pin]
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ 0 {number(start)} {number(moves)} {number(start)} "
+                         f"{number(moves + rise)} {number(end)} ]")
+        lower = thresholds[f"slew_lower_{out}"] * bench.vdd
+        upper = thresholds[f"slew_upper_{out}"] * bench.vdd
+        middle = thresholds[f"output_{out}"] * bench.vdd
+        after = f"td={number(measured)}"
+        if out == "rise":
+            far = max(thresholds[f"slew_upper_{out}"], thresholds[f"output_{out}"])
+            stop = f"stop when time > {number(measured)} when v({output}) > {number(bench.vdd * (1 + far) / 2)}"
+            slew_meas = (f"trig v({output}) val={number(lower)} {after} rise=1 "
+                         f"targ v({output}) val={number(upper)} {after} rise=1")
+            wrong, limit, side_name = ">", lower, "lower"
+        else:
+            far = min(thresholds[f"slew_lower_{out}"], thresholds[f"output_{out}"])
+            stop = f"stop when time > {number(measured)} when v({output}) < {number(bench.vdd * far / 2)}"
+            slew_meas = (f"trig v({output}) val={number(upper)} {after} fall=1 "
+                         f"targ v({output}) val={number(lower)} {after} fall=1")
+            wrong, limit, side_name = "<", upper, "upper"
+        start, delay, transition = f"start_{point}", f"cell_{out}_{point}", f"{out}_transition_{point}"
+        where = f"point {point} clock rise"
+        lines += [
+            stop,
+            f"tran {number(rise / STEPS_PER_RAMP)} {number(measured + rise + HORIZON)} 0 "
+            f"{number(rise / STEPS_PER_RAMP)}",
+            *measure(start, f"find v({output}) at={number(measured)}", where),
+            f"if {start} {wrong} {number(limit)}",
+            f'  echo "edrom stop: {where}: {output} starts the measured edge at $&{start} V, not beyond its '
+            f'{side_name} slew threshold of {number(limit)} V"',
+            "  quit 1",
+            "end",
+            *measure(delay, f"trig v({clock}) val={number(thresholds['input_rise'] * bench.vdd)} {after} rise=1 "
+                     f"targ v({output}) val={number(middle)} {after} {out}=1", where),
+            *measure(transition, slew_meas, where),
+            "delete all",
+            "destroy all",
+        ]
+        results += [delay, transition]
+    values.update(inputs="\n".join(sources), output=output, load=number(points[0][1]), runs="\n".join(lines))
+    return Deck(name, fill(template("clocked"), values), results, len(points))
 
 
 def pincap_deck(name, bench, pin, side, slew, loads):

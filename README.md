@@ -51,6 +51,8 @@ A disable from a low Z (0 to Z) fills cell_rise and one from a high Z (1 to Z) c
 
 OpenSTA adds a three-state driver's own pin capacitance to its net: with the written library, `report_net` on an unloaded Z gives a pin capacitance equal to the capacitance written on Z (checked by test_opensta_adds_the_written_capacitance_of_z). Z's tables are therefore indexed by the whole net capacitance, and their decks load Z with the index value less the written capacitance. OpenSTA takes Z's rise_capacitance on a rising net and its fall_capacitance on a falling one, each 0.15 fF from the written capacitance on ebufn_4. The kit builds its Z index the same way, from the loads of its own power tables and its own Z capacitance (5.2039 fF). The extracted ebufn_4 has 7.62 fF at Z, more than the kit's first index value of 5.7039 fF, so the kit's index cannot be kept. Z's index is the index_2 of the kit's power tables of Z, the loads that the kit ran, plus the written capacitance, and the decks load exactly those loads. An index value below the written capacitance stops the cell. signoff's arcs check loads Z with the whole index value on top of Z's own capacitance, which counts that capacitance twice. Its ebufn_4 delay and slew items stand in signoff/pending under a reason that starts with `tool:`, and the project's comparison of reduced against full, on the same decks, stands in for them. `edrom pending` accepts a row under signoff's arcs check only with such a reason, and never under the kit reference or the comparison.
 
+A flip-flop (sdfxtp_1, one ff group clocked on CLK rising with next_state "(D&!SCE) | (SCD&SCE)", Q = IQ) has one delay arc, CLK to Q, rising_edge and non_unate. Every assignment of the inputs of next_state is a side state, in which Q rises where the next state is 1 and falls where it is 0, and the screen compares the states of each edge of Q among themselves. The clocked deck (src/edrom/decks/clocked.sp) stores the other level first with one full clock cycle and measures the next rising edge of CLK. The inputs start at the state's write assignment, which flips the first pin that changes the next state (data pins before scan_in pins before the rest, by each pin's nextstate_type), CLK rises and falls, the inputs move to the side state, and CLK rises again. Every ramp is followed by 2 ns for the flip-flop to settle, against the kit's largest setup of 0.72 ns and slowest CLK to Q of 1.57 ns. Q must start the measured edge beyond its far slew threshold and must follow it, or the run stops naming the arc. There is no .ic. The cell group carries the kit's ff and test_cell groups, clock on CLK and each pin's nextstate_type, which are functions and attributes, not table values. A latch, an ff with clear or preset, a falling clock or a state group other than one ff stops the cell with an error naming the cell, the pin and what is not supported. A cell whose kit Liberty has arcs that the method does not build yet (the setup_rising, hold_rising and min_pulse_width of sdfxtp_1) is not covered, so `make release` leaves it out and signoff/pending lists it.
+
 `edrom map` reads a small design (tests/cases/map_adder_select.v, a 4-bit adder whose sum bits feed a 4-to-1 select), synthesises it with Yosys and maps it with `abc -liberty` onto the written library alone. It fails unless every cell of the mapped netlist is a cell of that library, a SAT proof of a miter shows the mapped netlist equal to the RTL (the library cells read with their functions), and OpenSTA reads the library and the netlist and reports a max and a min path with no warning or error. ABC maps only with a buffer, an inverter and a two-input gate in the library, and it crashes without a buffer, so inv_1 and nand2_1 join buf_8 for mapping. `make check` runs the check with `--pending signoff/pending`, where a row brief:mapping:TOP would turn a failure into a listed miss, and a passing check under such a row fails, because the row has to go.
 
 The extracted netlist holds each net's capacitance to the substrate as the .ext file gives it, and every coupling of the .ext file once, between the two nets it joins. extresist gives every node a share of its net's coupling, which ext2spice writes to VNB beside the coupling capacitors themselves, so the extractor scales each net's capacitors to VNB, in their proportions, to the net's substrate capacitance. Magic's RC netlist holds no coupling of a net with a generated name (a_27_47), and ext2spice would ground it. The extractor writes each such coupling from the .ext file as one capacitor between one boundary node of each net, as Magic places the couplings of named nets. That node is the boundary node (a device terminal, a port or a node that already holds a coupling) with the least sum of effective resistance to the nodes of its net, each weighted by its capacitance to VNB. A coupling runs along the same wires that hold the net's capacitance to the substrate, so its charge is best stood in for at the node that lies nearest, in resistance, to where that capacitance lies. The node is already a port of the net's multiport, so the reduction keeps every internal node. On the named nets of the eight cells it is the labelled node, where Magic writes their own couplings, and equal scores are told apart by node name. A split of each coupling over every node of both nets in proportion to their capacitance to VNB would make every node a boundary node and leave buf_8 none of its 100 internal nodes. `edrom extract --placement split` writes that split only to bound the placement's effect, which the kit offset report gives per cell. The written couplings and every net's capacitance to VNB must agree with the .ext file to its six digits and the 0.01 aF of ext2spice. Every device carries `nrd=0 nrs=0`, because the extracted diffusion and contact resistors already hold the source and drain resistance that the device model adds by default (rsh times nrd = nrs = 0.14 / w). The plain LVS netlist is left as Magic writes it.
