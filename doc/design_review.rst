@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, and rows 44 to 46 by the runs that took ebufn_4 through the method. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, and row 47 by the run that took sdfxtp_1's CLK to Q through it. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -61,7 +61,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Setup and hold bisection with one process per step costs 1,500 to 3,000 model loads on sdfxtp_1.
      - medium
      - The bisection runs inside one ngspice process with ``alterparam`` and ``reset``.
-     - Comes with sdfxtp_1 (pending).
+     - Comes with the constraints of sdfxtp_1 (pending).
    * - 11
      - Port AC decks loaded the MOSFET models for nothing.
      - low
@@ -252,3 +252,8 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - The disable deck steps at a hundredth of the ramp.
      - test_disable_through_a_driver_that_fades_with_te_b (within 0.1% at 0.1 and 1 ns).
+   * - 47
+     - The eight side states of sdfxtp_1's CLK to Q (every assignment of D, SCD and SCE) lie within a quarter of the bound of the slowest at every screened point (291.5 to 291.7 ps falling and 265.9 to 266.1 ps rising at 0.01 ns and 0.5 fF on the full netlist), so the screen keeps all eight, and the clock arc costs 1,400 transients where one state per edge of Q would cost about 350.
+     - low
+     - None to the rule: a state that cannot be told from the slowest by a quarter of the bound is kept, so the tables are the slowest state wherever the states part. The cost is counted against the stage limit in config/cells.toml, and sdfxtp_1 is built outside CI (295 s on 6 cores for the 1,400 transients).
+     - test_stand_in_flip_flop_tables (a stand-in whose states are equal keeps all eight) and test_screen_of_two_clock_states_in_both_orders. The sdfxtp_1 run named in signoff/pending.
