@@ -90,9 +90,8 @@ def test_release_names_every_refused_cell(settings, tmp_path):
         release.check(settings, "tt", [BUF, "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__mux4_1"], tmp_path)
 
 
-def test_covered_cells_are_the_combinational_and_three_state_ones(settings):
+def test_covered_cells_are_every_cell_whose_kit_arcs_are_built(settings):
     taken, reasons = release.covered(settings, "tt")
     assert taken == ["sky130_fd_sc_hd__a2111oi_2", "sky130_fd_sc_hd__mux4_1", "sky130_fd_sc_hd__fa_1",
-                     "sky130_fd_sc_hd__ebufn_4", BUF, "sky130_fd_sc_hd__inv_1"]
-    assert reasons == {"sky130_fd_sc_hd__sdfxtp_1": "its hold_rising, min_pulse_width, setup_rising arcs are not "
-                                                 "built yet"}
+                     "sky130_fd_sc_hd__ebufn_4", "sky130_fd_sc_hd__sdfxtp_1", BUF, "sky130_fd_sc_hd__inv_1"]
+    assert reasons == {}

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from edrom import arcs as arcs_module
-from edrom import kitlib, liberty, netlist, release, sim
+from edrom import constraints, kitlib, liberty, netlist, release, sim
 from edrom.arcs import bound
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -477,8 +477,12 @@ def pincap_decks(plans, kit_cell, bench, time_scale, cap_scale, offsets):
 
 
 def bound_of(plans, kit_cell):
-    return transient_bound([(len(plan.states), len(plan.index_1), len(plan.loads())) for plan in plans],
-                           len(kit_cell.inputs()) + len(three_state_outputs(kit_cell)))
+    try:
+        bisections = constraints.count(kit_cell, kit_cell.path)
+    except arcs_module.ArcError as error:
+        raise CharError(str(error)) from None
+    return bisections + transient_bound([(len(plan.states), len(plan.index_1), len(plan.loads())) for plan in plans],
+                                        len(kit_cell.inputs()) + len(three_state_outputs(kit_cell)))
 
 
 def plans_of(corner, kit_cell, netlist_path):
@@ -582,8 +586,18 @@ def characterise(config, corner_name, cell, netlist_path, build_dir, workers=1):
     for plan in plans:
         plan.misses = final_misses(plan)
 
+    # setup, hold and pulse width on the smallest load of the clock arc
+    try:
+        clocked = [plan for plan in plans if plan.arc.timing_type == "rising_edge"]
+        load = clocked[0].index_2[0] * runner.cap_scale if clocked else 0.0
+        checks = constraints.characterise(runner.run, cell, kit_cell, bench, corner.liberty, runner.time_scale, load,
+                                          runner.rows)
+    except arcs_module.ArcError as error:
+        raise CharError(str(error)) from None
+
     result = summary(cell, corner_name, plans, capacitance, header, area, counted, runner.ran,
                      time.monotonic() - started)
+    result["arcs"] += checks
     write_csv(csv_path, runner.rows)
     result["csv"] = str(csv_path)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import arcs as arcs_module
-from . import characterise, kitlib, netlist, network, sarn, sim
+from . import characterise, constraints, kitlib, netlist, network, sarn, sim
 from .arcs import bound
 from .network import REFERENCE, ReductionError
 
@@ -261,10 +261,27 @@ def plans_of(kit_cell, found, corner):
     return plans
 
 
-def bound_of(plans, outputs=0):
-    """Transients of every state on both netlists, two edges a point, and the
-    capacitance of each three-state output on both."""
-    return sum(2 * 2 * len(points) * len(arc.states) for arc, points, _, _ in plans) + 2 * 2 * outputs
+def constraint_points(index_1, index_2):
+    """The points of arc_points, or for a table of one axis its index and the two log
+    midpoints of its end intervals."""
+    if index_2:
+        return arc_points(index_1, index_2)
+    mids = [characterise.log_mid(index_1[0], index_1[1]), characterise.log_mid(index_1[-2], index_1[-1])]
+    return [(x, None) for x in dict.fromkeys(index_1 + mids)]
+
+
+def constraint_jobs(kit_cell, path):
+    found = constraints.cell_constraints(kit_cell)
+    index = constraints.grids(kit_cell, found, path)
+    return [(constraint, case, point) for constraint in found for case in constraint.cases
+            for point in constraint_points(*index[constraint.name])]
+
+
+def bound_of(plans, outputs=0, jobs=()):
+    """Transients of every state on both netlists, two edges a point, the capacitance of
+    each three-state output on both, and every bisection on both."""
+    return (sum(2 * 2 * len(points) * len(arc.states) for arc, points, _, _ in plans) + 2 * 2 * outputs
+            + 2 * len(jobs) * (2 + constraints.STEPS))
 
 
 def count(config, corner_name, cell):
@@ -272,7 +289,7 @@ def count(config, corner_name, cell):
     try:
         kit_cell = kitlib.cell(corner.liberty, cell)
         return bound_of(plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner),
-                        len(characterise.three_state_outputs(kit_cell)))
+                        len(characterise.three_state_outputs(kit_cell)), constraint_jobs(kit_cell, corner.liberty))
     except (kitlib.KitError, arcs_module.ArcError, characterise.CharError) as error:
         raise CompareError(f"{cell}: {error}") from None
 
@@ -288,9 +305,10 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
 
     plans = plans_of(kit_cell, found, corner)
     outputs = characterise.three_state_outputs(kit_cell)
+    jobs = constraint_jobs(kit_cell, corner.liberty)
 
     # budget
-    counted = bound_of(plans, len(outputs))
+    counted = bound_of(plans, len(outputs), jobs)
     limit = config.limit("compare", cell)
     if counted > limit:
         raise CompareError(f"{cell} at {corner.name}: {counted} transients counted, over the limit of {limit}")
@@ -375,6 +393,40 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
                         f"{arc.name} {quantity} ({name}) at slew {point[0]:g}, load {point[1]:g}: "
                         f"{error * 1e12:+.2f} ps on {full * 1e12:.2f} ps, {ratio:.2f} of the bound"))
 
+    # constraints, both netlists bisected at the same points on the smallest load of the clock arc
+    if jobs:
+        clocked = [index_2 for arc, _, _, index_2 in plans if arc.timing_type == "rising_edge"]
+        load = clocked[0][0] * cap_scale if clocked else 0.0
+        found_values = {}
+        for kind, path in (("full", full_path), ("reduced", reduced_path)):
+            def run(decks, path=path, kind=kind):
+                outputs, hits, ran = run_cached(decks, path, cache, workers, root / kind)
+                result.cached += hits
+                result.transients += ran
+                return outputs
+            found_values[kind] = constraints.bisect(run, cell, benches[kind], jobs, time_scale, load, "compare")
+        for (constraint, case, point), (full, _), (reduced, _) in zip(jobs, found_values["full"],
+                                                                      found_values["reduced"]):
+            table = constraints.TABLES[case.edge]
+            entry = result.arcs.setdefault(constraint.name, {"states": 0, "kept": 0, "ratios": [], "worst": None})
+            error, ratio = arc_error(full, reduced)
+            entry["ratios"].append(ratio)
+            at = (point[0], point[1] if point[1] is not None else 0.0)
+            result.rows.append(("constraint", constraint.name, case.name, point[0] * time_scale,
+                                "" if point[1] is None else point[1] * time_scale, table, full, reduced, ratio))
+            if entry["worst"] is None or ratio > entry["worst"]["ratio"]:
+                entry["worst"] = {"ratio": ratio, "state": case.name, "point": at, "quantity": table,
+                                  "full": full, "reduced": reduced, "error": error}
+            if ratio > 1:
+                result.misses.append(Miss(
+                    "constraint", constraint.name, ratio,
+                    f"{constraint.name} {table} ({case.name}) at {point[0]:g}"
+                    f"{'' if point[1] is None else f', {point[1]:g}'}: {error * 1e12:+.2f} ps on "
+                    f"{full * 1e12:.2f} ps, {ratio:.2f} of the bound"))
+        for constraint in {id(constraint): constraint for constraint, _, _ in jobs}.values():
+            entry = result.arcs[constraint.name]
+            entry["states"] = entry["kept"] = len(constraint.cases)
+
 
 # sizes
 
@@ -401,7 +453,7 @@ def compare(config, corner_name, cell, full_path, reduced_path, build_dir, f_max
             compare_arcs(result, config, corner, cell, Path(full_path), Path(reduced_path), workers, root,
                          build_dir / "cache" / "compare")
     except (netlist.NetlistError, ReductionError, kitlib.KitError, arcs_module.ArcError,
-            characterise.CharError) as error:
+            characterise.CharError, sim.SimError) as error:
         raise CompareError(f"{cell}: {error}") from None
     result.misses.sort(key=lambda miss: -miss.ratio)
     result.seconds = time.monotonic() - started
@@ -478,6 +530,9 @@ def report(result, run):
                          f"{median(entry['ratios']):.3g} | {worst['state']}, {worst['point'][0]:g}, "
                          f"{worst['point'][1]:g} | {worst['quantity']} | {worst['full'] * 1e12:.2f} | "
                          f"{worst['reduced'] * 1e12:.2f} |")
+        if any(row[0] == "constraint" for row in result.rows):
+            lines += ["", "A setup, hold or pulse width entry is found by bisection on both netlists, and its point is "
+                          "the clock slew and the data slew (ns), or the clock slew alone for a pulse width."]
         ratios = [ratio for entry in result.arcs.values() for ratio in entry["ratios"]]
         lines += ["", f"Worst {max(ratios):.3g}, median {median(ratios):.3g} of the bound over "
                       f"{len(ratios)} entries.", ""]

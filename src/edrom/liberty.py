@@ -5,6 +5,10 @@ from pathlib import Path
 from edrom import kitlib
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+CONSTRAINTS = ("rise_constraint", "fall_constraint")
+# template variables by the kind of table, named in the template's name
+VARIABLES = {"edrom": ("input_net_transition", "total_output_net_capacitance"),
+             "edrom_constraint": ("related_pin_transition", "constrained_pin_transition")}
 TABLE = re.compile(r'^\s*(\w+)\s*\(\s*"?([^")]*?)"?\s*\)\s*\{\s*$')
 INDEX = re.compile(r'^\s*(index_[12])\s*\("([^"]*)"\);\s*$')
 CELL = re.compile(r'^\s*cell \("([^"]+)"\) \{')
@@ -26,9 +30,13 @@ def index_text(values):
     return ", ".join(text(value) for value in values)
 
 
-def template_name(index_1, index_2):
+def template_name(index_1, index_2, prefix="edrom"):
     digest = hashlib.sha1(f"{index_text(index_1)};{index_text(index_2)}".encode()).hexdigest()[:8]
-    return f"edrom_{len(index_1)}x{len(index_2)}_{digest}"
+    return f"{prefix}_{len(index_1)}x{len(index_2)}_{digest}"
+
+
+def variables(name):
+    return VARIABLES["edrom_constraint" if name.startswith("edrom_constraint_") else "edrom"]
 
 
 def quoted(value):
@@ -92,12 +100,13 @@ def cell_group(result, kit_cell, header):
         for arc in result["arcs"]:
             if arc["output"] != pin.name:
                 continue
-            name = template_name(arc["index_1"], arc["index_2"])
-            lines += ["            timing () {",
-                      f"                related_pin : {quoted(arc['related'])};",
-                      f"                timing_sense : {quoted(arc['sense'])};",
-                      f"                timing_type : {quoted(arc['timing_type'])};"]
-            for quantity in QUANTITIES:
+            constraint = arc["timing_type"] in ("setup_rising", "hold_rising", "min_pulse_width")
+            name = template_name(arc["index_1"], arc["index_2"], "edrom_constraint" if constraint else "edrom")
+            lines += ["            timing () {", f"                related_pin : {quoted(arc['related'])};"]
+            if arc["sense"]:
+                lines.append(f"                timing_sense : {quoted(arc['sense'])};")
+            lines.append(f"                timing_type : {quoted(arc['timing_type'])};")
+            for quantity in (CONSTRAINTS if constraint else QUANTITIES):
                 if quantity not in arc["tables"]:
                     if arc["timing_type"] != "three_state_disable":
                         raise LibertyError(f"{result['cell']}: {arc['name']} has no {quantity} table")
@@ -106,8 +115,9 @@ def cell_group(result, kit_cell, header):
                     continue
                 rows = arc["tables"][quantity]
                 lines += [f'                {quantity} ("{name}") {{',
-                          f'                    index_1("{index_text(arc["index_1"])}");',
-                          f'                    index_2("{index_text(arc["index_2"])}");']
+                          f'                    index_1("{index_text(arc["index_1"])}");']
+                if arc["index_2"]:
+                    lines.append(f'                    index_2("{index_text(arc["index_2"])}");')
                 body = [f'"{", ".join(text(value / time_scale) for value in row)}"' for row in rows]
                 lines.append("                    values(" + ", \\\n                        ".join(body) + ");")
                 lines.append("                }")
@@ -130,10 +140,13 @@ def templates_of(path, group):
         kind, name = match.groups()
         if name == "scalar":
             continue
+        # a pulse width table has index_1 alone
         following = [INDEX.match(entry) for entry in lines[number:number + 2]]
-        if [entry.group(1) if entry else None for entry in following] != ["index_1", "index_2"]:
+        names = [entry.group(1) if entry else None for entry in following]
+        one = kind in CONSTRAINTS and names[0] == "index_1" and names[1] is None
+        if names != ["index_1", "index_2"] and not one:
             raise LibertyError(f"{path}:{number}: {kind} table is not followed by index_1 and index_2")
-        index = (following[0].group(2), following[1].group(2))
+        index = (following[0].group(2), "" if one else following[1].group(2))
         if name in found and found[name][0] != index:
             raise LibertyError(f"{path}:{number}: template {name} has another grid than at line {found[name][1]}")
         found.setdefault(name, (index, number))
@@ -238,12 +251,14 @@ def write_library(config, corner_name, cells, build_dir, out_path):
     for supply, volts in header.voltage_map.items():
         lines.append(f'    voltage_map ("{supply}", {text(volts)});')
     for template, ((index_1, index_2), _) in sorted(templates.items()):
-        lines += [f'    lu_table_template ("{template}") {{',
-                  '        variable_1 : "input_net_transition";',
-                  '        variable_2 : "total_output_net_capacitance";',
-                  f'        index_1("{index_1}");',
-                  f'        index_2("{index_2}");',
-                  "    }"]
+        first, second = variables(template)
+        lines += [f'    lu_table_template ("{template}") {{', f'        variable_1 : "{first}";']
+        if index_2:
+            lines.append(f'        variable_2 : "{second}";')
+        lines.append(f'        index_1("{index_1}");')
+        if index_2:
+            lines.append(f'        index_2("{index_2}");')
+        lines.append("    }")
     text_out = "\n".join(lines) + "\n"
     spans = []
     for path, group in groups:

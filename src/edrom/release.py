@@ -2,7 +2,7 @@ import hashlib
 import json
 from pathlib import Path
 
-from . import arcs, kitlib
+from . import arcs, constraints, kitlib
 
 
 class ReleaseError(Exception):
@@ -37,12 +37,13 @@ def covered(config, corner_name):
         try:
             kit_cell = kitlib.cell(liberty, cell)
             found = arcs.cell_arcs(kit_cell)
+            checks = constraints.built(kit_cell)
         except arcs.ArcError as error:
             reasons[cell] = str(error)
             continue
         except kitlib.KitError as error:
             raise ReleaseError(str(error)) from None
-        built = {(arc.output, arc.related, arc.timing_type) for arc in found}
+        built = {(arc.output, arc.related, arc.timing_type) for arc in found} | checks
         missing = sorted({timing.timing_type for pin in kit_cell.pins.values() for timing in pin.timing
                           if (pin.name, timing.related_pin, timing.timing_type) not in built})
         if missing:
