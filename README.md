@@ -51,7 +51,9 @@ A disable from a low Z (0 to Z) fills cell_rise and one from a high Z (1 to Z) c
 
 OpenSTA adds a three-state driver's own pin capacitance to its net: with the written library, `report_net` on an unloaded Z gives a pin capacitance equal to the capacitance written on Z (checked by test_opensta_adds_the_written_capacitance_of_z). Z's tables are therefore indexed by the whole net capacitance, and their decks load Z with the index value less the written capacitance. OpenSTA takes Z's rise_capacitance on a rising net and its fall_capacitance on a falling one, each 0.15 fF from the written capacitance on ebufn_4. The kit builds its Z index the same way, from the loads of its own power tables and its own Z capacitance (5.2039 fF). The extracted ebufn_4 has 7.62 fF at Z, more than the kit's first index value of 5.7039 fF, so the kit's index cannot be kept. Z's index is the index_2 of the kit's power tables of Z, the loads that the kit ran, plus the written capacitance, and the decks load exactly those loads. An index value below the written capacitance stops the cell. signoff's arcs check loads Z with the whole index value on top of Z's own capacitance, which counts that capacitance twice. Its ebufn_4 delay and slew items stand in signoff/pending under a reason that starts with `tool:`, and the project's comparison of reduced against full, on the same decks, stands in for them. `edrom pending` accepts a row under signoff's arcs check only with such a reason, and never under the kit reference or the comparison.
 
-A flip-flop (sdfxtp_1, one ff group clocked on CLK rising with next_state "(D&!SCE) | (SCD&SCE)", Q = IQ) has one delay arc, CLK to Q, rising_edge and non_unate. Every assignment of the inputs of next_state is a side state, in which Q rises where the next state is 1 and falls where it is 0, and the screen compares the states of each edge of Q among themselves. The clocked deck (src/edrom/decks/clocked.sp) stores the other level first with one full clock cycle and measures the next rising edge of CLK. The inputs start at the state's write assignment, which flips the first pin that changes the next state (data pins before scan_in pins before the rest, by each pin's nextstate_type), CLK rises and falls, the inputs move to the side state, and CLK rises again. Every ramp is followed by 2 ns for the flip-flop to settle, against the kit's largest setup of 0.72 ns and slowest CLK to Q of 1.57 ns. Q must start the measured edge beyond its far slew threshold and must follow it, or the run stops naming the arc. There is no .ic. The cell group carries the kit's ff and test_cell groups, clock on CLK and each pin's nextstate_type, which are functions and attributes, not table values. A latch, an ff with clear or preset, a falling clock or a state group other than one ff stops the cell with an error naming the cell, the pin and what is not supported. A cell whose kit Liberty has arcs that the method does not build yet (the setup_rising, hold_rising and min_pulse_width of sdfxtp_1) is not covered, so `make release` leaves it out and signoff/pending lists it.
+A flip-flop (sdfxtp_1, one ff group clocked on CLK rising with next_state "(D&!SCE) | (SCD&SCE)", Q = IQ) has one delay arc, CLK to Q, rising_edge and non_unate. Every assignment of the inputs of next_state is a side state, in which Q rises where the next state is 1 and falls where it is 0, and the screen compares the states of each edge of Q among themselves. The clocked deck (src/edrom/decks/clocked.sp) stores the other level first with one full clock cycle and measures the next rising edge of CLK. The inputs start at the state's write assignment, which flips the first pin that changes the next state (data pins before scan_in pins before the rest, by each pin's nextstate_type), CLK rises and falls, the inputs move to the side state, and CLK rises again. Every ramp is followed by 2 ns for the flip-flop to settle, against the kit's largest setup of 0.72 ns and slowest CLK to Q of 1.57 ns. Q must start the measured edge beyond its far slew threshold and must follow it, or the run stops naming the arc. There is no .ic. The cell group carries the kit's ff and test_cell groups, clock on CLK and each pin's nextstate_type, which are functions and attributes, not table values. A latch, an ff with clear or preset, a falling clock or a state group other than one ff stops the cell with an error naming the cell, the pin and what is not supported. A cell whose kit Liberty has arcs that the method does not build is not covered, and `make release` leaves it out.
+
+setup_rising and hold_rising of D, SCD and SCE against CLK, and min_pulse_width of CLK, are found by bisection on the kit's constraint index (CLK slew by data slew, or CLK slew alone for a pulse width), for each side state in which the constrained pin decides Q, and each table entry is the largest side state. A point runs in one ngspice process (src/edrom/decks/constraint.sp), where every time of the stimulus is a parameter and each step sets the data edge with `alterparam` and rebuilds with `reset`. The write cycle stores the other level as in the clocked deck. The passing end of the window (data 1.5 ns before or after the clock edge, or a pulse with a 1.5 ns plateau) is run first and sets the reference CLK to Q, and the failing end must fail, or the cell stops naming the constraint, table, side state and point. A run passes when Q is past its output threshold toward its new value 10% after the reference delay and still at the end of the run. The bisection keeps the passing side and ends at 0.5 ps or 20 steps. A pulse whose shortest full-swing form passes is ramp-limited and its entry is that width. Where each table is largest, a run at the found time must pass and one moved toward violation by the larger of 30% of the time and 10 ps must fail. Constraint tables are written on the constrained pin with templates of related_pin_transition and constrained_pin_transition, and are not checked between index points. `edrom compare` bisects both netlists at the grid corners, the centre and two points off the grid (for a pulse width the index and the two log midpoints of its end intervals) and holds the difference to the larger of 5% and 2 ps.
 
 `edrom map` reads a small design (tests/cases/map_adder_select.v, a 4-bit adder whose sum bits feed a 4-to-1 select), synthesises it with Yosys and maps it with `abc -liberty` onto the written library alone. It fails unless every cell of the mapped netlist is a cell of that library, a SAT proof of a miter shows the mapped netlist equal to the RTL (the library cells read with their functions), and OpenSTA reads the library and the netlist and reports a max and a min path with no warning or error. ABC maps only with a buffer, an inverter and a two-input gate in the library, and it crashes without a buffer, so inv_1 and nand2_1 join buf_8 for mapping. `make check` runs the check with `--pending signoff/pending`, where a row brief:mapping:TOP would turn a failure into a listed miss, and a passing check under such a row fails, because the row has to go.
 
