@@ -305,10 +305,10 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
 
     plans = plans_of(kit_cell, found, corner)
     outputs = characterise.three_state_outputs(kit_cell)
-    jobs = constraint_jobs(kit_cell, corner.liberty)
+    checks = constraint_jobs(kit_cell, corner.liberty)
 
     # budget
-    counted = bound_of(plans, len(outputs), jobs)
+    counted = bound_of(plans, len(outputs), checks)
     limit = config.limit("compare", cell)
     if counted > limit:
         raise CompareError(f"{cell} at {corner.name}: {counted} transients counted, over the limit of {limit}")
@@ -394,7 +394,7 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
                         f"{error * 1e12:+.2f} ps on {full * 1e12:.2f} ps, {ratio:.2f} of the bound"))
 
     # constraints, both netlists bisected at the same points on the smallest load of the clock arc
-    if jobs:
+    if checks:
         clocked = [index_2 for arc, _, _, index_2 in plans if arc.timing_type == "rising_edge"]
         load = clocked[0][0] * cap_scale if clocked else 0.0
         found_values = {}
@@ -404,8 +404,8 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
                 result.cached += hits
                 result.transients += ran
                 return outputs
-            found_values[kind] = constraints.bisect(run, cell, benches[kind], jobs, time_scale, load, "compare")
-        for (constraint, case, point), (full, _), (reduced, _) in zip(jobs, found_values["full"],
+            found_values[kind] = constraints.bisect(run, cell, benches[kind], checks, time_scale, load, "compare")
+        for (constraint, case, point), (full, _), (reduced, _) in zip(checks, found_values["full"],
                                                                       found_values["reduced"]):
             table = constraints.TABLES[case.edge]
             entry = result.arcs.setdefault(constraint.name, {"states": 0, "kept": 0, "ratios": [], "worst": None})
@@ -423,7 +423,7 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
                     f"{constraint.name} {table} ({case.name}) at {point[0]:g}"
                     f"{'' if point[1] is None else f', {point[1]:g}'}: {error * 1e12:+.2f} ps on "
                     f"{full * 1e12:.2f} ps, {ratio:.2f} of the bound"))
-        for constraint in {id(constraint): constraint for constraint, _, _ in jobs}.values():
+        for constraint in {id(constraint): constraint for constraint, _, _ in checks}.values():
             entry = result.arcs[constraint.name]
             entry["states"] = entry["kept"] = len(constraint.cases)
 
