@@ -221,7 +221,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The kit indexes every Z table of ebufn_4 by the whole net capacitance, its own pin capacitance (0.0052039 pF) included, and a deck that loads Z with the index value runs 31% slow in cell_rise and 90% in rise_transition at the first point.
      - high
      - The Z deck loads the index value less the Z capacitance that the library writes, and an index value below it stops the cell. OpenSTA adds the written capacitance to an unloaded Z (``report_net``). signoff's convention differs (row 45).
-     - test_enable_through_an_rc_behind_an_ideal_switch, which the fault z_load_whole_index (Z loaded with the whole index value) makes fail, test_index_just_below_the_output_capacitance_stops_the_cell, test_opensta_adds_the_written_capacitance_of_z and test_opensta_reads_the_ebufn_4_of_the_sample_library.
+     - test_enable_through_an_rc_behind_an_ideal_switch, which the fault z_load_whole_index (Z loaded with the whole index value) makes fail, test_index_just_below_the_output_capacitance_stops_the_cell, test_opensta_adds_the_written_capacitance_of_z and test_opensta_reads_an_ebufn_4_library.
    * - 41
      - One resistive pull cannot serve the enable and the disable arc of a three-state output (an enabled Z crosses 80% only with a pull above 19 kOhm, and such a pull makes a 10% disable swing take 0.57 to 12 ns against the kit's 41 to 48 ps).
      - high
@@ -245,8 +245,8 @@ The design review of the architecture looked for faults in ordinary operation, i
    * - 45
      - signoff's arcs check loads Z with the whole index value on top of Z's own capacitance. At A to Z rise, 0.01 ns and 18.11 fF its ngspice gives 181.3 ps against the table's 143.1 ps. The project's deck on the full netlist gives 181.2 ps with 18.11 fF on Z and 143.1 ps with 18.11 less 7.62 fF, so the load alone accounts for the difference.
      - medium
-     - The project keeps its definition. ebufn_4's delay and slew items of signoff's arcs check stand in signoff/pending under a reason that starts with 'tool:', and the comparison of reduced against full on the project's decks stands in for them. ``edrom pending`` accepts a row under signoff's arcs check only with such a reason.
-     - test_tool_row_under_signoff_simulation_passes and test_tool_row_elsewhere_is_refused. The second simulation: the project's A to Z and enable decks at signoff's points with the whole index value as the load, in the ebufn_4 run.
+     - The project keeps its definition. A missed delay or slew cannot be pending, so ebufn_4 is left out of the written library and listed by name in signoff/pending under a reason that starts with 'tool:', and the comparison of reduced against full on the project's decks stands in for signoff's items.
+     - test_tool_reason_does_not_lift_an_accuracy_check. The second simulation: the project's A to Z and enable decks at signoff's points with the whole index value as the load, in the ebufn_4 run of the leave-out decision in config/cells.toml.
    * - 46
      - A disable delay is read off a branch current, which the step control does not bound. With the step of the other decks (a tenth of the ramp) it read 338.7 ps against 333.3 ps worked by hand at 1 ns on a stand-in whose driver fades linearly with TE_B.
      - medium

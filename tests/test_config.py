@@ -62,7 +62,7 @@ def test_limits_per_cell_and_over_the_sample():
         loaded.limit("characterise", "sky130_fd_sc_hd__nocell")
     with pytest.raises(ConfigError, match="no transient limit for nostage of sky130_fd_sc_hd__buf_8"):
         loaded.limit("nostage", "sky130_fd_sc_hd__buf_8")
-    assert loaded.sample_limit("characterise") == 2900
+    assert loaded.sample_limit("characterise") == 1600
     with pytest.raises(ConfigError, match="no transient limit for nostage over the sample"):
         loaded.sample_limit("nostage")
 

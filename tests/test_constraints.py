@@ -87,7 +87,8 @@ def test_no_values_to_pick_from():
         cons.slowest({})
 
 
-@pytest.mark.parametrize("value, moved", [(-1.9e-12, 10e-12), (33.4e-12, 10.02e-12), (-0.4e-9, 0.12e-9)])
+@pytest.mark.parametrize("value, moved", [(-1.9e-12, 10e-12), (33.2e-12, 10e-12), (33.4e-12, 10.02e-12),
+                                          (-0.4e-9, 0.12e-9)])
 def test_second_computation_moves_by_the_larger_of_30_percent_and_10_ps(value, moved):
     assert cons.short_by(value) == pytest.approx(moved, rel=1e-12)
 
@@ -157,9 +158,23 @@ def test_second_computation_at_the_found_time_and_toward_violation(tmp_path):
 
 # tables
 
+def test_rows_of_one_and_two_axes():
+    # every value differs, so a swapped axis or a row per point shows
+    two = {(0.1, 0.5): 1, (0.1, 2.0): 2, (1.0, 0.5): 3, (1.0, 2.0): 4}
+    assert cons.rows_of([0.1, 1.0], [0.5, 2.0], two) == [[1, 2], [3, 4]]
+    assert cons.rows_of([0.01, 0.5, 1.5], [], {(0.01, None): 5, (0.5, None): 6, (1.5, None): 7}) == [[5, 6, 7]]
+
+
 def test_points_of_a_pulse_width_table():
     assert compare.constraint_points([0.01, 0.5, 1.5], []) == [(0.01, None), (0.5, None), (1.5, None),
                                                               (0.07071068, None), (0.8660254, None)]
+
+
+def test_delay_table_with_index_1_alone_is_refused():
+    group = ('    cell ("x") {\n                cell_rise ("edrom_2x2_0") {\n'
+             '                    index_1("0.1, 1");\n                    values("1, 2");\n')
+    with pytest.raises(liberty.LibertyError, match=r"^x\.lib:2: cell_rise table is not followed by index_1 and index_2$"):
+        liberty.templates_of("x.lib", group)
 
 
 def test_constraint_tables_are_written_and_read(tmp_path):
@@ -182,6 +197,11 @@ def test_constraint_tables_are_written_and_read(tmp_path):
                         "timing_type": "min_pulse_width", "index_1": [0.1, 1.0], "index_2": [], "tables": pulse}]}
     group = liberty.cell_group(result, kit_cell, header)
     assert 'rise_constraint ("edrom_constraint_2x0_' in group and 'values("0.2, 0.9");' in group
+    column = {**pulse, "rise_constraint": [[0.2e-9], [0.9e-9]]}
+    with pytest.raises(liberty.LibertyError, match=r"^ff_switch: CLK_min_pulse_width rise_constraint has 2 rows of "
+                                                   r"1, 1 values, its index needs 1 rows of 2$"):
+        liberty.cell_group({**result, "arcs": result["arcs"][:2] + [{**result["arcs"][2], "tables": column}]},
+                           kit_cell, header)
     cells = tmp_path / "lib" / "tt" / "cells"
     cells.mkdir(parents=True)
     (cells / "ff_switch.lib").write_text(group)

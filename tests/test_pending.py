@@ -22,13 +22,8 @@ def test_row_under_accuracy_check_is_refused(name):
     assert len(errors) == 1 and name in errors[0]
 
 
-def test_tool_row_under_signoff_simulation_passes():
-    _, errors = check(CASES / "pending_arcs_tool.txt")
-    assert errors == []
-
-
-@pytest.mark.parametrize("name, check_name", [("reference_tool", "reference"), ("arcs_tool_late", "arcs")])
-def test_tool_row_elsewhere_is_refused(name, check_name):
+@pytest.mark.parametrize("name, check_name", [("arcs_tool", "arcs"), ("reference_tool", "reference")])
+def test_tool_reason_does_not_lift_an_accuracy_check(name, check_name):
     _, errors = check(CASES / f"pending_{name}.txt")
     assert len(errors) == 1 and f"accuracy check {check_name}" in errors[0]
 

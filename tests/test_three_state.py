@@ -213,6 +213,19 @@ def test_disable_through_a_driver_that_fades_with_te_b(cfg, tmp_path):
         assert values[1][table] == pytest.approx(0.2 * 1.0e-9 / 0.6, rel=1e-3)
 
 
+@pytest.mark.parametrize("cell, fails", [("ts_floor_09", False), ("ts_floor_11", True)])
+def test_driver_current_just_past_and_just_short_of_a_tenth(cfg, tmp_path, cell, fails):
+    kit_cell, bench = bench_of(cfg, cell)
+    disable = arc_of(kit_cell, "three_state_disable")
+    deck = char.arc_deck(f"{cell}_TE_B_Z_disable", bench, disable, {"A": 1}, [(0.1e-9, 1e-12)])
+    if fails:
+        with pytest.raises(sim.SimError, match=rf"^{cell}_TE_B_Z_disable: edrom stop: point 0 input rise: "
+                                               r"cell_fall_0 failed"):
+            sim.run(deck, tmp_path)
+    else:
+        assert sim.run(deck, tmp_path)["cell_fall_0"] == pytest.approx(0.2 * 0.1e-9 / 0.6, rel=1e-3)
+
+
 def test_disable_whose_current_never_falls_names_the_arc(cfg, tmp_path):
     kit_cell, bench = bench_of(cfg, "ts_stuck")
     disable = arc_of(kit_cell, "three_state_disable")
@@ -302,8 +315,8 @@ def test_opensta_adds_the_written_capacitance_of_z(cfg, buffer, tmp_path):
     assert len(capacitance) == 2
 
 
-def test_opensta_reads_the_ebufn_4_of_the_sample_library(tmp_path):
-    path = Path(__file__).parents[1] / "liberty" / "edrom_tt.lib"
+def test_opensta_reads_an_ebufn_4_library(tmp_path):
+    path = CASES / "liberty_ebufn_4.lib"
     messages, capacitance = opensta_net(tmp_path, path, "sky130_fd_sc_hd__ebufn_4")
     assert messages == []
     assert capacitance == pytest.approx(written_capacitance(path, "sky130_fd_sc_hd__ebufn_4", "Z"), rel=0,

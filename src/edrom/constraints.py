@@ -144,6 +144,14 @@ def kit_grid(kit_cell, constraint, path):
     return list(rise.index_1), list(rise.index_2)
 
 
+def rows_of(index_1, index_2, values):
+    """Table rows over index_1, each over index_2, from {(x, y): value}. A table of one
+    axis is one row over index_1, as Liberty writes it."""
+    if not index_2:
+        return [[values[(x, None)] for x in index_1]]
+    return [[values[(x, y)] for y in index_2] for x in index_1]
+
+
 def points_of(index_1, index_2):
     if not index_2:
         return [(x, None) for x in index_1]
@@ -494,8 +502,7 @@ def characterise(run, cell, kit_cell, bench, path, time_scale, load, rows):
             largest = {point: slowest({name: item[0] for name, item in cases.items()})
                        for point, cases in per_point.items()}
             points = points_of(index_1, index_2)
-            grid = [[largest[(x, y)][1] for y in (index_2 or [None])] for x in index_1]
-            tables[table] = grid
+            tables[table] = rows_of(index_1, index_2, {point: item[1] for point, item in largest.items()})
             limited += [{"table": table, "point": list(point)} for point in points
                         if per_point[point][largest[point][0]][1]]
 

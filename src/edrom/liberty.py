@@ -114,6 +114,11 @@ def cell_group(result, kit_cell, header):
                               "                }"]
                     continue
                 rows = arc["tables"][quantity]
+                shape = (len(arc["index_1"]), len(arc["index_2"])) if arc["index_2"] else (1, len(arc["index_1"]))
+                if len(rows) != shape[0] or any(len(row) != shape[1] for row in rows):
+                    raise LibertyError(f"{result['cell']}: {arc['name']} {quantity} has {len(rows)} rows of "
+                                       f"{', '.join(str(len(row)) for row in rows)} values, its index needs "
+                                       f"{shape[0]} rows of {shape[1]}")
                 lines += [f'                {quantity} ("{name}") {{',
                           f'                    index_1("{index_text(arc["index_1"])}");']
                 if arc["index_2"]:

@@ -4,9 +4,6 @@ import statistics
 from pathlib import Path
 
 ACCURACY = {"arcs", "reference", "compare"}
-# signoff's own simulation of the tables, where a row may stand only when signoff itself is wrong
-TOOL_CHECKS = {"arcs"}
-TOOL = "tool:"
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -38,8 +35,7 @@ def rows(path):
 def check(path):
     text = Path(path).read_text() if Path(path).is_file() else ""
     errors = [f"{path}:{number}: {key} stands under the accuracy check {check_name}"
-              for number, key, check_name, reason in rows(path)
-              if check_name in ACCURACY and not (check_name in TOOL_CHECKS and reason.startswith(TOOL))]
+              for number, key, check_name, _ in rows(path) if check_name in ACCURACY]
     return text, errors
 
 

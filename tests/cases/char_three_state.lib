@@ -218,6 +218,184 @@ library ("char_three_state") {
             }
         }
     }
+    cell ("ts_floor_09") {
+        area : 5.0000000000;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0020000000;
+            direction : "input";
+        }
+        pin ("TE_B") {
+            capacitance : 0.0020000000;
+            direction : "input";
+        }
+        pin ("Z") {
+            capacitance : 1.0000000000;
+            direction : "output";
+            function : "(A)";
+            internal_power () {
+                fall_power ("power_2_2") {
+                    index_1("0.1, 1.0");
+                    index_2("0.5, 2.0");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+                rise_power ("power_2_2") {
+                    index_1("0.1, 1.0");
+                    index_2("0.5, 2.0");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+                related_pin : "A";
+            }
+            three_state : "(TE_B)";
+            timing () {
+                cell_fall ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                cell_rise ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                fall_transition ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                rise_transition ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                cell_fall ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                cell_rise ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                fall_transition ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                rise_transition ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                related_pin : "TE_B";
+                timing_sense : "negative_unate";
+                timing_type : "three_state_enable";
+            }
+            timing () {
+                cell_fall ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                cell_rise ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                fall_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                rise_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+            }
+        }
+    }
+    cell ("ts_floor_11") {
+        area : 5.0000000000;
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pin ("A") {
+            capacitance : 0.0020000000;
+            direction : "input";
+        }
+        pin ("TE_B") {
+            capacitance : 0.0020000000;
+            direction : "input";
+        }
+        pin ("Z") {
+            capacitance : 1.0000000000;
+            direction : "output";
+            function : "(A)";
+            internal_power () {
+                fall_power ("power_2_2") {
+                    index_1("0.1, 1.0");
+                    index_2("0.5, 2.0");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+                rise_power ("power_2_2") {
+                    index_1("0.1, 1.0");
+                    index_2("0.5, 2.0");
+                    values("0.1, 0.2", "0.3, 0.4");
+                }
+                related_pin : "A";
+            }
+            three_state : "(TE_B)";
+            timing () {
+                cell_fall ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                cell_rise ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                fall_transition ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                rise_transition ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                related_pin : "A";
+                timing_sense : "positive_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                cell_fall ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                cell_rise ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                fall_transition ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                rise_transition ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                related_pin : "TE_B";
+                timing_sense : "negative_unate";
+                timing_type : "three_state_enable";
+            }
+            timing () {
+                cell_fall ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                cell_rise ("del_2_2") {
+                    values("0.11, 0.12", "0.21, 0.22");
+                }
+                fall_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                rise_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+            }
+        }
+    }
     cell ("ts_stuck") {
         area : 5.0000000000;
         pg_pin ("VGND") {

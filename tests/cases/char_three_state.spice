@@ -24,3 +24,17 @@ R1 D Z 1k
 R2 TE_B VGND 1meg
 C1 Z VGND 1p
 .ends
+
+* as ts_graded, but the conductance stops at 9% of its enabled value
+.subckt ts_floor_09 A TE_B VGND VPWR Z
+E1 D VGND A VGND 1
+B1 D Z I = (V(D) - V(Z)) * 1m * max(0.09, min(1, (1.35 - V(TE_B)) / 0.9))
+C1 Z VGND 1p
+.ends
+
+* as ts_graded, but the conductance stops at 11% of its enabled value
+.subckt ts_floor_11 A TE_B VGND VPWR Z
+E1 D VGND A VGND 1
+B1 D Z I = (V(D) - V(Z)) * 1m * max(0.11, min(1, (1.35 - V(TE_B)) / 0.9))
+C1 Z VGND 1p
+.ends

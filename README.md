@@ -19,7 +19,7 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | Yosys, OpenSTA (`sta`) | mapping a design onto the written Liberty, its proof and its paths |
 | signoff | the project's sign-off |
 
-`signoff run signoff/edrom.toml` judges the written library against fresh ngspice runs of the full extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints. CI (`.ci/run`) fails when the verdict is FAIL or ERROR, or when a row of `signoff/pending` stands under an accuracy check (arcs, reference, or the comparison of reduced against full). The one exception is a row under arcs whose reason starts with `tool:`, where signoff's own definition is wrong (see three-state outputs below).
+`signoff run signoff/edrom.toml` judges the written library against fresh ngspice runs of the full extracted netlists. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints. CI (`.ci/run`) fails when the verdict is FAIL or ERROR, or when a row of `signoff/pending` stands under an accuracy check (arcs, reference, or the comparison of reduced against full).
 
 ## Flow
 
@@ -37,7 +37,7 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 
 `edrom compare` judges the reduced netlist against the full one with the same decks. Every net with internal nodes gets an AC deck of its RC network alone (no model library, one source per port, 1 MHz to a f_max), whose full side must agree with the numpy admittance of the same network. Each entry error is divided by the larger of the entry and the geometric mean of its diagonal terms and is held to 5% up to f_max. The total capacitance of every net must agree to 1e-9. Every arc and every side state that the screen keeps is simulated at the grid corners, the centre and two points off the grid, and delay and slew are held to the larger of 5% and 2 ps. The reduced netlist is read back by its own net map, the JSON beside it and the NET__ prefix of every element and star node, because from order 2 on a star can hold a resistor to VNB and resistive connectivity would then join the net to VNB. An element that the map cannot place stops the stage. Results of the full netlist are cached under build/cache by the hash of the netlist and the deck. The stage writes a CSV and a short report and exits non-zero naming every item out of bound.
 
-The CI sample is buf_8, mux4_1 and ebufn_4, with inv_1 and nand2_1 for the mapping check. mux4_1 is left out of the library for its median against the kit's tables (see `config/cells.toml`), but it is extracted, reduced and compared like the others, and the planted faults run on buf_8 and mux4_1. A multi-output cell (fa_1) is driven on one output at a time, and its other outputs stay open.
+The CI sample is buf_8, mux4_1 and ebufn_4, with inv_1 and nand2_1 for the mapping check. mux4_1 (its median against the kit's tables) and ebufn_4 (signoff's load of Z, below) are left out of the library (see `config/cells.toml`), but they are extracted, reduced and compared like the others, and the planted faults run on buf_8 and mux4_1. A multi-output cell (fa_1) is driven on one output at a time, and its other outputs stay open.
 
 A three-state output (ebufn_4's Z, off while TE_B is high) has its arcs from the kit's function and three_state strings. A to Z is combinational with TE_B low. TE_B to Z gives a three_state_enable arc (TE_B falling) and a three_state_disable arc (TE_B rising), each run with A low and with A high.
 
@@ -49,7 +49,7 @@ A three-state output (ebufn_4's Z, off while TE_B is high) has its arcs from the
 
 A disable from a low Z (0 to Z) fills cell_rise and one from a high Z (1 to Z) cell_fall. Its delay does not depend on the load, so it is run at the first load and written along the whole load axis, with a time step of a hundredth of the ramp, because a branch current is not held by the step control as a node voltage is. Z's capacitance with the driver off (TE_B high) is charge over swing at Z at the centre slew of its index, like an input's, and is written on Z with its three_state expression and max_capacitance.
 
-OpenSTA adds a three-state driver's own pin capacitance to its net: with the written library, `report_net` on an unloaded Z gives a pin capacitance equal to the capacitance written on Z (checked by test_opensta_adds_the_written_capacitance_of_z). Z's tables are therefore indexed by the whole net capacitance, and their decks load Z with the index value less the written capacitance. OpenSTA takes Z's rise_capacitance on a rising net and its fall_capacitance on a falling one, each 0.15 fF from the written capacitance on ebufn_4. The kit builds its Z index the same way, from the loads of its own power tables and its own Z capacitance (5.2039 fF). The extracted ebufn_4 has 7.62 fF at Z, more than the kit's first index value of 5.7039 fF, so the kit's index cannot be kept. Z's index is the index_2 of the kit's power tables of Z, the loads that the kit ran, plus the written capacitance, and the decks load exactly those loads. An index value below the written capacitance stops the cell. signoff's arcs check loads Z with the whole index value on top of Z's own capacitance, which counts that capacitance twice. Its ebufn_4 delay and slew items stand in signoff/pending under a reason that starts with `tool:`, and the project's comparison of reduced against full, on the same decks, stands in for them. `edrom pending` accepts a row under signoff's arcs check only with such a reason, and never under the kit reference or the comparison.
+OpenSTA adds a three-state driver's own pin capacitance to its net: with the written library, `report_net` on an unloaded Z gives a pin capacitance equal to the capacitance written on Z (checked by test_opensta_adds_the_written_capacitance_of_z). Z's tables are therefore indexed by the whole net capacitance, and their decks load Z with the index value less the written capacitance. OpenSTA takes Z's rise_capacitance on a rising net and its fall_capacitance on a falling one, each 0.15 fF from the written capacitance on ebufn_4. The kit builds its Z index the same way, from the loads of its own power tables and its own Z capacitance (5.2039 fF). The extracted ebufn_4 has 7.62 fF at Z, more than the kit's first index value of 5.7039 fF, so the kit's index cannot be kept. Z's index is the index_2 of the kit's power tables of Z, the loads that the kit ran, plus the written capacitance, and the decks load exactly those loads. An index value below the written capacitance stops the cell. signoff's arcs check loads Z with the whole index value on top of Z's own capacitance, which counts that capacitance twice, and 11 of ebufn_4's 18 arcs items miss by its definition. A missed delay or slew cannot stand in signoff/pending, so ebufn_4 is left out of the written library and listed as a present row whose reason starts with `tool:`. The project's comparison of reduced against full, on its own decks, stands in for signoff's items, and `make check` still compares ebufn_4.
 
 A flip-flop (sdfxtp_1, one ff group clocked on CLK rising with next_state "(D&!SCE) | (SCD&SCE)", Q = IQ) has one delay arc, CLK to Q, rising_edge and non_unate. Every assignment of the inputs of next_state is a side state, in which Q rises where the next state is 1 and falls where it is 0, and the screen compares the states of each edge of Q among themselves. The clocked deck (src/edrom/decks/clocked.sp) stores the other level first with one full clock cycle and measures the next rising edge of CLK. The inputs start at the state's write assignment, which flips the first pin that changes the next state (data pins before scan_in pins before the rest, by each pin's nextstate_type), CLK rises and falls, the inputs move to the side state, and CLK rises again. Every ramp is followed by 2 ns for the flip-flop to settle, against the kit's largest setup of 0.72 ns and slowest CLK to Q of 1.57 ns. Q must start the measured edge beyond its far slew threshold and must follow it, or the run stops naming the arc. There is no .ic. The cell group carries the kit's ff and test_cell groups, clock on CLK and each pin's nextstate_type, which are functions and attributes, not table values. A latch, an ff with clear or preset, a falling clock or a state group other than one ff stops the cell with an error naming the cell, the pin and what is not supported. A cell whose kit Liberty has arcs that the method does not build is not covered, and `make release` leaves it out.
 
