@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__a2111oi_2 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__a2111oi_2 --corner tt` at commit 0765a9c on 2026-12-23, 308 transients run and 0 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__a2111oi_2 --corner tt` at commit a6efe1d on 2026-12-23, 0 transients run and 22 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__nand2_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__nand2_1 --corner tt` at commit 0765a9c on 2026-12-23, 56 transients run and 0 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__nand2_1 --corner tt` at commit a6efe1d on 2026-12-23, 0 transients run and 4 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|

@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__sdfxtp_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__sdfxtp_1 --corner tt` at commit 8fd13cc on 2026-12-23, 112 transients run and 0 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__sdfxtp_1 --corner tt` at commit a6efe1d on 2026-12-23, 8384 transients run and 0 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
@@ -61,8 +61,17 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 | arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
 |---|---|---|---|---|---|---|---|
 | CLK_Q_rising | 8 of 8 | 0.0137 | 7.8e-05 | D0SCD1SCE1, 1.5, 0.162974 | rise_transition | 1763.83 | 1765.03 |
+| D_setup_rising | 4 of 4 | 0 | 0 | SCD0SCE0, 0.01, 0.01 | rise_constraint | 136.96 | 136.96 |
+| SCE_setup_rising | 4 of 4 | 0 | 0 | D0SCD1, 0.01, 0.01 | rise_constraint | 149.78 | 149.78 |
+| SCD_setup_rising | 4 of 4 | 0 | 0 | D0SCE1, 0.01, 0.01 | rise_constraint | 165.89 | 165.89 |
+| D_hold_rising | 4 of 4 | 0 | 0 | SCD0SCE0, 0.01, 0.01 | rise_constraint | -74.71 | -74.71 |
+| SCE_hold_rising | 4 of 4 | 0.0735 | 0 | D0SCD1, 0.01, 0.01 | fall_constraint | -99.61 | -99.98 |
+| SCD_hold_rising | 4 of 4 | 0 | 0 | D0SCE1, 0.01, 0.01 | rise_constraint | -101.81 | -101.81 |
+| CLK_min_pulse_width | 4 of 4 | 0 | 0 | D1SCD0SCE0, 0.01, 0 | rise_constraint | 152.91 | 152.91 |
 
-Worst 0.0137, median 7.8e-05 of the bound over 112 entries.
+A setup, hold or pulse width entry is found by bisection on both netlists, and its point is the clock slew and the data slew (ns), or the clock slew alone for a pulse width.
+
+Worst 0.0735, median 0 of the bound over 300 entries.
 
 ## Verdict
 
