@@ -83,7 +83,7 @@ def test_largest_constraint_in_both_orders(order):
 
 
 def test_no_values_to_pick_from():
-    with pytest.raises(arcs.ArcError, match="no constraint values"):
+    with pytest.raises(arcs.ArcError, match="no values to pick the slowest from"):
         cons.slowest({})
 
 

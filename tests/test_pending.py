@@ -52,8 +52,15 @@ def test_kit_median_by_hand(tmp_path):
     assert medians == pytest.approx({"cellA": 10.0, "cellB": 13.75})
 
 
+def test_kit_median_leaves_constraints_out(tmp_path):
+    # the delays and slews of cellA err by 10, 5 and 20 %, its constraints by 200 %
+    assert kit_median(report(tmp_path, "reference_constraints.csv"), "tt") == pytest.approx({"cellA": 10.0})
+
+
 @pytest.mark.parametrize("case, message", [
     ("reference_garbled.csv", r"reference\.tt\.csv:2: unreadable"),
+    ("reference_unknown_table.csv", r"reference\.tt\.csv:2: unknown table 'cell_rize'"),
+    ("reference_no_table.csv", "no column table"),
     ("reference_no_kit.csv", "no column kit_ps"),
     ("reference_zero_kit.csv", r"reference\.tt\.csv:2: kit entry is zero"),
 ])

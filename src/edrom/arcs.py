@@ -302,16 +302,30 @@ def flip_flop(kit_cell, pin):
     return group.names, clock, next_state
 
 
+def state_outputs(kit_cell):
+    """Outputs whose function reads the cell's internal state."""
+    names = {name for group in kit_cell.state for name in group.names}
+    return [pin for pin in kit_cell.pins.values()
+            if pin.direction == "output" and pin.function and set(Function(pin.function).names) & names]
+
+
+def stored(kit_cell, pin):
+    """The ff of an output that is its state, as (clock pin, next_state, inverted), where
+    inverted is set for an output that is the ff's second state name."""
+    names, clock, next_state = flip_flop(kit_cell, pin)
+    name = pin.function.replace("(", "").replace(")", "").strip()
+    if name not in names:
+        raise ArcError(f"{kit_cell.path}:{pin.function_line}: {kit_cell.name} pin {pin.name}: function "
+                       f"{pin.function!r} is not the state {' or '.join(names)} of the ff, which is the only "
+                       "sequential output that is supported")
+    return clock, next_state, len(names) > 1 and name == names[1]
+
+
 def clocked(kit_cell, pin):
     """CLK to Q of an output that is the ff's state: every assignment of next_state's
     inputs is a side state, whose write cycle stores the other level by flipping the
     first pin, data pins first, that changes the next state."""
-    names, clock, next_state = flip_flop(kit_cell, pin)
-    inverted = len(names) > 1 and pin.function.replace("(", "").replace(")", "").strip() == names[1]
-    if pin.function.replace("(", "").replace(")", "").strip() not in names:
-        raise ArcError(f"{kit_cell.path}:{pin.function_line}: {kit_cell.name} pin {pin.name}: function "
-                       f"{pin.function!r} is not the state {' or '.join(names)} of the ff, which is the only "
-                       "sequential output that is supported")
+    clock, next_state, inverted = stored(kit_cell, pin)
     inputs = kit_cell.inputs()
     data = next_state.names
     idle = {name: 0 for name in inputs if name not in data and name != clock}
@@ -336,11 +350,11 @@ def clocked(kit_cell, pin):
 def cell_arcs(kit_cell):
     inputs = kit_cell.inputs()
     found = []
+    sequential = state_outputs(kit_cell)
     for pin in kit_cell.pins.values():
         if pin.direction != "output" or not pin.function:
             continue
-        state_names = {name for group in kit_cell.state for name in group.names}
-        if set(Function(pin.function).names) & state_names:
+        if pin in sequential:
             if pin.three_state:
                 raise ArcError(f"{kit_cell.path}:{pin.three_state_line}: {kit_cell.name} pin {pin.name}: a "
                                "three-state output of internal state is not supported")

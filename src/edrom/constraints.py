@@ -67,14 +67,11 @@ def cell_constraints(kit_cell):
 
 
 def every_constraint(kit_cell):
-    outputs = [pin for pin in kit_cell.pins.values() if pin.direction == "output" and pin.function
-               and set(arcs_module.Function(pin.function).names) & {name for group in kit_cell.state
-                                                                    for name in group.names}]
+    outputs = arcs_module.state_outputs(kit_cell)
     if not outputs:
         return []
     pin = outputs[0]
-    names, clock, next_state = arcs_module.flip_flop(kit_cell, pin)
-    inverted = len(names) > 1 and pin.function.replace("(", "").replace(")", "").strip() == names[1]
+    clock, next_state, inverted = arcs_module.stored(kit_cell, pin)
     idle = {name: 0 for name in kit_cell.inputs() if name not in next_state.names and name != clock}
 
     def level(state):
@@ -415,12 +412,7 @@ def transient_bound(constraints, points):
 
 def slowest(values):
     """The largest constraint and its key; ties go to the first key."""
-    if not values:
-        raise ArcError("no constraint values to pick the largest from")
-    best = None
-    for key, value in values.items():
-        if best is None or value > values[best]:
-            best = key
+    best = arcs_module.slowest(values)
     return best, values[best]
 
 

@@ -4,6 +4,9 @@ import statistics
 from pathlib import Path
 
 ACCURACY = {"arcs", "reference", "compare"}
+# the kit median is of delays and slews, as signoff's reference check judges it
+MEDIAN_TABLES = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"}
+OTHER_TABLES = {"rise_constraint", "fall_constraint"}
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 
 
@@ -46,10 +49,14 @@ def kit_median(report, corner):
     errors = {}
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        missing = {"cell", "own_ps", "kit_ps"} - set(reader.fieldnames or [])
+        missing = {"cell", "table", "own_ps", "kit_ps"} - set(reader.fieldnames or [])
         if missing:
             raise PendingError(f"{path}: no column {', '.join(sorted(missing))}")
         for number, row in enumerate(reader, 2):
+            if row["table"] in OTHER_TABLES:
+                continue
+            if row["table"] not in MEDIAN_TABLES:
+                raise PendingError(f"{path}:{number}: unknown table {row['table']!r}")
             try:
                 own, kit = float(row["own_ps"]), float(row["kit_ps"])
             except (TypeError, ValueError):
