@@ -61,7 +61,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Setup and hold bisection with one process per step costs 1,500 to 3,000 model loads on sdfxtp_1.
      - medium
      - The bisection runs inside one ngspice process with ``alterparam`` and ``reset``.
-     - test_setup_and_hold_of_a_sampling_switch and test_high_pulse_of_a_sampling_switch (one process per point, worked by hand). One point of sdfxtp_1 takes 41 to 81 s; the whole cell is not run yet (pending).
+     - test_setup_and_hold_of_a_sampling_switch and test_high_pulse_of_a_sampling_switch (one process per point, worked by hand). sdfxtp_1's 228 bisections took 6,458 transients in 2,138 s on 6 cores at commit 09aff43.
    * - 11
      - Port AC decks loaded the MOSFET models for nothing.
      - low
@@ -141,7 +141,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Setup, hold and pulse width were never compared between reduced and full netlists, so a reduction error that moves setup for D by 15 ps while CLK to Q stays within 2 ps would pass every row.
      - high
      - The comparison bisects both netlists at the same grid points and holds each constraint to the larger of 5% and 2 ps.
-     - The comparison of constraints in ``edrom compare`` (test_points_of_a_pulse_width_table); not yet run on sdfxtp_1 (pending).
+     - test_points_of_a_pulse_width_table. ``make release`` at commit a6efe1d compared sdfxtp_1's constraints on both netlists, 0 items out of bound, worst 0.0735 of the bound. It cannot run in CI (pending).
    * - 25
      - A release cell outside the CI sample whose arcs drift out of bound after its leave-out decision was taken would still be written by ``make release``, which reads only the per-cell Liberty and the committed decisions.
      - high
@@ -231,12 +231,12 @@ The design review of the architecture looked for faults in ordinary operation, i
      - At CLK slews of 0.5 and 1.5 ns no full-swing pulse is narrower than the ramp time, which the cell passes, so min_pulse_width cannot fail and a check 30% short still switches Q.
      - high
      - Both bracket ends are run first. Where the shortest full-swing pulse passes, the entry is the ramp time, marked ramp-limited, and the second computation runs at the fastest clock slew.
-     - test_low_pulse_of_an_ideal_master_is_ramp_limited, test_window_whose_failing_end_passes_names_pin_edge_and_point and test_window_whose_passing_end_fails_stops. sdfxtp_1 itself is not run yet (pending).
+     - test_low_pulse_of_an_ideal_master_is_ramp_limited, test_window_whose_failing_end_passes_names_pin_edge_and_point and test_window_whose_passing_end_fails_stops. On sdfxtp_1 at commit 09aff43 signoff's pulse items pass at CLK 10 ps.
    * - 43
      - 51 of the kit's 54 hold entries of sdfxtp_1 are negative and some are a few ps, where 30% of the found time lies inside one 0.5 ps bisection step.
      - medium
      - The check moves the data edge toward violation by the larger of 30% of the magnitude and 10 ps, judged by the same 10% push-out, where the constraint is largest.
-     - test_second_computation_moves_by_the_larger_of_30_percent_and_10_ps and test_second_computation_at_the_found_time_and_toward_violation. sdfxtp_1 itself is not run yet (pending).
+     - test_second_computation_moves_by_the_larger_of_30_percent_and_10_ps and test_second_computation_at_the_found_time_and_toward_violation. On sdfxtp_1 at commit 09aff43 every table's second computation held, and signoff's setup and hold items pass.
    * - 44
      - The extracted ebufn_4 has 7.62 fF at Z with the driver off (charge over swing at the centre slew, 4.67 fF at 0.01 ns and 8.44 fF at 1.5 ns on the full netlist), more than the kit's first Z index value of 5.7039 fF, so loading the kit's index less the written capacitance would put -1.92 fF on Z at the first load.
      - high
