@@ -4,7 +4,7 @@ EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all sample cells compare map liberty release release-liberty check test signoff pending bench bench-reduction clean
+.PHONY: all sample cells compare study map liberty release release-liberty check test signoff pending bench bench-reduction clean
 
 all: sample
 
@@ -22,6 +22,11 @@ sample: $(VENV)/installed
 
 compare: $(VENV)/installed
 	$(EDROM) compare --corner $(CORNER) --workers $(WORKERS)
+	$(EDROM) compare --cells sky130_fd_sc_hd__sdfxtp_1 --only constraints --centre --corner $(CORNER) --workers $(WORKERS)
+
+# the port AC part on every cell, the arc part on buf_8
+study: $(VENV)/installed
+	$(EDROM) study order --cells all --arcs sky130_fd_sc_hd__buf_8 --corner $(CORNER) --workers $(WORKERS)
 
 map: $(VENV)/installed
 	$(EDROM) map --corner $(CORNER) --pending signoff/pending
@@ -41,6 +46,7 @@ release: $(VENV)/installed
 	$(EDROM) reduce --cells all --corner $(CORNER)
 	$(EDROM) characterise --cells covered --corner $(CORNER) --workers $(WORKERS)
 	$(EDROM) compare --cells covered --corner $(CORNER) --workers $(WORKERS)
+	$(EDROM) study order --cells all --corner $(CORNER) --workers $(WORKERS)
 	$(EDROM) write --cells covered --release --corner $(CORNER)
 	$(EDROM) map --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib --pending signoff/pending
 	signoff run signoff/edrom_release.toml
@@ -65,7 +71,7 @@ bench: $(VENV)/installed
 bench-reduction: $(VENV)/installed
 	$(VENV)/bin/python benchmarks/reduction.py
 
-check: test cells sample compare map signoff pending
+check: test cells sample compare study map signoff pending
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, and row 47 by the run that took sdfxtp_1's CLK to Q through it. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, and rows 48 to 50 by the runs of the order study and of the constraint comparison in CI. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The slowest mode of every net decays in about 0.14 ps against 0.85 ps at a = 5, so the f_max order is 0 and arc error against order is simulator noise.
      - high
      - The falling-error gate and the regression use the numpy port AC error out to each net's fastest mode. Arc error per order is reported with its ngspice repeatability floor. The f_max order is reported as it is.
-     - test_f_max_keeps_a_mode_just_under_the_limit on reduce_pole. The f_max order of every brief cell is in its reduction JSON (0 on all six in the run of this change). The order study is not built yet (pending).
+     - test_f_max_keeps_a_mode_just_under_the_limit on reduce_pole. The f_max order of every brief cell is in its reduction JSON (0 on all six in the run of this change). The order study's monotone check, break frequencies and arc error against its floor: tests/test_order.py, and reports/order_study.md.
    * - 9
      - Six cells with screening, grid refinement, bisection, the order study, comparison and fault rebuilds take 2.5 to 10 hours on 2 cores.
      - high
@@ -141,17 +141,17 @@ The design review of the architecture looked for faults in ordinary operation, i
      - Setup, hold and pulse width were never compared between reduced and full netlists, so a reduction error that moves setup for D by 15 ps while CLK to Q stays within 2 ps would pass every row.
      - high
      - The comparison bisects both netlists at the same grid points and holds each constraint to the larger of 5% and 2 ps.
-     - test_points_of_a_pulse_width_table. ``make release`` at commit a6efe1d compared sdfxtp_1's constraints on both netlists, 0 items out of bound, worst 0.0735 of the bound. It cannot run in CI (pending).
+     - test_points_of_a_pulse_width_table. ``make release`` at commit a6efe1d compared sdfxtp_1's constraints on both netlists, 0 items out of bound, worst 0.0735 of the bound. ``make check`` bisects each constraint at its index centre in the first side state of each table (row 50).
    * - 25
      - A release cell outside the CI sample whose arcs drift out of bound after its leave-out decision was taken would still be written by ``make release``, which reads only the per-cell Liberty and the committed decisions.
      - high
      - ``make release`` compares every cell that it writes, and stops before writing when a comparison is missing, was made from other netlists, or is out of bound for a cell that is not left out.
-     - Comes with the release build (pending).
+     - tests/test_release.py, and the comparison of every written cell in ``make release`` at commit a6efe1d.
    * - 26
      - On two modes of nearly equal rate (100 ohm, 10 kohm and 100 ohm in series with 1 fF at each inner node) an exact reduction has an entry-relative Y12 error of 3.7 times the entry at order 0 and 71 times at order 1, so a gate that the error must not rise fails a correct reduction.
      - medium
      - Already in the plan: the study divides each entry error by the larger of the entry and the geometric mean of its two diagonal terms.
-     - Comes with the order study (pending).
+     - test_two_modes_of_nearly_equal_rate_fall_by_the_diagonal_scale on order_equal_modes (the transfer entry's own relative error 3.69 and 71.4 at orders 0 and 1, the scaled error falling from 1.0 to 0.49 and to rounding at order 2).
    * - 27
      - Magic writes the coupling capacitors of a cell in another order and with other names on every run, so the extracted netlist, and every result cached under its hash, changed with each extraction.
      - low
@@ -257,3 +257,18 @@ The design review of the architecture looked for faults in ordinary operation, i
      - low
      - None to the rule: a state that cannot be told from the slowest by a quarter of the bound is kept, so the tables are the slowest state wherever the states part. The cost is counted against the stage limit in config/cells.toml, and sdfxtp_1 is built outside CI (295 s on 6 cores for the 1,400 transients).
      - test_stand_in_flip_flop_tables (a stand-in whose states are equal keeps all eight) and test_screen_of_two_clock_states_in_both_orders. The sdfxtp_1 run named in signoff/pending.
+   * - 48
+     - The arc error of buf_8 at the grid corners rises with order while its port AC error falls: 0.00315 of the bound at order 0, 0.0057 at 1, 0.00638 at 2 and 3, 0.00716 at 4 and 0.00725 at 6, against a floor of 1e-5 between the two element orders of the full netlist.
+     - low
+     - None to the method: the study reports the arc error as measured and lists each rise above the floor as a miss by name, and the port AC error, which has no simulator noise, carries the monotone check. The errors stay below 1% of the bound at every order.
+     - test_arc_rise_above_its_own_floor_is_a_miss. ``edrom study order`` in ``make check`` prints the four misses, and reports/order_study.md gives them.
+   * - 49
+     - Swept to each net's fastest mode, the supply nets of sdfxtp_1 reach 3e17 Hz (a decay rate of 2.1e18/s on VPWR), where the net solved with its nodes in reverse order already differs by 1.4e-12 of the entry scale, so a fixed floor of 1e-13 would fail a flat error.
+     - medium
+     - Each net's rounding floor is the larger of 1e-13 and the error between the net and itself with its nodes in reverse order, and a rise of no more than twice the floor is flat.
+     - test_error_flat_within_the_rounding_floor_passes (just inside and just past twice the floor) and test_error_rising_by_one_part_in_a_thousand_fails.
+   * - 50
+     - Bisected at the index centre, the 14 constraint entries of sdfxtp_1 are equal on both netlists to the last digit (both bisections end on the same 0.5 ps step), so the comparison in CI finds a difference only when it moves a bisection by a step, where ``make release`` found up to 0.0735 of the bound at the grid corners.
+     - low
+     - None: CI bisects the centre alone because every point and side state takes about an hour on 2 cores (616 transients in 207 s on 2 cores for the centre), and ``make release`` bisects them all and refuses a comparison that stopped at the centre.
+     - test_centre_slice_bisects_the_first_side_state_of_each_table_at_the_index_centre and test_constraints_compared_at_the_centre_alone_or_unsaid_are_refused.

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from edrom import compare, config, network, sim
+from edrom import compare, config, netlist, network, sim
 from edrom.netlist import Capacitor, Device, Netlist, Resistor
 
 CASES = Path(__file__).parent / "cases"
@@ -187,16 +187,16 @@ def test_compare_budget_just_over_stops_before_any_run(cfg, tmp_path, monkeypatc
         raise Reached
 
     monkeypatch.setattr(sim, "run_all", reached)
+    monkeypatch.setattr(netlist, "read", reached)
     limited = dataclasses.replace(cfg, transients={**cfg.transients, "compare": {BUF: limit}})
-    result = compare.Result(BUF, "tt")
     buffer = CASES / "char_buffer.spice"
-    arguments = (result, limited, cfg.corner("tt"), BUF, buffer, buffer, 1, tmp_path / "run", tmp_path / "cache")
+    arguments = (limited, "tt", BUF, buffer, buffer, tmp_path, 1e9, 5)
     if runs:
         with pytest.raises(Reached):
-            compare.compare_arcs(*arguments)
+            compare.compare(*arguments, parts=("arcs",))
     else:
         with pytest.raises(compare.CompareError, match="28 transients counted, over the limit of 27"):
-            compare.compare_arcs(*arguments)
+            compare.compare(*arguments, parts=("arcs",))
 
 
 def test_cache_hit_runs_nothing_and_a_wrong_entry_fails(tmp_path, monkeypatch):

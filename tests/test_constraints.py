@@ -170,6 +170,22 @@ def test_points_of_a_pulse_width_table():
                                                               (0.07071068, None), (0.8660254, None)]
 
 
+def test_centre_slice_bisects_the_first_side_state_of_each_table_at_the_index_centre():
+    kit_cell = kitlib.cell(KIT, "sky130_fd_sc_hd__sdfxtp_1")
+    every = compare.constraint_jobs(kit_cell, KIT)
+    jobs = compare.constraint_jobs(kit_cell, KIT, centre=True)
+    assert len(every) == 188 and len(jobs) == 14
+    index = cons.grids(kit_cell, cons.cell_constraints(kit_cell), KIT)
+    for constraint, case, point in jobs:
+        index_1, index_2 = index[constraint.name]
+        assert point == (index_1[1], index_2[1] if index_2 else None)
+        assert case is next(found for found in constraint.cases if found.edge == case.edge)
+    setup = [(case.edge, case.name) for constraint, case, _ in jobs if constraint.name == "D_setup_rising"]
+    assert setup == [("rise", "SCD0SCE0"), ("fall", "SCD0SCE0")]
+    assert compare.count(config.load(config.DEFAULT), "tt", "sky130_fd_sc_hd__sdfxtp_1", ("constraints",),
+                         centre=True) == 2 * 14 * (2 + cons.STEPS)
+
+
 def test_delay_table_with_index_1_alone_is_refused():
     group = ('    cell ("x") {\n                cell_rise ("edrom_2x2_0") {\n'
              '                    index_1("0.1, 1");\n                    values("1, 2");\n')

@@ -14,7 +14,7 @@ def settings():
     return config.load(CASES / "config_release.toml")
 
 
-def build(root, cell=BUF, parts=("ac", "arcs"), misses=0):
+def build(root, cell=BUF, parts=("ac", "arcs", "constraints"), misses=0, centre=False):
     """A build folder whose records match its netlists."""
     (root / "extracted").mkdir(parents=True, exist_ok=True)
     (root / "reduced" / "fmax").mkdir(parents=True, exist_ok=True)
@@ -24,7 +24,8 @@ def build(root, cell=BUF, parts=("ac", "arcs"), misses=0):
     reduced.write_text("* reduced\n")
     release.write_record(root / "lib" / "tt" / "cells" / f"{cell}.json", {"netlist": release.digest(reduced)})
     release.write_record(root / "compare" / "tt" / f"{cell}.json", {
-        "full": release.digest(full), "reduced": release.digest(reduced), "parts": list(parts), "misses": misses})
+        "full": release.digest(full), "reduced": release.digest(reduced), "parts": list(parts), "centre": centre,
+        "misses": misses})
     return root
 
 
@@ -56,14 +57,20 @@ def test_full_netlist_extracted_again_is_refused(settings, tmp_path):
 
 
 @pytest.mark.parametrize("parts, misses, says", [
-    (("arcs",), 0, "left out ac"),
-    (("ac",), 0, "left out arcs"),
-    (("ac", "arcs"), 1, "1 items of the comparison are out of bound"),
-    (("ac", "arcs"), "none", "no count of items"),
-    (("ac", "arcs"), -1, "no count of items"),
+    (("arcs", "constraints"), 0, "left out ac"),
+    (("ac", "constraints"), 0, "left out arcs"),
+    (("ac", "arcs"), 0, "left out constraints"),
+    (("ac", "arcs", "constraints"), 1, "1 items of the comparison are out of bound"),
+    (("ac", "arcs", "constraints"), "none", "no count of items"),
+    (("ac", "arcs", "constraints"), -1, "no count of items"),
 ])
 def test_partial_or_failed_comparison_is_refused(settings, tmp_path, parts, misses, says):
     assert says in release.check_cell(settings, "tt", BUF, build(tmp_path, parts=parts, misses=misses))
+
+
+@pytest.mark.parametrize("centre", [True, None, "no"])
+def test_constraints_compared_at_the_centre_alone_or_unsaid_are_refused(settings, tmp_path, centre):
+    assert "index centre alone" in release.check_cell(settings, "tt", BUF, build(tmp_path, centre=centre))
 
 
 def test_missing_records_and_netlists_are_refused(settings, tmp_path):

@@ -117,7 +117,7 @@ def revision():
 def compare(config, args):
     from . import release
     from .compare import compare as run
-    from .compare import AC_BOUND, count, report, write_csv
+    from .compare import AC_BOUND, PARTS, count, report, write_csv
     from .kitlib import fmax
 
     a = configuration.check_a(config.a)
@@ -137,16 +137,20 @@ def compare(config, args):
             if not path.is_file():
                 raise StageError(f"{path}: no netlist, run edrom extract and edrom reduce first")
         result = run(config, args.corner, cell, full, reduced, args.build, fmax(corner.liberty, cell), a,
-                     workers=args.workers, parts=args.only)
+                     workers=args.workers, parts=args.only, centre=args.centre)
         out = args.build / "compare" / args.corner / ("" if args.order is None else folder)
         write_csv(result, out / f"{cell}.csv")
         release.write_record(out / f"{cell}.json", {
             "cell": cell, "corner": args.corner, "order": args.order, "full": release.digest(full),
-            "reduced": release.digest(reduced), "parts": sorted(args.only), "misses": len(result.misses),
+            "reduced": release.digest(reduced), "parts": sorted(args.only), "centre": args.centre,
+            "misses": len(result.misses),
             "transients": result.transients})
         command = " ".join(["edrom compare", "--cells", cell, "--corner", args.corner]
-                           + ([] if args.order is None else ["--order", str(args.order)]))
-        page = Path("reports") / f"{cell}.md" if args.order is None and set(args.only) == {"ac", "arcs"} \
+                           + ([] if args.order is None else ["--order", str(args.order)])
+                           + ([] if set(args.only) == set(PARTS) else ["--only", *args.only])
+                           + (["--centre"] if args.centre else []))
+        page = Path("reports") / f"{cell}.md" if args.order is None and set(args.only) == set(PARTS) \
+            and not args.centre \
             else out / f"{cell}.md"
         page.parent.mkdir(parents=True, exist_ok=True)
         page.write_text(report(result, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}, "
@@ -209,6 +213,47 @@ def median(config, args):
         print(f"{cell} {args.corner} kit median {value:.2f}%")
 
 
+def order_study(config, args):
+    from . import order
+    from .kitlib import fmax
+
+    a = configuration.check_a(config.a)
+    corner = config.corner(args.corner)
+    cells = cell_list(config, args.cells, args.corner)
+    arcs = cells if args.arcs is None else cell_list(config, args.arcs, args.corner) if args.arcs else []
+    if not set(arcs) <= set(cells):
+        raise StageError(f"the arcs of {', '.join(sorted(set(arcs) - set(cells)))} are asked for, "
+                         "but not their cells")
+    found = []
+    for cell in cells:
+        start = time.monotonic()
+        result = order.study_cell(config, args.corner, cell, args.build, a, fmax(corner.liberty, cell),
+                                  cell in arcs, args.workers)
+        worst = order.worst_by_order(result)
+        print(f"{cell}: port AC worst " + ", ".join(f"{worst[label]:.3g}" for label in order.LABELS
+                                                    if label in worst)
+              + f" at orders {', '.join(label for label in order.LABELS if label in worst)}; "
+              + (f"{result.transients} transients, {result.cached} cached decks, " if cell in arcs else "")
+              + f"{time.monotonic() - start:.1f} s")
+        found.append(result)
+    folder = args.build / "study" / args.corner
+    order.write_csv(found, folder / "order.csv")
+    command = " ".join(["edrom study order", "--cells", *cells, "--arcs", *arcs, "--corner", args.corner])
+    text = order.report(found, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}, "
+                               f"{sum(result.transients for result in found)} transients run and "
+                               f"{sum(result.cached for result in found)} decks from the cache")
+    (folder / "order_study.md").write_text(text)
+    print(f"{folder / 'order_study.md'}")
+    failed = [f"{result.cell} net {net}: {before:.6g} at order {low}, {after:.6g} at order {high}"
+              for result in found for net, low, high, before, after in result.rises]
+    for result in found:
+        for arc, low, high, before, after in result.arc_rises:
+            print(f"{result.cell}: miss, {arc} rises above its floor from {before:.3g} at order {low} to "
+                  f"{after:.3g} at order {high}")
+    if failed:
+        raise StageError("the port AC error rises with order: " + "; ".join(failed))
+
+
 def pending(config, args):
     from .pending import check
 
@@ -221,6 +266,8 @@ def pending(config, args):
 
 
 def study(config, args):
+    if args.kind == "order":
+        return order_study(config, args)
     from .study import prepare, report, run, write_csv
 
     cells = cell_list(config, args.cells, args.corner)
@@ -276,7 +323,9 @@ def main(argv=None):
     sub = stage("compare", compare)
     sub.add_argument("--order", type=int)
     sub.add_argument("--workers", type=int, default=os.cpu_count())
-    sub.add_argument("--only", nargs="+", choices=["ac", "arcs"], default=["ac", "arcs"])
+    sub.add_argument("--only", nargs="+", choices=["ac", "arcs", "constraints"], default=["ac", "arcs", "constraints"])
+    sub.add_argument("--centre", action="store_true", help="bisect each constraint at its index centre, in the "
+                     "first side state of each table")
     sub = stage("write", write)
     sub.add_argument("--release", action="store_true")
     sub = stage("map", map_design)
@@ -287,7 +336,8 @@ def main(argv=None):
     sub = stage("median", median)
     sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"))
     sub = stage("study", study)
-    sub.add_argument("kind", choices=["kit-offset"])
+    sub.add_argument("kind", choices=["kit-offset", "order"])
+    sub.add_argument("--arcs", nargs="*", help="cells whose arcs the order study runs (default: every cell)")
     sub.add_argument("--variant", nargs=2, action="append", default=[], metavar=("NAME", "BUILD"),
                      help="another extraction under BUILD/extracted, measured against the full netlist")
     sub.add_argument("--workers", type=int, default=os.cpu_count())

@@ -15,6 +15,7 @@ from .arcs import bound
 from .network import REFERENCE, ReductionError
 
 AC_BOUND = 0.05
+PARTS = ("ac", "arcs", "constraints")
 CAPACITANCE_BOUND = 1e-9
 PER_DECADE = 20
 START = 1e6
@@ -51,6 +52,7 @@ class Result:
     transients: int = 0
     cached: int = 0
     seconds: float = 0.0
+    centre: bool = False
 
 
 # bounds
@@ -253,11 +255,15 @@ def run_cached(decks, netlist_path, cache, workers, root):
     return results, len(decks) - len(missing), sum(decks[number].transients for number in missing)
 
 
-def plans_of(kit_cell, found, corner):
+def grid_corners(index_1, index_2):
+    return arc_points(index_1, index_2)[:4]
+
+
+def plans_of(kit_cell, found, corner, points_of=arc_points):
     plans = []
     for arc in found:
         index_1, index_2 = characterise.kit_grid(kit_cell, arc, corner.liberty)
-        plans.append((arc, arc_points(index_1, index_2), index_1, index_2))
+        plans.append((arc, points_of(index_1, index_2), index_1, index_2))
     return plans
 
 
@@ -270,11 +276,27 @@ def constraint_points(index_1, index_2):
     return [(x, None) for x in dict.fromkeys(index_1 + mids)]
 
 
-def constraint_jobs(kit_cell, path):
+def constraint_jobs(kit_cell, path, centre=False):
+    """Every side state of every constraint at the points of constraint_points, or with
+    centre, the first side state of each table at the index centre alone."""
     found = constraints.cell_constraints(kit_cell)
     index = constraints.grids(kit_cell, found, path)
-    return [(constraint, case, point) for constraint in found for case in constraint.cases
-            for point in constraint_points(*index[constraint.name])]
+    jobs = []
+    for constraint in found:
+        points = constraint_points(*index[constraint.name])
+        cases = constraint.cases
+        if centre:
+            points = [centre_of(*index[constraint.name])]
+            first = {}
+            for case in cases:
+                first.setdefault(case.edge, case)
+            cases = list(first.values())
+        jobs += [(constraint, case, point) for case in cases for point in points]
+    return jobs
+
+
+def centre_of(index_1, index_2):
+    return (index_1[len(index_1) // 2], index_2[len(index_2) // 2] if index_2 else None)
 
 
 def bound_of(plans, outputs=0, jobs=()):
@@ -284,17 +306,20 @@ def bound_of(plans, outputs=0, jobs=()):
             + 2 * len(jobs) * (2 + constraints.STEPS))
 
 
-def count(config, corner_name, cell):
+def count(config, corner_name, cell, parts=PARTS, centre=False):
     corner = config.corner(corner_name)
     try:
         kit_cell = kitlib.cell(corner.liberty, cell)
-        return bound_of(plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner),
-                        len(characterise.three_state_outputs(kit_cell)), constraint_jobs(kit_cell, corner.liberty))
+        plans = plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner) if "arcs" in parts else []
+        outputs = len(characterise.three_state_outputs(kit_cell)) if "arcs" in parts else 0
+        jobs = constraint_jobs(kit_cell, corner.liberty, centre) if "constraints" in parts else []
+        return bound_of(plans, outputs, jobs)
     except (kitlib.KitError, arcs_module.ArcError, characterise.CharError) as error:
         raise CompareError(f"{cell}: {error}") from None
 
 
-def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers, root, cache):
+def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers, root, cache,
+                 points_of=arc_points):
     header = kitlib.header(corner.liberty)
     kit_cell = kitlib.cell(corner.liberty, cell)
     found = arcs_module.cell_arcs(kit_cell)
@@ -303,15 +328,8 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
     benches = {kind: characterise.make_bench(config, corner, kit_cell, header, path)
                for kind, path in (("full", full_path), ("reduced", reduced_path))}
 
-    plans = plans_of(kit_cell, found, corner)
+    plans = plans_of(kit_cell, found, corner, points_of)
     outputs = characterise.three_state_outputs(kit_cell)
-    checks = constraint_jobs(kit_cell, corner.liberty)
-
-    # budget
-    counted = bound_of(plans, len(outputs), checks)
-    limit = config.limit("compare", cell)
-    if counted > limit:
-        raise CompareError(f"{cell} at {corner.name}: {counted} transients counted, over the limit of {limit}")
 
     # A three-state output's index holds its own capacitance. Both netlists take the full
     # netlist's, so that they run the same decks.
@@ -330,7 +348,7 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
         for number, (arc, points, index_1, index_2) in enumerate(plans):
             if arc.output in offsets:
                 index_2 = characterise.whole_net(index_2, offsets[arc.output] / cap_scale)
-                plans[number] = (arc, arc_points(index_1, index_2), index_1, index_2)
+                plans[number] = (arc, points_of(index_1, index_2), index_1, index_2)
 
     def decks_of(kind, jobs):
         return [characterise.arc_deck(f"{cell}_{arc.name}_{arcs_module.state_name(state)}_compare", benches[kind],
@@ -393,9 +411,19 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
                         f"{arc.name} {quantity} ({name}) at slew {point[0]:g}, load {point[1]:g}: "
                         f"{error * 1e12:+.2f} ps on {full * 1e12:.2f} ps, {ratio:.2f} of the bound"))
 
-    # constraints, both netlists bisected at the same points on the smallest load of the clock arc
+
+def compare_constraints(result, config, corner, cell, full_path, reduced_path, workers, root, cache, centre):
+    """Both netlists bisected at the same points, on the smallest load of the clock arc."""
+    header = kitlib.header(corner.liberty)
+    kit_cell = kitlib.cell(corner.liberty, cell)
+    time_scale = header.units["time"].scale
+    cap_scale = header.units["capacitance"].scale
+    checks = constraint_jobs(kit_cell, corner.liberty, centre)
     if checks:
-        clocked = [index_2 for arc, _, _, index_2 in plans if arc.timing_type == "rising_edge"]
+        benches = {kind: characterise.make_bench(config, corner, kit_cell, header, path)
+                   for kind, path in (("full", full_path), ("reduced", reduced_path))}
+        clocked = [index_2 for arc, _, _, index_2 in plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner)
+                   if arc.timing_type == "rising_edge"]
         load = clocked[0][0] * cap_scale if clocked else 0.0
         found_values = {}
         for kind, path in (("full", full_path), ("reduced", reduced_path)):
@@ -425,7 +453,9 @@ def compare_arcs(result, config, corner, cell, full_path, reduced_path, workers,
                     f"{full * 1e12:.2f} ps, {ratio:.2f} of the bound"))
         for constraint in {id(constraint): constraint for constraint, _, _ in checks}.values():
             entry = result.arcs[constraint.name]
-            entry["states"] = entry["kept"] = len(constraint.cases)
+            entry["states"] = len(constraint.cases)
+            entry["kept"] = len({id(case) for found, case, _ in checks if found is constraint})
+        result.centre = centre
 
 
 # sizes
@@ -437,11 +467,15 @@ def sizes(path, negative):
 
 
 def compare(config, corner_name, cell, full_path, reduced_path, build_dir, f_max, a, workers=1,
-            parts=("ac", "arcs")):
+            parts=PARTS, centre=False):
     started = time.monotonic()
     corner = config.corner(corner_name)
     build_dir = Path(build_dir)
     result = Result(cell, corner_name)
+    counted = count(config, corner_name, cell, parts, centre)
+    limit = config.limit("compare", cell)
+    if counted > limit:
+        raise CompareError(f"{cell} at {corner_name}: {counted} transients counted, over the limit of {limit}")
     try:
         full = netlist.read(full_path, cell, negative=False)
         reduced = netlist.read_reduced(reduced_path, Path(reduced_path).with_suffix(".json"), cell)
@@ -452,6 +486,9 @@ def compare(config, corner_name, cell, full_path, reduced_path, build_dir, f_max
         if "arcs" in parts:
             compare_arcs(result, config, corner, cell, Path(full_path), Path(reduced_path), workers, root,
                          build_dir / "cache" / "compare")
+        if "constraints" in parts:
+            compare_constraints(result, config, corner, cell, Path(full_path), Path(reduced_path), workers, root,
+                                build_dir / "cache" / "compare", centre)
     except (netlist.NetlistError, ReductionError, kitlib.KitError, arcs_module.ArcError,
             characterise.CharError, sim.SimError) as error:
         raise CompareError(f"{cell}: {error}") from None
@@ -533,6 +570,9 @@ def report(result, run):
         if any(row[0] == "constraint" for row in result.rows):
             lines += ["", "A setup, hold or pulse width entry is found by bisection on both netlists, and its point is "
                           "the clock slew and the data slew (ns), or the clock slew alone for a pulse width."]
+            if result.centre:
+                lines += ["Each constraint is bisected at its index centre alone, in the first side state of each "
+                          "table."]
         ratios = [ratio for entry in result.arcs.values() for ratio in entry["ratios"]]
         lines += ["", f"Worst {max(ratios):.3g}, median {median(ratios):.3g} of the bound over "
                       f"{len(ratios)} entries.", ""]

@@ -83,9 +83,11 @@ def check_cell(config, corner_name, cell, build_dir):
         return f"{path}: not compared"
     if record.get("full") != full_digest or record.get("reduced") != reduced_digest:
         return f"{path}: compared on other netlists than {full} and {reduced}"
-    missing = {"ac", "arcs"} - set(record.get("parts", []))
+    missing = {"ac", "arcs", "constraints"} - set(record.get("parts", []))
     if missing:
         return f"{path}: the comparison left out {', '.join(sorted(missing))}"
+    if record.get("centre") is not False:
+        return f"{path}: the constraints were compared at the index centre alone"
     misses = record.get("misses")
     if not isinstance(misses, int) or misses < 0:
         return f"{path}: no count of items out of bound"

@@ -28,9 +28,10 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | extract | `edrom extract --cells CELL...` | extracted/CELL.spice, CELL.plain.spice, CELL.lvs.log, CELL.json |
 | reduce | `edrom reduce --cells CELL... [--order N] [--a A] [--fmax HZ]` | reduced/fmax/CELL.spice and CELL.json (or reduced/N/ with `--order N`) |
 | characterise | `edrom characterise --cells CELL... --corner tt` | char/tt/CELL.csv, lib/tt/cells/CELL.lib |
-| compare | `edrom compare --cells CELL... --corner tt [--order N] [--only ac arcs]` | compare/tt/CELL.csv, and reports/CELL.md at the f_max order |
+| compare | `edrom compare --cells CELL... --corner tt [--order N] [--only ac arcs constraints] [--centre]` | compare/tt/CELL.csv, and reports/CELL.md at the f_max order |
 | write | `edrom write --corner tt [--release]` | lib/tt/edrom_tt.lib, or lib/tt/release/edrom_tt.lib |
 | study | `edrom study kit-offset --cells CELL... [--variant NAME BUILD]...` | study/tt/kit_offset.csv and kit_offset.md |
+| study | `edrom study order --cells CELL... [--arcs CELL...]` | study/tt/order.csv and order_study.md, study/tt/reduced/N/ |
 | map | `edrom map --corner tt [--liberty LIB] [--design V --top TOP] [--pending FILE]` | map/tt/TOP/ (scripts, logs, mapped netlist) |
 
 `edrom characterise` checks the tables between grid points after adding at most three points per axis. A cell whose tables still miss a checked midpoint by more than the bound (the larger of 5% and 2 ps) gets no Liberty, and the stage fails naming every such miss, so the cell has to be left out in `config/cells.toml` with its error.
@@ -53,7 +54,7 @@ OpenSTA adds a three-state driver's own pin capacitance to its net: with the wri
 
 A flip-flop (sdfxtp_1, one ff group clocked on CLK rising with next_state "(D&!SCE) | (SCD&SCE)", Q = IQ) has one delay arc, CLK to Q, rising_edge and non_unate. Every assignment of the inputs of next_state is a side state, in which Q rises where the next state is 1 and falls where it is 0, and the screen compares the states of each edge of Q among themselves. The clocked deck (src/edrom/decks/clocked.sp) stores the other level first with one full clock cycle and measures the next rising edge of CLK. The inputs start at the state's write assignment, which flips the first pin that changes the next state (data pins before scan_in pins before the rest, by each pin's nextstate_type), CLK rises and falls, the inputs move to the side state, and CLK rises again. Every ramp is followed by 2 ns for the flip-flop to settle, against the kit's largest setup of 0.72 ns and slowest CLK to Q of 1.57 ns. Q must start the measured edge beyond its far slew threshold and must follow it, or the run stops naming the arc. There is no .ic. The cell group carries the kit's ff and test_cell groups, clock on CLK and each pin's nextstate_type, which are functions and attributes, not table values. A latch, an ff with clear or preset, a falling clock or a state group other than one ff stops the cell with an error naming the cell, the pin and what is not supported. A cell whose kit Liberty has arcs that the method does not build is not covered, and `make release` leaves it out.
 
-setup_rising and hold_rising of D, SCD and SCE against CLK, and min_pulse_width of CLK, are found by bisection on the kit's constraint index (CLK slew by data slew, or CLK slew alone for a pulse width), for each side state in which the constrained pin decides Q, and each table entry is the largest side state. A point runs in one ngspice process (src/edrom/decks/constraint.sp), where every time of the stimulus is a parameter and each step sets the data edge with `alterparam` and rebuilds with `reset`. The write cycle stores the other level as in the clocked deck. The passing end of the window (data 1.5 ns before or after the clock edge, or a pulse with a 1.5 ns plateau) is run first and sets the reference CLK to Q, and the failing end must fail, or the cell stops naming the constraint, table, side state and point. A run passes when Q is past its output threshold toward its new value 10% after the reference delay and still at the end of the run. The bisection keeps the passing side and ends at 0.5 ps or 20 steps. A pulse whose shortest full-swing form passes is ramp-limited and its entry is that width. Where each table is largest, a run at the found time must pass and one moved toward violation by the larger of 30% of the time and 10 ps must fail. Constraint tables are written on the constrained pin with templates of related_pin_transition and constrained_pin_transition, and are not checked between index points. `edrom compare` bisects both netlists at the grid corners, the centre and two points off the grid (for a pulse width the index and the two log midpoints of its end intervals) and holds the difference to the larger of 5% and 2 ps.
+setup_rising and hold_rising of D, SCD and SCE against CLK, and min_pulse_width of CLK, are found by bisection on the kit's constraint index (CLK slew by data slew, or CLK slew alone for a pulse width), for each side state in which the constrained pin decides Q, and each table entry is the largest side state. A point runs in one ngspice process (src/edrom/decks/constraint.sp), where every time of the stimulus is a parameter and each step sets the data edge with `alterparam` and rebuilds with `reset`. The write cycle stores the other level as in the clocked deck. The passing end of the window (data 1.5 ns before or after the clock edge, or a pulse with a 1.5 ns plateau) is run first and sets the reference CLK to Q, and the failing end must fail, or the cell stops naming the constraint, table, side state and point. A run passes when Q is past its output threshold toward its new value 10% after the reference delay and still at the end of the run. The bisection keeps the passing side and ends at 0.5 ps or 20 steps. A pulse whose shortest full-swing form passes is ramp-limited and its entry is that width. Where each table is largest, a run at the found time must pass and one moved toward violation by the larger of 30% of the time and 10 ps must fail. Constraint tables are written on the constrained pin with templates of related_pin_transition and constrained_pin_transition, and are not checked between index points. `edrom compare` bisects both netlists at the grid corners, the centre and two points off the grid (for a pulse width the index and the two log midpoints of its end intervals) and holds the difference to the larger of 5% and 2 ps. `make check` bisects sdfxtp_1's constraints at each index centre alone, in the first side state of each table (`--only constraints --centre`, 14 pairs of bisections), because every point and side state takes about an hour on 2 cores; `make release` bisects them all, and refuses a comparison that left a part out or stopped at the centre.
 
 `edrom map` reads a small design (tests/cases/map_adder_select.v, a 4-bit adder whose sum bits feed a 4-to-1 select), synthesises it with Yosys and maps it with `abc -liberty` onto the written library alone. It fails unless every cell of the mapped netlist is a cell of that library, a SAT proof of a miter shows the mapped netlist equal to the RTL (the library cells read with their functions), and OpenSTA reads the library and the netlist and reports a max and a min path with no warning or error. ABC maps only with a buffer, an inverter and a two-input gate in the library, and it crashes without a buffer, so inv_1 and nand2_1 join buf_8 for mapping. `make check` runs the check with `--pending signoff/pending`, where a row brief:mapping:TOP would turn a failure into a listed miss, and a passing check under such a row fails, because the row has to go.
 
@@ -61,7 +62,20 @@ The extracted netlist holds each net's capacitance to the substrate as the .ext 
 
 `edrom study kit-offset` runs the kit's transistor netlist, the plain netlist, the RC netlist with every resistor shorted, the RC netlist with the supply and well nets shorted, and the full RC netlist at the grid corners and centre of every arc, every side state and both edges, and reports the median signed change of each step in percent of the kit's table value (positive is slower), per cell and for delay, slew, rise and fall. Two alternatives of the extraction are measured against the full netlist on the same points (the model's source and drain resistance switched off, and the substrate capacitance from the .ext file), and `--variant NAME BUILD` adds an extraction made with `edrom --build BUILD extract --variant V` (a variant of the kit's ngspice extraction style) or `--tolerance T` (extresist). The committed report is reports/kit_offset.md.
 
-`make release` extracts and reduces every cell, characterises and compares every cell that the method covers so far (the combinational and three-state ones), writes build/lib/tt/release/edrom_tt.lib, maps the design onto it and runs `signoff run signoff/edrom_release.toml`. The write refuses a cell without a `written = true` decision, and a cell whose characterisation or comparison was made from other netlists than the ones built (by SHA-256 of the netlists), left out a part of the comparison, or has an item out of bound. Every pin of the written library carries max_transition, so that OpenSTA flags a slew that the tables would have to extrapolate (`report_check_types -max_slew`). An input's limit is the largest slew of the index its arcs were characterised on, and an output's the largest rise_transition or fall_transition of its own tables. An input with no arc takes the kit's default_max_transition, because OpenSTA applies that header field to outputs only. default_max_transition is read from the kit's header and written in the library's. `make release-liberty` copies the library to liberty/edrom_tt_release.lib with the commit and date of the run. signoff/edrom_release.toml lists exactly the cells written, and both sign-off configurations include the one list of planted faults in signoff/faults.toml.
+`edrom study order` reduces every cell at orders 0, 1, 2, 3, 4, 6 and 8 (each net capped at its own pole count) and at the f_max order, and measures each against the extracted netlist.
+
+| figure | how | judged |
+|---|---|---|
+| port AC error of each net with internal nodes | numpy admittance of the full and the written reduced net, worst entry error (divided by the larger of the entry and the geometric mean of its diagonal terms) over 20 points a decade from 1 MHz to the net's fastest mode, the largest eigenvalue of (Gcc, Ccc) from ARPACK | a rise from one order to the next by more than twice the net's rounding floor fails the stage |
+| rounding floor of a net | the larger of 1e-13 and the error between the net and itself with its nodes in reverse order | reported |
+| break frequency | the lowest swept frequency at which the error reaches 5%, or none | reported |
+| arc error | every arc and kept side state at the four grid corners, reduced against full as in `edrom compare` | a rise above the floor from one order to the next is printed and reported as a miss |
+| arc floor | the full netlist against itself with its resistors and capacitors written in reverse order | reported |
+| size and CPU time | nodes, R, C and negative elements; ngspice's transient analysis time of one deck (the first arc and state at the grid centre) on the full, plain and every reduced netlist, one after another in one folder | reported |
+
+`--arcs` names the cells whose arcs are run (every cell by default), with their transients counted against the study limit of `config/cells.toml`. `make check` runs the port AC part on every cell and the arc part on buf_8, and `make release` both parts on every cell. reports/order_study.md is a copy of the report of the run it names.
+
+`make release` extracts and reduces every cell, characterises and compares every cell that the method covers so far (the combinational, three-state and flip-flop ones), writes build/lib/tt/release/edrom_tt.lib, maps the design onto it and runs `signoff run signoff/edrom_release.toml`. The write refuses a cell without a `written = true` decision, and a cell whose characterisation or comparison was made from other netlists than the ones built (by SHA-256 of the netlists), left out a part of the comparison, or has an item out of bound. Every pin of the written library carries max_transition, so that OpenSTA flags a slew that the tables would have to extrapolate (`report_check_types -max_slew`). An input's limit is the largest slew of the index its arcs were characterised on, and an output's the largest rise_transition or fall_transition of its own tables. An input with no arc takes the kit's default_max_transition, because OpenSTA applies that header field to outputs only. default_max_transition is read from the kit's header and written in the library's. `make release-liberty` copies the library to liberty/edrom_tt_release.lib with the commit and date of the run. signoff/edrom_release.toml lists exactly the cells written, and both sign-off configurations include the one list of planted faults in signoff/faults.toml.
 
 `make bench` times one transient deck on the full, reduced and plain netlists of buf_8 and mux4_1 (CPU time of ngspice, seven repeats, medians and ratios to the full netlist) and writes benchmarks/transient.md, with its logs under build/bench.
 
