@@ -4,7 +4,7 @@ EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all sample cells compare study map liberty release release-liberty check test signoff pending bench bench-reduction clean
+.PHONY: all sample cells compare study findings map liberty release release-liberty check test signoff pending bench bench-reduction clean
 
 all: sample
 
@@ -28,6 +28,10 @@ compare: $(VENV)/installed
 study: $(VENV)/installed
 	$(EDROM) study order --cells all --arcs sky130_fd_sc_hd__buf_8 --corner $(CORNER) --workers $(WORKERS)
 
+# regression, findings per cell and histograms, after signoff's reference report
+findings: $(VENV)/installed
+	$(EDROM) study findings --corner $(CORNER) --report build/signoff/edrom
+
 map: $(VENV)/installed
 	$(EDROM) map --corner $(CORNER) --pending signoff/pending
 
@@ -50,6 +54,7 @@ release: $(VENV)/installed
 	$(EDROM) write --cells covered --release --corner $(CORNER)
 	$(EDROM) map --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib --pending signoff/pending
 	signoff run signoff/edrom_release.toml
+	$(EDROM) study findings --cells all --corner $(CORNER) --report build/signoff/edrom_release
 
 release-liberty:
 	{ printf '/* edrom release library, written by make release at commit %s on %s */\n' \
@@ -71,7 +76,7 @@ bench: $(VENV)/installed
 bench-reduction: $(VENV)/installed
 	$(VENV)/bin/python benchmarks/reduction.py
 
-check: test cells sample compare study map signoff pending
+check: test cells sample compare study map signoff findings pending
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, and rows 48 to 50 by the runs of the order study and of the constraint comparison in CI. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, and row 51 by the tests of the regression. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -272,3 +272,9 @@ The design review of the architecture looked for faults in ordinary operation, i
      - low
      - None: CI bisects the centre alone because every point and side state takes about an hour on 2 cores (616 transients in 207 s on 2 cores for the centre), and ``make release`` bisects them all and refuses a comparison that stopped at the centre.
      - test_centre_slice_bisects_the_first_side_state_of_each_table_at_the_index_centre and test_constraints_compared_at_the_centre_alone_or_unsaid_are_refused.
+   * - 51
+     - On pools drawn from the regression's own model with 0.05 decade of normal noise on every point and no planted outlier, three scaled median absolute deviations flag a clean cell in 22, 19 and 24 of 100 pools of 8, 12 and 16 cells, and a cell planted 2 decades off is the only one flagged in 78, 83 and 88 of 100, because the cell-level features take up most of each cell's offset and a median absolute deviation of a few cells is itself noisy.
+     - medium
+     - None to the rule, which the findings apply as given: a flag is a score to be read with the cell's residuals, not a gate, and it fails nothing. The report gives each cell's median residual and its distance in scaled deviations.
+     - test_planted_outlier_is_found_in_both_orders_of_the_pool and test_pool_without_an_outlier_flags_none on a pool of 12 cells from seed 0, test_outlier_just_inside_and_just_past_three_deviations. The rates are from 100 seeds of the same generator.
+

@@ -49,11 +49,15 @@ def test_break_frequency_of_a_single_pole_net_by_hand():
     G, C = network.net_matrices(net, sparse=True)
     full_y = network.admittance(G, C, 1, frequencies)
     reduced = network.Net("N", ["P"], [], [], [Capacitor("C0", "P", network.REFERENCE, 1e-15)])
-    found = order.net_study(net, reduced, "0", 0, rate, frequencies, full_y)
+    found = order.net_study(net, reduced, "0", 0, rate, frequencies, full_y, 1e9)
     hand = 0.05 / (2 * math.pi * 1e-12)
     step = 10 ** (1 / order.PER_DECADE)
     assert hand <= found.break_frequency < hand * step
     assert found.worst == pytest.approx(1.0, rel=1e-6)
+    # up to f_max the error is w R C at the last swept frequency below 1 GHz
+    last = frequencies[frequencies <= 1e9].max()
+    assert 1e9 / step < last <= 1e9
+    assert found.up_to_fmax == pytest.approx(2 * math.pi * last * 1e-12, rel=1e-6)
 
 
 def test_fastest_rate_against_a_dense_generalised_eigh():
@@ -95,7 +99,7 @@ def test_numpy_error_against_an_ngspice_ac_run_of_the_written_reduced_net(tmp_pa
 def test_ladder_falls_with_order_and_reports_the_nets_without_internal_nodes(tmp_path):
     paths, reports = order.reduce_orders("reduce_ladder", LADDER, tmp_path / "reduced", 5.0, 1e9)
     assert list(paths) == ["0", "1", "2", "3", "4", "6", "8", "fmax"]
-    found = order.ac_study(order.Cell("reduce_ladder"), LADDER, paths, reports)
+    found = order.ac_study(order.Cell("reduce_ladder", 1e9), LADDER, paths, reports)
     assert found.rises == []
     assert sorted(found.unchanged) == ["VGND", "Y"]
     ladder = {entry.order: entry for entry in found.nets if entry.net == "A"}
@@ -112,7 +116,7 @@ def test_ladder_falls_with_order_and_reports_the_nets_without_internal_nodes(tmp
 def test_two_modes_of_nearly_equal_rate_fall_by_the_diagonal_scale(tmp_path):
     case = CASES / "order_equal_modes.spice"
     paths, reports = order.reduce_orders("order_equal_modes", case, tmp_path, 5.0, 1e9)
-    found = order.ac_study(order.Cell("order_equal_modes"), case, paths, reports)
+    found = order.ac_study(order.Cell("order_equal_modes", 1e9), case, paths, reports)
     assert found.rises == []
     worst = {entry.order: entry.worst for entry in found.nets}
     assert worst["0"] > worst["1"] > 0.1 and worst["2"] < 2 * order.ROUNDING
@@ -136,9 +140,9 @@ def test_boundary_other_than_the_full_net_fails():
     net = single_pole()
     other = network.Net("N", ["Q"], [], [], [Capacitor("C0", "Q", network.REFERENCE, 1e-15)])
     with pytest.raises(order.StudyError, match="other boundary nodes in the reduced netlist at order 0"):
-        order.net_study(net, other, "0", 0, 1e12, order.sweep(1e12), np.zeros((1, 1, 1)))
+        order.net_study(net, other, "0", 0, 1e12, order.sweep(1e12), np.zeros((1, 1, 1)), 1e9)
     with pytest.raises(order.StudyError, match="other boundary nodes"):
-        order.net_study(net, None, "0", 0, 1e12, order.sweep(1e12), np.zeros((1, 1, 1)))
+        order.net_study(net, None, "0", 0, 1e12, order.sweep(1e12), np.zeros((1, 1, 1)), 1e9)
 
 
 def test_sweep_below_its_start_fails():

@@ -239,9 +239,11 @@ def order_study(config, args):
     folder = args.build / "study" / args.corner
     order.write_csv(found, folder / "order.csv")
     command = " ".join(["edrom study order", "--cells", *cells, "--arcs", *arcs, "--corner", args.corner])
-    text = order.report(found, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}, "
-                               f"{sum(result.transients for result in found)} transients run and "
-                               f"{sum(result.cached for result in found)} decks from the cache")
+    run = (f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}, "
+           f"{sum(result.transients for result in found)} transients run and "
+           f"{sum(result.cached for result in found)} decks from the cache")
+    order.write_json(found, folder / "order.json", run)
+    text = order.report(found, run)
     (folder / "order_study.md").write_text(text)
     print(f"{folder / 'order_study.md'}")
     failed = [f"{result.cell} net {net}: {before:.6g} at order {low}, {after:.6g} at order {high}"
@@ -252,6 +254,21 @@ def order_study(config, args):
                   f"{after:.3g} at order {high}")
     if failed:
         raise StageError("the port AC error rises with order: " + "; ".join(failed))
+
+
+def findings_study(config, args):
+    from . import findings
+
+    cells = cell_list(config, args.cells, args.corner)
+    folder = args.build / "study" / args.corner
+    command = (f"`{' '.join(['edrom study findings', '--cells', *cells, '--corner', args.corner, '--report', str(args.report)])}` "
+               f"at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}")
+    text, result = findings.findings(folder / "order.json", args.build / "compare" / args.corner, args.report,
+                                     args.corner, cells, folder / "histograms", command)
+    (folder / "findings.md").write_text(text)
+    for cell, reason in result.outliers.items():
+        print(f"{cell}: outlier, {reason}")
+    print(f"{folder / 'findings.md'}: {len(cells)} cells, {len(result.outliers)} outliers")
 
 
 def pending(config, args):
@@ -268,6 +285,8 @@ def pending(config, args):
 def study(config, args):
     if args.kind == "order":
         return order_study(config, args)
+    if args.kind == "findings":
+        return findings_study(config, args)
     from .study import prepare, report, run, write_csv
 
     cells = cell_list(config, args.cells, args.corner)
@@ -336,7 +355,9 @@ def main(argv=None):
     sub = stage("median", median)
     sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"))
     sub = stage("study", study)
-    sub.add_argument("kind", choices=["kit-offset", "order"])
+    sub.add_argument("kind", choices=["kit-offset", "order", "findings"])
+    sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"),
+                     help="signoff's report folder, whose reference report the findings read")
     sub.add_argument("--arcs", nargs="*", help="cells whose arcs the order study runs (default: every cell)")
     sub.add_argument("--variant", nargs=2, action="append", default=[], metavar=("NAME", "BUILD"),
                      help="another extraction under BUILD/extracted, measured against the full netlist")

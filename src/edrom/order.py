@@ -1,5 +1,6 @@
 import csv
 import dataclasses
+import json
 import math
 import re
 from dataclasses import dataclass, field
@@ -43,11 +44,13 @@ class NetOrder:
     at: float
     break_frequency: float | None
     fastest: float
+    up_to_fmax: float
 
 
 @dataclass
 class Cell:
     cell: str
+    f_max: float = 0.0
     nets: list = field(default_factory=list)
     unchanged: list = field(default_factory=list)
     sizes: dict = field(default_factory=dict)
@@ -56,6 +59,8 @@ class Cell:
     floor: dict = field(default_factory=dict)
     cpu: dict = field(default_factory=dict)
     floors: dict = field(default_factory=dict)
+    grew: dict = field(default_factory=dict)
+    features: dict = field(default_factory=dict)
     rises: list = field(default_factory=list)
     arc_rises: list = field(default_factory=list)
     transients: int = 0
@@ -125,15 +130,17 @@ def rounding_floor(net, frequencies):
     return float(entry_error(once, flipped).max())
 
 
-def net_study(full_net, reduced_net, label, kept, rate, frequencies, full_y):
+def net_study(full_net, reduced_net, label, kept, rate, frequencies, full_y, f_max):
     if reduced_net is None or reduced_net.boundary != full_net.boundary:
         raise StudyError(f"net {full_net.name}: other boundary nodes in the reduced netlist at order {label}")
     G, C = network.net_matrices(reduced_net, sparse=True)
     reduced_y = network.admittance(G, C, len(reduced_net.boundary), frequencies)
     errors = entry_error(full_y, reduced_y)
     worst = int(np.argmax(errors))
+    inside = frequencies <= f_max * (1 + 1e-9)
     return NetOrder(full_net.name, label, len(full_net.boundary), kept, float(errors[worst]),
-                    float(frequencies[worst]), break_frequency(errors, frequencies), rate)
+                    float(frequencies[worst]), break_frequency(errors, frequencies), rate,
+                    float(errors[inside].max()) if inside.any() else 0.0)
 
 
 def ac_study(found, full_path, reduced_paths, reports):
@@ -153,11 +160,23 @@ def ac_study(found, full_path, reduced_paths, reports):
         found.floors[name] = max(rounding_floor(net, frequencies), ROUNDING)
         for label in reduced_paths:
             kept = reports[label]["nets"].get(name, {}).get("kept", 0)
-            found.nets.append(net_study(net, reduced[label].get(name), label, kept, rate, frequencies, full_y))
+            found.nets.append(net_study(net, reduced[label].get(name), label, kept, rate, frequencies, full_y,
+                                        found.f_max))
         series = [(label, entry.worst) for label in reduced_paths if label != FMAX
                   for entry in found.nets if entry.net == name and entry.order == label]
         found.rises += [(name, *rise) for rise in rises(series, 2 * found.floors[name])]
     return found
+
+
+def features(full_path, cell, report):
+    """Net count, total resistance and slowest time constant of the extracted cell, the
+    regression's features."""
+    full = netlist.read(full_path, cell, negative=False)
+    rates = [rate for entry in report["nets"].values() for rate in entry.get("spectrum", []) if rate > 0]
+    if not rates:
+        raise StudyError(f"{cell}: no net has a mode, so there is no slowest time constant")
+    return {"nets": sum(1 for entry in report["nets"].values() if entry.get("internal", 0)),
+            "resistance": math.fsum(item.value for item in full.resistors), "slowest": 1.0 / min(rates)}
 
 
 # arcs
@@ -237,14 +256,18 @@ def cpu_times(config, corner, cell, paths, folder):
     return seconds
 
 
-def arc_bound(config, corner, cell, labels):
-    """Transients of the arc part: both edges of every state at the four grid corners on
-    the full netlist, its reordered copy and each reduced netlist, and the CPU decks."""
-    kit_cell = kitlib.cell(corner.liberty, cell)
-    plans = compare.plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner, compare.grid_corners)
-    per_netlist = sum(2 * len(points) * len(arc.states) for arc, points, _, _ in plans)
-    outputs = 2 * len(characterise.three_state_outputs(kit_cell))
-    return (2 + len(labels)) * (per_netlist + outputs) + len(labels) + 2
+def transient_bound(config, corner, cell, labels, arcs):
+    """Transients of the CPU decks on the full, plain and each reduced netlist, and of the
+    arc part: both edges of every state at the four grid corners on the full netlist,
+    its reordered copy and each reduced netlist."""
+    count = len(labels) + 2
+    if arcs:
+        kit_cell = kitlib.cell(corner.liberty, cell)
+        plans = compare.plans_of(kit_cell, arcs_module.cell_arcs(kit_cell), corner, compare.grid_corners)
+        per_netlist = sum(2 * len(points) * len(arc.states) for arc, points, _, _ in plans)
+        outputs = 2 * len(characterise.three_state_outputs(kit_cell))
+        count += (2 + len(labels)) * (per_netlist + outputs)
+    return count
 
 
 def arc_study(found, config, corner, full_path, plain_path, reduced_paths, build_dir, workers):
@@ -265,9 +288,6 @@ def arc_study(found, config, corner, full_path, plain_path, reduced_paths, build
     for label, path in reduced_paths.items():
         found.arcs[label] = measure(path, label)
     found.arc_rises = arc_rises(found.arcs, found.floor, list(reduced_paths))
-    found.cpu = cpu_times(config, corner, found.cell, {"full": full_path, "plain": plain_path, **reduced_paths},
-                          root / "cpu")
-    found.transients += len(found.cpu)
     return found
 
 
@@ -281,8 +301,7 @@ def reduce_orders(cell, full_path, folder, a, f_max):
         report = synth.reduce_file(full_path, target, target.with_suffix(".json"), a=a,
                                    f_max=f_max if order is None else None, order=order)
         paths[label] = target
-        reports[label] = {"cell_order": report["cell_order"], "grew": report["grew"],
-                          "nets": {name: {"kept": entry.get("kept", 0)} for name, entry in report["nets"].items()}}
+        reports[label] = report
     return paths, reports
 
 
@@ -294,19 +313,24 @@ def study_cell(config, corner_name, cell, build_dir, a, f_max, arcs, workers):
     for path in (full_path, plain_path):
         if not path.is_file():
             raise StudyError(f"{path}: no netlist, run edrom extract first")
-    found = Cell(cell)
+    found = Cell(cell, f_max)
     try:
+        limit = config.limit("study", cell)
+        counted = transient_bound(config, corner, cell, LABELS, arcs)
+        if counted > limit:
+            raise StudyError(f"{cell} at {corner_name}: {counted} transients counted, over the limit of {limit}")
         paths, reports = reduce_orders(cell, full_path, build_dir / "study" / corner_name / "reduced", a, f_max)
         found.cell_orders = {label: report["cell_order"] for label, report in reports.items()}
+        found.grew = {label: report["grew"] for label, report in reports.items()}
+        found.features = features(full_path, cell, reports[FMAX])
         found.sizes = {"full": compare.sizes(full_path, False), "plain": compare.sizes(plain_path, False),
                        **{label: compare.sizes(path, True) for label, path in paths.items()}}
         ac_study(found, full_path, paths, reports)
         if arcs:
-            limit = config.limit("study", cell)
-            counted = arc_bound(config, corner, cell, paths)
-            if counted > limit:
-                raise StudyError(f"{cell} at {corner_name}: {counted} transients counted, over the limit of {limit}")
             arc_study(found, config, corner, full_path, plain_path, paths, build_dir, workers)
+        found.cpu = cpu_times(config, corner, cell, {"full": full_path, "plain": plain_path, **paths},
+                              build_dir / "run" / "study" / "order" / corner_name / cell / "cpu")
+        found.transients += len(found.cpu)
     except (ReductionError, netlist.NetlistError, kitlib.KitError, arcs_module.ArcError, characterise.CharError,
             compare.CompareError, sim.SimError) as error:
         raise StudyError(f"{cell}: {error}") from None
@@ -337,6 +361,12 @@ def write_csv(cells, path):
                 writer.writerow([found.cell, "size", label, found.cell_orders.get(label, ""), "", "", "", "", "", "",
                                  size["nodes"], size["resistors"], size["capacitors"], size["negative"],
                                  "" if label not in found.cpu else repr(found.cpu[label])])
+
+
+def write_json(cells, path, run):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"run": run, "cells": [dataclasses.asdict(found) for found in cells]}, indent=1) + "\n")
 
 
 def worst_by_order(found):

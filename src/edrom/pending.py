@@ -42,7 +42,7 @@ def check(path):
     return text, errors
 
 
-def kit_median(report, corner):
+def kit_errors(report, corner):
     path = Path(report) / "models" / f"reference.{corner}.csv"
     if not path.is_file():
         raise PendingError(f"{path}: no reference report, run signoff first")
@@ -63,7 +63,12 @@ def kit_median(report, corner):
                 raise PendingError(f"{path}:{number}: unreadable entry") from None
             if kit == 0:
                 raise PendingError(f"{path}:{number}: kit entry is zero")
-            errors.setdefault(row["cell"], []).append(abs(own - kit) / abs(kit) * 100)
+            errors.setdefault(row["cell"], []).append((own - kit) / abs(kit) * 100)
     if not errors:
         raise PendingError(f"{path}: no entries")
-    return {cell: statistics.median(values) for cell, values in errors.items()}
+    return errors
+
+
+def kit_median(report, corner):
+    return {cell: statistics.median([abs(error) for error in values])
+            for cell, values in kit_errors(report, corner).items()}

@@ -32,6 +32,7 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | write | `edrom write --corner tt [--release]` | lib/tt/edrom_tt.lib, or lib/tt/release/edrom_tt.lib |
 | study | `edrom study kit-offset --cells CELL... [--variant NAME BUILD]...` | study/tt/kit_offset.csv and kit_offset.md |
 | study | `edrom study order --cells CELL... [--arcs CELL...]` | study/tt/order.csv and order_study.md, study/tt/reduced/N/ |
+| study | `edrom study findings --cells CELL... --report SIGNOFF_REPORT` | study/tt/findings.md and histograms/*.png |
 | map | `edrom map --corner tt [--liberty LIB] [--design V --top TOP] [--pending FILE]` | map/tt/TOP/ (scripts, logs, mapped netlist) |
 
 `edrom characterise` checks the tables between grid points after adding at most three points per axis. A cell whose tables still miss a checked midpoint by more than the bound (the larger of 5% and 2 ps) gets no Liberty, and the stage fails naming every such miss, so the cell has to be left out in `config/cells.toml` with its error.
@@ -74,6 +75,20 @@ The extracted netlist holds each net's capacitance to the substrate as the .ext 
 | size and CPU time | nodes, R, C and negative elements; ngspice's transient analysis time of one deck (the first arc and state at the grid centre) on the full, plain and every reduced netlist, one after another in one folder | reported |
 
 `--arcs` names the cells whose arcs are run (every cell by default), with their transients counted against the study limit of `config/cells.toml`. `make check` runs the port AC part on every cell and the arc part on buf_8, and `make release` both parts on every cell. reports/order_study.md is a copy of the report of the run it names.
+
+`edrom study findings` reads the order study (build/study/tt/order.json), the comparison of each cell at the f_max order (build/compare/tt/CELL.csv) and signoff's reference report, and writes the findings per cell with a regression over the cells and two error histograms. A scikit-learn HuberRegressor (epsilon 1.35, alpha 1e-4, at most 1,000 iterations, each feature standardised over the pool) is fitted to log10 of each cell's worst port AC error at orders 0 to 8, with the order, the count of nets with internal nodes, log10 of the total resistance and log10 of the slowest time constant as features. An error at or below the cell's rounding floor is clipped to the floor and marked. A cell is an outlier when its median residual lies more than three scaled median absolute deviations (1.4826 times the median absolute deviation) from the median of the pool, or when its clipped error at order 8 is not below the one at order 0. A pool of fewer than three cells, or of no more points than the features plus one, a regression that does not converge and a pool whose median absolute deviation is zero stop the stage.
+
+| finding per cell | from |
+|---|---|
+| f_max order, nets that grew, sizes and negative elements at every order | the reductions of the study |
+| order needed, the least order at which every net meets 5% up to f_max and every arc of the study its bound | the study |
+| port AC error to the fastest mode and to f_max, least break frequency, worst arc per order | the study |
+| transient CPU time of full, reduced and plain | the study's CPU decks |
+| items of the comparison out of bound | compare/tt/CELL.csv |
+| kit median | signoff's reference report, for the cells of the written library |
+| outlier and why | the regression |
+
+The histograms count every arc and constraint item of the comparisons as a share of the bound, and every delay and slew entry of the written library against the kit's table in percent, in fixed bins. They are drawn as PNG under build/study/tt/histograms/ and given as text in the report. A missing or garbled comparison or reference report stops the stage. `make check` writes the findings of the CI sample, and `make release` those of every cell, and reports/findings.md is a copy of the report of the run it names.
 
 `make release` extracts and reduces every cell, characterises and compares every cell that the method covers so far (the combinational, three-state and flip-flop ones), writes build/lib/tt/release/edrom_tt.lib, maps the design onto it and runs `signoff run signoff/edrom_release.toml`. The write refuses a cell without a `written = true` decision, and a cell whose characterisation or comparison was made from other netlists than the ones built (by SHA-256 of the netlists), left out a part of the comparison, or has an item out of bound. Every pin of the written library carries max_transition, so that OpenSTA flags a slew that the tables would have to extrapolate (`report_check_types -max_slew`). An input's limit is the largest slew of the index its arcs were characterised on, and an output's the largest rise_transition or fall_transition of its own tables. An input with no arc takes the kit's default_max_transition, because OpenSTA applies that header field to outputs only. default_max_transition is read from the kit's header and written in the library's. `make release-liberty` copies the library to liberty/edrom_tt_release.lib with the commit and date of the run. signoff/edrom_release.toml lists exactly the cells written, and both sign-off configurations include the one list of planted faults in signoff/faults.toml.
 
