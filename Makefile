@@ -4,7 +4,7 @@ EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
 
-.PHONY: all sample cells compare study findings map liberty release release-liberty check test signoff pending bench bench-reduction clean
+.PHONY: all sample cells compare study findings map paths liberty release release-liberty check test signoff pending bench bench-reduction clean
 
 all: sample
 
@@ -24,9 +24,13 @@ compare: $(VENV)/installed
 	$(EDROM) compare --corner $(CORNER) --workers $(WORKERS)
 	$(EDROM) compare --cells sky130_fd_sc_hd__sdfxtp_1 --only constraints --centre --corner $(CORNER) --workers $(WORKERS)
 
-# the port AC part on every cell, the arc part on buf_8
+# the port AC part on every cell, the arc part on buf_8 and the CPU decks on the sample
 study: $(VENV)/installed
-	$(EDROM) study order --cells all --arcs sky130_fd_sc_hd__buf_8 --corner $(CORNER) --workers $(WORKERS)
+	$(EDROM) study order --cells all --arcs sky130_fd_sc_hd__buf_8 --cpu sample --corner $(CORNER) --workers $(WORKERS)
+
+# OpenSTA's worst paths of the mapped design against ngspice, and its SDF read back
+paths: $(VENV)/installed
+	$(EDROM) paths --corner $(CORNER) --workers $(WORKERS)
 
 # regression, findings per cell and histograms, after signoff's reference report
 findings: $(VENV)/installed
@@ -53,6 +57,7 @@ release: $(VENV)/installed
 	$(EDROM) study order --cells all --corner $(CORNER) --workers $(WORKERS)
 	$(EDROM) write --cells covered --release --corner $(CORNER)
 	$(EDROM) map --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib --pending signoff/pending
+	$(EDROM) paths --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib --workers $(WORKERS)
 	signoff run signoff/edrom_release.toml
 	$(EDROM) study findings --cells all --corner $(CORNER) --report build/signoff/edrom_release
 
@@ -76,7 +81,7 @@ bench: $(VENV)/installed
 bench-reduction: $(VENV)/installed
 	$(VENV)/bin/python benchmarks/reduction.py
 
-check: test cells sample compare study map signoff findings pending
+check: test cells sample compare study map paths signoff findings pending
 
 clean:
 	rm -rf build

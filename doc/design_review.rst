@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, and row 51 by the tests of the regression. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, row 51 by the tests of the regression, and row 52 by the SDF check. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -277,4 +277,9 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - None to the rule, which the findings apply as given: a flag is a score to be read with the cell's residuals, not a gate, and it fails nothing. The report gives each cell's median residual and its distance in scaled deviations.
      - test_planted_outlier_is_found_in_both_orders_of_the_pool and test_pool_without_an_outlier_flags_none on a pool of 12 cells from seed 0, test_outlier_just_inside_and_just_past_three_deviations. The rates are from 100 seeds of the same generator.
+   * - 52
+     - OpenSTA writes an IOPATH as a min and a max value, which part where a min path brings the instance's input another slew (on the inverter driving the nand2 of the SDF chain case, 0.071 against 0.081 ns of rising slew at the nand2's output), so a reader that needs all three values equal fails on the adder's SDF.
+     - medium
+     - The SDF reader takes the max value, and the second computation compares it with the table at the slew of OpenSTA's max path through the instance. A max below the min fails.
+     - test_iopath_of_unequal_min_and_max_is_its_max and test_iopaths_refuses_a_timescale_or_a_triple. ``edrom paths`` on the adder mapped onto the sample library compares four IOPATH delays of one nand2_1 within 0.003% of the tables.
 

@@ -17,6 +17,8 @@ def cell_list(config, names, corner="tt"):
         return list(config.sample)
     if names == ["all"]:
         return list(config.cells)
+    if names == ["sample"]:
+        return list(config.sample)
     if names == ["covered"]:
         from .release import covered
 
@@ -206,6 +208,35 @@ def map_design(config, args):
           f"proved equal to {args.design}, paths timed by OpenSTA with no message; {folder}")
 
 
+def timed_paths(config, args):
+    from . import paths, sdf
+
+    liberty = args.liberty or args.build / "lib" / args.corner / f"edrom_{args.corner}.lib"
+    folder = args.build / "map" / args.corner / args.top
+    corner = config.corner(args.corner)
+    results = paths.time_paths(liberty, folder, args.top, args.build, corner, config.kit.models, args.workers)
+
+    # the design's SDF, read back, and one instance's IOPATH against its tables
+    instance = next(arc[0] for result in results for arc in result.path.arcs())
+    compared = sdf.check_iopath(liberty, folder / "mapped.v", args.top, folder, instance)
+    command = " ".join(["edrom paths", "--corner", args.corner, "--liberty", str(liberty), "--top", args.top])
+    text = paths.report(results, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}")
+    text += sdf.report(compared, folder / f"{args.top}.sdf")
+    (folder / "timed_paths.md").write_text(text)
+    print(f"{args.top}: {folder / f'{args.top}.sdf'} written and read back by OpenSTA with no message, "
+          f"{len(compared)} IOPATH delays of {instance} within {sdf.AGREE:.0%} of the tables")
+    for result in results:
+        path = result.path
+        if result.false:
+            print(f"{args.top}: {path.kind} {path.edge} path {path.startpoint} to {path.endpoint} is false")
+        else:
+            print(f"{args.top}: {path.kind} {path.edge} path {path.startpoint} to {path.endpoint}, "
+                  f"{len(path.arcs())} cells, OpenSTA {path.arrival:.4f} ns, ngspice {result.spice * 1e9:.4f} ns, "
+                  f"{result.error:+.2%}")
+    paths.check(results)
+    print(f"{folder / 'timed_paths.md'}")
+
+
 def median(config, args):
     from .pending import kit_median
 
@@ -236,9 +267,19 @@ def order_study(config, args):
               + (f"{result.transients} transients, {result.cached} cached decks, " if cell in arcs else "")
               + f"{time.monotonic() - start:.1f} s")
         found.append(result)
+    timed = cells if args.cpu is None else cell_list(config, args.cpu, args.corner) if args.cpu else []
+    if not set(timed) <= set(cells):
+        raise StageError(f"the CPU decks of {', '.join(sorted(set(timed) - set(cells)))} are asked for, "
+                         "but not their cells")
+    start = time.monotonic()
+    chosen = [result for result in found if result.cell in timed]
+    order.cpu_all(chosen, [order.cpu_job(config, args.corner, result.cell, args.build) for result in chosen],
+                  args.workers)
+    print(f"CPU decks of {len(chosen)} cells, {time.monotonic() - start:.1f} s")
     folder = args.build / "study" / args.corner
     order.write_csv(found, folder / "order.csv")
-    command = " ".join(["edrom study order", "--cells", *cells, "--arcs", *arcs, "--corner", args.corner])
+    command = " ".join(["edrom study order", "--cells", *cells, "--arcs", *arcs, "--cpu", *timed,
+                        "--corner", args.corner])
     run = (f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}, "
            f"{sum(result.transients for result in found)} transients run and "
            f"{sum(result.cached for result in found)} decks from the cache")
@@ -352,6 +393,10 @@ def main(argv=None):
     sub.add_argument("--design", type=Path, default=Path("tests/cases/map_adder_select.v"))
     sub.add_argument("--top", default="adder_select")
     sub.add_argument("--pending", type=Path)
+    sub = stage("paths", timed_paths)
+    sub.add_argument("--liberty", type=Path)
+    sub.add_argument("--top", default="adder_select")
+    sub.add_argument("--workers", type=int, default=os.cpu_count())
     sub = stage("median", median)
     sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"))
     sub = stage("study", study)
@@ -359,6 +404,7 @@ def main(argv=None):
     sub.add_argument("--report", type=Path, default=Path("build/signoff/edrom"),
                      help="signoff's report folder, whose reference report the findings read")
     sub.add_argument("--arcs", nargs="*", help="cells whose arcs the order study runs (default: every cell)")
+    sub.add_argument("--cpu", nargs="*", help="cells whose CPU decks the order study runs (default: every cell)")
     sub.add_argument("--variant", nargs=2, action="append", default=[], metavar=("NAME", "BUILD"),
                      help="another extraction under BUILD/extracted, measured against the full netlist")
     sub.add_argument("--workers", type=int, default=os.cpu_count())

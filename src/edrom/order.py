@@ -2,7 +2,9 @@ import csv
 import dataclasses
 import json
 import math
+import multiprocessing
 import re
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -256,6 +258,38 @@ def cpu_times(config, corner, cell, paths, folder):
     return seconds
 
 
+def cpu_job(config, corner_name, cell, build_dir):
+    build_dir = Path(build_dir)
+    folder = build_dir / "study" / corner_name / "reduced"
+    netlists = {"full": build_dir / "extracted" / f"{cell}.spice",
+                "plain": build_dir / "extracted" / f"{cell}.plain.spice",
+                **{label: folder / label / f"{cell}.spice" for label in LABELS}}
+    runs = build_dir / "run" / "study" / "order" / corner_name / cell / "cpu"
+    return config, config.corner(corner_name), cell, netlists, runs
+
+
+def run_cpu(job):
+    config, corner, cell, netlists, folder = job
+    try:
+        return cpu_times(config, corner, cell, netlists, folder)
+    except (kitlib.KitError, arcs_module.ArcError, characterise.CharError, sim.SimError) as error:
+        raise StudyError(f"{cell}: {error}") from None
+
+
+def cpu_all(cells, jobs, workers):
+    """The CPU decks of every cell, each cell's one after another in its own folder and
+    the cells side by side."""
+    if workers == 1 or len(jobs) == 1:
+        results = [run_cpu(job) for job in jobs]
+    else:
+        context = multiprocessing.get_context("fork")
+        with ProcessPoolExecutor(max_workers=min(workers, len(jobs)), mp_context=context) as pool:
+            results = list(pool.map(run_cpu, jobs))
+    for found, seconds in zip(cells, results):
+        found.cpu = seconds
+        found.transients += len(seconds)
+
+
 def transient_bound(config, corner, cell, labels, arcs):
     """Transients of the CPU decks on the full, plain and each reduced netlist, and of the
     arc part: both edges of every state at the four grid corners on the full netlist,
@@ -328,9 +362,6 @@ def study_cell(config, corner_name, cell, build_dir, a, f_max, arcs, workers):
         ac_study(found, full_path, paths, reports)
         if arcs:
             arc_study(found, config, corner, full_path, plain_path, paths, build_dir, workers)
-        found.cpu = cpu_times(config, corner, cell, {"full": full_path, "plain": plain_path, **paths},
-                              build_dir / "run" / "study" / "order" / corner_name / cell / "cpu")
-        found.transients += len(found.cpu)
     except (ReductionError, netlist.NetlistError, kitlib.KitError, arcs_module.ArcError, characterise.CharError,
             compare.CompareError, sim.SimError) as error:
         raise StudyError(f"{cell}: {error}") from None

@@ -34,6 +34,7 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | study | `edrom study order --cells CELL... [--arcs CELL...]` | study/tt/order.csv and order_study.md, study/tt/reduced/N/ |
 | study | `edrom study findings --cells CELL... --report SIGNOFF_REPORT` | study/tt/findings.md and histograms/*.png |
 | map | `edrom map --corner tt [--liberty LIB] [--design V --top TOP] [--pending FILE]` | map/tt/TOP/ (scripts, logs, mapped netlist) |
+| paths | `edrom paths --corner tt [--liberty LIB] [--top TOP]` | map/tt/TOP/timed_paths.md, TOP.sdf, run/ |
 
 `edrom characterise` checks the tables between grid points after adding at most three points per axis. A cell whose tables still miss a checked midpoint by more than the bound (the larger of 5% and 2 ps) gets no Liberty, and the stage fails naming every such miss, so the cell has to be left out in `config/cells.toml` with its error.
 
@@ -59,6 +60,8 @@ setup_rising and hold_rising of D, SCD and SCE against CLK, and min_pulse_width 
 
 `edrom map` reads a small design (tests/cases/map_adder_select.v, a 4-bit adder whose sum bits feed a 4-to-1 select), synthesises it with Yosys and maps it with `abc -liberty` onto the written library alone. It fails unless every cell of the mapped netlist is a cell of that library, a SAT proof of a miter shows the mapped netlist equal to the RTL (the library cells read with their functions), and OpenSTA reads the library and the netlist and reports a max and a min path with no warning or error. ABC maps only with a buffer, an inverter and a two-input gate in the library, and it crashes without a buffer, so inv_1 and nand2_1 join buf_8 for mapping. `make check` runs the check with `--pending signoff/pending`, where a row brief:mapping:TOP would turn a failure into a listed miss, and a passing check under such a row fails, because the row has to go.
 
+`edrom paths` takes the worst paths that OpenSTA reports on the mapped design, max and min from a rising and from a falling startpoint, with the constraints of the mapping check (0.1 ns on every input, 5 fF on every output). Each path is simulated in ngspice with the full extracted netlists of its cells, its startpoint driven by a ramp of OpenSTA's input slew, and the side inputs of its cells held by ideal sources. The side values are the first assignment of the other inputs, counting up, under which a logic evaluation of the mapped netlist with the cells' functions moves every pin of the path in the direction that OpenSTA reports while every other input of each cell on the path stays still. A path that no assignment sensitises is false and is not compared, and the check fails when every path of a kind is false. Every fan-out that is not the path's next pin is loaded by its input capacitance in the written library, as OpenSTA counts it, and an output port by the set_load value. The path delay, from the startpoint at input_threshold to the endpoint at output_threshold, must agree with OpenSTA's within 10% of ngspice's on every compared path, and a failed ngspice run fails the check. The report gives each cell's delay in OpenSTA and ngspice with its output's 10 to 90% time beside that of a ramp of OpenSTA's slew, because a driver's slower tail is where a table and a real waveform part.
+
 The extracted netlist holds each net's capacitance to the substrate as the .ext file gives it, and every coupling of the .ext file once, between the two nets it joins. extresist gives every node a share of its net's coupling, which ext2spice writes to VNB beside the coupling capacitors themselves, so the extractor scales each net's capacitors to VNB, in their proportions, to the net's substrate capacitance. Magic's RC netlist holds no coupling of a net with a generated name (a_27_47), and ext2spice would ground it. The extractor writes each such coupling from the .ext file as one capacitor between one boundary node of each net, as Magic places the couplings of named nets. That node is the boundary node (a device terminal, a port or a node that already holds a coupling) with the least sum of effective resistance to the nodes of its net, each weighted by its capacitance to VNB. A coupling runs along the same wires that hold the net's capacitance to the substrate, so its charge is best stood in for at the node that lies nearest, in resistance, to where that capacitance lies. The node is already a port of the net's multiport, so the reduction keeps every internal node. On the named nets of the eight cells it is the labelled node, where Magic writes their own couplings, and equal scores are told apart by node name. A split of each coupling over every node of both nets in proportion to their capacitance to VNB would make every node a boundary node and leave buf_8 none of its 100 internal nodes. `edrom extract --placement split` writes that split only to bound the placement's effect, which the kit offset report gives per cell. The written couplings and every net's capacitance to VNB must agree with the .ext file to its six digits and the 0.01 aF of ext2spice. Every device carries `nrd=0 nrs=0`, because the extracted diffusion and contact resistors already hold the source and drain resistance that the device model adds by default (rsh times nrd = nrs = 0.14 / w). The plain LVS netlist is left as Magic writes it.
 
 `edrom study kit-offset` runs the kit's transistor netlist, the plain netlist, the RC netlist with every resistor shorted, the RC netlist with the supply and well nets shorted, and the full RC netlist at the grid corners and centre of every arc, every side state and both edges, and reports the median signed change of each step in percent of the kit's table value (positive is slower), per cell and for delay, slew, rise and fall. Two alternatives of the extraction are measured against the full netlist on the same points (the model's source and drain resistance switched off, and the substrate capacitance from the .ext file), and `--variant NAME BUILD` adds an extraction made with `edrom --build BUILD extract --variant V` (a variant of the kit's ngspice extraction style) or `--tolerance T` (extresist). The committed report is reports/kit_offset.md.
@@ -74,7 +77,7 @@ The extracted netlist holds each net's capacitance to the substrate as the .ext 
 | arc floor | the full netlist against itself with its resistors and capacitors written in reverse order | reported |
 | size and CPU time | nodes, R, C and negative elements; ngspice's transient analysis time of one deck (the first arc and state at the grid centre) on the full, plain and every reduced netlist, one after another in one folder | reported |
 
-`--arcs` names the cells whose arcs are run (every cell by default), with their transients counted against the study limit of `config/cells.toml`. `make check` runs the port AC part on every cell and the arc part on buf_8, and `make release` both parts on every cell. reports/order_study.md is a copy of the report of the run it names.
+`--arcs` and `--cpu` name the cells whose arcs and CPU decks are run (every cell by default), with their transients counted against the study limit of `config/cells.toml`. `make check` runs the port AC part on every cell, the arc part on buf_8 and the CPU decks on the CI sample, and `make release` both parts on every cell. reports/order_study.md is a copy of the report of the run it names.
 
 `edrom study findings` reads the order study (build/study/tt/order.json), the comparison of each cell at the f_max order (build/compare/tt/CELL.csv) and signoff's reference report, and writes the findings per cell with a regression over the cells and two error histograms. A scikit-learn HuberRegressor (epsilon 1.35, alpha 1e-4, at most 1,000 iterations, each feature standardised over the pool) is fitted to log10 of each cell's worst port AC error at orders 0 to 8, with the order, the count of nets with internal nodes, log10 of the total resistance and log10 of the slowest time constant as features. An error at or below the cell's rounding floor is clipped to the floor and marked. A cell is an outlier when its median residual lies more than three scaled median absolute deviations (1.4826 times the median absolute deviation) from the median of the pool, or when its clipped error at order 8 is not below the one at order 0. A pool of fewer than three cells, or of no more points than the features plus one, a regression that does not converge and a pool whose median absolute deviation is zero stop the stage.
 
@@ -96,7 +99,7 @@ The histograms count every arc and constraint item of the comparisons as a share
 
 `make bench-reduction` reduces generated RC grids of 1,000, 5,000 and 10,000 nodes (tests/cases/make_rc_grid.py, fixed seed) at orders 0, 10 and 20, one process per run, checks Go, C0 and the port AC of every model against a sparse solve of the full net, and writes benchmarks/reduction.md with the time, peak memory, Lanczos steps and the fitted exponent of time against size. `.venv/bin/python benchmarks/cells.py --before REV` reduces the six brief cells with the reduction of revision REV and with the present one, and writes benchmarks/cells.md with both times and the largest difference of Y(s) between them (limit 1e-9).
 
-Cells are given by full name or by the part after `sky130_fd_sc_hd__`. With no `--cells` a stage works on the CI sample, and `--cells all` takes every cell of `config/cells.toml`, which holds the cells, corners, the sample, the transient limit of each stage and the cells left out with their measured error. `edrom median` prints each cell's median error against the kit's tables from signoff's reference report, and `edrom pending` prints the pending list and fails on a row under an accuracy check.
+Cells are given by full name or by the part after `sky130_fd_sc_hd__`. With no `--cells` (or `--cells sample`) a stage works on the CI sample, and `--cells all` takes every cell of `config/cells.toml`, which holds the cells, corners, the sample, the transient limit of each stage and the cells left out with their measured error. `edrom median` prints each cell's median error against the kit's tables from signoff's reference report, and `edrom pending` prints the pending list and fails on a row under an accuracy check.
 
 The order of a net follows from f_max. With a from 5 to 10 (default 5), every pole with a decay rate up to 2 pi a f_max is kept, where f_max is 0.5 / t10-90 of the fastest input edge on the kit's grid. `--order N` keeps exactly min(N, n - z) poles on every net instead, where n counts the net's states and z its resistive islands, whose zero modes are already in the net's total capacitance and take no slot. Every net with internal nodes is replaced by its reduction, even where the reduction has more elements than the extracted net. The JSON beside each reduced netlist gives per net the sizes before and after, the negative resistors and capacitors, whether the net grew, and the shift and Lanczos steps of its reduction, and `edrom reduce` prints the totals and the nets that grew.
 
