@@ -454,3 +454,14 @@ def test_stand_in_csv(stand_in):
     assert result["over_bound"].startswith(f"{BUF}: the tables miss by more than the bound: ")
     assert "fall_transition at 0.0537714, 0.0303861 (linear midpoint of both axes)" in result["over_bound"]
     assert not (build / "lib" / "tt" / "cells" / f"{BUF}.lib").exists()
+
+
+def test_bench_at_the_slow_corner_takes_its_own_supply_models_and_header(cfg):
+    corner = cfg.corner("ss")
+    header = kitlib.header(corner.liberty)
+    kit_cell = kitlib.cell(corner.liberty, "sky130_fd_sc_hd__buf_8")
+    bench = char.make_bench(cfg, corner, kit_cell, header, CASES / "char_buffer.spice")
+    assert (bench.vdd, bench.temp, bench.section) == (1.6, -40.0, "ss")
+    assert bench.supplies == {"VGND": 0.0, "VNB": 0.0, "VPB": 1.6, "VPWR": 1.6}
+    assert header.path == corner.liberty and header.nom_voltage == 1.6 and header.nom_temperature == -40
+    assert bench.thresholds is header.thresholds

@@ -102,3 +102,16 @@ def test_write_speaks_only_of_the_cells_asked_for(tmp_path, capsys, monkeypatch,
     assert left == (["sky130_fd_sc_hd__buf_8: left out (kit median 12.5% against the 10% limit, every arcs item "
                      "within bound, signoff run signoff/edrom.toml after make at commit 83ed555, 2026-12-22)"]
                     if says else [])
+
+
+def test_cell_written_at_tt_and_left_out_at_ss(tmp_path, monkeypatch):
+    from edrom import liberty
+
+    taken = {}
+    monkeypatch.setattr(liberty, "write_library",
+                        lambda config, corner, cells, build, out: taken.setdefault(corner, (cells, out)))
+    for corner in ("tt", "ss"):
+        assert cli.main(["--config", str(CASES / "config_left_out_at_ss.toml"), "--build", str(tmp_path), "write",
+                         "--cells", "buf_8", "mux4_1", "--corner", corner]) == 0
+    assert taken["tt"] == (["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux4_1"], tmp_path / "lib" / "tt" / "edrom_tt.lib")
+    assert taken["ss"] == (["sky130_fd_sc_hd__mux4_1"], tmp_path / "lib" / "ss" / "edrom_ss.lib")

@@ -25,10 +25,20 @@ def test_project_configuration_loads():
     ("config_zero_limit.toml", "transients.characterise.sky130_fd_sc_hd__buf_8 must be a positive count"),
     ("config_decision_twice.toml", "a second decision on sky130_fd_sc_hd__buf_8 at tt"),
     ("config_decision_no_written.toml", "decision 1: missing key 'written'"),
+    ("config_corner_without_liberty.toml", "corner nokit: no kit Liberty sky130_fd_sc_hd__nokit_n40C_1v60.lib"),
 ])
 def test_bad_configuration_fails(case, message):
     with pytest.raises(ConfigError, match=message):
         config.load(CASES / case)
+
+
+def test_slow_and_fast_corners_read_their_own_kit_liberty():
+    loaded = config.load()
+    assert [(name, corner.process, corner.vdd, corner.temp, corner.liberty.name)
+            for name, corner in loaded.corners.items()] == [
+        ("tt", "tt", 1.8, 25.0, "sky130_fd_sc_hd__tt_025C_1v80.lib"),
+        ("ss", "ss", 1.6, -40.0, "sky130_fd_sc_hd__ss_n40C_1v60.lib"),
+        ("ff", "ff", 1.95, -40.0, "sky130_fd_sc_hd__ff_n40C_1v95.lib")]
 
 
 def test_a_limits_are_inclusive():
@@ -45,8 +55,8 @@ def test_missing_configuration_fails(tmp_path):
 
 
 def test_unknown_corner_fails():
-    with pytest.raises(ConfigError, match="no corner 'ss'"):
-        config.load().corner("ss")
+    with pytest.raises(ConfigError, match="no corner 'nokit' \\(has tt, ss, ff\\)"):
+        config.load().corner("nokit")
 
 
 def test_left_out_cell():
