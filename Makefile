@@ -3,6 +3,8 @@ VENV := .venv
 EDROM := $(VENV)/bin/edrom
 CORNER ?= tt
 WORKERS ?= $(shell nproc)
+# ff is left out of the release while every cell misses there (signoff/pending)
+CORNERS ?= tt ss
 
 .PHONY: all sample cells compare study findings map paths liberty release release-liberty check test signoff pending bench bench-reduction clean
 
@@ -44,27 +46,38 @@ cells: $(VENV)/installed
 	$(EDROM) reduce --cells all --corner $(CORNER)
 
 liberty: sample
-	{ printf '/* edrom sample library, written by make liberty at commit %s on %s */\n' \
-	    "$$(git rev-parse --short HEAD)" "$$(date -u +%F)"; \
+	{ printf '/* edrom sample library at %s, written by make liberty at commit %s on %s */\n' \
+	    "$(CORNER)" "$$(git rev-parse --short HEAD)" "$$(date -u +%F)"; \
 	  cat build/lib/$(CORNER)/edrom_$(CORNER).lib; } > liberty/edrom_$(CORNER).lib
 
-# every cell that the method covers, judged by its own sign-off
+# every cell that the method covers, judged by its own sign-off, at tt, and every cell
+# written at ss and ff; the reduction is the one of tt at every corner
 release: $(VENV)/installed
 	$(EDROM) extract --cells all
-	$(EDROM) reduce --cells all --corner $(CORNER)
-	$(EDROM) characterise --cells covered --corner $(CORNER) --workers $(WORKERS)
-	$(EDROM) compare --cells covered --corner $(CORNER) --workers $(WORKERS)
-	$(EDROM) study order --cells all --corner $(CORNER) --workers $(WORKERS)
-	$(EDROM) write --cells covered --release --corner $(CORNER)
-	$(EDROM) map --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib --pending signoff/pending
-	$(EDROM) paths --corner $(CORNER) --liberty build/lib/$(CORNER)/release/edrom_$(CORNER).lib --workers $(WORKERS)
+	$(EDROM) reduce --cells all --corner tt
+	for corner in $(CORNERS); do \
+	    cells=$$([ $$corner = tt ] && echo covered || echo written); \
+	    $(EDROM) characterise --cells $$cells --corner $$corner --workers $(WORKERS) && \
+	    $(EDROM) compare --cells $$cells --corner $$corner --workers $(WORKERS) && \
+	    $(EDROM) study order --cells all --arcs $$cells --cpu $$cells --corner $$corner --workers $(WORKERS) && \
+	    $(EDROM) write --cells $$cells --release --corner $$corner && \
+	    $(EDROM) map --corner $$corner --liberty build/lib/$$corner/release/edrom_$$corner.lib \
+	        --pending signoff/pending && \
+	    $(EDROM) paths --corner $$corner --liberty build/lib/$$corner/release/edrom_$$corner.lib \
+	        --workers $(WORKERS) || exit 1; \
+	done
 	signoff run signoff/edrom_release.toml
-	$(EDROM) study findings --cells all --corner $(CORNER) --report build/signoff/edrom_release
+	for corner in $(CORNERS); do \
+	    cells=$$([ $$corner = tt ] && echo all || echo written); \
+	    $(EDROM) study findings --cells $$cells --corner $$corner --report build/signoff/edrom_release || exit 1; \
+	done
 
 release-liberty:
-	{ printf '/* edrom release library, written by make release at commit %s on %s */\n' \
-	    "$$(git rev-parse --short HEAD)" "$$(date -u +%F)"; \
-	  cat build/lib/$(CORNER)/release/edrom_$(CORNER).lib; } > liberty/edrom_$(CORNER)_release.lib
+	for corner in $(CORNERS); do \
+	    { printf '/* edrom release library at %s, written by make release at commit %s on %s */\n' \
+	        "$$corner" "$$(git rev-parse --short HEAD)" "$$(date -u +%F)"; \
+	      cat build/lib/$$corner/release/edrom_$$corner.lib; } > liberty/edrom_$${corner}_release.lib; \
+	done
 
 test: $(VENV)/installed
 	$(VENV)/bin/python -m pytest -q

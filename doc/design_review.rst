@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, row 51 by the tests of the regression, and row 52 by the SDF check. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, row 51 by the tests of the regression, row 52 by the SDF check, and rows 53 and 54 by the runs at ss and ff. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -282,4 +282,14 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - The SDF reader takes the max value, and the second computation compares it with the table at the slew of OpenSTA's max path through the instance. A max below the min fails.
      - test_iopath_of_unequal_min_and_max_is_its_max and test_iopaths_refuses_a_timescale_or_a_triple. ``edrom paths`` on the adder mapped onto the sample library compares four IOPATH delays of one nand2_1 within 0.003% of the tables.
+   * - 53
+     - At ff the kit's index of buf_8 reaches 5 ns of input slew, where X rises past its far threshold before A reaches 50%. Every transient stopped once its output was past the far threshold, so the run ended before the delay's trigger and the measurement failed at 4.97 ns of ramp and 0.5 fF.
+     - high
+     - A transient ends only once its ramp is over and its output is past the far threshold, and a delay may be negative.
+     - test_output_that_crosses_before_its_input_gives_a_negative_delay on a stand-in that switches at a quarter of the swing (-0.25 and +0.25 of the ramp), which fails with the earlier stop. The ff run of the decisions in config/cells.toml.
+   * - 54
+     - Against the kit's tables the cells are faster at ss and slower at ff: buf_8 has 33 of 360 entries slower than the kit at ss (kit median 12.48%), and a2111oi_2 1759 of 1760 at ff (23.1%), while signoff's own ngspice runs with the same model sections agree with the written tables (arcs items 81 of 81 at ss and 45 of 45 at ff).
+     - medium
+     - None to the method: the kit's tables of these corners are not what the kit's models give on the extracted cells, so the cells that miss are left out at their corner with their medians, and ff, where every cell misses, is left out of the release. The corner is not marked unlike the kit, because the offset is measured and not explained yet.
+     - The ss and ff decisions in config/cells.toml, and the rows of signoff/pending.
 

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from edrom import cli
+from edrom import cli, config
 
 CASES = Path(__file__).parent / "cases"
 
@@ -115,3 +115,10 @@ def test_cell_written_at_tt_and_left_out_at_ss(tmp_path, monkeypatch):
                          "--cells", "buf_8", "mux4_1", "--corner", corner]) == 0
     assert taken["tt"] == (["sky130_fd_sc_hd__buf_8", "sky130_fd_sc_hd__mux4_1"], tmp_path / "lib" / "tt" / "edrom_tt.lib")
     assert taken["ss"] == (["sky130_fd_sc_hd__mux4_1"], tmp_path / "lib" / "ss" / "edrom_ss.lib")
+
+
+def test_written_cells_are_those_with_a_written_decision_at_the_corner():
+    loaded = config.load(CASES / "config_left_out_at_ss.toml")
+    assert cli.cell_list(loaded, ["written"], "tt") == ["sky130_fd_sc_hd__buf_8"]
+    assert cli.cell_list(loaded, ["written"], "ss") == []
+    assert cli.cell_list(loaded, ["sample"]) == cli.cell_list(loaded, []) == list(loaded.sample)

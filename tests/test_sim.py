@@ -237,3 +237,14 @@ def test_kit_models_run(tmp_path):
     for edge in ("rise", "fall"):
         assert 20e-12 < result[f"cell_{edge}_0"] < 200e-12
         assert 5e-12 < result[f"{edge}_transition_0"] < 100e-12
+
+
+def test_output_that_crosses_before_its_input_gives_a_negative_delay(tmp_path):
+    # the run must not stop on the output alone, which is past its far threshold before
+    # the input reaches its own threshold
+    slew = 1e-9
+    deck = sim.tran_deck("early", bench("char_early"), "A", "X", {}, "positive_unate", [(slew, 1e-18)])
+    result = sim.run(deck, tmp_path)
+    duration = slew / 0.6
+    assert result["cell_rise_0"] == pytest.approx(-0.25 * duration, rel=0.01, abs=0)
+    assert result["cell_fall_0"] == pytest.approx(0.25 * duration, rel=0.01, abs=0)

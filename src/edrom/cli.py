@@ -19,6 +19,9 @@ def cell_list(config, names, corner="tt"):
         return list(config.cells)
     if names == ["sample"]:
         return list(config.sample)
+    if names == ["written"]:
+        decisions = {cell: config.decision(cell, corner) for cell in config.cells}
+        return [cell for cell, decision in decisions.items() if decision and decision.written]
     if names == ["covered"]:
         from .release import covered
 
@@ -151,7 +154,8 @@ def compare(config, args):
                            + ([] if args.order is None else ["--order", str(args.order)])
                            + ([] if set(args.only) == set(PARTS) else ["--only", *args.only])
                            + (["--centre"] if args.centre else []))
-        page = Path("reports") / f"{cell}.md" if args.order is None and set(args.only) == set(PARTS) \
+        name = f"{cell}.md" if args.corner == "tt" else f"{cell}.{args.corner}.md"
+        page = Path("reports") / name if args.order is None and set(args.only) == set(PARTS) \
             and not args.centre \
             else out / f"{cell}.md"
         page.parent.mkdir(parents=True, exist_ok=True)

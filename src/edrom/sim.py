@@ -145,13 +145,17 @@ def edge_run(bench, related, output, edge, out, slew, load, point):
     lower = thresholds[f"slew_lower_{out}"] * bench.vdd
     upper = thresholds[f"slew_upper_{out}"] * bench.vdd
     middle = thresholds[f"output_{out}"] * bench.vdd
+    # The run ends once the ramp is over and the output is past its far threshold. At a
+    # slow ramp and a light load the output of buf_8 at ff crosses before the input does,
+    # so a stop on the output alone would end the run before the delay's trigger.
+    ended = f"when time > {number(START + duration)}"
     if out == "rise":
         far = max(thresholds[f"slew_upper_{out}"], thresholds[f"output_{out}"])
-        stop = f"stop when v({output}) > {number(bench.vdd * (1 + far) / 2)}"
+        stop = f"stop {ended} when v({output}) > {number(bench.vdd * (1 + far) / 2)}"
         slew_meas = f"trig v({output}) val={number(lower)} rise=1 targ v({output}) val={number(upper)} rise=1"
     else:
         far = min(thresholds[f"slew_lower_{out}"], thresholds[f"output_{out}"])
-        stop = f"stop when v({output}) < {number(bench.vdd * far / 2)}"
+        stop = f"stop {ended} when v({output}) < {number(bench.vdd * far / 2)}"
         slew_meas = f"trig v({output}) val={number(upper)} fall=1 targ v({output}) val={number(lower)} fall=1"
     delay, transition = f"cell_{out}_{point}", f"{out}_transition_{point}"
     lines = [

@@ -28,7 +28,7 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | extract | `edrom extract --cells CELL...` | extracted/CELL.spice, CELL.plain.spice, CELL.lvs.log, CELL.json |
 | reduce | `edrom reduce --cells CELL... [--order N] [--a A] [--fmax HZ]` | reduced/fmax/CELL.spice and CELL.json (or reduced/N/ with `--order N`) |
 | characterise | `edrom characterise --cells CELL... --corner tt` | char/tt/CELL.csv, lib/tt/cells/CELL.lib |
-| compare | `edrom compare --cells CELL... --corner tt [--order N] [--only ac arcs constraints] [--centre]` | compare/tt/CELL.csv, and reports/CELL.md at the f_max order |
+| compare | `edrom compare --cells CELL... --corner tt [--order N] [--only ac arcs constraints] [--centre]` | compare/tt/CELL.csv, and reports/CELL.md at the f_max order (reports/CELL.CORNER.md at ss and ff) |
 | write | `edrom write --corner tt [--release]` | lib/tt/edrom_tt.lib, or lib/tt/release/edrom_tt.lib |
 | study | `edrom study kit-offset --cells CELL... [--variant NAME BUILD]...` | study/tt/kit_offset.csv and kit_offset.md |
 | study | `edrom study order --cells CELL... [--arcs CELL...]` | study/tt/order.csv and order_study.md, study/tt/reduced/N/ |
@@ -93,7 +93,17 @@ The extracted netlist holds each net's capacitance to the substrate as the .ext 
 
 The histograms count every arc and constraint item of the comparisons as a share of the bound, and every delay and slew entry of the written library against the kit's table in percent, in fixed bins. They are drawn as PNG under build/study/tt/histograms/ and given as text in the report. A missing or garbled comparison or reference report stops the stage. `make check` writes the findings of the CI sample, and `make release` those of every cell, and reports/findings.md is a copy of the report of the run it names.
 
-`make release` extracts and reduces every cell, characterises and compares every cell that the method covers so far (the combinational, three-state and flip-flop ones), writes build/lib/tt/release/edrom_tt.lib, maps the design onto it and runs `signoff run signoff/edrom_release.toml`. The write refuses a cell without a `written = true` decision, and a cell whose characterisation or comparison was made from other netlists than the ones built (by SHA-256 of the netlists), left out a part of the comparison, or has an item out of bound. Every pin of the written library carries max_transition, so that OpenSTA flags a slew that the tables would have to extrapolate (`report_check_types -max_slew`). An input's limit is the largest slew of the index its arcs were characterised on, and an output's the largest rise_transition or fall_transition of its own tables. An input with no arc takes the kit's default_max_transition, because OpenSTA applies that header field to outputs only. default_max_transition is read from the kit's header and written in the library's. `make release-liberty` copies the library to liberty/edrom_tt_release.lib with the commit and date of the run. signoff/edrom_release.toml lists exactly the cells written, and both sign-off configurations include the one list of planted faults in signoff/faults.toml.
+## Corners
+
+| corner | kit Liberty | model section | VPWR | temperature |
+|---|---|---|---|---|
+| tt | sky130_fd_sc_hd__tt_025C_1v80.lib | tt | 1.8 V | 25 C |
+| ss | sky130_fd_sc_hd__ss_n40C_1v60.lib | ss | 1.6 V | -40 C |
+| ff | sky130_fd_sc_hd__ff_n40C_1v95.lib | ff | 1.95 V | -40 C |
+
+Every stage takes `--corner`, reads the header, thresholds and index values of that corner's kit Liberty, and writes under the corner's folder. The reduction is made once, at tt, and every corner characterises and compares the same reduced netlist. Each cell has its own leave-out decision at each corner in `config/cells.toml`, from that corner's kit median. CI builds the sample at tt alone, which keeps `.ci/run` within 45 minutes on 2 cores (2,187 s at commit 049ee15 on 2 cores of a loaded machine), and `make release` builds the written cells at ss as well. ff is left out of the release while every cell characterised there misses (`signoff/pending`).
+
+`make release` extracts and reduces every cell, and at each corner of CORNERS (tt ss ff) characterises and compares every cell that the method covers so far (the combinational, three-state and flip-flop ones), runs the order study, writes build/lib/CORNER/release/edrom_CORNER.lib, maps the design onto it and times its paths. It then runs `signoff run signoff/edrom_release.toml`, which judges the written cells at all three corners, and writes the findings of each corner. The write refuses a cell without a `written = true` decision, and a cell whose characterisation or comparison was made from other netlists than the ones built (by SHA-256 of the netlists), left out a part of the comparison, or has an item out of bound. Every pin of the written library carries max_transition, so that OpenSTA flags a slew that the tables would have to extrapolate (`report_check_types -max_slew`). An input's limit is the largest slew of the index its arcs were characterised on, and an output's the largest rise_transition or fall_transition of its own tables. An input with no arc takes the kit's default_max_transition, because OpenSTA applies that header field to outputs only. default_max_transition is read from the kit's header and written in the library's. `make release-liberty` copies each corner's library to liberty/edrom_CORNER_release.lib with the corner, commit and date of the run. signoff/edrom_release.toml lists exactly the cells written, and both sign-off configurations include the one list of planted faults in signoff/faults.toml.
 
 `make bench` times one transient deck on the full, reduced and plain netlists of buf_8 and mux4_1 (CPU time of ngspice, seven repeats, medians and ratios to the full netlist) and writes benchmarks/transient.md, with its logs under build/bench.
 
