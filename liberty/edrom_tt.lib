@@ -1,4 +1,4 @@
-/* edrom sample library, written by make liberty at commit 0811dec on 2026-12-23 */
+/* edrom sample library at tt, written by make liberty at commit 0811dec on 2026-12-23 */
 library ("edrom_tt") {
     technology ("cmos");
     delay_model : "table_lookup";

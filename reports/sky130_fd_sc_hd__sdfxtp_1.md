@@ -1,6 +1,6 @@
 # sky130_fd_sc_hd__sdfxtp_1 at tt: reduced against full
 
-Run: `edrom compare --cells sky130_fd_sc_hd__sdfxtp_1 --corner tt` at commit a6efe1d on 2026-12-23, 8384 transients run and 0 decks from the cache.
+Run: `edrom compare --cells sky130_fd_sc_hd__sdfxtp_1 --corner tt` at commit e906eb8 on 2026-12-23, 8384 transients run and 0 decks from the cache.
 
 | netlist | nodes | resistors | capacitors | negative elements |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ The nets VNB, VPB, a_640_369, a_467_369, a_1030_47, a_1026_413, a_657_47, a_1433
 | SCD | 0.090689 | 0.090689 | 0 |
 | SCE | 0.172178 | 0.172178 | 0 |
 | VGND | 1.052980 | 1.052980 | 1.9e-16 |
-| VPWR | 0.832650 | 0.832650 | 0 |
+| VPWR | 0.832650 | 0.832650 | 1.2e-16 |
 | Q | 0.086836 | 0.086836 | 0 |
 | a_299_47 | 0.099784 | 0.099784 | 0 |
 | a_556_369 | 0.034027 | 0.034027 | 0 |
@@ -60,18 +60,18 @@ Delay and slew of every kept side state at the grid corners, the centre and two 
 
 | arc | states kept | worst | median | at state, slew (ns), load (pF) | quantity | full (ps) | reduced (ps) |
 |---|---|---|---|---|---|---|---|
-| CLK_Q_rising | 8 of 8 | 0.0137 | 7.8e-05 | D0SCD1SCE1, 1.5, 0.162974 | rise_transition | 1763.83 | 1765.03 |
+| CLK_Q_rising | 8 of 8 | 0.0121 | 9.29e-05 | D1SCD1SCE1, 1.5, 0.162974 | rise_transition | 1763.92 | 1764.99 |
 | D_setup_rising | 4 of 4 | 0 | 0 | SCD0SCE0, 0.01, 0.01 | rise_constraint | 136.96 | 136.96 |
 | SCE_setup_rising | 4 of 4 | 0 | 0 | D0SCD1, 0.01, 0.01 | rise_constraint | 149.78 | 149.78 |
 | SCD_setup_rising | 4 of 4 | 0 | 0 | D0SCE1, 0.01, 0.01 | rise_constraint | 165.89 | 165.89 |
 | D_hold_rising | 4 of 4 | 0 | 0 | SCD0SCE0, 0.01, 0.01 | rise_constraint | -74.71 | -74.71 |
-| SCE_hold_rising | 4 of 4 | 0.0735 | 0 | D0SCD1, 0.01, 0.01 | fall_constraint | -99.61 | -99.98 |
-| SCD_hold_rising | 4 of 4 | 0 | 0 | D0SCE1, 0.01, 0.01 | rise_constraint | -101.81 | -101.81 |
+| SCE_hold_rising | 4 of 4 | 0 | 0 | D0SCD1, 0.01, 0.01 | rise_constraint | -84.59 | -84.59 |
+| SCD_hold_rising | 4 of 4 | 0.0183 | 0 | D1SCE1, 0.0707107, 0.866025 | fall_constraint | -401.73 | -402.10 |
 | CLK_min_pulse_width | 4 of 4 | 0 | 0 | D1SCD0SCE0, 0.01, 0 | rise_constraint | 152.91 | 152.91 |
 
 A setup, hold or pulse width entry is found by bisection on both netlists, and its point is the clock slew and the data slew (ns), or the clock slew alone for a pulse width.
 
-Worst 0.0735, median 0 of the bound over 300 entries.
+Worst 0.0183, median 0 of the bound over 300 entries.
 
 ## Verdict
 
