@@ -195,3 +195,13 @@ def test_cpu_time_of_one_deck_on_two_netlists(tmp_path):
     assert list(seconds) == ["full", "again"] and all(value > 0 for value in seconds.values())
     deck = (tmp_path / f"{BUF}_cpu_full.sp").read_text().splitlines()
     assert deck[deck.index(".endc") - 1] == "rusage trantime"
+
+
+def test_worst_over_the_nets_in_both_orders():
+    nets = [order.NetOrder("A", "0", 2, 0, 0.3, 1e9, None, 1e12, 0.01),
+            order.NetOrder("B", "0", 2, 0, 0.5, 1e9, None, 1e12, 0.02),
+            order.NetOrder("A", "1", 2, 1, 0.2, 1e9, None, 1e12, 0.01),
+            order.NetOrder("B", "1", 2, 1, 0.1, 1e9, None, 1e12, 0.02)]
+    for listed in (nets, nets[::-1]):
+        assert order.worst_by_order(order.Cell("x", 1e9, listed)) == {"0": 0.5, "1": 0.2}
+

@@ -41,13 +41,13 @@ def broken(written, folder, old, new):
     return copy, number
 
 
-def doubled(folder):
-    """A copy of the library with cell_rise of nand2_1 from A doubled."""
+def doubled(folder, factor=2):
+    """A copy of the library with cell_rise of nand2_1 from A scaled by factor."""
     lines = LIBRARY.read_text().splitlines()
     start = lines.index('    cell ("sky130_fd_sc_hd__nand2_1") {')
     number = next(number for number in range(start, len(lines)) if "values(" in lines[number])
     while True:
-        lines[number] = re.sub(r"-?\d[\d.e-]*", lambda match: repr(2 * float(match.group())), lines[number])
+        lines[number] = re.sub(r"-?\d[\d.e-]*", lambda match: repr(factor * float(match.group())), lines[number])
         if lines[number].endswith(");"):
             break
         number += 1
@@ -177,3 +177,14 @@ def test_inverter_of_the_chain_is_loaded_by_the_nand2(tmp_path):
 def test_doubled_table_fails_giving_both_delays(tmp_path):
     with pytest.raises(sdf.SdfError, match=r"IOPATH A Y rise of second is 0\.0727\d+ ns, .* gives 0\.1455\d+ ns"):
         sdf.check_iopath(LIBRARY, CHAIN, "sdf_chain", tmp_path / "sdf", "second", tables=doubled(tmp_path))
+
+
+@pytest.mark.parametrize("factor, fails", [(1.0099, False), (1.0101, True), (0.9901, False), (0.9899, True)])
+def test_iopath_just_inside_and_just_past_one_percent(tmp_path, factor, fails):
+    tables = doubled(tmp_path, factor)
+    if fails:
+        with pytest.raises(sdf.SdfError, match=r"IOPATH A Y rise of second"):
+            sdf.check_iopath(LIBRARY, CHAIN, "sdf_chain", tmp_path / "sdf", "second", tables=tables)
+    else:
+        sdf.check_iopath(LIBRARY, CHAIN, "sdf_chain", tmp_path / "sdf", "second", tables=tables)
+
