@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, row 51 by the tests of the regression, row 52 by the SDF check, and rows 53 and 54 by the runs at ss and ff. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, row 51 by the tests of the regression, row 52 by the SDF check, rows 53 and 54 by the runs at ss and ff, and row 55 by a mutation probe of the code. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -293,3 +293,8 @@ The design review of the architecture looked for faults in ordinary operation, i
      - None to the method: the kit's tables of these corners are not what the kit's models give on the extracted cells, so the cells that miss are left out at their corner with their medians, and ff, where every cell misses, is left out of the release. The corner is not marked unlike the kit, because the offset is measured and not explained yet.
      - The ss and ff decisions in config/cells.toml, and the rows of signoff/pending.
 
+   * - 55
+     - Of 30 one-line mutations of the code (seed 20261223, commit ce73f3f), five changed behaviour that no test saw: compare_ac read the reduced side of a second net from the wrong run, the pin capacitance decks loaded another index_2 value than the centre one, a read-back error on a cell's first line lost the cell file it came from, the kit Liberty reader took a cell without pins, and a window ten times wider decided that a missed mode beside a close one was found.
+     - medium
+     - A case for each, written against the code as it stood, and each mutation kept as a planted fault in signoff/faults.toml, so that every sign-off run applies it and requires its case to fail.
+     - test_port_ac_of_two_nets_is_kept_apart (a miss on either net), test_pin_capacitance_deck_loads_the_centre_of_index_2 (7-point grid), test_library_that_does_not_read_back_on_a_cell_line (either cell garbled), test_cell_without_pins and test_rerun_finds_the_slower_of_a_close_pair (modes 2e-8 apart), with the faults ac_column, pin_load_off_centre, origin_first_line, cell_without_pins and same_tenfold.
