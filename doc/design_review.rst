@@ -294,7 +294,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - The ss and ff decisions in config/cells.toml, and the rows of signoff/pending.
 
    * - 55
-     - Of 30 one-line mutations of the code (seed 20261223, commit ce73f3f), five changed behaviour that no test saw: compare_ac read the reduced side of a second net from the wrong run, the pin capacitance decks loaded another index_2 value than the centre one, a read-back error on a cell's first line lost the cell file it came from, the kit Liberty reader took a cell without pins, and a window ten times wider decided that a missed mode beside a close one was found.
+     - Of 30 one-line mutations of the code (seed 20261223, commit ce73f3f), five changed behaviour that no test saw: compare_ac read the reduced side of a second net from the wrong run, the pin capacitance decks loaded another index_2 value than the centre one, a read-back error on a cell's first line lost the cell file it came from, the kit Liberty reader took a cell without pins, and a window ten times wider for two decay rates to count as one mode put the inertia count's cut below a mode missed beside a close one, so Lanczos was not run again.
      - medium
      - A case for each, written against the code as it stood, and each mutation kept as a planted fault in signoff/faults.toml, so that every sign-off run applies it and requires its case to fail.
      - test_port_ac_of_two_nets_is_kept_apart (a miss on either net), test_pin_capacitance_deck_loads_the_centre_of_index_2 (7-point grid), test_library_that_does_not_read_back_on_a_cell_line (either cell garbled), test_cell_without_pins and test_rerun_finds_the_slower_of_a_close_pair (modes 2e-8 apart), with the faults ac_column, pin_load_off_centre, origin_first_line, cell_without_pins and same_tenfold.
