@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, row 51 by the tests of the regression, row 52 by the SDF check, rows 53 and 54 by the runs at ss and ff, and row 55 by a mutation probe of the code. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
+The design review of the architecture looked for faults in ordinary operation, in limits, errors and mode changes, and in budgets. Rows 1 to 12 come from that review, rows S1 and S2 were seen beside it, rows 13 to 22 were found by runs on the first landed code and by a second reading of the changed plan, rows 23 to 26 by a later reading of the plan and the specification, row 27 by a run of the comparison, rows 28 to 30 by the runs that took four more cells through the method, mapped a design and built the release, rows 31 to 33 by the kit offset study, rows 34 to 36 by the runs of the sparse reduction on generated grids, rows 37 to 43 by the review of the three-state, sequential, study, path and corner parts, whose first two findings were runs on the landed code, rows 44 to 46 by the runs that took ebufn_4 through the method, row 47 by the run that took sdfxtp_1's CLK to Q through it, rows 48 to 50 by the runs of the order study and of the constraint comparison in CI, row 51 by the tests of the regression, row 52 by the SDF check, rows 53 and 54 by the runs at ss and ff, row 55 by a mutation probe of the code, and rows 56 to 61 by runs on kit cells and designs that the project had not used and by a second mutation probe. Each row gives the failing case, its severity, the fix taken into the design, and the test or run that covers it. A row whose covering part has not been built yet says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -298,3 +298,33 @@ The design review of the architecture looked for faults in ordinary operation, i
      - medium
      - A case for each, written against the code as it stood, and each mutation kept as a planted fault in signoff/faults.toml, so that every sign-off run applies it and requires its case to fail.
      - test_port_ac_of_two_nets_is_kept_apart (a miss on either net), test_pin_capacitance_deck_loads_the_centre_of_index_2 (7-point grid), test_library_that_does_not_read_back_on_a_cell_line (either cell garbled), test_cell_without_pins and test_rerun_finds_the_slower_of_a_close_pair (modes 2e-8 apart), with the faults ac_column, pin_load_off_centre, origin_first_line, cell_without_pins and same_tenfold.
+   * - 56
+     - o21ai_2's net a_112_297 has resistors, internal nodes and no capacitance to VNB (its node line in the .ext file carries 0), so both netlists total 0 F on it, and ``edrom compare`` stopped with "total capacitance 0 F against 0 F, inf relative" while its worst arc stood at 0.0123 of the bound. 15 of the 368 hd layouts that the extractor takes have such a net.
+     - medium
+     - The extraction writes the nets that the .ext file gives no substrate capacitance in its JSON, and two zero totals agree only on such a net. The relative miss is taken against the larger total, so zero against a non-zero total misses in either order. A missing or garbled list stops the comparison.
+     - test_zero_totals_agree_on_a_net_without_substrate_capacitance, test_zero_totals_on_a_net_that_the_extraction_did_not_list_miss, test_zero_total_against_one_of_a_hundredth_of_an_attofarad_misses (both orders), test_garbled_total_capacitance_misses, test_net_without_capacitance_through_the_port_ac and test_nets_without_substrate_capacitance_are_listed. ``edrom extract``, ``reduce`` and ``compare`` on o21ai_2 with a configuration that adds it: 0 items out of bound.
+   * - 57
+     - On a design whose worst max path is false by function, ``edrom paths`` failed with "every max path is false" although the next paths were true.
+     - medium
+     - Up to ``paths.per_kind`` paths of each of the four kinds are taken in OpenSTA's order. A false one is named in the report and the next is tried, and the check fails only when every path tried of a kind is false, saying how many were tried.
+     - test_false_worst_path_gives_way_to_the_next_true_one (tests/cases/paths_false_worst.v, path 2 of each kind compared), test_paths_all_false_within_the_count_fail_naming_it (tests/cases/paths_all_false.v) and test_true_path_just_within_or_just_past_the_count.
+   * - 58
+     - After a failed map ("cells outside the library: $_DFFE_PP_"), ``edrom paths`` read the mapped netlist of an earlier run and stopped on a parse error that did not name the map.
+     - low
+     - ``edrom map`` clears its folder first, removes the netlist when it fails, and writes map_done.json (the top and the SHA-256 of mapped.v) last. ``edrom paths`` refuses without a mark of the same top that matches mapped.v.
+     - test_paths_refuse_the_netlist_of_a_failed_map (tests/cases/map_register.v), test_paths_refuse_a_netlist_without_the_mark_of_its_map, test_failed_map_leaves_its_logs_and_no_netlist and test_only_the_netlist_of_a_passed_map_is_taken.
+   * - 59
+     - The path decks loaded a side fan-out with its pin's capacitance, where OpenSTA takes rise_capacitance on a rising net and fall_capacitance on a falling one (2.257 and 2.084 fF against 2.171 fF on inv_1's A in the written library).
+     - low
+     - Each side load is taken for the edge of its net, and capacitance only where the pin has neither edge value. A pin with one edge value, none, or a value that is not a number or is negative stops the check.
+     - test_side_load_takes_the_capacitance_of_its_net_edge_as_opensta (tests/cases/paths_fanout.v, against OpenSTA's report_net range and the driver's cap in its path report), test_pin_without_edge_values_falls_back_to_its_capacitance and test_garbled_edge_capacitance_fails_on_either_edge.
+   * - 60
+     - Of 30 one-line mutations of the code (seed 20261224), four changed behaviour that no test saw: study_cell's limit with the corner and cell swapped, misses listed least first, another scale of the median absolute deviation, and a min_pulse_width point given a data slew. Writing the last case found that the comparison report wrote a data slew of 0 after the clock slew of a pulse width point.
+     - low
+     - A case for each, and the report writes a pulse width point with its clock slew alone.
+     - test_study_over_its_limit_with_the_arcs_stops_before_any_run, test_worst_miss_is_listed_first_in_the_report_and_the_stage_error (both orders), test_distance_in_scaled_deviations_by_hand, test_pulse_width_point_is_reported_with_its_clock_slew and test_pulse_width_point_in_the_arcs_table_has_no_data_slew.
+   * - 61
+     - 39 of the 446 hd layouts (and2_1, o31ai_1, ebufn_2 and sdfstp_1 among them) come out of extresist with a negative capacitor to VNB (C52 VGND.t1 VNB -0.00306f on and2_1), and the extractor refuses them. conb_1 is refused because extresist counts the bodies of its two poly resistors as nets that the plain netlist does not hold.
+     - medium
+     - None yet. The eight cells of the configuration carry no negative capacitor, and a cell that does is refused with the element named rather than characterised with it. Taking such a cell needs its negative share spread before the substrate capacitance is scaled.
+     - test_negative_element_of_an_extraction_fails, and the extraction of every hd layout with this change (368 taken, 78 refused).

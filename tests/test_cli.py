@@ -88,6 +88,27 @@ def test_mapping_check_under_a_pending_row(tmp_path, capsys, design, top, listed
         assert says in getattr(capsys.readouterr(), stream)
 
 
+def test_paths_refuse_the_netlist_of_a_failed_map(tmp_path, capsys):
+    liberty = str(CASES / "map_small.lib")
+    assert cli.main(["--build", str(tmp_path), "map", "--liberty", liberty, "--design", str(CASES / "map_register.v"),
+                     "--top", "register"]) == 1
+    assert "cells outside the library: $_DFFE_PP_" in capsys.readouterr().err
+    assert cli.main(["--build", str(tmp_path), "paths", "--liberty", liberty, "--top", "register",
+                     "--workers", "1"]) == 1
+    folder = (tmp_path / "map" / "tt" / "register").resolve()
+    assert capsys.readouterr().err == (f"edrom paths: timed paths: edrom map of register has not succeeded in "
+                                       f"{folder}, so there is no mapped netlist to time (no map_done.json)\n")
+
+
+def test_paths_refuse_a_netlist_without_the_mark_of_its_map(tmp_path, capsys):
+    folder = tmp_path / "map" / "tt" / "chain"
+    folder.mkdir(parents=True)
+    (folder / "mapped.v").write_text((CASES / "paths_chain.v").read_text())
+    assert cli.main(["--build", str(tmp_path), "paths", "--liberty", str(CASES / "map_small.lib"), "--top", "chain",
+                     "--workers", "1"]) == 1
+    assert "edrom map of chain has not succeeded" in capsys.readouterr().err
+
+
 # buf_8 is the one cell left out by this configuration
 @pytest.mark.parametrize("asked, says", [(["mux4_1"], False), (["mux4_1", "buf_8"], True), (["buf_8", "mux4_1"], True)])
 def test_write_speaks_only_of_the_cells_asked_for(tmp_path, capsys, monkeypatch, asked, says):

@@ -168,6 +168,18 @@ def test_port_ac_of_two_nets_is_kept_apart(tmp_path, scales):
     assert rows == [(name, result.ac[name]["worst"]) for name in "AB"]
 
 
+@pytest.mark.parametrize("listed", [True, False])
+def test_net_without_capacitance_through_the_port_ac(tmp_path, listed):
+    # B is a diffusion between two series devices: resistors and no capacitor
+    full = two_nets((1.0, 1.0))
+    full.capacitors = [item for item in full.capacitors if item.name != "CB0"]
+    result = compare.Result("two_nets", "tt")
+    compare.compare_ac(result, "two_nets", full, full, 1e9, 1, 1, tmp_path, {"B"} if listed else set())
+
+    assert result.capacitance["B"]["full"] == result.capacitance["B"]["reduced"] == 0
+    assert [(miss.kind, miss.where) for miss in result.misses] == ([] if listed else [("capacitance", "B")])
+
+
 # arcs, budget and cache
 
 def test_arc_points_are_corners_centre_and_two_off_the_grid():
@@ -243,6 +255,116 @@ def test_total_capacitance_just_past_its_bound(off, fails):
     assert (miss is not None) == fails
 
 
-def test_total_capacitance_of_nothing_is_a_miss():
-    relative, miss = compare.capacitance_miss("X", 0.0, 0.0)
-    assert relative == np.inf and miss is not None
+def test_zero_totals_agree_on_a_net_without_substrate_capacitance():
+    relative, miss = compare.capacitance_miss("a_112_297", 0.0, 0.0, {"a_112_297"})
+    assert relative == 0 and miss is None
+
+
+def test_zero_totals_on_a_net_that_the_extraction_did_not_list_miss():
+    relative, miss = compare.capacitance_miss("a_112_297", 0.0, 0.0, {"a_29_47"})
+    assert relative == np.inf and "did not find the net without capacitance" in miss.text
+
+
+@pytest.mark.parametrize("full, reduced", [(0.0, 0.01e-18), (0.01e-18, 0.0)])
+def test_zero_total_against_one_of_a_hundredth_of_an_attofarad_misses(full, reduced):
+    relative, miss = compare.capacitance_miss("a_112_297", full, reduced, {"a_112_297"})
+    assert relative == 1 and miss.ratio == pytest.approx(1 / compare.CAPACITANCE_BOUND)
+
+
+@pytest.mark.parametrize("full, reduced", [(float("nan"), 2e-15), (2e-15, float("inf")), (None, 2e-15),
+                                           (2e-15, "2e-15")])
+def test_garbled_total_capacitance_misses(full, reduced):
+    relative, miss = compare.capacitance_miss("X", full, reduced, {"X"})
+    assert relative == np.inf and "is not a number" in miss.text
+
+
+def test_larger_total_is_the_scale_in_both_orders():
+    assert compare.capacitance_miss("X", 2e-15, 1e-15)[0] == compare.capacitance_miss("X", 1e-15, 2e-15)[0] == 0.5
+
+
+@pytest.mark.parametrize("text", [None, "{}", "{not json", '{"no_substrate_capacitance": "a_112_297"}',
+                                  '{"no_substrate_capacitance": [3]}'])
+def test_nets_without_substrate_capacitance_missing_or_garbled_fail(tmp_path, text):
+    path = tmp_path / f"{BUF}.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(compare.CompareError, match="no list of nets without substrate capacitance"):
+        compare.no_substrate_capacitance(path)
+
+
+# order of the misses
+
+@pytest.mark.parametrize("entered", [(("A", 1.5), ("B", 4.0)), (("B", 4.0), ("A", 1.5))])
+def test_worst_miss_is_listed_first_in_the_report_and_the_stage_error(tmp_path, capsys, monkeypatch, entered):
+    from edrom import cli
+
+    def misses(result, *args):
+        result.misses += [compare.Miss("ac", name, ratio, f"net {name}: {ratio:g} of the bound")
+                          for name, ratio in entered]
+
+    size = {"nodes": 1, "resistors": 0, "capacitors": 0, "negative": 0}
+    monkeypatch.setattr(compare, "count", lambda *args, **kwargs: 0)
+    monkeypatch.setattr(netlist, "read", lambda *args, **kwargs: None)
+    monkeypatch.setattr(netlist, "read_reduced", lambda *args, **kwargs: None)
+    monkeypatch.setattr(compare, "sizes", lambda *args: size)
+    monkeypatch.setattr(compare, "compare_ac", misses)
+    for folder in ("extracted", "reduced/1"):
+        (tmp_path / folder).mkdir(parents=True)
+        (tmp_path / folder / f"{BUF}.spice").write_text("* stand-in\n")
+    (tmp_path / "extracted" / f"{BUF}.json").write_text('{"no_substrate_capacitance": []}\n')
+
+    assert cli.main(["--build", str(tmp_path), "compare", "--cells", "buf_8", "--order", "1", "--only", "ac",
+                     "--workers", "1"]) == 1
+    page = (tmp_path / "compare" / "tt" / "1" / f"{BUF}.md").read_text()
+    assert page.endswith("2 items out of bound:\n\n- net B: 4 of the bound\n- net A: 1.5 of the bound\n")
+    assert capsys.readouterr().err == (f"edrom compare: reduced against full is out of bound: {BUF}: net B: 4 of "
+                                       f"the bound; {BUF}: net A: 1.5 of the bound\n")
+
+
+# pulse width points
+
+FLOP = "sky130_fd_sc_hd__sdfxtp_1"
+
+
+def pulse_width_comparison(cfg, tmp_path, monkeypatch):
+    from edrom import constraints
+
+    every = constraints.cell_constraints
+    monkeypatch.setattr(constraints, "cell_constraints", lambda kit_cell: [
+        constraint for constraint in every(kit_cell) if constraint.kind == "min_pulse_width"])
+
+    # plateaus of 100 ps on the full netlist and 101 ps on the reduced one, which has 150 ps
+    # at the first job (the high pulse of D1SCD0SCE0 at the smallest clock slew)
+    def plateaus(decks, workers, root):
+        return [{"value_0": 100e-12 + (0.0 if root.name == "full" else 50e-12 if deck.name.endswith("_compare0")
+                                       else 1e-12), "limited_0": 0} for deck in decks]
+
+    monkeypatch.setattr(sim, "run_all", plateaus)
+
+    # the two stand-ins differ, so the reduced decks miss the cache of the full ones
+    paths = {}
+    for kind in ("full", "reduced"):
+        paths[kind] = tmp_path / f"{kind}.spice"
+        paths[kind].write_text(f"* {kind}\n.subckt {FLOP} CLK D SCD SCE VGND VNB VPB VPWR Q\n.ends\n")
+    result = compare.Result(FLOP, "tt")
+    compare.compare_constraints(result, cfg, cfg.corner("tt"), FLOP, paths["full"], paths["reduced"], 1,
+                                tmp_path / "run", tmp_path / "cache", False)
+    size = {"nodes": 1, "resistors": 0, "capacitors": 0, "negative": 0}
+    result.sizes = {"full": size, "reduced": size}
+    return result, compare.report(result, "a test").splitlines()
+
+
+def test_pulse_width_point_is_reported_with_its_clock_slew(cfg, tmp_path, monkeypatch):
+    result, lines = pulse_width_comparison(cfg, tmp_path, monkeypatch)
+    assert len(result.rows) == 4 * 5 and {row[4] for row in result.rows} == {""}
+    worst = result.arcs["CLK_min_pulse_width"]["worst"]
+    assert (worst["state"], worst["point"][0], worst["quantity"]) == ("D1SCD0SCE0", 0.01, "rise_constraint")
+    assert worst["ratio"] == pytest.approx(50 / (0.05 * 116.667), rel=1e-5)
+    assert lines[-1] == ("- CLK_min_pulse_width rise_constraint (D1SCD0SCE0) at 0.01: +50.00 ps on 116.67 ps, "
+                         "8.57 of the bound")
+
+
+def test_pulse_width_point_in_the_arcs_table_has_no_data_slew(cfg, tmp_path, monkeypatch):
+    _, lines = pulse_width_comparison(cfg, tmp_path, monkeypatch)
+    (row,) = [line for line in lines if line.startswith("| CLK_min_pulse_width |")]
+    assert row.split(" | ")[4] == "D1SCD0SCE0, 0.01"

@@ -94,3 +94,16 @@ def test_garbled_limits_fail(tmp_path, old, new, message):
     path.write_text(text.replace(old, new))
     with pytest.raises(ConfigError, match=message):
         config.load(path)
+
+
+@pytest.mark.parametrize("table, message", [
+    ("[paths]\nper_kind = 0\n", "paths.per_kind must be a positive count"),
+    ("[paths]\nper_kind = true\n", "paths.per_kind must be a positive count"),
+    ("[paths]\nper_kind = 4\ncount = 4\n", "unknown keys paths.count"),
+    ("", "no paths.per_kind"),
+])
+def test_paths_count_missing_or_garbled_fails(tmp_path, table, message):
+    path = tmp_path / "cells.toml"
+    path.write_text((CASES / "config_left_out.toml").read_text() + "\n" + table)
+    with pytest.raises(ConfigError, match=message):
+        config.load(path).paths_per_kind()

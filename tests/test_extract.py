@@ -327,6 +327,7 @@ def test_extract_buf_8(kit_config, tmp_path):
     assert {key: summary[key] for key in ("nets", "devices", "resistors", "capacitors", "zero_caps")} == \
         {"nets": 7, "devices": 22, "resistors": 216, "capacitors": 197, "zero_caps": 0}
     assert all(stats["resistors"] > 0 for stats in summary["per_net"].values())
+    assert summary["no_substrate_capacitance"] == []
 
     # a_27_47 couples to five nets, written node to node, and every net that had internal
     # nodes before these couplings were written still has them
@@ -452,6 +453,10 @@ def test_coupling_split_over_every_node():
     assert split[("Y.t1", "a_7.n0")] == pytest.approx(0.5e-15 * 0.6 * 0.5, abs=1e-27)
     assert split[("Y", "a_7.t1")] == pytest.approx(0.5e-15 * 0.2 * 0.25, abs=1e-27)
     assert sum(split.values()) == pytest.approx(0.5e-15, abs=1e-27)
+
+
+def test_nets_without_substrate_capacitance_are_listed():
+    assert extract.no_substrate_capacitance(extract.read_ext(COUPLED_EXT)) == ["A", "VGND", "VPWR"]
 
 
 def test_unknown_placement_fails():

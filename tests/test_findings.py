@@ -165,3 +165,11 @@ def test_findings_report_of_a_pool(tmp_path):
     with pytest.raises(findings.FindingsError, match="no study of nocell"):
         findings.findings(tmp_path / "order.json", tmp_path / "compare", tmp_path / "signoff", "tt", ["nocell"],
                           tmp_path / "figures", "a test")
+
+
+def test_distance_in_scaled_deviations_by_hand():
+    # the pool's median is 0.1 and its deviations 0.4, 0.1, 0, 0.2 and 0.6 have the median 0.2
+    medians = {"a": -0.3, "b": 0.0, "c": 0.1, "d": 0.3, "e": 0.7}
+    found = findings.distances(medians)
+    assert found["e"] == pytest.approx(0.6 / (1.4826 * 0.2), rel=1e-9)
+    assert found["c"] == 0.0

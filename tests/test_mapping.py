@@ -34,6 +34,45 @@ def test_adder_select_maps_onto_the_library_alone(tmp_path):
     assert set(counts) <= {"small_buf", "small_inv", "small_nand2", "small_nor2"}
     assert sum(counts.values()) > 10
     assert "SAT proof finished - no model found: SUCCESS!" in (tmp_path / "map" / "equiv.log").read_text()
+    mark = json.loads((tmp_path / "map" / mapping.DONE).read_text())
+    assert mark["top"] == "adder_select" and mark["mapped"] == mapping.digest(tmp_path / "map" / "mapped.v")
+
+
+def test_failed_map_leaves_its_logs_and_no_netlist(tmp_path):
+    folder = tmp_path / "map"
+    with pytest.raises(mapping.MapError, match=r"cells outside the library: \$_DFFE_PP_"):
+        mapping.map_design(SMALL, CASES / "map_register.v", "register", folder)
+    assert (folder / "map.log").is_file()
+    assert not any((folder / name).exists() for name in mapping.OUTPUTS)
+    with pytest.raises(mapping.MapError, match=f"edrom map of register has not succeeded in {folder}, so there is "
+                                               r"no mapped netlist to time \(no map_done.json\)"):
+        mapping.succeeded(folder, "register")
+
+
+def test_only_the_netlist_of_a_passed_map_is_taken(tmp_path):
+    folder = tmp_path / "map"
+    mapping.map_design(SMALL, DESIGN, "adder_select", folder)
+    mapping.succeeded(folder, "adder_select")
+    with pytest.raises(mapping.MapError, match=r"\(map_done.json is of adder_select\)"):
+        mapping.succeeded(folder, "other")
+
+    # a netlist changed after the map
+    netlist = folder / "mapped.v"
+    text = netlist.read_text()
+    netlist.write_text(text + "\n")
+    with pytest.raises(mapping.MapError, match=r"mapped.v is not the netlist that the map wrote"):
+        mapping.succeeded(folder, "adder_select")
+    netlist.write_text(text)
+    (folder / mapping.DONE).write_text("{")
+    with pytest.raises(mapping.MapError, match=r"map_done.json is unreadable"):
+        mapping.succeeded(folder, "adder_select")
+
+    # a later map that stops before Yosys takes the outputs of the passed one with it
+    with pytest.raises(mapping.MapError, match="nolib.lib: no such file"):
+        mapping.map_design(tmp_path / "nolib.lib", DESIGN, "adder_select", folder)
+    assert not any((folder / name).exists() for name in mapping.OUTPUTS)
+    with pytest.raises(mapping.MapError, match=r"no map_done.json"):
+        mapping.succeeded(folder, "adder_select")
 
 
 def test_cell_outside_the_library_fails(tmp_path):

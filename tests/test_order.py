@@ -205,3 +205,19 @@ def test_worst_over_the_nets_in_both_orders():
     for listed in (nets, nets[::-1]):
         assert order.worst_by_order(order.Cell("x", 1e9, listed)) == {"0": 0.5, "1": 0.2}
 
+
+def test_study_over_its_limit_with_the_arcs_stops_before_any_run(tmp_path, monkeypatch):
+    def forbidden(*args, **kwargs):
+        raise AssertionError("the study went past its limit")
+
+    monkeypatch.setattr(order, "reduce_orders", forbidden)
+    monkeypatch.setattr(sim, "run_all", forbidden)
+    settings = config.load()
+    settings.transients = {**settings.transients, "study": {BUF: 1}}
+    (tmp_path / "extracted").mkdir()
+    for name in (f"{BUF}.spice", f"{BUF}.plain.spice"):
+        (tmp_path / "extracted" / name).write_text((CASES / "char_buffer.spice").read_text())
+
+    # ten CPU decks, and both edges of A to X at the four grid corners on ten netlists
+    with pytest.raises(order.StudyError, match=f"^{BUF} at tt: 90 transients counted, over the limit of 1$"):
+        order.study_cell(settings, "tt", BUF, tmp_path, 5.0, 1e9, True, 1)

@@ -218,13 +218,15 @@ def timed_paths(config, args):
     liberty = args.liberty or args.build / "lib" / args.corner / f"edrom_{args.corner}.lib"
     folder = args.build / "map" / args.corner / args.top
     corner = config.corner(args.corner)
-    results = paths.time_paths(liberty, folder, args.top, args.build, corner, config.kit.models, args.workers)
+    count = config.paths_per_kind()
+    results = paths.time_paths(liberty, folder, args.top, args.build, corner, config.kit.models, count, args.workers)
 
     # the design's SDF, read back, and one instance's IOPATH against its tables
     instance = next(arc[0] for result in results for arc in result.path.arcs())
     compared = sdf.check_iopath(liberty, folder / "mapped.v", args.top, folder, instance)
     command = " ".join(["edrom paths", "--corner", args.corner, "--liberty", str(liberty), "--top", args.top])
-    text = paths.report(results, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}")
+    text = paths.report(results, f"`{command}` at {revision()} on {time.strftime('%Y-%m-%d', time.gmtime())}",
+                        count)
     text += sdf.report(compared, folder / f"{args.top}.sdf")
     (folder / "timed_paths.md").write_text(text)
     print(f"{args.top}: {folder / f'{args.top}.sdf'} written and read back by OpenSTA with no message, "
@@ -232,12 +234,12 @@ def timed_paths(config, args):
     for result in results:
         path = result.path
         if result.false:
-            print(f"{args.top}: {path.kind} {path.edge} path {path.startpoint} to {path.endpoint} is false")
+            print(f"{args.top}: {path.kind} {path.edge} path {path.rank} ({path.label}) is false")
         else:
-            print(f"{args.top}: {path.kind} {path.edge} path {path.startpoint} to {path.endpoint}, "
+            print(f"{args.top}: {path.kind} {path.edge} path {path.rank} ({path.label}) compared, "
                   f"{len(path.arcs())} cells, OpenSTA {path.arrival:.4f} ns, ngspice {result.spice * 1e9:.4f} ns, "
                   f"{result.error:+.2%}")
-    paths.check(results)
+    paths.check(results, count)
     print(f"{folder / 'timed_paths.md'}")
 
 

@@ -87,8 +87,23 @@ def check_agreement(where, found, exact, frequencies, ports):
     return agreement
 
 
-def capacitance_miss(name, full, reduced):
-    relative = abs(reduced - full) / abs(full) if full else math.inf
+def capacitance_miss(name, full, reduced, zero=()):
+    """Relative miss of a net's total capacitance against the larger total. Two zero totals
+    agree exactly only on a net in zero, the nets that the extraction found without
+    capacitance to the substrate in the .ext file."""
+    try:
+        garbled = not (math.isfinite(full) and math.isfinite(reduced))
+    except TypeError:
+        garbled = True
+    if garbled:
+        return math.inf, Miss("capacitance", name, math.inf,
+                              f"net {name}: total capacitance {reduced!r} against {full!r} is not a number")
+    larger = max(abs(full), abs(reduced))
+    if larger == 0 and name not in zero:
+        return math.inf, Miss("capacitance", name, math.inf,
+                              f"net {name}: total capacitance 0 F on both netlists, but the extraction "
+                              f"did not find the net without capacitance in the .ext file")
+    relative = abs(reduced - full) / larger if larger else 0.0
     if relative <= CAPACITANCE_BOUND:
         return relative, None
     return relative, Miss("capacitance", name, relative / CAPACITANCE_BOUND,
@@ -163,7 +178,7 @@ def total_capacitance(net):
     return float(capacitance.sum())
 
 
-def compare_ac(result, cell, full, reduced, f_max, a, workers, root):
+def compare_ac(result, cell, full, reduced, f_max, a, workers, root, zero=()):
     full_nets, _ = network.partition(full)
     reduced_nets, _ = network.partition(reduced)
     names = [name for name, net in full_nets.items() if net.internal]
@@ -206,7 +221,7 @@ def compare_ac(result, cell, full, reduced, f_max, a, workers, root):
 
         full_total = total_capacitance(full_nets[name])
         reduced_total = total_capacitance(reduced_nets[name])
-        relative, miss = capacitance_miss(name, full_total, reduced_total)
+        relative, miss = capacitance_miss(name, full_total, reduced_total, zero)
         result.capacitance[name] = {"full": full_total, "reduced": reduced_total, "relative": relative}
         result.rows.append(("capacitance", name, "", "", "", "total", full_total, reduced_total, relative))
         if miss:
@@ -439,11 +454,10 @@ def compare_constraints(result, config, corner, cell, full_path, reduced_path, w
             entry = result.arcs.setdefault(constraint.name, {"states": 0, "kept": 0, "ratios": [], "worst": None})
             error, ratio = arc_error(full, reduced)
             entry["ratios"].append(ratio)
-            at = (point[0], point[1] if point[1] is not None else 0.0)
             result.rows.append(("constraint", constraint.name, case.name, point[0] * time_scale,
                                 "" if point[1] is None else point[1] * time_scale, table, full, reduced, ratio))
             if entry["worst"] is None or ratio > entry["worst"]["ratio"]:
-                entry["worst"] = {"ratio": ratio, "state": case.name, "point": at, "quantity": table,
+                entry["worst"] = {"ratio": ratio, "state": case.name, "point": point, "quantity": table,
                                   "full": full, "reduced": reduced, "error": error}
             if ratio > 1:
                 result.misses.append(Miss(
@@ -466,6 +480,17 @@ def sizes(path, negative):
             "negative": sum(1 for item in found.resistors + found.capacitors if item.value < 0)}
 
 
+def no_substrate_capacitance(path):
+    try:
+        nets = json.loads(Path(path).read_text())["no_substrate_capacitance"]
+    except (OSError, ValueError, KeyError, TypeError):
+        nets = None
+    if not isinstance(nets, list) or not all(isinstance(net, str) for net in nets):
+        raise CompareError(f"{path}: no list of nets without substrate capacitance from the extraction, "
+                           f"run edrom extract first")
+    return set(nets)
+
+
 def compare(config, corner_name, cell, full_path, reduced_path, build_dir, f_max, a, workers=1,
             parts=PARTS, centre=False):
     started = time.monotonic()
@@ -482,7 +507,8 @@ def compare(config, corner_name, cell, full_path, reduced_path, build_dir, f_max
         result.sizes = {"full": sizes(full_path, False), "reduced": sizes(reduced_path, True)}
         root = build_dir / "run" / "compare" / corner_name / cell
         if "ac" in parts:
-            compare_ac(result, cell, full, reduced, f_max, a, workers, root / "ac")
+            compare_ac(result, cell, full, reduced, f_max, a, workers, root / "ac",
+                       no_substrate_capacitance(Path(full_path).with_suffix(".json")))
         if "arcs" in parts:
             compare_arcs(result, config, corner, cell, Path(full_path), Path(reduced_path), workers, root,
                          build_dir / "cache" / "compare")
@@ -564,8 +590,9 @@ def report(result, run):
         for name, entry in result.arcs.items():
             worst = entry["worst"]
             lines.append(f"| {name} | {entry['kept']} of {entry['states']} | {worst['ratio']:.3g} | "
-                         f"{median(entry['ratios']):.3g} | {worst['state']}, {worst['point'][0]:g}, "
-                         f"{worst['point'][1]:g} | {worst['quantity']} | {worst['full'] * 1e12:.2f} | "
+                         f"{median(entry['ratios']):.3g} | {worst['state']}, "
+                         f"{', '.join(f'{value:g}' for value in worst['point'] if value is not None)} | "
+                         f"{worst['quantity']} | {worst['full'] * 1e12:.2f} | "
                          f"{worst['reduced'] * 1e12:.2f} |")
         if any(row[0] == "constraint" for row in result.rows):
             lines += ["", "A setup, hold or pulse width entry is found by bisection on both netlists, and its point is "

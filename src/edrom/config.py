@@ -74,6 +74,7 @@ class Config:
     a: float
     transients: dict
     decisions: list = field(default_factory=list)
+    per_kind: int = None
 
     def corner(self, name):
         if name not in self.corners:
@@ -97,6 +98,12 @@ class Config:
         if stage not in limits:
             raise ConfigError(f"{self.path}: no transient limit for {stage} over the sample")
         return limits[stage]
+
+    def paths_per_kind(self):
+        if self.per_kind is None:
+            raise ConfigError(f"{self.path}: no paths.per_kind, the count of paths of each kind that edrom paths "
+                              "tries")
+        return self.per_kind
 
     def decision(self, cell, corner):
         return next((entry for entry in self.decisions if (entry.cell, entry.corner) == (cell, corner)), None)
@@ -140,7 +147,7 @@ def load(path=DEFAULT):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from None
 
-    known = {"kit", "library", "cells", "sample", "corner", "order", "transients", "decision"}
+    known = {"kit", "library", "cells", "sample", "corner", "order", "transients", "decision", "paths"}
     extra = set(data) - known
     if extra:
         raise ConfigError(f"{path}: unknown keys {', '.join(sorted(extra))}")
@@ -193,6 +200,16 @@ def load(path=DEFAULT):
                 raise ConfigError(f"{path}: transients.{stage}.{key} names no "
                                   f"{'stage' if stage == 'sample' else 'cell'} of the configuration")
 
+    per_kind = None
+    if "paths" in data:
+        table = need(data, "paths", dict, path)
+        extra = set(table) - {"per_kind"}
+        if extra:
+            raise ConfigError(f"{path}: unknown keys paths.{', paths.'.join(sorted(extra))}")
+        per_kind = need(table, "per_kind", int, f"{path}: paths")
+        if isinstance(per_kind, bool) or per_kind < 1:
+            raise ConfigError(f"{path}: paths.per_kind must be a positive count")
+
     decisions = []
     for number, entry in enumerate(data.get("decision", []), 1):
         where = f"{path}: decision {number}"
@@ -204,4 +221,4 @@ def load(path=DEFAULT):
             raise ConfigError(f"{where}: a second decision on {fields['cell']} at {fields['corner']}")
         decisions.append(Decision(**fields))
 
-    return Config(path, kit, cells, sample, corners, a, transients, decisions)
+    return Config(path, kit, cells, sample, corners, a, transients, decisions, per_kind)

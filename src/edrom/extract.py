@@ -370,6 +370,13 @@ def check_against_ext(rc, names, ext):
     return problems
 
 
+def no_substrate_capacitance(ext):
+    """Nets that the .ext file gives no capacitance to the substrate, such as a diffusion
+    shared by two series devices with no wire on it."""
+    substrate, nodes, _ = ext
+    return sorted(net for net, value in nodes.items() if net != substrate and value == 0)
+
+
 def check_placement(placement):
     if placement not in PLACEMENTS:
         raise ExtractError(f"no coupling placement {placement!r} (there are {', '.join(map(repr, PLACEMENTS))})")
@@ -514,8 +521,10 @@ def extract_cell(config, cell, build_dir, variant="", tolerance=10, placement="c
 
     # substrate capacitance and couplings from the .ext file, and source and drain resistance
     # held by the extraction alone
-    rc, before, after, added = count_once(rc, read_ext(folder / "ext" / f"{cell}.ext"), placement)
+    ext = read_ext(folder / "ext" / f"{cell}.ext")
+    rc, before, after, added = count_once(rc, ext, placement)
     summary["substrate_capacitance"] = {"magic": before, "written": after}
+    summary["no_substrate_capacitance"] = no_substrate_capacitance(ext)
     summary["couplings_added"] = {"placement": placement, **added}
     summary.update(rc.counts())
     rc.devices = [dataclasses.replace(device, params=model_resistance_off(device.params)) for device in rc.devices]

@@ -1,3 +1,4 @@
+import hashlib
 import json
 import re
 import shutil
@@ -15,6 +16,10 @@ SLEW = 0.1
 LOAD = 0.005
 
 MESSAGE = re.compile(r"^\s*(warning|error)\b", re.I)
+
+# written last by a map that passed every check, and read by edrom paths
+DONE = "map_done.json"
+OUTPUTS = ("mapped.v", "mapped.json", DONE)
 
 
 class MapError(Exception):
@@ -109,19 +114,58 @@ def time_paths(liberty, mapped, top, folder):
     check_paths(text, folder / "paths.log")
 
 
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def mark(folder, top, design, liberty):
+    record = {"top": top, "design": str(design), "liberty": str(liberty), "mapped": digest(folder / "mapped.v")}
+    (folder / DONE).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def succeeded(folder, top):
+    """Refuse the mapped netlist in folder unless a map of top passed there and left it as
+    it wrote it."""
+    folder = Path(folder)
+    done = folder / DONE
+    refused = f"edrom map of {top} has not succeeded in {folder}, so there is no mapped netlist to time"
+    if not done.is_file():
+        raise MapError(f"{refused} (no {DONE})")
+    try:
+        record = json.loads(done.read_text())
+        top_mapped, netlist = record["top"], record["mapped"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise MapError(f"{refused} ({DONE} is unreadable: {type(error).__name__}: {error})") from None
+    if top_mapped != top:
+        raise MapError(f"{refused} ({DONE} is of {top_mapped})")
+    mapped = folder / "mapped.v"
+    if not mapped.is_file() or digest(mapped) != netlist:
+        raise MapError(f"{refused} ({mapped} is not the netlist that the map wrote)")
+
+
 def map_design(liberty, design, top, folder):
     """Map design onto liberty with Yosys and ABC, prove it equal to the RTL, and time it
     with OpenSTA. Returns the cell counts of the mapped netlist."""
     liberty, design, folder = Path(liberty).resolve(), Path(design).resolve(), Path(folder).resolve()
-    for path in (liberty, design):
-        if not path.is_file():
-            raise MapError(f"{path}: no such file")
+
+    # clear an earlier run first, so that no check below can fail with its outputs in place
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
-    counts = synthesise(liberty, design, top, folder)
-    check_cells(counts, library_cells(liberty))
-    prove(liberty, design, folder / "mapped.v", top, folder)
-    time_paths(liberty, folder / "mapped.v", top, folder)
+    try:
+        for path in (liberty, design):
+            if not path.is_file():
+                raise MapError(f"{path}: no such file")
+        counts = synthesise(liberty, design, top, folder)
+        check_cells(counts, library_cells(liberty))
+        prove(liberty, design, folder / "mapped.v", top, folder)
+        time_paths(liberty, folder / "mapped.v", top, folder)
+    except BaseException:
+        # a failed map leaves its logs but no netlist
+        for name in OUTPUTS:
+            (folder / name).unlink(missing_ok=True)
+        raise
+
+    mark(folder, top, design, liberty)
     return counts

@@ -50,10 +50,16 @@ class TimedPath:
     startpoint: str
     endpoint: str
     stages: list = field(default_factory=list)
+    rank: int = 1
 
     @property
     def name(self):
         return f"{self.kind}_{self.edge}"
+
+    @property
+    def label(self):
+        """Start, instances and end, which tell apart two paths between the same ports."""
+        return ", ".join([self.startpoint, *(instance for instance, _, _, _ in self.arcs()), self.endpoint])
 
     @property
     def arrival(self):
@@ -79,20 +85,27 @@ class Design:
 # OpenSTA report
 
 def parse_report(text, where):
-    """The four paths of the report, in the order of KINDS."""
+    """The paths of the report, each kind in the order of KINDS and its paths in OpenSTA's
+    order, worst first."""
     paths = []
-    current = None
+    current = section = None
+    kinds = []
     for number, line in enumerate(text.splitlines(), 1):
-        marker = MARKER.match(line.strip())
-        if marker:
-            current = TimedPath(*marker.groups(), "", "")
-            paths.append(current)
-            continue
-        if current is None:
-            continue
         stripped = line.strip()
+        marker = MARKER.match(stripped)
+        if marker:
+            section = marker.groups()
+            kinds.append(section)
+            current = None
+            continue
+        if section is None:
+            continue
         if stripped.startswith("Startpoint:"):
-            current.startpoint = stripped.split()[1]
+            rank = sum(1 for path in paths if (path.kind, path.edge) == section) + 1
+            current = TimedPath(*section, stripped.split()[1], "", rank=rank)
+            paths.append(current)
+        elif current is None:
+            continue
         elif stripped.startswith("Endpoint:"):
             current.endpoint = stripped.split()[1]
         elif stripped.startswith("Path Type:") and stripped.split()[-1] != current.kind:
@@ -108,23 +121,26 @@ def parse_report(text, where):
             slew, delay, time = values
             current.stages.append(Stage(match.group(3), match.group(4), "rise" if match.group(2) == "^" else "fall",
                                         cap, slew, delay, time))
-    found = [(path.kind, path.edge) for path in paths]
-    if found != list(KINDS):
-        raise PathError(f"{where}: the report holds the paths {found}, not {list(KINDS)}")
+    if kinds != list(KINDS):
+        raise PathError(f"{where}: the report holds the paths {kinds}, not {list(KINDS)}")
+    for kind, edge in KINDS:
+        if not any((path.kind, path.edge) == (kind, edge) for path in paths):
+            raise PathError(f"{where}: the report holds no {kind} {edge} path")
     for path in paths:
+        title = f"{path.kind} {path.edge} path {path.rank}"
         if not path.startpoint or not path.endpoint or len(path.stages) < 2:
-            raise PathError(f"{where}: the {path.kind} {path.edge} path is incomplete")
+            raise PathError(f"{where}: the {title} is incomplete")
         if path.stages[0].pin != path.startpoint or path.stages[-1].pin != path.endpoint:
-            raise PathError(f"{where}: the {path.kind} {path.edge} path runs from {path.stages[0].pin} to "
+            raise PathError(f"{where}: the {title} runs from {path.stages[0].pin} to "
                             f"{path.stages[-1].pin}, not from {path.startpoint} to {path.endpoint}")
         if path.stages[0].edge != path.edge:
-            raise PathError(f"{where}: the {path.kind} {path.edge} path starts with a {path.stages[0].edge}")
+            raise PathError(f"{where}: the {title} starts with a {path.stages[0].edge}")
     return paths
 
 
-def report_paths(liberty, mapped, top, folder):
+def report_paths(liberty, mapped, top, folder, count):
     values = {"liberty": liberty, "mapped": mapped, "top": top, "period": mapping.PERIOD, "slew": mapping.SLEW,
-              "load": mapping.LOAD}
+              "load": mapping.LOAD, "count": count}
     text = mapping.run("sta", ["-no_init", "-no_splash", "-exit",
                                mapping.script("timed_paths.tcl", folder, values).name], folder / "timed_paths.log")
     messages = [line.strip() for line in text.splitlines() if mapping.MESSAGE.match(line)]
@@ -257,19 +273,35 @@ def node(net):
     return "n_" + re.sub(r"[^\w]", "_", net)
 
 
-def pin_capacitance(liberty, cell, pin):
+def pin_capacitance(liberty, cell, pin, edge):
+    """The capacitance that OpenSTA gives an input pin on a net with this edge, and the
+    attribute it comes from."""
     root = kitlib.library(liberty, (cell,))
     for group in root.find("cell"):
-        if group.args and group.args[0] == cell:
-            for pin_group in group.find("pin"):
-                if pin_group.args and pin_group.args[0] == pin:
-                    return kitlib.attribute(pin_group, "capacitance", liberty, float)
+        if not (group.args and group.args[0] == cell):
+            continue
+        for pin_group in group.find("pin"):
+            if not (pin_group.args and pin_group.args[0] == pin):
+                continue
+            found = {name: kitlib.attribute(pin_group, name, liberty, float)
+                     for name in ("rise_capacitance", "fall_capacitance", "capacitance") if name in pin_group.attrs}
+            for name, value in found.items():
+                if value < 0:
+                    raise PathError(f"{liberty}:{pin_group.attrs[name][1]}: {name} of {cell} pin {pin} is negative")
+            edges = [name for name in ("rise_capacitance", "fall_capacitance") if name in found]
+            if len(edges) == 1:
+                raise PathError(f"{liberty}:{pin_group.line}: pin {pin} of {cell} has {edges[0]} without the "
+                                "other edge's")
+            name = f"{edge}_capacitance" if edges else "capacitance"
+            if name not in found:
+                raise PathError(f"{liberty}:{pin_group.line}: pin {pin} of {cell} has no capacitance")
+            return found[name], name
     raise PathError(f"{liberty}: no pin {pin} of {cell}")
 
 
 def loads(design, functions, path, liberty, scale):
-    """What each net of the path drives besides the path's next pin: the input
-    capacitance of every other fan-out pin, and the load of an output port."""
+    """What each net of the path drives besides the path's next pin: every other fan-out
+    pin at its capacitance for the net's edge, and an output port at the set_load value."""
     outputs = {f"{instance}/{output}" for instance, _, _, output in path.arcs()}
     found = []
     for index, stage in enumerate(path.stages[:-1]):
@@ -280,8 +312,9 @@ def loads(design, functions, path, liberty, scale):
         for instance, (cell, pins) in design.instances.items():
             for pin, other in pins.items():
                 if other == net and pin in functions[cell][1] and f"{instance}/{pin}" != following:
-                    found.append((net, f"{instance}/{pin}", pin_capacitance(liberty, cell, pin) * scale,
-                                  "not on the path, its input capacitance in the written library"))
+                    value, name = pin_capacitance(liberty, cell, pin, stage.edge)
+                    found.append((net, f"{instance}/{pin}", value * scale,
+                                  f"not on the path, its {name} in the written library on a {stage.edge}"))
         if net in design.outputs:
             found.append((net, net, mapping.LOAD * scale, "output port, the load of set_load"))
     return found
@@ -376,6 +409,7 @@ class Result:
     error: float = None
     stages: list = field(default_factory=list)
     loads: list = field(default_factory=list)
+    levels: dict = None
 
     @property
     def false(self):
@@ -403,45 +437,61 @@ def stage_rows(path, measured, time_scale, thresholds, derate):
     return rows
 
 
-def check(results):
-    """Every compared path within the bound, and at least one compared path of each kind."""
-    failed = [f"{result.path.kind} {result.path.edge} path {result.path.startpoint} to {result.path.endpoint}: "
+def choose(design, functions, paths, count):
+    """The paths tried of each kind, in OpenSTA's order up to count: every false one and
+    the first true one, which is compared."""
+    results = []
+    for kind, edge in KINDS:
+        for path in [path for path in paths if (path.kind, path.edge) == (kind, edge)][:count]:
+            result = Result(path)
+            results.append(result)
+            found = sensitise(design, functions, path)
+            if found is not None:
+                result.vector, result.levels = found
+                break
+    return results
+
+
+def check(results, count):
+    """Every compared path within the bound, and a compared path of each kind."""
+    failed = [f"{result.path.kind} {result.path.edge} path {result.path.label}: "
               f"OpenSTA {result.path.arrival:.4g} ns against ngspice {result.spice * 1e9:.4g} ns, "
               f"{result.error:+.1%}"
               for result in results if not result.false and abs(result.error) > BOUND]
-    for kind in ("max", "min"):
-        if all(result.false for result in results if result.path.kind == kind):
-            failed.append(f"every {kind} path is false, so no {kind} path is compared")
+    for kind, edge in KINDS:
+        tried = [result for result in results if (result.path.kind, result.path.edge) == (kind, edge)]
+        if all(result.false for result in tried):
+            failed.append(f"every {kind} {edge} path tried is false ({len(tried)} tried, up to {count} per kind), "
+                          f"so no {kind} {edge} path is compared")
     if failed:
         raise PathError("timed paths: " + "; ".join(failed))
 
 
-def time_paths(liberty, folder, top, build, corner, models, workers=1):
+def time_paths(liberty, folder, top, build, corner, models, count, workers=1):
     try:
-        return compare_paths(liberty, folder, top, build, corner, models, workers)
+        return compare_paths(liberty, folder, top, build, corner, models, count, workers)
     except (kitlib.KitError, netlist.NetlistError, arcs_module.ArcError, mapping.MapError, sim.SimError) as error:
         raise PathError(f"timed paths: {error}") from None
 
 
-def compare_paths(liberty, folder, top, build, corner, models, workers):
+def compare_paths(liberty, folder, top, build, corner, models, count, workers):
     liberty, folder = Path(liberty).resolve(), Path(folder).resolve()
+    mapping.succeeded(folder, top)
     design = read_verilog(folder / "mapped.v", top)
     functions = functions_of(liberty, sorted({cell for cell, _ in design.instances.values()}))
     header = kitlib.header(liberty)
     time_scale = header.units["time"].scale
-    paths = report_paths(liberty, folder / "mapped.v", top, folder)
+    paths = report_paths(liberty, folder / "mapped.v", top, folder, count)
 
-    results, decks = [], []
-    for path in paths:
-        result = Result(path)
-        results.append(result)
-        found = sensitise(design, functions, path)
-        if found is None:
+    results = choose(design, functions, paths, count)
+    decks = []
+    for result in results:
+        if result.false:
             continue
-        result.vector, before = found
+        path = result.path
         result.loads = loads(design, functions, path, liberty, header.units["capacitance"].scale)
         decks.append((result, path_deck(f"{top}_{path.name}", path, design, functions, liberty, build, corner,
-                                        models, before)))
+                                        models, result.levels)))
     try:
         outputs = sim.run_all([deck for _, deck in decks], workers, folder / "run")
     except sim.SimError as error:
@@ -456,17 +506,20 @@ def compare_paths(liberty, folder, top, build, corner, models, workers):
     return results
 
 
-def report(results, run):
+def report(results, run, count):
     lines = ["# Timed paths", "", f"Run: {run}.", "",
-             "| path | start to end | cells | OpenSTA (ns) | ngspice (ns) | error |", "|---|---|---|---|---|---|"]
+             f"Up to {count} paths of each kind are tried in OpenSTA's order, worst first, and the first one that "
+             "a vector sensitises is compared.", "",
+             "| path | rank | start, instances, end | cells | OpenSTA (ns) | ngspice (ns) | error |",
+             "|---|---|---|---|---|---|---|"]
     for result in results:
         path = result.path
         cells = " ".join(cell.split("__")[-1] for _, cell, _, _ in path.arcs())
         if result.false:
-            lines.append(f"| {path.kind} {path.edge} | {path.startpoint} to {path.endpoint} | {cells} | "
+            lines.append(f"| {path.kind} {path.edge} | {path.rank} | {path.label} | {cells} | "
                          f"{path.arrival:.4f} | false, no vector sensitises it | |")
         else:
-            lines.append(f"| {path.kind} {path.edge} | {path.startpoint} to {path.endpoint} | {cells} | "
+            lines.append(f"| {path.kind} {path.edge} | {path.rank} | {path.label} | {cells} | "
                          f"{path.arrival:.4f} | {result.spice * 1e9:.4f} | {result.error:+.2%} |")
     lines += ["", f"The bound is {BOUND:.0%} of ngspice's path delay, from the start at its input threshold to the "
                   "end at its output threshold.", ""]
@@ -474,7 +527,9 @@ def report(results, run):
         if result.false:
             continue
         lines += [f"## {result.path.kind} {result.path.edge}", "",
-                  "Side inputs: " + ", ".join(f"{name}={value}" for name, value in result.vector.items()) + ".", "",
+                  f"Path {result.path.rank} of its kind: {result.path.label}.", "",
+                  "Side inputs: " + (", ".join(f"{name}={value}" for name, value in result.vector.items())
+                                     or "none") + ".", "",
                   "| instance | cell | arc | output | OpenSTA (ps) | ngspice (ps) | error | 10 to 90% (ps) | "
                   "ramp 10 to 90% (ps) |", "|---|---|---|---|---|---|---|---|---|"]
         for row in result.stages:

@@ -33,7 +33,7 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 | study | `edrom study kit-offset --cells CELL... [--variant NAME BUILD]...` | study/tt/kit_offset.csv and kit_offset.md |
 | study | `edrom study order --cells CELL... [--arcs CELL...]` | study/tt/order.csv and order_study.md, study/tt/reduced/N/ |
 | study | `edrom study findings --cells CELL... --report SIGNOFF_REPORT` | study/tt/findings.md and histograms/*.png |
-| map | `edrom map --corner tt [--liberty LIB] [--design V --top TOP] [--pending FILE]` | map/tt/TOP/ (scripts, logs, mapped netlist) |
+| map | `edrom map --corner tt [--liberty LIB] [--design V --top TOP] [--pending FILE]` | map/tt/TOP/ (scripts, logs, mapped netlist, map_done.json) |
 | paths | `edrom paths --corner tt [--liberty LIB] [--top TOP]` | map/tt/TOP/timed_paths.md, TOP.sdf, run/ |
 
 `edrom characterise` checks the tables between grid points after adding at most three points per axis. A cell whose tables still miss a checked midpoint by more than the bound (the larger of 5% and 2 ps) gets no Liberty, and the stage fails naming every such miss, so the cell has to be left out in `config/cells.toml` with its error.
@@ -58,9 +58,9 @@ A flip-flop (sdfxtp_1, one ff group clocked on CLK rising with next_state "(D&!S
 
 setup_rising and hold_rising of D, SCD and SCE against CLK, and min_pulse_width of CLK, are found by bisection on the kit's constraint index (CLK slew by data slew, or CLK slew alone for a pulse width), for each side state in which the constrained pin decides Q, and each table entry is the largest side state. A point runs in one ngspice process (src/edrom/decks/constraint.sp), where every time of the stimulus is a parameter and each step sets the data edge with `alterparam` and rebuilds with `reset`. The write cycle stores the other level as in the clocked deck. The passing end of the window (data 1.5 ns before or after the clock edge, or a pulse with a 1.5 ns plateau) is run first and sets the reference CLK to Q, and the failing end must fail, or the cell stops naming the constraint, table, side state and point. A run passes when Q is past its output threshold toward its new value 10% after the reference delay and still at the end of the run. The bisection keeps the passing side and ends at 0.5 ps or 20 steps. A pulse whose shortest full-swing form passes is ramp-limited and its entry is that width. Where each table is largest, a run at the found time must pass and one moved toward violation by the larger of 30% of the time and 10 ps must fail. Constraint tables are written on the constrained pin with templates of related_pin_transition and constrained_pin_transition, and are not checked between index points. `edrom compare` bisects both netlists at the grid corners, the centre and two points off the grid (for a pulse width the index and the two log midpoints of its end intervals) and holds the difference to the larger of 5% and 2 ps. `make check` bisects sdfxtp_1's constraints at each index centre alone, in the first side state of each table (`--only constraints --centre`, 14 pairs of bisections), because every point and side state takes about an hour on 2 cores; `make release` bisects them all, and refuses a comparison that left a part out or stopped at the centre.
 
-`edrom map` reads a small design (tests/cases/map_adder_select.v, a 4-bit adder whose sum bits feed a 4-to-1 select), synthesises it with Yosys and maps it with `abc -liberty` onto the written library alone. It fails unless every cell of the mapped netlist is a cell of that library, a SAT proof of a miter shows the mapped netlist equal to the RTL (the library cells read with their functions), and OpenSTA reads the library and the netlist and reports a max and a min path with no warning or error. ABC maps only with a buffer, an inverter and a two-input gate in the library, and it crashes without a buffer, so inv_1 and nand2_1 join buf_8 for mapping. `make check` runs the check with `--pending signoff/pending`, where a row brief:mapping:TOP would turn a failure into a listed miss, and a passing check under such a row fails, because the row has to go.
+`edrom map` reads a small design (tests/cases/map_adder_select.v, a 4-bit adder whose sum bits feed a 4-to-1 select), synthesises it with Yosys and maps it with `abc -liberty` onto the written library alone. It fails unless every cell of the mapped netlist is a cell of that library, a SAT proof of a miter shows the mapped netlist equal to the RTL (the library cells read with their functions), and OpenSTA reads the library and the netlist and reports a max and a min path with no warning or error. ABC maps only with a buffer, an inverter and a two-input gate in the library, and it crashes without a buffer, so inv_1 and nand2_1 join buf_8 for mapping. `make check` runs the check with `--pending signoff/pending`, where a row brief:mapping:TOP would turn a failure into a listed miss, and a passing check under such a row fails, because the row has to go. The stage clears the outputs of an earlier run before it starts, leaves no mapped netlist behind when it fails, and writes map_done.json (the top and the SHA-256 of mapped.v) only after every check has passed.
 
-`edrom paths` takes the worst paths that OpenSTA reports on the mapped design, max and min from a rising and from a falling startpoint, with the constraints of the mapping check (0.1 ns on every input, 5 fF on every output). Each path is simulated in ngspice with the full extracted netlists of its cells, its startpoint driven by a ramp of OpenSTA's input slew, and the side inputs of its cells held by ideal sources. The side values are the first assignment of the other inputs, counting up, under which a logic evaluation of the mapped netlist with the cells' functions moves every pin of the path in the direction that OpenSTA reports while every other input of each cell on the path stays still. A path that no assignment sensitises is false and is not compared, and the check fails when every path of a kind is false. Every fan-out that is not the path's next pin is loaded by its input capacitance in the written library, as OpenSTA counts it, and an output port by the set_load value. The path delay, from the startpoint at input_threshold to the endpoint at output_threshold, must agree with OpenSTA's within 10% of ngspice's on every compared path, and a failed ngspice run fails the check. The report gives each cell's delay in OpenSTA and ngspice with its output's 10 to 90% time beside that of a ramp of OpenSTA's slew, because a driver's slower tail is where a table and a real waveform part.
+`edrom paths` refuses to run, naming the map and the top, unless map_done.json of that top is in the same build folder and matches mapped.v. It takes the paths that OpenSTA reports on the mapped design in four kinds, max and min from a rising and from a falling startpoint, with the constraints of the mapping check (0.1 ns on every input, 5 fF on every output). Up to `paths.per_kind` paths of each kind (10 in config/cells.toml) are taken in OpenSTA's order, worst first. Each path is simulated in ngspice with the full extracted netlists of its cells, its startpoint driven by a ramp of OpenSTA's input slew, and the side inputs of its cells held by ideal sources. The side values are the first assignment of the other inputs, counting up, under which a logic evaluation of the mapped netlist with the cells' functions moves every pin of the path in the direction that OpenSTA reports while every other input of each cell on the path stays still. A path that no assignment sensitises is false. It is named in the report, and the next path of its kind is tried, so the first true path of each kind is compared. The check fails when every path tried of a kind is false, and says how many were tried. Every fan-out that is not the path's next pin is loaded as OpenSTA counts it: by its rise_capacitance in the written library when the net rises and by its fall_capacitance when it falls, or by its capacitance where the pin has neither. An output port is loaded by the set_load value. The path delay, from the startpoint at input_threshold to the endpoint at output_threshold, must agree with OpenSTA's within 10% of ngspice's on every compared path, and a failed ngspice run fails the check. The report gives each cell's delay in OpenSTA and ngspice with its output's 10 to 90% time beside that of a ramp of OpenSTA's slew, because a driver's slower tail is where a table and a real waveform part.
 
 The extracted netlist holds each net's capacitance to the substrate as the .ext file gives it, and every coupling of the .ext file once, between the two nets it joins. extresist gives every node a share of its net's coupling, which ext2spice writes to VNB beside the coupling capacitors themselves, so the extractor scales each net's capacitors to VNB, in their proportions, to the net's substrate capacitance. Magic's RC netlist holds no coupling of a net with a generated name (a_27_47), and ext2spice would ground it. The extractor writes each such coupling from the .ext file as one capacitor between one boundary node of each net, as Magic places the couplings of named nets. That node is the boundary node (a device terminal, a port or a node that already holds a coupling) with the least sum of effective resistance to the nodes of its net, each weighted by its capacitance to VNB. A coupling runs along the same wires that hold the net's capacitance to the substrate, so its charge is best stood in for at the node that lies nearest, in resistance, to where that capacitance lies. The node is already a port of the net's multiport, so the reduction keeps every internal node. On the named nets of the eight cells it is the labelled node, where Magic writes their own couplings, and equal scores are told apart by node name. A split of each coupling over every node of both nets in proportion to their capacitance to VNB would make every node a boundary node and leave buf_8 none of its 100 internal nodes. `edrom extract --placement split` writes that split only to bound the placement's effect, which the kit offset report gives per cell. The written couplings and every net's capacitance to VNB must agree with the .ext file to its six digits and the 0.01 aF of ext2spice. Every device carries `nrd=0 nrs=0`, because the extracted diffusion and contact resistors already hold the source and drain resistance that the device model adds by default (rsh times nrd = nrs = 0.14 / w). The plain LVS netlist is left as Magic writes it.
 
