@@ -38,7 +38,7 @@ Both create a virtual environment in `.venv` with numpy, scipy, scikit-learn, ma
 
 `edrom characterise` checks the tables between grid points after adding at most three points per axis. A cell whose tables still miss a checked midpoint by more than the bound (the larger of 5% and 2 ps) gets no Liberty, and the stage fails naming every such miss, so the cell has to be left out in `config/cells.toml` with its error.
 
-`edrom compare` judges the reduced netlist against the full one with the same decks. Every net with internal nodes gets an AC deck of its RC network alone (no model library, one source per port, 1 MHz to a f_max), whose full side must agree with the numpy admittance of the same network. Each entry error is divided by the larger of the entry and the geometric mean of its diagonal terms and is held to 5% up to f_max. The total capacitance of every net must agree to 1e-9. Every arc and every side state that the screen keeps is simulated at the grid corners, the centre and two points off the grid, and delay and slew are held to the larger of 5% and 2 ps. The reduced netlist is read back by its own net map, the JSON beside it and the NET__ prefix of every element and star node, because from order 2 on a star can hold a resistor to VNB and resistive connectivity would then join the net to VNB. An element that the map cannot place stops the stage. Results of the full netlist are cached under build/cache by the hash of the netlist and the deck. The stage writes a CSV and a short report and exits non-zero naming every item out of bound.
+`edrom compare` judges the reduced netlist against the full one with the same decks. Every net with internal nodes gets an AC deck of its RC network alone (no model library, one source per port, 1 MHz to a f_max), whose full side must agree with the numpy admittance of the same network. Each entry error is divided by the larger of the entry and the geometric mean of its diagonal terms and is held to 5% up to f_max. The total capacitance of every net must agree to 1e-9 of the larger total. Two zero totals agree only on a net that the extraction lists in its JSON as having no capacitance to the substrate in the .ext file (o21ai_2's a_112_297, a diffusion between two series devices), and the stage stops without that list. Every arc and every side state that the screen keeps is simulated at the grid corners, the centre and two points off the grid, and delay and slew are held to the larger of 5% and 2 ps. The reduced netlist is read back by its own net map, the JSON beside it and the NET__ prefix of every element and star node, because from order 2 on a star can hold a resistor to VNB and resistive connectivity would then join the net to VNB. An element that the map cannot place stops the stage. Results of the full netlist are cached under build/cache by the hash of the netlist and the deck. The stage writes a CSV and a short report and exits non-zero naming every item out of bound.
 
 The CI sample is buf_8, mux4_1 and ebufn_4, with inv_1 and nand2_1 for the mapping check. mux4_1 (its median against the kit's tables) and ebufn_4 (signoff's load of Z, below) are left out of the library (see `config/cells.toml`), but they are extracted, reduced and compared like the others, and the planted faults run on buf_8 and mux4_1. A multi-output cell (fa_1) is driven on one output at a time, and its other outputs stay open.
 
