@@ -299,7 +299,7 @@ The design review of the architecture looked for faults in ordinary operation, i
      - A case for each, written against the code as it stood, and each mutation kept as a planted fault in signoff/faults.toml, so that every sign-off run applies it and requires its case to fail.
      - test_port_ac_of_two_nets_is_kept_apart (a miss on either net), test_pin_capacitance_deck_loads_the_centre_of_index_2 (7-point grid), test_library_that_does_not_read_back_on_a_cell_line (either cell garbled), test_cell_without_pins and test_rerun_finds_the_slower_of_a_close_pair (modes 2e-8 apart), with the faults ac_column, pin_load_off_centre, origin_first_line, cell_without_pins and same_tenfold.
    * - 56
-     - o21ai_2's net a_112_297 has resistors, internal nodes and no capacitance to VNB (its node line in the .ext file carries 0), so both netlists total 0 F on it, and ``edrom compare`` stopped with "total capacitance 0 F against 0 F, inf relative" while its worst arc stood at 0.0123 of the bound. 15 of the 368 hd layouts that the extractor takes have such a net.
+     - o21ai_2's net a_112_297 has resistors, internal nodes and no capacitance to VNB (its node line in the .ext file carries 0), so both netlists total 0 F on it, and ``edrom compare`` stopped with "total capacitance 0 F against 0 F, inf relative" while its worst arc stood at 0.0123 of the bound. 15 of the 368 hd layouts that the extractor takes have such a net, in the extraction of every hd layout of row 61.
      - medium
      - The extraction writes the nets that the .ext file gives no substrate capacitance in its JSON, and two zero totals agree only on such a net. The relative miss is taken against the larger total, so zero against a non-zero total misses in either order. A missing or garbled list stops the comparison.
      - test_zero_totals_agree_on_a_net_without_substrate_capacitance, test_zero_totals_on_a_net_that_the_extraction_did_not_list_miss, test_zero_total_against_one_of_a_hundredth_of_an_attofarad_misses (both orders), test_garbled_total_capacitance_misses, test_net_without_capacitance_through_the_port_ac and test_nets_without_substrate_capacitance_are_listed. ``edrom extract``, ``reduce`` and ``compare`` on o21ai_2 with a configuration that adds it: 0 items out of bound.
